@@ -1,0 +1,27 @@
+// The subcommands of husk, each one stage of the flow.
+#pragma once
+#include <string>
+
+namespace husk::app {
+
+struct Options {
+  std::string cells = "cells/cells.toml";
+  std::string deck_template = "decks/arc.sp";
+  std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
+  std::string pending = "signoff/pending";
+  int slew_index = 0, load_index = 0;
+};
+
+int extract(const Options& o);
+int netlist(const Options& o);
+int deck(const Options& o);
+int session(const Options& o);
+int library(const Options& o);
+int vth_check(const Options& o);
+int stress_sample(const Options& o);
+int stress_check(const Options& o);
+int map_check(const Options& o);
+int invariants(const Options& o);
+int ramp_check(const Options& o);
+
+}  // namespace husk::app

@@ -1,0 +1,153 @@
+#include "common/text.hpp"
+
+#include <zlib.h>
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace husk {
+
+std::string read_file(const std::string& path) {
+  // gzopen reads plain files as they are, so one path serves hd's .lib and hdll's .lib.gz.
+  gzFile in = gzopen(path.c_str(), "rb");
+  if (!in) fail(path, "cannot open");
+  std::string text;
+  char buffer[1 << 16];
+  int n = 0;
+  while ((n = gzread(in, buffer, sizeof buffer)) > 0) text.append(buffer, static_cast<size_t>(n));
+  int code = 0;
+  const char* message = gzerror(in, &code);
+  if (n < 0 || code < 0) {
+    std::string why = message ? message : "read error";
+    gzclose(in);
+    fail(path, why);
+  }
+  gzclose(in);
+  return text;
+}
+
+void write_file_atomic(const std::string& path, const std::string& text) {
+  namespace fs = std::filesystem;
+  fs::path target(path);
+  if (target.has_parent_path()) fs::create_directories(target.parent_path());
+  std::string temporary = path + ".part";
+  {
+    std::ofstream out(temporary, std::ios::binary);
+    if (!out) fail(temporary, "cannot write");
+    out << text;
+    if (!out) fail(temporary, "write failed");
+  }
+  fs::rename(temporary, target);
+}
+
+bool write_file_if_changed(const std::string& path, const std::string& text) {
+  if (std::filesystem::exists(path)) {
+    std::ifstream in(path, std::ios::binary);
+    std::stringstream old;
+    old << in.rdbuf();
+    if (old.str() == text) return false;
+  }
+  write_file_atomic(path, text);
+  return true;
+}
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+std::string trim(const std::string& s) {
+  size_t a = s.find_first_not_of(" \t\r\n");
+  if (a == std::string::npos) return "";
+  size_t b = s.find_last_not_of(" \t\r\n");
+  return s.substr(a, b - a + 1);
+}
+
+std::vector<std::string> split_ws(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> words;
+  std::string w;
+  while (in >> w) words.push_back(w);
+  return words;
+}
+
+bool starts_with(const std::string& s, const std::string& prefix) { return s.compare(0, prefix.size(), prefix) == 0; }
+
+double spice_number(const std::string& word, const std::string& where) {
+  const char* begin = word.c_str();
+  char* end = nullptr;
+  double v = std::strtod(begin, &end);
+  if (end == begin || !std::isfinite(v)) fail(where, "'" + word + "' is not a number");
+  std::string rest = lower(end);
+  double scale = 1.0;
+  if (starts_with(rest, "meg")) scale = 1e6;
+  else if (!rest.empty()) {
+    switch (rest[0]) {
+      case 't': scale = 1e12; break;
+      case 'g': scale = 1e9; break;
+      case 'k': scale = 1e3; break;
+      case 'm': scale = 1e-3; break;
+      case 'u': scale = 1e-6; break;
+      case 'n': scale = 1e-9; break;
+      case 'p': scale = 1e-12; break;
+      case 'f': scale = 1e-15; break;
+      case 'a': scale = 1e-18; break;
+      default: fail(where, "'" + word + "' has an unknown unit");
+    }
+  }
+  return v * scale;
+}
+
+std::string exact(double v) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.17g", v);
+  // Prefer the short form where it reads back to the same double.
+  for (int digits = 6; digits < 17; ++digits) {
+    char shorter[40];
+    std::snprintf(shorter, sizeof shorter, "%.*g", digits, v);
+    if (std::strtod(shorter, nullptr) == v) return shorter;
+  }
+  return buffer;
+}
+
+std::string expand_env(const std::string& s) {
+  std::string out;
+  for (size_t i = 0; i < s.size(); ++i) {
+    if (s[i] != '$') {
+      out += s[i];
+      continue;
+    }
+    size_t start = i + 1;
+    bool braced = start < s.size() && s[start] == '{';
+    if (braced) ++start;
+    size_t end = start;
+    while (end < s.size() && (std::isalnum(static_cast<unsigned char>(s[end])) || s[end] == '_')) ++end;
+    std::string name = s.substr(start, end - start);
+    if (name.empty()) fail(s, "a lone '$'");
+    const char* value = std::getenv(name.c_str());
+    if (!value) fail(s, "$" + name + " is not set");
+    out += value;
+    i = braced ? end : end - 1;
+  }
+  return out;
+}
+
+std::string fnv1a_hex(const std::string& text) {
+  unsigned long long h = 1469598103934665603ULL;
+  for (unsigned char c : text) {
+    h ^= c;
+    h *= 1099511628211ULL;
+  }
+  char buffer[20];
+  std::snprintf(buffer, sizeof buffer, "%016llx", h);
+  return buffer;
+}
+
+}  // namespace husk

@@ -1,0 +1,39 @@
+// What the kit Liberty says of a cell that the characteriser needs: functions, pin directions,
+// max_capacitance and the power and ground pins. No table is read: every number in the
+// project's tables comes from its own ngspice runs.
+#pragma once
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "liberty/parser.hpp"
+
+namespace husk::liberty {
+
+struct PgPin {
+  std::string name, pg_type, voltage_name, related_bias_pin;  // related_bias_pin may be empty
+};
+
+struct Pin {
+  std::string name, direction;  // input, output, inout
+  std::string function;         // outputs only, as written ("(!A)")
+  std::optional<double> max_capacitance;  // capacitance units of the file
+  std::optional<double> max_transition;   // time units of the file
+  std::string related_power_pin, related_ground_pin;
+};
+
+struct Cell {
+  std::string name;
+  double area = 0;  // the kit Liberty's; the writer takes the LEF's
+  std::string cell_footprint;
+  std::vector<PgPin> pg_pins;
+  std::vector<Pin> pins;  // in file order
+  const Pin& pin(const std::string& name) const;  // throws if absent
+  std::vector<std::string> inputs() const;
+  std::vector<std::string> outputs() const;
+};
+
+// Throws if the library has no such cell, or an output has no function or a pin no direction.
+Cell read_cell(const Group& library, const std::string& cell, const std::string& source);
+
+}  // namespace husk::liberty

@@ -1,0 +1,130 @@
+// husk: NBTI-aged characterisation of sky130 cells. Each subcommand is one stage of the
+// Makefile's flow; every stage reads files and writes files, so make can resume.
+#include <CLI/CLI.hpp>
+#include <iostream>
+
+#include "app.hpp"
+#include "common/error.hpp"
+
+int main(int argc, char** argv) {
+  CLI::App app{"husk: aged static timing against aged transistor-level runs, on sky130"};
+  app.require_subcommand(1);
+  husk::app::Options o;
+  auto common = [&](CLI::App* c) {
+    c->add_option("--cells", o.cells, "cell and kit list")->capture_default_str();
+  };
+
+  auto* extract = app.add_subcommand("extract", "Magic: a kit cell from the kit GDS, C-only parasitics");
+  common(extract);
+  extract->add_option("--kit", o.kit)->required();
+  extract->add_option("--cell", o.cell)->required();
+  extract->add_option("--tcl", o.deck_template, "tcl/extract.tcl")->required();
+  extract->add_option("--out", o.out, "writes CELL.magic.spice here")->required();
+
+  auto* netlist = app.add_subcommand("netlist", "the project's netlist of a cell from Magic's extraction");
+  common(netlist);
+  netlist->add_option("--kit", o.kit)->required();
+  netlist->add_option("--cell", o.cell)->required();
+  netlist->add_option("--magic", o.input, "Magic's ext2spice output")->required();
+  netlist->add_option("--out-dir", o.out, "writes CELL.extracted.spice and CELL.stressed.spice here (short cell names)")->required();
+
+  auto* deck = app.add_subcommand("deck", "write a cell's session deck from decks/arc.sp");
+  common(deck);
+  deck->add_option("--kit", o.kit)->required();
+  deck->add_option("--cell", o.cell)->required();
+  deck->add_option("--spec", o.spec)->required();
+  deck->add_option("--netlist", o.input, "the cell with V<dev>_nbti sources")->required();
+  deck->add_option("--template", o.deck_template)->capture_default_str();
+  deck->add_option("--out", o.out)->required();
+
+  auto* session = app.add_subcommand("session", "run a session deck in ngspice and keep its points");
+  common(session);
+  session->add_option("--kit", o.kit)->required();
+  session->add_option("--cell", o.cell)->required();
+  session->add_option("--deck", o.input)->required();
+
+  auto* library = app.add_subcommand("library", "fresh and aged Liberty, aged netlists and the model store of a kit");
+  common(library);
+  library->add_option("--kit", o.kit)->required();
+  library->add_option("--spec", o.spec)->required();
+  library->add_option("--runs", o.input, "folder of the cells' session folders")->required();
+  library->add_option("--netlists", o.netlists, "folder of the cells' extracted netlists")->required();
+  library->add_option("--out", o.out, "writes lib/, netlists/, model/ and reports/ under it")->required();
+
+  auto* vth = app.add_subcommand("vth-check", "second simulation: one aged pMOS's threshold shift against K alpha t^(1/4)");
+  common(vth);
+  vth->add_option("--kit", o.kit)->required();
+  vth->add_option("--cell", o.cell)->required();
+  vth->add_option("--spec", o.spec)->required();
+  vth->add_option("--netlist", o.input, "the cell's extracted netlist")->required();
+  vth->add_option("--template", o.deck_template, "decks/pmos_vth.sp")->required();
+  vth->add_option("--work", o.out, "run folder")->required();
+
+  auto* sample = app.add_subcommand("stress-sample", "one arc point fresh and at x = 1: aged minus fresh against twice the bound");
+  common(sample);
+  sample->add_option("--kit", o.kit)->required();
+  sample->add_option("--cell", o.cell)->required();
+  sample->add_option("--spec", o.spec)->required();
+  sample->add_option("--netlist", o.input, "the cell's extracted netlist")->required();
+  sample->add_option("--template", o.deck_template)->capture_default_str();
+  sample->add_option("--work", o.out, "run folder")->required();
+  sample->add_option("--related", o.related, "related pin of the arc")->required();
+  sample->add_option("--edge", o.edge, "output edge")->required();
+  sample->add_option("--slew-index", o.slew_index)->required();
+  sample->add_option("--load-index", o.load_index)->required();
+
+  auto* check = app.add_subcommand("stress-check", "the stress case at the points signoff's aged-corner items report");
+  common(check);
+  check->add_option("--kit", o.kit)->required();
+  check->add_option("--spec", o.spec)->required();
+  check->add_option("--report", o.input, "signoff's report.json")->required();
+  check->add_option("--model", o.out, "build/SPEC: the model store and libraries")->required();
+  check->add_option("--listed", o.listed, "where to write the table of tested points")->required();
+  check->add_option("--pending", o.pending)->capture_default_str();
+
+  auto* mapping = app.add_subcommand("map-check", "Yosys maps a small design onto a written Liberty: library cells only");
+  mapping->add_option("--lib", o.input)->required();
+  mapping->add_option("--design", o.design, "Verilog; its file name is its top module")->required();
+  mapping->add_option("--work", o.out, "run folder")->required();
+
+  auto* inv = app.add_subcommand("invariants", "alpha = 0 is the fresh table; delay never falls on pMOS-driven entries");
+  common(inv);
+  inv->add_option("--kit", o.kit)->required();
+  inv->add_option("--spec", o.spec)->required();
+  inv->add_option("--runs", o.input, "folder of the cells' session folders")->required();
+  inv->add_option("--pending", o.pending)->capture_default_str();
+  inv->add_option("--listed", o.listed, "where to write the output falls that age faster")->required();
+
+  auto* ramp = app.add_subcommand("ramp-check", "second computation: one Liberty entry against a hand deck with its ramp");
+  common(ramp);
+  ramp->add_option("--lib", o.input)->required();
+  ramp->add_option("--deck", o.deck_template, "the hand deck, with a '* entry:' line")->required();
+  ramp->add_option("--netlist", o.netlists)->required();
+  ramp->add_option("--work", o.out, "run folder")->required();
+
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& e) {
+    return app.exit(e);
+  }
+  try {
+    if (*extract) return husk::app::extract(o);
+    if (*netlist) return husk::app::netlist(o);
+    if (*deck) return husk::app::deck(o);
+    if (*session) return husk::app::session(o);
+    if (*library) return husk::app::library(o);
+    if (*vth) return husk::app::vth_check(o);
+    if (*sample) return husk::app::stress_sample(o);
+    if (*check) return husk::app::stress_check(o);
+    if (*mapping) return husk::app::map_check(o);
+    if (*inv) return husk::app::invariants(o);
+    if (*ramp) return husk::app::ramp_check(o);
+  } catch (const husk::Error& e) {
+    std::cerr << "husk: " << e.what() << "\n";
+    return 1;
+  } catch (const std::exception& e) {
+    std::cerr << "husk: unexpected: " << e.what() << "\n";
+    return 2;
+  }
+  return 1;
+}

@@ -1,0 +1,159 @@
+#include "model/aged.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "model/pchip.hpp"
+
+namespace husk::model {
+
+namespace {
+
+double aged_value(const Table& fresh, const std::vector<double>& xs, const std::vector<Table>& deltas, double slew,
+                  double load, double x, const std::string& where) {
+  double base = fresh(slew, load);
+  // x = 0 is the fresh table itself, bit for bit.
+  if (x == 0) return base;
+  std::vector<double> knots{0.0}, values{0.0};
+  for (size_t k = 0; k < xs.size(); ++k) {
+    knots.push_back(xs[k]);
+    values.push_back(deltas[k](slew, load));
+  }
+  return base + Pchip(knots, values, where)(x);
+}
+
+}  // namespace
+
+double StateModel::delay(double s, double c, double x) const {
+  return aged_value(fresh_delay, xs, aged_delay, s, c, x, "delay of state " + state);
+}
+
+double StateModel::slew(double s, double c, double x) const {
+  return aged_value(fresh_slew, xs, aged_slew, s, c, x, "slew of state " + state);
+}
+
+double ArcEdgeModel::worst_delay(double s, double c, double x, size_t* which) const {
+  size_t best = 0;
+  double worst = 0;
+  for (size_t i = 0; i < states.size(); ++i) {
+    double d = states[i].delay(s, c, x);
+    if (i == 0 || d > worst) {
+      worst = d;
+      best = i;
+    }
+  }
+  if (which) *which = best;
+  return worst;
+}
+
+void ArcEdgeModel::tables(double x, Table& delay, Table& slew) const {
+  const auto& g = states.at(0).fresh_delay;
+  delay = Table(g.index_1, g.index_2);
+  slew = Table(g.index_1, g.index_2);
+  for (size_t i = 0; i < g.index_1.size(); ++i)
+    for (size_t j = 0; j < g.index_2.size(); ++j) {
+      size_t s = 0;
+      delay.values(i, j) = worst_delay(g.index_1[i], g.index_2[j], x, &s);
+      slew.values(i, j) = states[s].slew(g.index_1[i], g.index_2[j], x);
+    }
+}
+
+const ArcEdgeModel& CellModel::arc(const std::string& related, const std::string& out_edge, const std::string& sense) const {
+  for (auto& a : arcs)
+    if (a.related_pin == related && a.out_edge == out_edge && a.sense == sense) return a;
+  fail(full_name, "no arc " + related + "->" + output + " " + out_edge + " " + sense);
+}
+
+CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
+                      const std::vector<spice::PinCap>& caps, const stress::Spec& spec) {
+  CellModel m;
+  m.kit = plan.kit;
+  m.cell = plan.cell;
+  m.full_name = plan.full_name;
+  m.output = plan.output;
+  m.grid = plan.grid;
+  const auto& g = plan.grid;
+  std::vector<double> sub_s, sub_c;
+  for (int i : g.sub_slews) sub_s.push_back(g.slews_s.at(i));
+  for (int j : g.sub_loads) sub_c.push_back(g.loads_f.at(j));
+  auto stress = stress_points(spec);
+
+  // Index the session's points by everything that names them.
+  std::map<std::string, const spice::Point*> by_key;
+  for (auto& p : points) by_key[p.key()] = &p;
+  auto find = [&](const ArcEdge& a, const spice::DeckStress& s, double slew, double load) -> const spice::Point& {
+    spice::Point want;
+    want.arc = a.arc.name();
+    want.out_edge = a.out_edge;
+    want.sense = sense_name(a.arc.sense);
+    want.state = a.arc.state.name();
+    want.group = "all";
+    want.alpha = s.alpha;
+    want.age_s = s.age_s;
+    want.slew_s = slew;
+    want.load_f = load;
+    auto it = by_key.find(want.key());
+    if (it == by_key.end()) fail(plan.full_name, "the session has no point " + want.key());
+    return *it->second;
+  };
+
+  for (auto& a : plan.arcs) {
+    ArcEdgeModel* edge = nullptr;
+    for (auto& e : m.arcs)
+      if (e.related_pin == a.arc.related_pin && e.out_edge == a.out_edge && e.sense == sense_name(a.arc.sense)) edge = &e;
+    if (!edge) {
+      m.arcs.push_back({a.arc.related_pin, a.arc.pin, sense_name(a.arc.sense), a.out_edge, a.pmos_driven, {}});
+      edge = &m.arcs.back();
+    }
+    StateModel st;
+    st.state = a.arc.state.name();
+    st.side = a.arc.state.values;
+    st.fresh_delay = Table(g.slews_s, g.loads_f);
+    st.fresh_slew = Table(g.slews_s, g.loads_f);
+    for (size_t i = 0; i < g.slews_s.size(); ++i)
+      for (size_t j = 0; j < g.loads_f.size(); ++j) {
+        auto& p = find(a, stress[0], g.slews_s[i], g.loads_f[j]);
+        st.fresh_delay.values(i, j) = p.delay_s;
+        st.fresh_slew.values(i, j) = p.slew_out_s;
+      }
+    for (size_t k = 1; k < stress.size(); ++k) {
+      Table dd(sub_s, sub_c), ds(sub_s, sub_c);
+      for (size_t i = 0; i < sub_s.size(); ++i)
+        for (size_t j = 0; j < sub_c.size(); ++j) {
+          auto& p = find(a, stress[k], sub_s[i], sub_c[j]);
+          int fi = g.sub_slews[i], fj = g.sub_loads[j];
+          // D itself, never a ratio: some fresh fall delays cross zero at slow inputs.
+          dd.values(i, j) = p.delay_s - st.fresh_delay.values(fi, fj);
+          ds.values(i, j) = p.slew_out_s - st.fresh_slew.values(fi, fj);
+        }
+      st.xs.push_back(stress[k].x);
+      st.aged_delay.push_back(dd);
+      st.aged_slew.push_back(ds);
+    }
+    // The grid's x are distinct and rising (0.24, 0.4, 0.6, 1.0); sort in case the grid changes.
+    std::vector<size_t> order(st.xs.size());
+    for (size_t k = 0; k < order.size(); ++k) order[k] = k;
+    std::sort(order.begin(), order.end(), [&](size_t u, size_t v) { return st.xs[u] < st.xs[v]; });
+    StateModel sorted = st;
+    for (size_t k = 0; k < order.size(); ++k) {
+      sorted.xs[k] = st.xs[order[k]];
+      sorted.aged_delay[k] = st.aged_delay[order[k]];
+      sorted.aged_slew[k] = st.aged_slew[order[k]];
+    }
+    edge->states.push_back(sorted);
+  }
+  for (auto& c : caps) {
+    auto& pair = m.pin_cap_f[c.pin];
+    (c.in_edge == "rise" ? pair.first : pair.second) = c.cap_f;
+  }
+  for (auto& pin : plan.kit_cell.inputs()) {
+    auto it = m.pin_cap_f.find(pin);
+    if (it == m.pin_cap_f.end() || !(it->second.first > 0) || !(it->second.second > 0))
+      fail(plan.full_name, "no measured capacitance, rise and fall, for pin " + pin);
+  }
+  return m;
+}
+
+}  // namespace husk::model

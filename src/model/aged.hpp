@@ -1,0 +1,53 @@
+// The aged arc model (architecture, section 5): for a timing group, side state s, slew S, load C
+// and stress coordinate x,
+//   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ],
+// D measured on the sub-grid at the grid's x, kept signed, bilinear in (S, C) and a monotone
+// piecewise cubic in x through D(0) = 0. Uniform alpha: one stress group holds every pMOS.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "model/characterise.hpp"
+#include "model/table.hpp"
+#include "spice/measure.hpp"
+
+namespace husk::model {
+
+struct StateModel {
+  std::string state;
+  std::map<std::string, bool> side;
+  Table fresh_delay, fresh_slew;            // full grid
+  std::vector<double> xs;                   // the ageing grid's x, rising
+  std::vector<Table> aged_delay, aged_slew; // D on the sub-grid, one table per x
+
+  double delay(double slew, double load, double x) const;
+  double slew(double slew, double load, double x) const;
+};
+
+struct ArcEdgeModel {
+  std::string related_pin, pin, sense, out_edge;
+  bool pmos_driven = false;
+  std::vector<StateModel> states;
+
+  // The timing group's table at x, on the full grid: at each point the slowest side state's
+  // delay, and the transition of that same state.
+  void tables(double x, Table& delay, Table& slew) const;
+  // Delay of the slowest state at (slew, load, x), and the index of that state.
+  double worst_delay(double slew, double load, double x, size_t* state = nullptr) const;
+};
+
+struct CellModel {
+  std::string kit, cell, full_name, output;
+  Grid grid;
+  std::vector<ArcEdgeModel> arcs;
+  std::map<std::string, std::pair<double, double>> pin_cap_f;  // pin: (rise, fall)
+  const ArcEdgeModel& arc(const std::string& related, const std::string& out_edge, const std::string& sense) const;
+};
+
+// Builds the model from a session's points. A point the plan expects and the session lacks, or a
+// point of another grid, throws naming the arc, state and point.
+CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
+                      const std::vector<spice::PinCap>& caps, const stress::Spec& spec);
+
+}  // namespace husk::model

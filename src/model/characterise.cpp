@@ -1,0 +1,232 @@
+#include "model/characterise.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <set>
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+
+namespace husk::model {
+
+namespace {
+
+std::string need_string(const toml::table& t, const std::string& key, const std::string& where) {
+  auto v = t[key].value<std::string>();
+  if (!v) fail(where, "missing text key " + key);
+  return *v;
+}
+
+// Four significant digits, so the Liberty indices read as a person would write them; the
+// rounded value is the one simulated.
+double round4(double v) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g", v);
+  return std::stod(buffer);
+}
+
+}  // namespace
+
+const KitConfig& CellsConfig::kit(const std::string& name) const {
+  auto it = kits.find(name);
+  if (it == kits.end()) fail(source, "no kit " + name + " (cells.toml names the kits husk reads)");
+  return it->second;
+}
+
+std::string CellsConfig::liberty_path(const std::string& name) const {
+  std::string path = kit(name).liberty;
+  auto at = path.find("{corner}");
+  if (at != std::string::npos) path.replace(at, 8, corner);
+  return path;
+}
+
+CellsConfig read_cells_config(const std::string& path) {
+  toml::table t;
+  try {
+    t = toml::parse(read_file(path), path);
+  } catch (const toml::parse_error& e) {
+    fail(path + ":" + std::to_string(e.source().begin.line), std::string(e.description()));
+  }
+  CellsConfig c;
+  c.source = path;
+  c.corner = need_string(t, "corner", path);
+  c.models = expand_env(need_string(t, "models", path));
+  c.process = need_string(t, "process", path);
+  auto* kits = t["kit"].as_table();
+  if (!kits || kits->empty()) fail(path, "no [kit.NAME] table");
+  for (auto&& [name, node] : *kits) {
+    auto* k = node.as_table();
+    std::string where = path + ": kit " + std::string(name.str());
+    if (!k) fail(where, "is not a table");
+    KitConfig kit;
+    kit.name = std::string(name.str());
+    kit.prefix = need_string(*k, "prefix", where);
+    kit.liberty = expand_env(need_string(*k, "liberty", where));
+    kit.gds = expand_env(need_string(*k, "gds", where));
+    kit.lef = expand_env(need_string(*k, "lef", where));
+    kit.ports = expand_env(need_string(*k, "ports", where));
+    c.kits[kit.name] = kit;
+  }
+  auto* cells = t["cell"].as_array();
+  if (!cells || cells->empty()) fail(path, "no [[cell]]");
+  for (auto& node : *cells) {
+    auto* cell = node.as_table();
+    if (!cell) fail(path, "a [[cell]] that is not a table");
+    c.cells.push_back(need_string(*cell, "name", path));
+    need_string(*cell, "why", path + ": cell " + c.cells.back());  // every cell says why it is here
+  }
+  return c;
+}
+
+Grid fresh_grid(double max_capacitance_f) {
+  const double slew_lo = 5e-12, slew_hi = 1.5e-9, load_lo = 0.5e-15;
+  if (!(max_capacitance_f > 2 * load_lo)) fail("grid", "max_capacitance " + exact(max_capacitance_f) + " F is too small");
+  Grid g;
+  for (int k = 0; k < 8; ++k) g.slews_s.push_back(round4(slew_lo * std::pow(slew_hi / slew_lo, k / 7.0)));
+  g.slews_s.back() = slew_hi;
+  // The extra row in the top interval: the between-points check failed there with 8 rows.
+  g.slews_s.insert(g.slews_s.end() - 1, round4(std::sqrt(g.slews_s[6] * g.slews_s[7])));
+  for (int k = 0; k < 8; ++k) g.loads_f.push_back(round4(load_lo * std::pow(max_capacitance_f / load_lo, k / 7.0)));
+  g.loads_f.back() = max_capacitance_f;
+  for (int i = 0; i < static_cast<int>(g.slews_s.size()); ++i) g.sub_slews.push_back(i);
+  for (int j = 0; j < static_cast<int>(g.loads_f.size()); ++j) g.sub_loads.push_back(j);
+  return g;
+}
+
+CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std::string& cell,
+                   const liberty::Group& library, const liberty::Header& header) {
+  CellPlan p;
+  p.kit = kit;
+  p.cell = cell;
+  p.full_name = config.kit(kit).prefix + cell;
+  p.kit_cell = liberty::read_cell(library, p.full_name, header.source);
+  auto outputs = p.kit_cell.outputs();
+  if (outputs.size() != 1) fail(header.source, p.full_name + ": this stage takes cells with one output");
+  p.output = outputs[0];
+  const auto& out = p.kit_cell.pin(p.output);
+  if (!out.max_capacitance) fail(header.source, p.full_name + " pin " + p.output + " has no max_capacitance");
+  p.max_capacitance_f = *out.max_capacitance * header.cap_unit_f;
+  p.grid = fresh_grid(p.max_capacitance_f);
+  auto f = Function::parse(out.function, header.source + ": " + p.full_name + " " + p.output);
+  for (auto& arc : sensitising_arcs(f, p.kit_cell.inputs(), p.output)) {
+    for (std::string out_edge : {"rise", "fall"}) {
+      ArcEdge a;
+      a.arc = arc;
+      a.out_edge = out_edge;
+      bool inverting = arc.sense == Sense::negative_unate;
+      a.in_edge = (out_edge == "rise") != inverting ? "rise" : "fall";
+      a.pmos_driven = out_edge == "rise";
+      p.arcs.push_back(a);
+    }
+  }
+  if (p.arcs.empty()) fail(header.source, p.full_name + ": the function gives no arc");
+  return p;
+}
+
+std::vector<spice::DeckStress> stress_points(const stress::Spec& spec) {
+  std::vector<spice::DeckStress> points;
+  points.push_back({0, 0, 0, 0, true});
+  for (auto& g : stress::ageing_grid()) {
+    double age_s = spec.age_s(g.age_h);
+    points.push_back({g.alpha, age_s, spec.x(g.alpha, age_s), spec.dvth(g.alpha, age_s), false});
+  }
+  return points;
+}
+
+spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
+                          const std::string& models, const std::string& process, const std::string& netlist,
+                          const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources) {
+  spice::DeckPlan d;
+  const auto& nominal = header.nominal();
+  d.cell = plan.full_name;
+  d.kit = plan.kit;
+  d.corner = nominal.name;
+  d.models = models;
+  d.process = process;
+  d.netlist = netlist;
+  d.driver = header.driver_waveform ? "the header's normalized_driver_waveform " + header.driver_waveform->name
+                                    : "a straight ramp (the header has no driver waveform)";
+  d.temp = nominal.temperature;
+  d.vdd = nominal.voltage;
+  d.derate = header.slew_derate;
+  const auto& th = header.thresholds;
+  d.vin_pct_rise = th.input_rise;
+  d.vin_pct_fall = th.input_fall;
+  d.vout_pct_rise = th.output_rise;
+  d.vout_pct_fall = th.output_fall;
+  d.slew_lo_pct_rise = th.slew_lower_rise;
+  d.slew_hi_pct_rise = th.slew_upper_rise;
+  d.slew_lo_pct_fall = th.slew_lower_fall;
+  d.slew_hi_pct_fall = th.slew_upper_fall;
+  // The deck's ramp is straight: take its length per unit slew from the header, and refuse a
+  // driver waveform that is not a straight ramp rather than drive it wrongly.
+  for (bool rise : {true, false}) {
+    // Length per unit slew from the largest slew, where the kit's rounding weighs least.
+    auto last = header.ramp(plan.grid.slews_s.back(), rise);
+    double per = last.back().first / plan.grid.slews_s.back();
+    for (double s : plan.grid.slews_s) {
+      auto r = header.ramp(s, rise);
+      if (r.size() < 2 || r.front().first != 0 || r.front().second != 0 || std::fabs(r.back().second - 1) > 1e-9)
+        fail(header.source, "the driver ramp at slew " + exact(s) + " s does not run from 0 to 1");
+      for (auto& [t, v] : r)
+        // 1e-4: hd's waveform times come from unrounded slews, its index from rounded ones (1e-6).
+        if (std::fabs(t - v * r.back().first) > 1e-4 * r.back().first)
+          fail(header.source, "the driver waveform is not a straight ramp; the deck drives straight ramps only");
+      double here = r.back().first / s;
+      if (std::fabs(here - per) > 1e-4 * per) fail(header.source, "the driver ramp is not proportional to the slew");
+    }
+    (rise ? d.ramp_per_slew_rise : d.ramp_per_slew_fall) = per;
+  }
+  d.nodes.clear();
+  std::set<std::string> inputs;
+  for (auto& i : plan.kit_cell.inputs()) inputs.insert(i);
+  for (auto& port : ports) {
+    if (inputs.count(port) || port == plan.output) d.nodes.push_back(port);
+    else {
+      // Supplies by their Liberty pg_type: power and nwell to vpwr, ground and pwell to 0.
+      std::string type;
+      for (auto& pg : plan.kit_cell.pg_pins)
+        if (pg.name == port) type = pg.pg_type;
+      if (type == "primary_power" || type == "nwell") d.nodes.push_back("vpwr");
+      else if (type == "primary_ground" || type == "pwell") d.nodes.push_back("0");
+      else fail(header.source, plan.full_name + ": port " + port + " is neither a pin nor a known pg_pin");
+    }
+  }
+  d.inputs = plan.kit_cell.inputs();
+  d.output = plan.output;
+  d.nbti_sources = nbti_sources;
+  d.slews_s = plan.grid.slews_s;
+  d.loads_f = plan.grid.loads_f;
+  d.sub_slews = plan.grid.sub_slews;
+  d.sub_loads = plan.grid.sub_loads;
+  // Expected output time: the kit's max_capacitance is where the output slew reaches
+  // default_max_transition, so the slew scales about as load / max_capacitance.
+  d.window_base_s = 80e-12;
+  d.window_per_farad = 3 * header.default_max_transition * header.time_unit_s / plan.max_capacitance_f;
+  for (auto& a : plan.arcs) {
+    spice::DeckArc da;
+    da.arc = a.arc.name();
+    da.related = a.arc.related_pin;
+    da.output = a.arc.pin;
+    da.out_edge = a.out_edge;
+    da.in_edge = a.in_edge;
+    da.sense = sense_name(a.arc.sense);
+    da.state = a.arc.state.name();
+    da.side = a.arc.state.values;
+    d.arcs.push_back(da);
+  }
+  d.stress = stress_points(spec);
+  // Pin capacitance in the first side state that sensitises the pin, at a middle slew and the
+  // smallest load: charge over swing, rise and fall.
+  std::set<std::string> done;
+  for (auto& a : plan.arcs) {
+    if (!done.insert(a.arc.related_pin).second) continue;
+    for (std::string edge : {"rise", "fall"}) d.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
+  }
+  d.cap_slew_s = plan.grid.slews_s[4];
+  d.cap_load_f = plan.grid.loads_f[0];
+  return d;
+}
+
+}  // namespace husk::model

@@ -1,0 +1,68 @@
+// The characterisation plan of a cell: which arcs, side states, slews, loads and stress points
+// its one ngspice session runs, read from cells/cells.toml, the kit Liberty and the stress spec.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/cells.hpp"
+#include "liberty/header.hpp"
+#include "model/plan.hpp"
+#include "spice/deck.hpp"
+#include "stress/nbti.hpp"
+
+namespace husk::model {
+
+struct KitConfig {
+  std::string name, prefix, liberty, gds, lef, ports;  // paths with $PDK_ROOT expanded
+};
+
+struct CellsConfig {
+  std::string source, corner, models, process;
+  std::map<std::string, KitConfig> kits;
+  std::vector<std::string> cells;  // short names: inv_1
+  const KitConfig& kit(const std::string& name) const;  // an unknown kit throws, naming it
+  std::string liberty_path(const std::string& kit) const;
+};
+CellsConfig read_cells_config(const std::string& path);
+
+// Fresh tables 9 x 8: slews 5 ps to 1.5 ns, geometric, with one extra row in the top interval;
+// loads 0.5 fF to the cell's max_capacitance, geometric. Aged deltas are simulated on the whole
+// grid: the plan's 4 x 4 sub-grid (slews 0, 3, 6, 8; loads 0, 2, 5, 7) missed signoff's aged
+// check on sky130hd nand2_1 rise transition by up to 14% at CI's stress K (the first signoff run
+// of this stage), so it does not meet its own condition (error at most 0.2 of the bound).
+struct Grid {
+  std::vector<double> slews_s, loads_f;
+  std::vector<int> sub_slews, sub_loads;  // indices of the aged grid
+};
+Grid fresh_grid(double max_capacitance_f);
+
+// An arc and one output edge: the unit a session runs and a timing group's table holds.
+struct ArcEdge {
+  Arc arc;
+  std::string out_edge, in_edge;  // rise / fall
+  // The output edge ends a pMOS pull-up: delay never falls as alpha or age rises. In a
+  // single-stage cell that is every output rise.
+  bool pmos_driven = false;
+};
+
+struct CellPlan {
+  std::string kit, cell, full_name, output;
+  liberty::Cell kit_cell;
+  std::vector<ArcEdge> arcs;
+  Grid grid;
+  double max_capacitance_f = 0;
+};
+
+// A combinational single-output cell of the kit Liberty; anything else throws, naming the cell.
+CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std::string& cell, const liberty::Group& library,
+                   const liberty::Header& header);
+
+// The stress points of a session: x = 0 on the whole grid, then the ageing grid on the sub-grid.
+std::vector<spice::DeckStress> stress_points(const stress::Spec& spec);
+
+spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
+                          const std::string& models, const std::string& process, const std::string& netlist,
+                          const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources);
+
+}  // namespace husk::model

@@ -1,0 +1,63 @@
+// Fills decks/arc.sp: one ngspice session per (kit, cell) that loads the models once and loops
+// with alter over arc and side state, stress point, slew and load.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace husk::spice {
+
+// {name} placeholders filled from values; a placeholder without a value, or a value without a
+// placeholder, throws naming the template: a deck never runs half filled.
+std::string fill(const std::string& text, const std::map<std::string, std::string>& values, const std::string& where);
+
+// The sections of a template: "deck" (before the first "*@" line) and one per "*@name" line.
+std::map<std::string, std::string> sections(const std::string& text, const std::string& where);
+
+struct DeckArc {
+  std::string arc;                 // A1->Y
+  std::string related, output;     // pin names as the kit writes them
+  std::string out_edge, in_edge;   // rise / fall
+  std::string sense;               // positive_unate / negative_unate
+  std::string state;               // side state name, "-" for none
+  std::map<std::string, bool> side;  // side input values
+};
+
+struct DeckStress {
+  double alpha = 0, age_s = 0, x = 0, dvth = 0;
+  bool full_grid = false;  // the fresh point runs the whole grid, aged ones the sub-grid
+};
+
+struct DeckCap {
+  std::string pin, in_edge, state;
+  std::map<std::string, bool> side;
+};
+
+struct DeckPlan {
+  std::string cell, kit, corner;
+  std::string models, process, netlist;  // .lib file and section; the cell's netlist with 0 V sources
+  std::string driver;                    // words for the title
+  double temp = 0, vdd = 0, derate = 0;
+  double vin_pct_rise = 0, vin_pct_fall = 0, vout_pct_rise = 0, vout_pct_fall = 0;
+  double slew_lo_pct_rise = 0, slew_hi_pct_rise = 0, slew_lo_pct_fall = 0, slew_hi_pct_fall = 0;
+  double ramp_per_slew_rise = 0, ramp_per_slew_fall = 0;  // 0-100% ramp time per index slew
+  std::vector<std::string> nodes;        // xdut's nodes in the subckt's port order
+  std::vector<std::string> inputs;       // input pins
+  std::string output;
+  std::vector<std::string> nbti_sources; // V<dev>_nbti names inside the cell
+  std::string group = "all";             // stress group: uniform alpha, every pMOS in one group
+  std::vector<double> slews_s, loads_f;  // the full grid
+  std::vector<int> sub_slews, sub_loads; // indices of the aged sub-grid
+  double window_base_s = 0, window_per_farad = 0;  // expected output time, fresh
+  double t0_s = 10e-12;                  // inputs settle before the ramp
+  std::vector<DeckArc> arcs;
+  std::vector<DeckStress> stress;
+  std::vector<DeckCap> caps;
+  double cap_slew_s = 0, cap_load_f = 0;
+
+  size_t expected_points() const;
+};
+
+std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name);
+
+}  // namespace husk::spice

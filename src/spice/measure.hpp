@@ -1,0 +1,32 @@
+// The POINT and CAP lines that an arc session prints, parsed strictly: a missing or failed
+// meas is an error that names the deck and the point; no point ever gets a default.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace husk::spice {
+
+struct Point {
+  std::string arc, out_edge, sense, state, group;
+  double alpha = 0, age_s = 0, slew_s = 0, load_f = 0;
+  int tries = 0;                 // window doublings
+  double delay_s = 0, slew_out_s = 0;
+  std::string key() const;       // everything but the measured values, to find repeats
+};
+
+struct PinCap {
+  std::string pin, in_edge, state;
+  double cap_f = 0;
+};
+
+struct Session {
+  std::vector<Point> points;
+  std::vector<PinCap> caps;
+};
+
+// Parses an ngspice log. A POINT or CAP line with a missing or non-numeric value, a point whose
+// window was doubled 4 times and still missed the output, a repeated point, or counts other
+// than expected throw, naming the deck and the point.
+Session parse_session(const std::string& log, const std::string& deck, size_t expect_points, size_t expect_caps);
+
+}  // namespace husk::spice

@@ -1,0 +1,98 @@
+#include "spice/session.hpp"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <chrono>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+
+namespace husk::spice {
+
+namespace {
+
+double process_cpu_s(pid_t pid) {
+  std::ifstream in("/proc/" + std::to_string(pid) + "/stat");
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  auto close = text.rfind(')');
+  if (close == std::string::npos) return 0;
+  auto words = split_ws(text.substr(close + 2));
+  if (words.size() < 13) return 0;
+  // Fields 14 and 15 of stat (utime, stime), counted after the command name.
+  double ticks = std::stod(words[11]) + std::stod(words[12]);
+  return ticks / static_cast<double>(sysconf(_SC_CLK_TCK));
+}
+
+std::string tail(const std::string& log, int lines) {
+  size_t at = log.size();
+  for (int n = 0; n <= lines && at != std::string::npos && at > 0; ++n) at = log.rfind('\n', at - 1);
+  return at == std::string::npos ? log : log.substr(at + 1);
+}
+
+}  // namespace
+
+SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path) {
+  int out[2];
+  if (pipe(out) != 0) fail(deck_path, "cannot make a pipe");
+  auto start = std::chrono::steady_clock::now();
+  pid_t pid = fork();
+  if (pid < 0) fail(deck_path, "cannot fork");
+  if (pid == 0) {
+    if (chdir(folder.c_str()) != 0) _exit(126);
+    dup2(out[1], 1);
+    dup2(out[1], 2);
+    close(out[0]);
+    close(out[1]);
+    // Line buffering, so the first POINT line marks the end of the set-up as it happens.
+    execlp("stdbuf", "stdbuf", "-oL", "ngspice", "-b", deck_path.c_str(), static_cast<char*>(nullptr));
+    _exit(127);
+  }
+  close(out[1]);
+  SessionRun run;
+  std::string pending;
+  char buffer[8192];
+  bool first_point = false;
+  ssize_t n;
+  while ((n = read(out[0], buffer, sizeof buffer)) > 0) {
+    run.log.append(buffer, static_cast<size_t>(n));
+    if (!first_point) {
+      auto at = run.log.find("\nPOINT ");
+      if (at != std::string::npos) {
+        first_point = true;
+        run.setup_cpu_s = process_cpu_s(pid);
+      }
+    }
+  }
+  close(out[0]);
+  int status = 0;
+  struct rusage usage;
+  std::memset(&usage, 0, sizeof usage);
+  if (wait4(pid, &status, 0, &usage) < 0) fail(deck_path, "lost the ngspice process");
+  run.cpu_s = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+  run.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  write_file_atomic(log_path, run.log);
+  if (WIFSIGNALED(status)) fail(deck_path, "ngspice died of signal " + std::to_string(WTERMSIG(status)) + ":\n" + tail(run.log, 10));
+  int code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  if (code == 127) fail(deck_path, "ngspice (or stdbuf) is not installed or not on PATH");
+  if (code != 0) fail(deck_path, "ngspice exited with " + std::to_string(code) + ":\n" + tail(run.log, 10));
+  return run;
+}
+
+void check_log(const std::string& log, const std::string& deck_path) {
+  // ngspice goes on after most errors in a .control block; any error line voids the session.
+  std::istringstream in(log);
+  std::string line;
+  while (std::getline(in, line))
+    if (starts_with(trim(line), "Error") || line.find("Error:") != std::string::npos)
+      fail(deck_path, "ngspice reported an error: " + trim(line));
+}
+
+}  // namespace husk::spice

@@ -1,0 +1,16 @@
+// Stress specs in TOML (config/*.toml).
+#pragma once
+#include <string>
+
+#include "stress/nbti.hpp"
+
+namespace husk::stress {
+
+// Keys: name, supply_v, temperature_c, horizon_years, ages_h, output_alpha, and exactly one of
+// dvth_horizon_v (the shift of a pMOS under constant stress at the horizon) and
+// k_v_per_s_quarter (K itself, in V/s^(1/4) with t in seconds). An unknown or missing key, a
+// wrong type, or a K out of range throws naming the file.
+Spec read_spec(const std::string& path);
+Spec parse_spec(const std::string& text, const std::string& source);
+
+}  // namespace husk::stress

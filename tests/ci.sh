@@ -1,0 +1,108 @@
+#!/usr/bin/env bash
+# make test: every stage of CI in order, each timed (wall and CPU), each a pass or a fail, and a
+# last line 'N passed, N failed'. A stage that cannot run fails; nothing is skipped.
+set -u
+cd "$(dirname "$0")/.."
+SPEC=ci-stress
+B=build/$SPEC
+KITS="sky130hd sky130hdll"
+JOBS=${JOBS:-$(nproc)}
+export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long and TERM unset
+passed=0
+failed=0
+failures=()
+mkdir -p "$B/ci"
+
+# stage NAME COMMAND...: runs it, prints its wall and CPU time, counts it.
+stage() {
+  local name=$1
+  shift
+  local log="$B/ci/$name.log" t0 t1 c0 c1
+  t0=$(date +%s.%N)
+  c0=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  echo "== $name: $*"
+  ( "$@" ) > "$log" 2>&1
+  local rc=$?
+  c1=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  t1=$(date +%s.%N)
+  tail -n 25 "$log" | sed 's/^/   /'
+  local wall cpu
+  wall=$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b - a}')
+  cpu=$(awk -v a="$c0" -v b="$c1" -v t="$(getconf CLK_TCK)" 'BEGIN{printf "%.1f", (b - a) / t}')
+  if [ $rc -eq 0 ]; then
+    passed=$((passed + 1))
+    echo "== $name: pass (wall ${wall} s, CPU ${cpu} s)"
+  else
+    failed=$((failed + 1))
+    failures+=("$name")
+    echo "== $name: FAIL, exit $rc (wall ${wall} s, CPU ${cpu} s); log $log"
+  fi
+}
+
+build_all() {
+  make build JOBS="$JOBS" && cmake --build build/cmake -j"$JOBS" --target husk_tests
+}
+
+signoff_both() {
+  # Both kits at once, in the background, as signoff's help asks; each whole.
+  local pids=() rc=0
+  for kit in $KITS; do
+    signoff run "signoff/$kit.toml" > "$B/ci/signoff-$kit.out" 2>&1 &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || rc=1; done
+  for kit in $KITS; do
+    echo "-- signoff $kit"
+    cat "$B/ci/signoff-$kit.out"
+    last=$(tail -n 1 "$B/ci/signoff-$kit.out")
+    case "$last" in
+      "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+      *) echo "signoff $kit did not pass: $last"; rc=1 ;;
+    esac
+  done
+  return $rc
+}
+
+map_all() {
+  local rc=0
+  for lib in $B/lib/*/*.lib; do
+    build/cmake/husk map-check --lib "$lib" --design tests/cases/map_check.v --work "$B/ci/map/$(basename "$(dirname "$lib")")-$(basename "$lib" .lib)" || rc=1
+  done
+  return $rc
+}
+
+pending_rows() {
+  # The one unmet-figure list, printed; an accuracy check may never stand on it.
+  echo "-- signoff/pending"
+  cat signoff/pending
+  if grep -v '^\s*#' signoff/pending | grep -E -i '^\S*(:arcs|:reference|held.?out|:paths?)(:|\s)'; then
+    echo "a pending row names an accuracy check (arcs, reference, held-out, paths)"
+    return 1
+  fi
+}
+
+stage build build_all
+stage unit build/cmake/husk_tests --gtest_brief=1
+stage characterise make -j"$JOBS" lib SPEC=$SPEC
+for kit in $KITS; do
+  stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
+    --listed "$B/reports/$kit-nmos-falls.md"
+  stage "pmos-vth-$kit" build/cmake/husk vth-check --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
+    --netlist "build/cells/$kit/inv_1.extracted.spice" --template decks/pmos_vth.sp --work "$B/checks/vth-$kit"
+  stage "stress-sample-$kit" build/cmake/husk stress-sample --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
+    --netlist "build/cells/$kit/inv_1.extracted.spice" --work "$B/checks/sample-$kit" --related A --edge rise \
+    --slew-index 3 --load-index 2
+done
+stage ramp-hdll build/cmake/husk ramp-check --lib "$B/lib/sky130hdll/tt_025C_1v80.lib" --deck tests/cases/hdll_inv_1_ramp.sp \
+  --netlist build/cells/sky130hdll/inv_1.extracted.spice --work "$B/checks/ramp-hdll"
+stage yosys-map map_all
+stage signoff signoff_both
+for kit in $KITS; do
+  stage "stress-case-$kit" build/cmake/husk stress-check --kit "$kit" --spec config/$SPEC.toml \
+    --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md"
+done
+stage pending pending_rows
+
+[ ${#failures[@]} -gt 0 ] && echo "failed: ${failures[*]}"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

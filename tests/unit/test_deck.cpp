@@ -1,0 +1,184 @@
+#include <gtest/gtest.h>
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "spice/deck.hpp"
+
+using husk::spice::build_arc_deck;
+using husk::spice::DeckPlan;
+using husk::spice::fill;
+using husk::spice::sections;
+
+namespace {
+
+std::string arc_template() { return husk::read_file(std::string(HUSK_SOURCE_DIR) + "/decks/arc.sp"); }
+
+size_t count(const std::string& text, const std::string& what) {
+  size_t n = 0;
+  for (size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++n;
+  return n;
+}
+
+bool has(const std::string& text, const std::string& what) { return text.find(what) != std::string::npos; }
+
+// One arc A->Y, input fall and output rise; a fresh point on the 3x2 grid and one aged point on
+// its 2x2 sub-grid; one pin capacitance.
+DeckPlan small_plan() {
+  DeckPlan p;
+  p.cell = "nokit__inv_1";
+  p.kit = "nokit";
+  p.corner = "tt_025C_1v80";
+  p.models = "models.lib.spice";
+  p.process = "tt";
+  p.netlist = "nokit__inv_1.stressed.spice";
+  p.driver = "a straight ramp";
+  p.temp = 25;
+  p.vdd = 1.8;
+  p.derate = 0.75;
+  p.vin_pct_rise = p.vin_pct_fall = p.vout_pct_rise = p.vout_pct_fall = 50;
+  p.slew_lo_pct_rise = p.slew_lo_pct_fall = 20;
+  p.slew_hi_pct_rise = p.slew_hi_pct_fall = 80;
+  // Unequal, so that the deck's choice of the input edge's factor shows.
+  p.ramp_per_slew_rise = 1.25;
+  p.ramp_per_slew_fall = 1.5;
+  p.nodes = {"A", "0", "0", "vpwr", "vpwr", "Y"};
+  p.inputs = {"A"};
+  p.output = "Y";
+  p.nbti_sources = {"VX1_nbti"};
+  p.slews_s = {1e-11, 1e-10, 1e-9};
+  p.loads_f = {1e-15, 5e-15};
+  p.sub_slews = {0, 2};
+  p.sub_loads = {0, 1};
+  p.window_base_s = 80e-12;
+  p.window_per_farad = 1e3;
+  husk::spice::DeckArc a;
+  a.arc = "A->Y";
+  a.related = "A";
+  a.output = "Y";
+  a.out_edge = "rise";
+  a.in_edge = "fall";
+  a.sense = "negative_unate";
+  a.state = "-";
+  p.arcs = {a};
+  p.stress = {{0, 0, 0, 0, true}, {1, 315576000, 1, 0.0321, false}};
+  p.caps = {{"A", "rise", "-", {}}};
+  p.cap_slew_s = 1e-10;
+  p.cap_load_f = 1e-15;
+  return p;
+}
+
+std::string error_of_sections(const std::string& text) {
+  try {
+    sections(text, "arc.sp");
+  } catch (const husk::Error& e) {
+    return e.what();
+  }
+  ADD_FAILURE() << "sections accepted a template without every section";
+  return "";
+}
+
+}  // namespace
+
+TEST(Deck, FillReplacesEveryPlaceholder) {
+  EXPECT_EQ(fill("xdut {nodes} {cell}", {{"nodes", "a y"}, {"cell", "inv"}}, "t"), "xdut a y inv");
+}
+
+TEST(Deck, FillPlaceholderWithoutValueFails) {
+  try {
+    fill("xdut {nodes} {cell}", {{"nodes", "a y"}}, "arc.sp");
+    ADD_FAILURE() << "fill left {cell} unfilled";
+  } catch (const husk::Error& e) {
+    std::string m = e.what();
+    EXPECT_TRUE(has(m, "arc.sp")) << m;
+    EXPECT_TRUE(has(m, "{cell}")) << m;
+  }
+}
+
+TEST(Deck, FillValueWithoutPlaceholderFails) {
+  try {
+    fill("xdut {nodes}", {{"nodes", "a y"}, {"cell", "inv"}}, "arc.sp");
+    ADD_FAILURE() << "fill accepted a value with no placeholder";
+  } catch (const husk::Error& e) {
+    std::string m = e.what();
+    EXPECT_TRUE(has(m, "arc.sp")) << m;
+    EXPECT_TRUE(has(m, "cell")) << m;
+  }
+}
+
+TEST(Deck, SectionsOfTheTemplate) {
+  auto parts = sections(arc_template(), "arc.sp");
+  EXPECT_EQ(parts.size(), 4u);
+  for (auto name : {"deck", "arc", "stress", "cap"}) EXPECT_EQ(parts.count(name), 1u) << name;
+  EXPECT_TRUE(has(parts.at("deck"), ".control"));
+  EXPECT_TRUE(has(parts.at("stress"), "meas tran delay"));
+  EXPECT_TRUE(has(parts.at("cap"), "meas tran charge"));
+  EXPECT_FALSE(has(parts.at("deck"), "*@"));
+}
+
+TEST(Deck, SectionsMissingOneFails) {
+  const auto text = arc_template();
+  for (std::string name : {"arc", "stress", "cap"}) {
+    auto cut = text;
+    auto at = cut.find("*@" + name + ":");
+    ASSERT_NE(at, std::string::npos) << name;
+    cut.replace(at, 2, "* ");  // the marker becomes a plain comment
+    auto m = error_of_sections(cut);
+    EXPECT_TRUE(has(m, "*@" + name)) << m;
+    EXPECT_TRUE(has(m, "arc.sp")) << m;
+  }
+  // No line before the first marker: no deck section.
+  auto m = error_of_sections(text.substr(text.find("*@arc:")));
+  EXPECT_TRUE(has(m, "*@deck")) << m;
+}
+
+TEST(Deck, BuildArcDeck) {
+  auto p = small_plan();
+  ASSERT_EQ(p.expected_points(), 10u);  // 3*2 fresh + 2*2 aged
+  auto deck = build_arc_deck(p, arc_template(), "decks/arc.sp");
+  EXPECT_TRUE(has(deck, "One session: 10 POINT lines, 1 CAP lines.")) << deck;
+  EXPECT_EQ(deck.find('{'), std::string::npos) << deck;
+  EXPECT_EQ(deck.find('}'), std::string::npos) << deck;
+
+  // One alter per stress point, at that point's dvth.
+  EXPECT_EQ(count(deck, "alter @v.xdut.vx1_nbti[dc] = "), 2u) << deck;
+  EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0\n")) << deck;
+  EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0.0321\n")) << deck;
+
+  // Fresh point on the whole grid, aged point on the sub-grid.
+  EXPECT_TRUE(has(deck, "foreach slew 1e-11 1e-10 1e-09\n")) << deck;
+  EXPECT_TRUE(has(deck, "foreach slew 1e-11 1e-09\n")) << deck;
+  EXPECT_EQ(count(deck, "foreach load 1e-15 5e-15\n"), 2u) << deck;
+
+  // Input fall: the fall factor and a ramp from vdd down to 0.
+  EXPECT_EQ(count(deck, "let ramp = $slew * 1.5\n"), 2u) << deck;
+  EXPECT_TRUE(has(deck, "alter va pwl = [ 0 1.8 1e-11 1.8 $&t1 0 ]")) << deck;
+
+  // 50% of 1.8 V; slew 20-80% is 0.36 V to 1.44 V, an output rise trigs at 0.36.
+  EXPECT_EQ(count(deck, "meas tran delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1\n"), 2u) << deck;
+  EXPECT_EQ(count(deck, "meas tran tslew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1\n"), 2u) << deck;
+  EXPECT_EQ(count(deck, "if vend > 1.44\n"), 2u) << deck;
+  EXPECT_EQ(count(deck, "let oslew = tslew / 0.75\n"), 2u) << deck;
+
+  EXPECT_TRUE(has(deck, "echo \"POINT A->Y rise negative_unate - all 0 0 $slew $load")) << deck;
+  EXPECT_TRUE(has(deck, "echo \"POINT A->Y rise negative_unate - all 1 3.15576e+08 $slew $load")) << deck;
+  EXPECT_TRUE(has(deck, "echo \"CAP A rise - cap=$&cpin\"")) << deck;
+  EXPECT_TRUE(has(deck, "xdut a 0 0 vpwr vpwr y nokit__inv_1\n")) << deck;
+}
+
+TEST(Deck, BuildArcDeckOutputFall) {
+  auto p = small_plan();
+  p.arcs[0].in_edge = "rise";
+  p.arcs[0].out_edge = "fall";
+  auto deck = build_arc_deck(p, arc_template(), "decks/arc.sp");
+  EXPECT_EQ(count(deck, "let ramp = $slew * 1.25\n"), 2u) << deck;
+  EXPECT_TRUE(has(deck, "alter va pwl = [ 0 0 1e-11 0 $&t1 1.8 ]")) << deck;
+  EXPECT_EQ(count(deck, "meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n"), 2u) << deck;
+  // An output fall trigs at 80% (1.44 V) and targets 20% (0.36 V).
+  EXPECT_EQ(count(deck, "meas tran tslew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1\n"), 2u) << deck;
+  EXPECT_EQ(count(deck, "if vend < 0.36\n"), 2u) << deck;
+  EXPECT_EQ(deck.find('{'), std::string::npos) << deck;
+}
