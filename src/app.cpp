@@ -20,6 +20,7 @@
 #include "model/aged.hpp"
 #include "model/characterise.hpp"
 #include "model/store.hpp"
+#include "report/checks.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "spice/session.hpp"
@@ -412,7 +413,7 @@ int vth_check(const Options& o) {
   const double tolerance_v = 1e-3;
   bool ok = true;
   for (size_t i = 0; i < aged.size(); ++i) {
-    bool pass = std::fabs(shifts[i] - aged[i].dvth) <= tolerance_v;
+    bool pass = report::vth_within(shifts[i], aged[i].dvth, tolerance_v);
     ok &= pass;
     std::cout << name << " " << dev.name << ": alpha " << aged[i].alpha << " at " << aged[i].age_h
               << " H: threshold shift " << shifts[i] * 1e3 << " mV, K alpha t^(1/4) = " << aged[i].dvth * 1e3
@@ -461,14 +462,13 @@ int stress_sample(const Options& o) {
   spice::check_log(run.log, deck_path);
   const auto& f = s.points[0].alpha == 0 ? s.points[0] : s.points[1];
   const auto& a = s.points[0].alpha == 0 ? s.points[1] : s.points[0];
-  // The stress case: aged minus fresh at least twice the bound, max(5%, 2 ps).
-  double need = 2 * std::max(0.05 * std::fabs(f.delay_s), 2e-12);
+  double need = report::stress_need_s(f.delay_s);
   double got = a.delay_s - f.delay_s;
   std::cout << plan.full_name << " " << arcs[0].arc << " " << o.edge << " at slew " << f.slew_s * 1e12 << " ps, load "
             << f.load_f * 1e15 << " fF: fresh " << f.delay_s * 1e12 << " ps, x = 1 (dvth " << spec.dvth_horizon_v() * 1e3
             << " mV) " << a.delay_s * 1e12 << " ps: ageing " << got * 1e12 << " ps, needs " << need * 1e12 << " ps: "
-            << (got >= need ? "ok" : "MISSED") << "\n";
-  if (got < need) {
+            << (report::meets_stress(f.delay_s, a.delay_s) ? "ok" : "MISSED") << "\n";
+  if (!report::meets_stress(f.delay_s, a.delay_s)) {
     std::cout << "the stress sample ages by less than twice the bound\n";
     return 1;
   }
@@ -479,18 +479,9 @@ int stress_sample(const Options& o) {
 
 namespace {
 
-// Project rows of signoff/pending: key and reason.
+// Rows of signoff/pending: key and reason.
 std::map<std::string, std::string> pending_rows(const std::string& path) {
-  std::map<std::string, std::string> rows;
-  std::istringstream in(read_file(path));
-  std::string line;
-  while (std::getline(in, line)) {
-    auto t = trim(line);
-    if (t.empty() || t[0] == '#') continue;
-    auto words = split_ws(t);
-    rows[words[0]] = trim(t.substr(words[0].size()));
-  }
-  return rows;
+  return report::parse_pending(read_file(path), path);
 }
 
 // One row per output fall through nMOS alone, for both checks that it cannot meet: delay never
@@ -609,19 +600,13 @@ int stress_check(const Options& o) {
   std::string least_where;
   std::set<std::string> corners_seen;
   std::string table = "| cell | corner | arc | edge | slew (ps) | load (fF) | fresh (ps) | aged (ps) | ageing (ps) | needs (ps) | signoff's ngspice (ps) | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  const std::regex name_form(R"(^([^/]+)/([^/]+)/delay/([^-/]+)-([^/]+)/(rise|fall)(/[a-z_]+)?$)");
-  const std::regex point_form(R"(at slew ([0-9.eE+-]+) ps .*load ([0-9.eE+-]+) fF)");
   for (auto& item : report["checks"]["arcs"]["items"]) {
     std::string name = item.value("name", "");
-    std::smatch m;
-    if (!std::regex_match(name, m, name_form)) continue;
-    std::string full = m[1], corner_name = m[2], related = m[3], pin = m[4], edge = m[5];
-    if (!aged.count(corner_name)) continue;
+    auto d = report::parse_delay_item(name, item.value("text", ""), o.input);
+    if (!d || !aged.count(d->corner)) continue;
+    std::string full = d->cell, corner_name = d->corner, related = d->related, pin = d->pin, edge = d->edge;
+    double slew = d->slew_s, load = d->load_f;
     corners_seen.insert(corner_name);
-    std::string text = item.value("text", "");
-    std::smatch p;
-    if (!std::regex_search(text, p, point_form)) fail(o.input, name + ": no slew and load in '" + text + "'");
-    double slew = std::stod(p[1]) * 1e-12, load = std::stod(p[2]) * 1e-15;
     std::string cell;
     for (auto& c : k.config.cells)
       if (full_name(k.config, o.kit, c) == full) cell = c;
@@ -641,7 +626,7 @@ int stress_check(const Options& o) {
       }
     if (!e) fail(o.input, name + ": no such arc in the model");
     double fresh = e->worst_delay(slew, load, 0), old = e->worst_delay(slew, load, aged.at(corner_name));
-    double need = 2 * std::max(0.05 * std::fabs(fresh), 2e-12), got = old - fresh;
+    double need = report::stress_need_s(fresh), got = old - fresh;
     std::string ngspice = "-";
     if (item.contains("ngspice_ps") && item["ngspice_ps"].is_array() && !item["ngspice_ps"].empty())
       ngspice = ps(item["ngspice_ps"][0].get<double>() * 1e-12);
@@ -652,7 +637,7 @@ int stress_check(const Options& o) {
       least_where = cell + " " + related + "->" + pin + " " + edge + " at " + corner_name + ", slew " + ps(slew) +
                     " ps, load " + g4(load * 1e15) + " fF";
     }
-    if (got >= need) verdict = "ok";
+    if (report::meets_stress(fresh, old)) verdict = "ok";
     else if (!e->pmos_driven) {
       std::string key = fall_key(o.kit, cell, related + "-" + pin);
       verdict = rows.count(key) ? "listed: nMOS-only fall, " + key : "MISSED: nMOS-only fall with no row " + key;
@@ -662,7 +647,7 @@ int stress_check(const Options& o) {
       verdict = "MISSED";
       ++missed;
     }
-    table += "| " + cell + " | " + corner_name + " | " + related + "->" + pin + (m[6].matched ? " (" + m[6].str().substr(1) + ")" : "") + " | " +
+    table += "| " + cell + " | " + corner_name + " | " + related + "->" + pin + (d->suffix.empty() ? "" : " (" + d->suffix + ")") + " | " +
              edge + " | " + ps(slew) + " | " + g4(load * 1e15) + " | " + ps(fresh) + " | " + ps(old) + " | " + ps(got) +
              " | " + ps(need) + " | " + ngspice + " | " + verdict + " |\n";
   }
@@ -745,22 +730,25 @@ int ramp_check(const Options& o) {
   double none = named_value(run.log, "derate_100", deck_path);
   double twice = named_value(run.log, "derate_05625", deck_path);
   spice::check_log(run.log, deck_path);
-  double error = std::fabs(listed - right) / std::fabs(right);
-  // The check must be able to tell the wrong derates apart from the right one.
-  double power = std::min(std::fabs(none - right), std::fabs(twice - right)) / std::fabs(right);
+  auto verdict = report::ramp_verdict(listed, right, none, twice, tolerance);
   std::cout << cell << " " << related << "->" << pin << " " << kind << " at slew " << slew * 1e12 << " ps, load "
             << load * 1e15 << " fF: Liberty " << listed * 1e12 << " ps; hand deck, 0.75 ramp " << right * 1e12
-            << " ps (error " << error * 100 << "%, allowed " << tolerance * 100 << "%); derate left out " << none * 1e12
-            << " ps, applied twice " << twice * 1e12 << " ps\n";
-  if (power <= 3 * tolerance) {
-    std::cout << "the wrong derates lie within 3 x the tolerance of the right one: this entry cannot tell them apart\n";
-    return 1;
-  }
-  if (error > tolerance) {
-    std::cout << "the Liberty entry misses the hand deck\n";
+            << " ps (error " << verdict.error * 100 << "%, allowed " << tolerance * 100 << "%); derate left out "
+            << none * 1e12 << " ps, applied twice " << twice * 1e12 << " ps\n";
+  if (!verdict.pass) {
+    std::cout << verdict.why << "\n";
     return 1;
   }
   return 0;
+}
+
+int pending_check(const Options& o) {
+  auto rows = pending_rows(o.pending);
+  std::cout << read_file(o.pending);
+  auto waived = report::waived_accuracy_rows(rows);
+  for (auto& key : waived) std::cout << "FAIL " << key << ": an accuracy check never stands on the pending list\n";
+  std::cout << o.pending << ": " << rows.size() << " rows open, " << waived.size() << " naming an accuracy check\n";
+  return waived.empty() ? 0 : 1;
 }
 
 int map_check(const Options& o) {

@@ -23,5 +23,6 @@ int stress_check(const Options& o);
 int map_check(const Options& o);
 int invariants(const Options& o);
 int ramp_check(const Options& o);
+int pending_check(const Options& o);
 
 }  // namespace husk::app

@@ -102,6 +102,9 @@ int main(int argc, char** argv) {
   ramp->add_option("--netlist", o.netlists)->required();
   ramp->add_option("--work", o.out, "run folder")->required();
 
+  auto* pend = app.add_subcommand("pending-check", "print signoff/pending; fail on a row that names an accuracy check");
+  pend->add_option("--pending", o.pending)->capture_default_str();
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
@@ -119,6 +122,7 @@ int main(int argc, char** argv) {
     if (*mapping) return husk::app::map_check(o);
     if (*inv) return husk::app::invariants(o);
     if (*ramp) return husk::app::ramp_check(o);
+    if (*pend) return husk::app::pending_check(o);
   } catch (const husk::Error& e) {
     std::cerr << "husk: " << e.what() << "\n";
     return 1;

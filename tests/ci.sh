@@ -71,16 +71,6 @@ map_all() {
   return $rc
 }
 
-pending_rows() {
-  # The one unmet-figure list, printed; an accuracy check may never stand on it.
-  echo "-- signoff/pending"
-  cat signoff/pending
-  if grep -v '^\s*#' signoff/pending | grep -E -i '^\S*(:arcs|:reference|held.?out|:paths?)(:|\s)'; then
-    echo "a pending row names an accuracy check (arcs, reference, held-out, paths)"
-    return 1
-  fi
-}
-
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
 stage characterise make -j"$JOBS" lib SPEC=$SPEC
@@ -101,7 +91,8 @@ for kit in $KITS; do
   stage "stress-case-$kit" build/cmake/husk stress-check --kit "$kit" --spec config/$SPEC.toml \
     --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md"
 done
-stage pending pending_rows
+# The one unmet-figure list, printed; a row naming an accuracy check fails CI.
+stage pending build/cmake/husk pending-check --pending signoff/pending
 
 [ ${#failures[@]} -gt 0 ] && echo "failed: ${failures[*]}"
 echo "$passed passed, $failed failed"

@@ -1,0 +1,42 @@
+Design review: cases from the second review of the plan
+=======================================================
+
+Cases of issue 4 ("Cases from a second review of the plan") that hold for the plan, each in
+brief. Cases 1 to 3 concern parts not built yet; their rules stand in the parts' rows of
+signoff/pending until those parts are built and the case is a test. Case 4 is fixed.
+
+1. Critical path by slack in STA, by delay in SPICE
+---------------------------------------------------
+report_checks ranks by slack, which carries the capture register's setup time; the path decks
+measure arrival at D only. With equal delays in STA and SPICE, a path with a larger setup time
+(P: 2000 + 200 s ps, setup 110 ps) is STA's age-0 critical path while another (Q: 2040 + 326 s
+ps, setup 50 ps) has the larger arrival, s = (t/H)^(1/4). STA's limit is then 2300 ps, reached by
+Q at s = 0.798 (4.0 years); SPICE's is 2346 ps, reached at s = 0.939 (7.8 years). The
+specification defines lifetime by delay. Rule: at every age, in STA and in SPICE, the critical
+path is the one with the largest data arrival; paths are listed deep enough to cover the spread of
+setup times, then sorted by arrival. The dense scan uses the same definition.
+
+2. The path list is cut short
+-----------------------------
+OpenSTA reports one path per endpoint unless -endpoint_path_count is raised, and
+-group_path_count N caps the list; a path that overtakes the age-0 critical path can go unnamed
+(several paths into one adder register; more overtakers than N). Rule: at each age, raise both
+counts until the list reaches below the age-0 critical path's own delay at that age, and name
+every path above it.
+
+3. SPICE lifetime candidates chosen at the STA lifetime only
+------------------------------------------------------------
+The 0.82 x candidate rule, applied at the STA lifetime alone, can drop the path that SPICE finds
+critical at age 0 (its STA delay 940 ps against 0.82 x 1150 = 943 ps), and is undefined when STA
+is beyond the horizon while SPICE is not. Rule: candidates are the union of the paths within 0.81
+of the STA critical delay at age 0 and at every age that SPICE evaluates, up to H; SPICE searches
+up to H even when STA is beyond the horizon.
+
+4. K without a time unit
+------------------------
+A user working in seconds gives K = 3.75e-4 for 50 mV at 10 years; read with t in years it gives
+0.67 mV at the horizon, which passes the range check, and STA, SPICE and the threshold check agree
+on the wrong shift. Fixed: K is in V/s^(1/4) with t in seconds, the stress spec's key says so
+(k_v_per_s_quarter, or dvth_horizon_v for the shift itself), and the ageing report that
+`husk library` writes prints dVth_H in mV. Unit test Nbti.KGivenInSeconds reads
+K = 3.75e-4 as about 50 mV at the horizon.
