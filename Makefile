@@ -22,10 +22,14 @@ all: lib
 build: $(HUSK)
 
 # CMake holds absolute paths: a build folder copied with the project (signoff's fault copies)
-# is configured afresh rather than building the original's sources.
+# is configured afresh rather than building the original's sources. ccache, with its cache in
+# build/ and paths taken relative to the project, lets such a copy recompile only what differs.
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 $(HUSK): FORCE
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
-	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(LAUNCHER) > /dev/null
 	@cmake --build build/cmake -j$(or $(JOBS),2) --target husk
 
 # The main job: the default stress spec (dVth_H = 50 mV, four ages).

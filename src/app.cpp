@@ -322,14 +322,7 @@ double named_value(const std::string& log, const std::string& name, const std::s
   std::smatch m;
   if (!std::regex_search(log, m, std::regex("\\b" + name + "=(\\S*)")) || m[1].str().empty())
     fail(where, name + " missing (a meas failed)");
-  try {
-    size_t used = 0;
-    double v = std::stod(m[1].str(), &used);
-    if (used != m[1].str().size()) throw std::invalid_argument(m[1].str());
-    return v;
-  } catch (const std::exception&) {
-    fail(where, name + "='" + m[1].str() + "' is not a number");
-  }
+  return parse_number(m[1].str(), where + ", " + name);
 }
 
 }  // namespace

@@ -3,7 +3,7 @@
 # are the machine's own (see README); this installs the rest.
 set -euo pipefail
 packages=(cmake g++ make pkg-config libeigen3-dev googletest libgtest-dev nlohmann-json3-dev
-          libtomlplusplus-dev libcli11-dev zlib1g-dev rsync time coreutils python3)
+          libtomlplusplus-dev libcli11-dev zlib1g-dev ccache rsync time coreutils python3)
 missing=()
 for p in "${packages[@]}"; do dpkg -s "$p" > /dev/null 2>&1 || missing+=("$p"); done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -105,6 +105,14 @@ double spice_number(const std::string& word, const std::string& where) {
   return v * scale;
 }
 
+double parse_number(const std::string& word, const std::string& where) {
+  const char* begin = word.c_str();
+  char* end = nullptr;
+  double v = std::strtod(begin, &end);
+  if (word.empty() || end == begin || *end != '\0' || !std::isfinite(v)) fail(where, "'" + word + "' is not a number");
+  return v;
+}
+
 std::string exact(double v) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.17g", v);

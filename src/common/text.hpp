@@ -16,6 +16,9 @@ std::vector<std::string> split_ws(const std::string& s);
 bool starts_with(const std::string& s, const std::string& prefix);
 // A number as SPICE writes it: 1.5e-12, 1.5p, 650000u; throws with where on garbage.
 double spice_number(const std::string& word, const std::string& where);
+// A plain number that fills the whole word and is finite ("1.5e-12"); anything else throws,
+// naming where. For the project's own files and logs, which never write nan, inf or units.
+double parse_number(const std::string& word, const std::string& where);
 // Shortest round-trip text of a double, for decks and CSV (17 significant digits).
 std::string exact(double v);
 std::string expand_env(const std::string& s);  // $NAME and ${NAME}; an unset name is an error

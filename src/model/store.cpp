@@ -22,18 +22,8 @@ std::vector<std::string> fields(const std::string& line) {
   return out;
 }
 
-double num(const std::string& s, const std::string& where) {
-  size_t used = 0;
-  double v = 0;
-  try {
-    v = std::stod(s, &used);
-  } catch (...) {
-    fail(where, "'" + s + "' is not a number");
-  }
-  // The writer never writes nan or inf, so either is a garbled store.
-  if (used != s.size() || !std::isfinite(v)) fail(where, "'" + s + "' is not a number");
-  return v;
-}
+// The writer never writes nan or inf, so either is a garbled store.
+double num(const std::string& s, const std::string& where) { return parse_number(s, where); }
 
 template <typename Row>
 std::vector<Row> read_rows(const std::string& path, const char* head, size_t width, const std::string& kit,

@@ -33,17 +33,7 @@ std::optional<DelayItem> parse_delay_item(const std::string& name, const std::st
   d.suffix = m[6].matched ? m[6].str().substr(1) : "";
   std::smatch p;
   if (!std::regex_search(text, p, point_form)) fail(where, name + ": no slew and load in '" + text + "'");
-  auto number = [&](const std::string& word) {
-    size_t used = 0;
-    double v = 0;
-    try {
-      v = std::stod(word, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (used != word.size() || !std::isfinite(v)) fail(where, name + ": garbled number '" + word + "' in '" + text + "'");
-    return v;
-  };
+  auto number = [&](const std::string& word) { return parse_number(word, where + ": " + name); };
   d.slew_s = number(p[1]) * 1e-12;
   d.load_f = number(p[2]) * 1e-15;
   if (!(d.slew_s > 0) || !(d.load_f > 0)) fail(where, name + ": slew and load must be positive");

@@ -17,13 +17,7 @@ std::string Point::key() const {
 
 namespace {
 
-double value(const std::string& word, const std::string& where) {
-  const char* begin = word.c_str();
-  char* end = nullptr;
-  double v = std::strtod(begin, &end);
-  if (word.empty() || end == begin || *end != '\0' || !std::isfinite(v)) fail(where, "'" + word + "' is not a number");
-  return v;
-}
+double value(const std::string& word, const std::string& where) { return parse_number(word, where); }
 
 // name=value; a meas that failed leaves the value empty or an error word.
 double named(const std::vector<std::string>& words, size_t at, const std::string& name, const std::string& where) {

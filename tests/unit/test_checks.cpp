@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <limits>
@@ -20,20 +22,10 @@ using husk::report::waived_accuracy_rows;
 
 namespace {
 
+using husk_test::error_of;
+
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
-
-// The message of the husk::Error that f throws; a call that throws nothing fails the test.
-template <typename F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const husk::Error& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no husk::Error thrown";
-  return "";
-}
 
 const std::string inv_fall = "sky130_fd_sc_hd__inv_1/tt_025C_1v80_a050_y05/delay/A-Y/fall";
 const std::string inv_text =

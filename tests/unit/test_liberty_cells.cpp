@@ -1,6 +1,8 @@
 // Cells from the kit Liberty (functions, pins, max_capacitance) and their size from the kit LEF.
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/cells.hpp"
@@ -8,27 +10,14 @@
 
 using namespace husk::liberty;
 
-namespace husk_test {
-std::string kit_path(const std::string& relative);      // test_liberty_parser.cpp
-const Group& kit_library(const std::string& relative);  // test_liberty_parser.cpp
-}  // namespace husk_test
-
 namespace {
+
+using husk_test::error_of;
 
 const char* kHd = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const char* kHdll = "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz";
 const char* kHdLef = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
 const char* kHdllLef = "sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef";
-
-template <class F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const husk::Error& e) {
-    return e.what();
-  }
-  return "(no error)";
-}
 
 using Names = std::vector<std::string>;
 

@@ -2,6 +2,8 @@
 // they give, read from tiny headers in tests/cases/liberty and from both kit files.
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <sstream>
@@ -12,25 +14,13 @@
 
 using namespace husk::liberty;
 
-namespace husk_test {
-const Group& kit_library(const std::string& relative);  // test_liberty_parser.cpp
-}
-
 namespace {
+
+using husk_test::error_of;
 
 const std::string kCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/liberty/";
 const char* kHd = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const char* kHdll = "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz";
-
-template <class F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const husk::Error& e) {
-    return e.what();
-  }
-  return "(no error)";
-}
 
 Header header_of(const std::string& name) {
   std::string path = kCases + name;

@@ -2,6 +2,8 @@
 // errors that name the file and line. Also holds the kit-file cache the other Liberty tests share.
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <map>
 
 #include "common/error.hpp"
@@ -27,15 +29,7 @@ const Group& kit_library(const std::string& relative) {
 
 namespace {
 
-template <class F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const husk::Error& e) {
-    return e.what();
-  }
-  return "(no error)";
-}
+using husk_test::error_of;
 
 const char* kSmall = R"(/* a comment
    over two lines */

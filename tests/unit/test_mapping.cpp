@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <set>
 #include <string>
 
@@ -10,23 +12,13 @@ using husk::liberty::check_mapped;
 
 namespace {
 
+using husk_test::error_of;
+
 const std::set<std::string> library = {
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__nand2_1",
     "sky130_fd_sc_hd__o21ai_2",
 };
-
-// The message of the husk::Error that f throws; a call that throws nothing fails the test.
-template <typename F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const husk::Error& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no husk::Error thrown";
-  return "";
-}
 
 }  // namespace
 

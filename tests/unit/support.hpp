@@ -1,0 +1,29 @@
+// Shared by the unit tests: the message of the error a call throws, and the kit files under
+// $PDK_ROOT (an unset $PDK_ROOT throws, so a test fails rather than skips).
+#pragma once
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "common/error.hpp"
+#include "liberty/parser.hpp"
+
+namespace husk_test {
+
+// The message of the husk::Error that f throws; a call that throws nothing fails the test.
+template <typename F>
+std::string error_of(F f) {
+  try {
+    f();
+  } catch (const husk::Error& e) {
+    return e.what();
+  }
+  ADD_FAILURE() << "no husk::Error thrown";
+  return "(no error)";
+}
+
+std::string kit_path(const std::string& relative);
+// Each kit Liberty is parsed once per test run; the header and cell tests share it.
+const husk::liberty::Group& kit_library(const std::string& relative);
+
+}  // namespace husk_test
