@@ -24,8 +24,10 @@ build: $(HUSK)
 # CMake holds absolute paths: a build folder copied with the project (signoff's fault copies)
 # is configured afresh rather than building the original's sources. ccache, with its cache in
 # build/ and paths taken relative to the project, lets such a copy recompile only what differs.
+# Locale out of the hash: Python (signoff) sets LC_CTYPE for its children, which missed every file.
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_SLOPPINESS := locale
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 $(HUSK): FORCE
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi

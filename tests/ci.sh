@@ -8,7 +8,7 @@ B=build/$SPEC
 KITS="sky130hd sky130hdll"
 JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long and TERM unset
-export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD"   # as the Makefile sets them
+export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" CCACHE_SLOPPINESS=locale   # as the Makefile sets them
 passed=0
 failed=0
 failures=()
