@@ -588,7 +588,6 @@ int stress_check(const Options& o) {
   if (!report.contains("checks") || !report["checks"].contains("arcs") || !report["checks"]["arcs"].contains("items"))
     fail(o.input, "no arcs check with items: signoff's aged-corner points are unknown");
   std::map<std::string, model::CellModel> models;
-  std::map<std::string, model::CellPlan> plans;
   int tested = 0, missed = 0, falls = 0;
   double least_ratio = -1;
   std::string least_where;
