@@ -61,7 +61,8 @@ $(B)/runs/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE |
 
 # One ngspice session per (kit, cell), one thread each.
 $(B)/runs/%/points.csv: $(B)/runs/%/session.sp
-	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $<
+	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $< --spec config/$(SPEC).toml \
+	  --netlist build/cells/$*.stressed.spice
 
 # Fresh and aged Liberty, aged netlists, the model store and the ageing report of a kit.
 .SECONDEXPANSION:

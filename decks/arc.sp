@@ -24,9 +24,12 @@ quit
 {side_state}
 {stress}
 
-*@stress: one per stress point; the fresh point runs the whole grid, aged ones the sub-grid
+*@stress: one per stress point, with the blocks of slews and loads it runs
 * stress: alpha {alpha}, age {age_s} s (x = {x}): dvth {dvth} V on every pMOS gate
 {dvth_alters}
+{blocks}
+
+*@block: one product of slews and loads; the whole grid is one block
 foreach slew {slews}
   foreach load {loads}
     let ramp = $slew * {ramp_per_slew}

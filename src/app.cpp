@@ -19,6 +19,7 @@
 #include "liberty/writer.hpp"
 #include "model/aged.hpp"
 #include "model/characterise.hpp"
+#include "model/refine.hpp"
 #include "model/store.hpp"
 #include "report/checks.hpp"
 #include "spice/deck.hpp"
@@ -102,41 +103,175 @@ int netlist(const Options& o) {
   return 0;
 }
 
-int deck(const Options& o) {
-  auto k = open_kit(o);
-  auto spec = stress::read_spec(o.spec);
-  auto plan = model::plan_cell(k.config, o.kit, o.cell, k.library, k.header);
-  auto cell = read_netlist(o.input, plan.full_name);
+namespace {
+
+std::vector<std::string> nbti_sources_of(const spice::Subckt& cell) {
   std::vector<std::string> sources;
   for (auto& e : cell.elements)
     if (e.kind() == 'V' && e.name.size() > 5 && e.name.substr(e.name.size() - 5) == "_nbti") sources.push_back(e.name);
-  auto d = model::deck_plan(plan, k.header, spec, k.config.models, k.config.process, fs::absolute(o.input).string(),
-                            cell.ports, sources);
-  std::string text = spice::build_arc_deck(d, read_file(o.deck_template), o.deck_template);
+  return sources;
+}
+
+// The plan and base deck of a cell as `husk deck` and `husk session` both see them.
+struct CellDeck {
+  Kit kit;
+  stress::Spec spec;
+  model::CellPlan plan;
+  spice::DeckPlan deck;
+};
+
+CellDeck cell_deck(const Options& o, const std::string& netlist_path) {
+  CellDeck c;
+  c.kit = open_kit(o);
+  c.spec = stress::read_spec(o.spec);
+  c.plan = model::plan_cell(c.kit.config, o.kit, o.cell, c.kit.library, c.kit.header);
+  c.plan.grid = model::fresh_grid(c.plan.max_capacitance_f, o.grid_slews, o.grid_loads);
+  auto cell = read_netlist(netlist_path, c.plan.full_name);
+  c.deck = model::deck_plan(c.plan, c.kit.header, c.spec, c.kit.config.models, c.kit.config.process,
+                            fs::absolute(netlist_path).string(), cell.ports, nbti_sources_of(cell));
+  return c;
+}
+
+// One ngspice run of a session step, kept in the run folder as STEP.sp, STEP.log and
+// STEP.points.csv. A step whose deck text is unchanged and whose points were kept is not run
+// again, so a killed session resumes step by step.
+struct Step {
+  std::vector<spice::Point> points;
+  std::vector<spice::PinCap> caps;
+  double cpu_s = 0, wall_s = 0;
+  bool reused = false;
+};
+
+Step run_step(const std::string& folder, const std::string& name, const std::string& deck_text, const std::string& kit,
+              const std::string& cell) {
+  std::string deck_path = fs::absolute(folder + "/" + name + ".sp").string();
+  std::string done_path = folder + "/" + name + ".done", points_path = folder + "/" + name + ".points.csv",
+              caps_path = folder + "/" + name + ".caps.csv";
+  Step step;
+  if (fs::exists(deck_path) && fs::exists(done_path) && read_file(deck_path) == deck_text) {
+    auto done = nlohmann::json::parse(read_file(done_path));
+    if (done.value("deck_fnv1a", "") == fnv1a_hex(deck_text)) {
+      step.points = model::read_points_csv(points_path, kit, cell);
+      if (fs::exists(caps_path)) step.caps = model::read_caps_csv(caps_path, kit, cell);
+      step.cpu_s = done.value("cpu_s", 0.0);
+      step.wall_s = done.value("wall_s", 0.0);
+      step.reused = true;
+      return step;
+    }
+  }
+  fs::remove(done_path);
+  write_file_if_changed(deck_path, deck_text);
+  std::smatch m;
+  if (!std::regex_search(deck_text, m, std::regex(R"(One session: (\d+) POINT lines, (\d+) CAP lines)")))
+    fail(deck_path, "the deck does not say how many POINT and CAP lines it prints");
+  size_t points = std::stoul(m[1]), caps = std::stoul(m[2]);
+  auto run = spice::run_ngspice(deck_path, folder, folder + "/" + name + ".log");
+  auto s = spice::parse_session(run.log, deck_path, points, caps);
+  spice::check_log(run.log, deck_path);
+  step.points = s.points;
+  step.caps = s.caps;
+  step.cpu_s = run.cpu_s;
+  step.wall_s = run.wall_s;
+  write_file_atomic(points_path, model::points_csv(kit, cell, s.points));
+  if (caps) write_file_atomic(caps_path, model::caps_csv(kit, cell, s.caps));
+  write_file_atomic(done_path, nlohmann::json{{"deck_fnv1a", fnv1a_hex(deck_text)}, {"cpu_s", run.cpu_s}, {"wall_s", run.wall_s}}.dump() + "\n");
+  return step;
+}
+
+std::string g4_text(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.4g", v);
+  return b;
+}
+
+
+}  // namespace
+
+int deck(const Options& o) {
+  auto c = cell_deck(o, o.input);
+  std::string text = spice::build_arc_deck(c.deck, read_file(o.deck_template), o.deck_template);
   write_file_if_changed(o.out, text);
   return 0;
 }
 
 int session(const Options& o) {
-  auto config = model::read_cells_config(o.cells);
-  std::string name = full_name(config, o.kit, o.cell);
-  std::string text = read_file(o.input);
-  std::smatch m;
-  if (!std::regex_search(text, m, std::regex(R"(One session: (\d+) POINT lines, (\d+) CAP lines)")))
-    fail(o.input, "the deck does not say how many POINT and CAP lines it prints");
-  size_t points = std::stoul(m[1]), caps = std::stoul(m[2]);
+  auto c = cell_deck(o, o.netlists);
+  const std::string& name = c.plan.full_name;
   std::string folder = folder_of(o.input);
-  auto run = spice::run_ngspice(fs::absolute(o.input).string(), folder, folder + "/session.log");
-  auto s = spice::parse_session(run.log, o.input, points, caps);
-  spice::check_log(run.log, o.input);
-  nlohmann::json j = {{"deck", o.input},          {"deck_fnv1a", fnv1a_hex(text)}, {"points", points},
-                      {"cpu_s", run.cpu_s},        {"setup_cpu_s", run.setup_cpu_s}, {"wall_s", run.wall_s},
-                      {"cpu_per_point_s", (run.cpu_s - run.setup_cpu_s) / static_cast<double>(points)}};
+  std::string template_text = read_file(o.deck_template);
+
+  // base grid at every stress point, its centres fresh and at the largest x, and the pin
+  // capacitances: the deck that husk deck wrote
+  std::string base_text = read_file(o.input);
+  if (base_text != spice::build_arc_deck(c.deck, template_text, o.deck_template))
+    fail(o.input, "the deck is not the one that husk deck writes for this cell, spec and netlist; run husk deck again");
+  auto base = run_step(folder, fs::path(o.input).stem().string(), base_text, o.kit, o.cell);
+  std::cout << name << ": base grid " << c.plan.grid.slews_s.size() << " x " << c.plan.grid.loads_f.size() << ", "
+            << base.points.size() << " points" << (base.reused ? " (kept from an earlier run)" : "") << "\n";
+
+  // refinement between grid points, fresh and at the largest x
+  model::RefinePolicy policy;
+  policy.split_fraction = o.split_fraction;
+  policy.passes = o.refine_passes;
+  policy.lines = o.refine_lines;
+  std::map<std::string, double> step_cpu;
+  double probe_cpu = 0, line_cpu = 0;
+  auto simulate = [&](const std::string& step, const std::vector<spice::DeckStress>& stress) {
+    spice::DeckPlan d = c.deck;
+    d.stress = stress;
+    d.caps.clear();
+    auto s = run_step(folder, step, spice::build_arc_deck(d, template_text, o.deck_template), o.kit, o.cell);
+    (starts_with(step, "lines") ? line_cpu : probe_cpu) += s.cpu_s;
+    std::cout << name << ": " << step << ", " << s.points.size() << " points" << (s.reused ? " (kept)" : "") << "\n";
+    return s.points;
+  };
+  auto r = model::refine(c.plan, c.deck.stress, base.points, policy, simulate);
+
+  // probes, the pass record and the tables still over the bound
+  std::string passes = "pass,slews,loads,checked,flagged,worst_of_bound,worst_table,worst_x,worst_slew_s,worst_load_f,splits\n";
+  nlohmann::json pass_list = nlohmann::json::array();
+  for (auto& p : r.passes) {
+    std::string splits;
+    for (auto& s : p.splits) splits += (splits.empty() ? "" : " ") + std::string(s.axis == model::Axis::slew ? "slew" : "load") + ":" + std::to_string(s.interval);
+    passes += std::to_string(p.pass) + "," + std::to_string(p.slews) + "," + std::to_string(p.loads) + "," +
+              std::to_string(p.checked) + "," + std::to_string(p.flagged) + "," + g4_text(p.worst.fraction) + "," +
+              p.worst.table + "," + g4_text(p.worst.x) + "," + exact(p.worst.slew_s) + "," + exact(p.worst.load_f) + "," + splits + "\n";
+    pass_list.push_back({{"pass", p.pass}, {"grid", std::to_string(p.slews) + "x" + std::to_string(p.loads)},
+                         {"checked", p.checked}, {"flagged", p.flagged}, {"worst", nlohmann::json::parse(model::judged_json(p.worst))}, {"splits", splits}});
+  }
+  nlohmann::json misses = nlohmann::json::array();
+  for (auto& m : r.misses) misses.push_back(nlohmann::json::parse(model::judged_json(m)));
+
+  double base_cpu = base.cpu_s;
+  nlohmann::json j = {{"deck", o.input},
+                      {"deck_fnv1a", fnv1a_hex(base_text)},
+                      {"points", r.points.size()},
+                      {"base_points", r.base_points},
+                      {"base_grid", std::to_string(c.plan.grid.slews_s.size()) + "x" + std::to_string(c.plan.grid.loads_f.size())},
+                      {"grid", std::to_string(r.grid.slews_s.size()) + "x" + std::to_string(r.grid.loads_f.size())},
+                      {"line_points", r.line_points},
+                      {"probe_points", r.probes.size()},
+                      {"cpu_s", base_cpu + probe_cpu + line_cpu},
+                      {"base_cpu_s", base_cpu},
+                      {"probe_cpu_s", probe_cpu},
+                      {"line_cpu_s", line_cpu},
+                      {"base_session_points", base.points.size()},
+                      {"cpu_per_point_s", base_cpu / static_cast<double>(base.points.size())},
+                      {"policy", {{"split_fraction", policy.split_fraction}, {"passes", policy.passes}, {"lines", policy.lines}}},
+                      {"passes", pass_list},
+                      {"worst_before", nlohmann::json::parse(model::judged_json(r.worst_before))},
+                      {"worst_after", nlohmann::json::parse(model::judged_json(r.worst_after))},
+                      {"misses", misses}};
   write_file_atomic(folder + "/session.json", j.dump(2) + "\n");
-  write_file_atomic(folder + "/caps.csv", model::caps_csv(o.kit, o.cell, s.caps));
-  write_file_atomic(folder + "/points.csv", model::points_csv(o.kit, o.cell, s.points));
-  std::cout << name << ": " << points << " points, " << caps << " pin capacitances, " << run.cpu_s << " s CPU ("
-            << run.setup_cpu_s << " s set-up)\n";
+  write_file_atomic(folder + "/refine.csv", passes);
+  write_file_atomic(folder + "/probes.csv", model::points_csv(o.kit, o.cell, r.probes));
+  write_file_atomic(folder + "/caps.csv", model::caps_csv(o.kit, o.cell, base.caps));
+  write_file_atomic(folder + "/points.csv", model::points_csv(o.kit, o.cell, r.points));
+  std::cout << name << ": grid " << r.grid.slews_s.size() << " x " << r.grid.loads_f.size() << ", " << r.points.size()
+            << " points (" << r.line_points << " on added lines), " << r.probes.size() << " off-grid probes; worst between points "
+            << g4_text(r.worst_before.fraction) << " of the bound before, " << g4_text(r.worst_after.fraction) << " after; "
+            << r.misses.size() << " tables over the bound; CPU " << base_cpu << " s base, " << probe_cpu << " s probes, "
+            << line_cpu << " s lines\n";
   return 0;
 }
 
@@ -152,7 +287,8 @@ liberty::OutTable out_table(const model::Table& t, const liberty::Header& h) {
 
 // One timing group per related pin and sense, as the kit writes them.
 liberty::OutCell out_cell(const model::CellModel& m, const model::CellPlan& plan, const liberty::Header& h, double x,
-                          double area, const std::vector<std::string>& comments) {
+                          double area, const std::vector<std::string>& comments,
+                          const std::set<std::pair<std::string, std::string>>& left_out) {
   liberty::OutCell c;
   c.name = m.full_name;
   c.area = area;
@@ -180,6 +316,7 @@ liberty::OutCell out_cell(const model::CellModel& m, const model::CellPlan& plan
         if (!seen) groups.push_back(key);
       }
       for (auto& [related, sense] : groups) {
+        if (left_out.count({related, sense})) continue;
         liberty::OutTiming t;
         t.related_pin = related;
         t.timing_sense = sense;
@@ -254,18 +391,38 @@ int library(const Options& o) {
                              "); pin capacitance is the fresh one.");
   }
 
+  auto rows = report::parse_pending(read_file(o.pending), o.pending);
+  std::string left_out_report;
+  int unlisted = 0;
   for (auto& cell : k.config.cells) {
     auto plan = model::plan_cell(k.config, o.kit, cell, k.library, k.header);
     std::string folder = o.input + "/" + cell;
     auto points = model::read_points_csv(folder + "/points.csv", o.kit, cell);
     auto caps = model::read_caps_csv(folder + "/caps.csv", o.kit, cell);
     auto m = model::build_model(plan, points, caps, spec);
+
+    // timing groups whose tables still miss between points after refinement
+    std::set<std::pair<std::string, std::string>> left_out;
+    std::string record = folder + "/session.json";
+    for (auto& miss : model::read_misses(read_file(record), record)) {
+      std::string key = model::between_points_key(o.kit, cell, miss);
+      left_out.insert({miss.related_pin, miss.sense});
+      left_out_report += "| " + cell + " | " + miss.related_pin + "->" + miss.pin + " " + miss.sense + " | " + miss.table +
+                         " | " + g4(miss.x) + " | " + ps(miss.slew_s) + " | " + g4(miss.load_f * 1e15) + " | " +
+                         g4(miss.error_pct()) + " | " + key + " |\n";
+      if (!rows.count(key)) {
+        std::cout << "FAIL " << key << ": " << miss.table << " misses by " << g4(miss.error_pct()) << "% at x = " << g4(miss.x)
+                  << ", slew " << ps(miss.slew_s) << " ps, load " << g4(miss.load_f * 1e15)
+                  << " fF; it is left out of the library and has no row in " << o.pending << "\n";
+        ++unlisted;
+      }
+    }
     double area = liberty::lef_size(lef_text, plan.full_name, kitc.lef).area_um2();
     auto fresh_net = read_netlist(o.netlists + "/" + cell + ".extracted.spice", plan.full_name);
 
     for (size_t a = 0; a < ages.size(); ++a) {
       double x = ages[a] == 0 ? 0.0 : spec.x(spec.output_alpha, spec.age_s(ages[a]));
-      libs[a].cells.push_back(out_cell(m, plan, k.header, x, area, {}));
+      libs[a].cells.push_back(out_cell(m, plan, k.header, x, area, {}, left_out));
       // The aged netlist that signoff simulates: the same transistors, aged by the same dvth.
       std::string corner_name = ages[a] == 0 ? corner : spec.aged_corner(corner, ages[a]);
       spice::Subckt net = fresh_net;
@@ -303,8 +460,13 @@ int library(const Options& o) {
     std::string corner_name = ages[a] == 0 ? corner : spec.aged_corner(corner, ages[a]);
     write_file_if_changed(o.out + "/lib/" + o.kit + "/" + corner_name + ".lib", liberty::write_liberty(libs[a]));
   }
+  if (!left_out_report.empty())
+    report += "\n## Left out of every library\n\nThese timing groups miss max(5%, 2 ps) between grid points after refinement "
+              "(husk session's check against direct ngspice runs) and are not written.\n\n"
+              "| cell | timing group | table | x | slew (ps) | load (fF) | error (%) | pending row |\n|---|---|---|---|---|---|---|---|\n" +
+              left_out_report;
   write_file_if_changed(o.out + "/reports/" + o.kit + "-ageing.md", report);
-  return 0;
+  return unlisted ? 1 : 0;
 }
 
 namespace {
@@ -439,15 +601,13 @@ int stress_sample(const Options& o) {
     if (a.related == o.related && a.out_edge == o.edge) arcs.push_back(a);
   if (arcs.size() != 1) fail(plan.full_name, "no single arc from " + o.related + " with output " + o.edge);
   d.arcs = arcs;
-  if (o.slew_index < 0 || o.slew_index >= static_cast<int>(d.slews_s.size()) || o.load_index < 0 ||
-      o.load_index >= static_cast<int>(d.loads_f.size()))
+  const auto& g = plan.grid;
+  if (o.slew_index < 0 || o.slew_index >= static_cast<int>(g.slews_s.size()) || o.load_index < 0 ||
+      o.load_index >= static_cast<int>(g.loads_f.size()))
     fail(plan.full_name, "slew or load index outside the grid");
-  d.slews_s = {d.slews_s[o.slew_index]};
-  d.loads_f = {d.loads_f[o.load_index]};
-  d.sub_slews = {0};
-  d.sub_loads = {0};
+  spice::DeckBlock one{{g.slews_s[o.slew_index]}, {g.loads_f[o.load_index]}};
   double age_s = spec.horizon_s;
-  d.stress = {{0, 0, 0, 0, true}, {1.0, age_s, spec.x(1.0, age_s), spec.dvth(1.0, age_s), false}};
+  d.stress = {{0, 0, 0, 0, {one}}, {1.0, age_s, spec.x(1.0, age_s), spec.dvth(1.0, age_s), {one}}};
   d.caps.clear();
   std::string deck_path = fs::absolute(o.out + "/sample.sp").string();
   write_file_atomic(deck_path, spice::build_arc_deck(d, read_file(o.deck_template), o.deck_template));

@@ -10,6 +10,10 @@ struct Options {
   std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
   std::string pending = "signoff/pending";
   int slew_index = 0, load_index = 0;
+  // base grid and refinement; the defaults are the product's, others serve measurements
+  int grid_slews = 8, grid_loads = 8;
+  double split_fraction = 0.5;
+  int refine_passes = 4, refine_lines = 8;
 };
 
 int extract(const Options& o);

@@ -36,12 +36,22 @@ int main(int argc, char** argv) {
   deck->add_option("--netlist", o.input, "the cell with V<dev>_nbti sources")->required();
   deck->add_option("--template", o.deck_template)->capture_default_str();
   deck->add_option("--out", o.out)->required();
+  deck->add_option("--grid-slews", o.grid_slews, "geometric slews of the base grid, before the extra top row")->capture_default_str();
+  deck->add_option("--grid-loads", o.grid_loads, "geometric loads of the base grid")->capture_default_str();
 
   auto* session = app.add_subcommand("session", "run a session deck in ngspice and keep its points");
   common(session);
   session->add_option("--kit", o.kit)->required();
   session->add_option("--cell", o.cell)->required();
-  session->add_option("--deck", o.input)->required();
+  session->add_option("--deck", o.input, "the base deck that husk deck wrote; the run folder is its folder")->required();
+  session->add_option("--spec", o.spec)->required();
+  session->add_option("--netlist", o.netlists, "the cell with V<dev>_nbti sources, as given to husk deck")->required();
+  session->add_option("--template", o.deck_template)->capture_default_str();
+  session->add_option("--grid-slews", o.grid_slews, "as given to husk deck")->capture_default_str();
+  session->add_option("--grid-loads", o.grid_loads, "as given to husk deck")->capture_default_str();
+  session->add_option("--split-fraction", o.split_fraction, "share of the bound past which a grid cell is split")->capture_default_str();
+  session->add_option("--passes", o.refine_passes, "checks of grid-cell centres, at most")->capture_default_str();
+  session->add_option("--lines", o.refine_lines, "grid lines added per cell, at most")->capture_default_str();
 
   auto* library = app.add_subcommand("library", "fresh and aged Liberty, aged netlists and the model store of a kit");
   common(library);
@@ -50,6 +60,7 @@ int main(int argc, char** argv) {
   library->add_option("--runs", o.input, "folder of the cells' session folders")->required();
   library->add_option("--netlists", o.netlists, "folder of the cells' extracted netlists")->required();
   library->add_option("--out", o.out, "writes lib/, netlists/, model/ and reports/ under it")->required();
+  library->add_option("--pending", o.pending, "rows for the timing groups left out")->capture_default_str();
 
   auto* vth = app.add_subcommand("vth-check", "second simulation: one aged pMOS's threshold shift against K alpha t^(1/4)");
   common(vth);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -66,6 +67,25 @@ const ArcEdgeModel& CellModel::arc(const std::string& related, const std::string
   fail(full_name, "no arc " + related + "->" + output + " " + out_edge + " " + sense);
 }
 
+Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points) {
+  std::set<double> slews, loads;
+  for (auto& p : points)
+    if (p.alpha == 0) {
+      slews.insert(p.slew_s);
+      loads.insert(p.load_f);
+    }
+  Grid g;
+  g.slews_s.assign(slews.begin(), slews.end());
+  g.loads_f.assign(loads.begin(), loads.end());
+
+  // every line of the base grid must be there; the refinement only adds lines
+  for (double s : plan.grid.slews_s)
+    if (!slews.count(s)) fail(plan.full_name, "the session has no slew row " + exact(s) + " s of the base grid");
+  for (double c : plan.grid.loads_f)
+    if (!loads.count(c)) fail(plan.full_name, "the session has no load column " + exact(c) + " F of the base grid");
+  return g;
+}
+
 CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
                       const std::vector<spice::PinCap>& caps, const stress::Spec& spec) {
   CellModel m;
@@ -73,16 +93,14 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
   m.cell = plan.cell;
   m.full_name = plan.full_name;
   m.output = plan.output;
-  m.grid = plan.grid;
-  const auto& g = plan.grid;
-  std::vector<double> sub_s, sub_c;
-  for (int i : g.sub_slews) sub_s.push_back(g.slews_s.at(i));
-  for (int j : g.sub_loads) sub_c.push_back(g.loads_f.at(j));
+  m.grid = grid_of_points(plan, points);
+  const auto& g = m.grid;
   auto stress = stress_points(spec);
 
   // Index the session's points by everything that names them.
   std::map<std::string, const spice::Point*> by_key;
   for (auto& p : points) by_key[p.key()] = &p;
+  size_t used = 0;
   auto find = [&](const ArcEdge& a, const spice::DeckStress& s, double slew, double load) -> const spice::Point& {
     spice::Point want;
     want.arc = a.arc.name();
@@ -96,6 +114,7 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
     want.load_f = load;
     auto it = by_key.find(want.key());
     if (it == by_key.end()) fail(plan.full_name, "the session has no point " + want.key());
+    ++used;
     return *it->second;
   };
 
@@ -118,32 +137,24 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
         st.fresh_delay.values(i, j) = p.delay_s;
         st.fresh_slew.values(i, j) = p.slew_out_s;
       }
+
+    // D itself, never a ratio: some fresh fall delays cross zero at slow inputs
     for (size_t k = 1; k < stress.size(); ++k) {
-      Table dd(sub_s, sub_c), ds(sub_s, sub_c);
-      for (size_t i = 0; i < sub_s.size(); ++i)
-        for (size_t j = 0; j < sub_c.size(); ++j) {
-          auto& p = find(a, stress[k], sub_s[i], sub_c[j]);
-          int fi = g.sub_slews[i], fj = g.sub_loads[j];
-          // D itself, never a ratio: some fresh fall delays cross zero at slow inputs.
-          dd.values(i, j) = p.delay_s - st.fresh_delay.values(fi, fj);
-          ds.values(i, j) = p.slew_out_s - st.fresh_slew.values(fi, fj);
+      Table dd(g.slews_s, g.loads_f), ds(g.slews_s, g.loads_f);
+      for (size_t i = 0; i < g.slews_s.size(); ++i)
+        for (size_t j = 0; j < g.loads_f.size(); ++j) {
+          auto& p = find(a, stress[k], g.slews_s[i], g.loads_f[j]);
+          dd.values(i, j) = p.delay_s - st.fresh_delay.values(i, j);
+          ds.values(i, j) = p.slew_out_s - st.fresh_slew.values(i, j);
         }
       st.xs.push_back(stress[k].x);
       st.aged_delay.push_back(dd);
       st.aged_slew.push_back(ds);
     }
-    // The grid's x are distinct and rising (0.24, 0.4, 0.6, 1.0); sort in case the grid changes.
-    std::vector<size_t> order(st.xs.size());
-    for (size_t k = 0; k < order.size(); ++k) order[k] = k;
-    std::sort(order.begin(), order.end(), [&](size_t u, size_t v) { return st.xs[u] < st.xs[v]; });
-    StateModel sorted = st;
-    for (size_t k = 0; k < order.size(); ++k) {
-      sorted.xs[k] = st.xs[order[k]];
-      sorted.aged_delay[k] = st.aged_delay[order[k]];
-      sorted.aged_slew[k] = st.aged_slew[order[k]];
-    }
-    edge->states.push_back(sorted);
+    edge->states.push_back(st);
   }
+  if (used != points.size())
+    fail(plan.full_name, std::to_string(points.size() - used) + " points of the session lie off the grid or belong to no arc");
   for (auto& c : caps) {
     auto& pair = m.pin_cap_f[c.pin];
     (c.in_edge == "rise" ? pair.first : pair.second) = c.cap_f;

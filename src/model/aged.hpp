@@ -1,8 +1,8 @@
 // The aged arc model (architecture, section 5): for a timing group, side state s, slew S, load C
 // and stress coordinate x,
 //   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ],
-// D measured on the sub-grid at the grid's x, kept signed, bilinear in (S, C) and a monotone
-// piecewise cubic in x through D(0) = 0. Uniform alpha: one stress group holds every pMOS.
+// D measured on the whole grid at the ageing grid's x, kept signed, bilinear in (S, C) and a
+// monotone piecewise cubic in x through D(0) = 0. Uniform alpha: one stress group holds every pMOS.
 #pragma once
 #include <map>
 #include <string>
@@ -19,7 +19,7 @@ struct StateModel {
   std::map<std::string, bool> side;
   Table fresh_delay, fresh_slew;            // full grid
   std::vector<double> xs;                   // the ageing grid's x, rising
-  std::vector<Table> aged_delay, aged_slew; // D on the sub-grid, one table per x
+  std::vector<Table> aged_delay, aged_slew; // D on the grid, one table per x
 
   double delay(double slew, double load, double x) const;
   double slew(double slew, double load, double x) const;
@@ -45,8 +45,12 @@ struct CellModel {
   const ArcEdgeModel& arc(const std::string& related, const std::string& out_edge, const std::string& sense) const;
 };
 
-// Builds the model from a session's points. A point the plan expects and the session lacks, or a
-// point of another grid, throws naming the arc, state and point.
+// The grid of a session's points: every slew and load of its fresh points. A line of the plan's
+// base grid that is missing throws.
+Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points);
+
+// Builds the model from a session's points, on the grid they hold. A point the plan expects and
+// the session lacks, or a point off that grid, throws naming the arc, state and point.
 CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
                       const std::vector<spice::PinCap>& caps, const stress::Spec& spec);
 

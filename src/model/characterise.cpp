@@ -1,12 +1,14 @@
 #include "model/characterise.hpp"
 
 #include <cmath>
+#include <algorithm>
 #include <cstdio>
 #include <set>
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "model/refine.hpp"
 
 namespace husk::model {
 
@@ -18,15 +20,13 @@ std::string need_string(const toml::table& t, const std::string& key, const std:
   return *v;
 }
 
-// Four significant digits, so the Liberty indices read as a person would write them; the
-// rounded value is the one simulated.
+}  // namespace
+
 double round4(double v) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.4g", v);
   return std::stod(buffer);
 }
-
-}  // namespace
 
 const KitConfig& CellsConfig::kit(const std::string& name) const {
   auto it = kits.find(name);
@@ -79,18 +79,21 @@ CellsConfig read_cells_config(const std::string& path) {
   return c;
 }
 
-Grid fresh_grid(double max_capacitance_f) {
+Grid fresh_grid(double max_capacitance_f, int slews, int loads) {
   const double slew_lo = 5e-12, slew_hi = 1.5e-9, load_lo = 0.5e-15;
   if (!(max_capacitance_f > 2 * load_lo)) fail("grid", "max_capacitance " + exact(max_capacitance_f) + " F is too small");
+  if (slews < 3 || loads < 2) fail("grid", "a base grid needs at least 3 slews and 2 loads");
   Grid g;
-  for (int k = 0; k < 8; ++k) g.slews_s.push_back(round4(slew_lo * std::pow(slew_hi / slew_lo, k / 7.0)));
+  for (int k = 0; k < slews; ++k) g.slews_s.push_back(round4(slew_lo * std::pow(slew_hi / slew_lo, k / double(slews - 1))));
   g.slews_s.back() = slew_hi;
-  // The extra row in the top interval: the between-points check failed there with 8 rows.
-  g.slews_s.insert(g.slews_s.end() - 1, round4(std::sqrt(g.slews_s[6] * g.slews_s[7])));
-  for (int k = 0; k < 8; ++k) g.loads_f.push_back(round4(load_lo * std::pow(max_capacitance_f / load_lo, k / 7.0)));
+
+  // extra row in the top interval
+  const size_t top = g.slews_s.size() - 1;
+  g.slews_s.insert(g.slews_s.end() - 1, round4(std::sqrt(g.slews_s[top - 1] * g.slews_s[top])));
+
+  for (int k = 0; k < loads; ++k)
+    g.loads_f.push_back(round4(load_lo * std::pow(max_capacitance_f / load_lo, k / double(loads - 1))));
   g.loads_f.back() = max_capacitance_f;
-  for (int i = 0; i < static_cast<int>(g.slews_s.size()); ++i) g.sub_slews.push_back(i);
-  for (int j = 0; j < static_cast<int>(g.loads_f.size()); ++j) g.sub_loads.push_back(j);
   return g;
 }
 
@@ -126,11 +129,12 @@ CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std:
 
 std::vector<spice::DeckStress> stress_points(const stress::Spec& spec) {
   std::vector<spice::DeckStress> points;
-  points.push_back({0, 0, 0, 0, true});
+  points.push_back({0, 0, 0, 0, {}});
   for (auto& g : stress::ageing_grid()) {
     double age_s = spec.age_s(g.age_h);
-    points.push_back({g.alpha, age_s, spec.x(g.alpha, age_s), spec.dvth(g.alpha, age_s), false});
+    points.push_back({g.alpha, age_s, spec.x(g.alpha, age_s), spec.dvth(g.alpha, age_s), {}});
   }
+  std::stable_sort(points.begin() + 1, points.end(), [](const spice::DeckStress& a, const spice::DeckStress& b) { return a.x < b.x; });
   return points;
 }
 
@@ -196,10 +200,6 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   d.inputs = plan.kit_cell.inputs();
   d.output = plan.output;
   d.nbti_sources = nbti_sources;
-  d.slews_s = plan.grid.slews_s;
-  d.loads_f = plan.grid.loads_f;
-  d.sub_slews = plan.grid.sub_slews;
-  d.sub_loads = plan.grid.sub_loads;
   // Expected output time: the kit's max_capacitance is where the output slew reaches
   // default_max_transition, so the slew scales about as load / max_capacitance.
   d.window_base_s = 80e-12;
@@ -217,6 +217,11 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
     d.arcs.push_back(da);
   }
   d.stress = stress_points(spec);
+  for (auto& s : d.stress) s.blocks = {{plan.grid.slews_s, plan.grid.loads_f}};
+
+  // first check of the refinement: the grid cells' centres, fresh and at the largest x
+  d.stress.front().blocks.push_back(centres_block(plan.grid));
+  d.stress.back().blocks.push_back(centres_block(plan.grid));
   // Pin capacitance in the first side state that sensitises the pin, at a middle slew and the
   // smallest load: charge over swing, rise and fall.
   std::set<std::string> done;
@@ -224,8 +229,11 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
     if (!done.insert(a.arc.related_pin).second) continue;
     for (std::string edge : {"rise", "fall"}) d.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
   }
-  d.cap_slew_s = plan.grid.slews_s[4];
-  d.cap_load_f = plan.grid.loads_f[0];
+  // The 9 x 8 grid's middle slew and least load, whatever the base grid, so that a denser grid
+  // leaves the pin capacitance as it is.
+  auto standard = fresh_grid(plan.max_capacitance_f);
+  d.cap_slew_s = standard.slews_s[4];
+  d.cap_load_f = standard.loads_f[0];
   return d;
 }
 

@@ -26,16 +26,20 @@ struct CellsConfig {
 };
 CellsConfig read_cells_config(const std::string& path);
 
-// Fresh tables 9 x 8: slews 5 ps to 1.5 ns, geometric, with one extra row in the top interval;
-// loads 0.5 fF to the cell's max_capacitance, geometric. Aged deltas are simulated on the whole
-// grid: the plan's 4 x 4 sub-grid (slews 0, 3, 6, 8; loads 0, 2, 5, 7) missed signoff's aged
-// check on sky130hd nand2_1 rise transition by up to 14% at CI's stress K (the first signoff run
-// of this stage), so it does not meet its own condition (error at most 0.2 of the bound).
+// The base grid of a cell's tables: slews 5 ps to 1.5 ns, geometric over `slews` points with one
+// extra row in the top interval; loads 0.5 fF to the cell's max_capacitance, geometric over
+// `loads` points. 8 and 8 give the 9 x 8 grid; the refinement adds lines where the bound between
+// points needs them. Aged deltas run on the whole grid: the 4 x 4 sub-grid (slews 0, 3, 6, 8;
+// loads 0, 2, 5, 7) missed signoff's aged check on sky130hd nand2_1 rise transition by up to 14%
+// at CI's stress K, above its own condition (error at most 0.2 of the bound).
 struct Grid {
   std::vector<double> slews_s, loads_f;
-  std::vector<int> sub_slews, sub_loads;  // indices of the aged grid
 };
-Grid fresh_grid(double max_capacitance_f);
+Grid fresh_grid(double max_capacitance_f, int slews = 8, int loads = 8);
+
+// Four significant digits, so the Liberty indices read as written by hand; the rounded value is
+// the one simulated.
+double round4(double v);
 
 // An arc and one output edge: the unit a session runs and a timing group's table holds.
 struct ArcEdge {
@@ -58,7 +62,8 @@ struct CellPlan {
 CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std::string& cell, const liberty::Group& library,
                    const liberty::Header& header);
 
-// The stress points of a session: x = 0 on the whole grid, then the ageing grid on the sub-grid.
+// The stress points of a session: x = 0 (fresh), then the ageing grid, x rising. Blocks are
+// left empty for the caller.
 std::vector<spice::DeckStress> stress_points(const stress::Spec& spec);
 
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,

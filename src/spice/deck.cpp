@@ -47,15 +47,34 @@ std::map<std::string, std::string> sections(const std::string& text, const std::
     out[current] += line + "\n";
   }
   for (auto& [name, body] : out) body = trim(body) + "\n";
-  for (auto need : {"deck", "arc", "stress", "cap"})
+  for (auto need : {"deck", "arc", "stress", "block", "cap"})
     if (!out.count(need)) fail(where, std::string("no section *@") + need);
   return out;
 }
 
 size_t DeckPlan::expected_points() const {
   size_t n = 0;
-  for (auto& s : stress) n += s.full_grid ? slews_s.size() * loads_f.size() : sub_slews.size() * sub_loads.size();
+  for (auto& s : stress)
+    for (auto& b : s.blocks) n += b.slews_s.size() * b.loads_f.size();
   return n * arcs.size();
+}
+
+std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points) {
+  // rows of loads by slew, each sorted and without repeats
+  std::map<double, std::set<double>> rows;
+  for (auto& [slew, load] : points) rows[slew].insert(load);
+
+  // merge slews with equal rows
+  std::map<std::set<double>, std::vector<double>> by_row;
+  std::vector<std::set<double>> order;
+  for (auto& [slew, loads] : rows) {
+    auto& slews = by_row[loads];
+    if (slews.empty()) order.push_back(loads);
+    slews.push_back(slew);
+  }
+  std::vector<DeckBlock> blocks;
+  for (auto& loads : order) blocks.push_back({by_row.at(loads), std::vector<double>(loads.begin(), loads.end())});
+  return blocks;
 }
 
 namespace {
@@ -93,10 +112,6 @@ std::string build_arc_deck(const DeckPlan& p, const std::string& template_text, 
   if (p.arcs.empty()) fail(template_name, p.cell + ": no arc to run");
   if (p.nbti_sources.empty()) fail(template_name, p.cell + ": no V<dev>_nbti source to alter");
 
-  std::vector<double> sub_slews, sub_loads;
-  for (int i : p.sub_slews) sub_slews.push_back(p.slews_s.at(i));
-  for (int j : p.sub_loads) sub_loads.push_back(p.loads_f.at(j));
-
   std::string arcs;
   for (auto& a : p.arcs) {
     bool out_rise = a.out_edge == "rise", in_rise = a.in_edge == "rise";
@@ -104,41 +119,53 @@ std::string build_arc_deck(const DeckPlan& p, const std::string& template_text, 
     double v_hi = p.vdd * (out_rise ? p.slew_hi_pct_rise : p.slew_hi_pct_fall) / 100;
     std::string stress;
     for (auto& s : p.stress) {
+      if (s.blocks.empty()) fail(template_name, p.cell + ": a stress point with no slew and load to run");
       std::string alters;
       for (auto& src : p.nbti_sources) alters += "alter @v.xdut." + lower(src) + "[dc] = " + short_text(s.dvth) + "\n";
+
       // Windows from the expected delay, aged delay included: a weaker pMOS is slower.
       double aged = 1 + 4 * s.dvth / p.vdd;
-      std::map<std::string, std::string> v = {
-          {"alpha", exact(s.alpha)},
-          {"age_s", exact(s.age_s)},
-          {"x", short_text(s.x)},
-          {"dvth", short_text(s.dvth)},
-          {"dvth_alters", trim(alters)},
-          {"slews", list(s.full_grid ? p.slews_s : sub_slews)},
-          {"loads", list(s.full_grid ? p.loads_f : sub_loads)},
-          {"ramp_per_slew", exact(in_rise ? p.ramp_per_slew_rise : p.ramp_per_slew_fall)},
-          {"t0", exact(p.t0_s)},
-          {"related", lower(a.related)},
-          {"v_from", exact(in_rise ? 0.0 : p.vdd)},
-          {"v_to", exact(in_rise ? p.vdd : 0.0)},
-          {"w0", exact(p.window_base_s * aged)},
-          {"w_per_farad", exact(p.window_per_farad * aged)},
-          {"output", lower(p.output)},
-          {"past", out_rise ? ">" : "<"},
-          {"v_far", exact(out_rise ? v_hi : v_lo)},
-          {"vin_th", exact(p.vdd * (in_rise ? p.vin_pct_rise : p.vin_pct_fall) / 100)},
-          {"in_edge", a.in_edge},
-          {"vout_th", exact(p.vdd * (out_rise ? p.vout_pct_rise : p.vout_pct_fall) / 100)},
-          {"out_edge", a.out_edge},
-          {"v_slew_from", exact(out_rise ? v_lo : v_hi)},
-          {"v_slew_to", exact(out_rise ? v_hi : v_lo)},
-          {"derate", exact(p.derate)},
-          {"arc", a.arc},
-          {"sense", a.sense},
-          {"state", a.state},
-          {"group", p.group},
-      };
-      stress += fill(parts.at("stress"), v, template_name + " *@stress") + "\n";
+      std::string blocks;
+      for (auto& b : s.blocks) {
+        if (b.slews_s.empty() || b.loads_f.empty()) fail(template_name, p.cell + ": an empty block of slews and loads");
+        std::map<std::string, std::string> v = {
+            {"alpha", exact(s.alpha)},
+            {"age_s", exact(s.age_s)},
+            {"slews", list(b.slews_s)},
+            {"loads", list(b.loads_f)},
+            {"ramp_per_slew", exact(in_rise ? p.ramp_per_slew_rise : p.ramp_per_slew_fall)},
+            {"t0", exact(p.t0_s)},
+            {"related", lower(a.related)},
+            {"v_from", exact(in_rise ? 0.0 : p.vdd)},
+            {"v_to", exact(in_rise ? p.vdd : 0.0)},
+            {"w0", exact(p.window_base_s * aged)},
+            {"w_per_farad", exact(p.window_per_farad * aged)},
+            {"output", lower(p.output)},
+            {"past", out_rise ? ">" : "<"},
+            {"v_far", exact(out_rise ? v_hi : v_lo)},
+            {"vin_th", exact(p.vdd * (in_rise ? p.vin_pct_rise : p.vin_pct_fall) / 100)},
+            {"in_edge", a.in_edge},
+            {"vout_th", exact(p.vdd * (out_rise ? p.vout_pct_rise : p.vout_pct_fall) / 100)},
+            {"out_edge", a.out_edge},
+            {"v_slew_from", exact(out_rise ? v_lo : v_hi)},
+            {"v_slew_to", exact(out_rise ? v_hi : v_lo)},
+            {"derate", exact(p.derate)},
+            {"arc", a.arc},
+            {"sense", a.sense},
+            {"state", a.state},
+            {"group", p.group},
+        };
+        blocks += fill(parts.at("block"), v, template_name + " *@block") + "\n";
+      }
+      stress += fill(parts.at("stress"),
+                     {{"alpha", exact(s.alpha)},
+                      {"age_s", exact(s.age_s)},
+                      {"x", short_text(s.x)},
+                      {"dvth", short_text(s.dvth)},
+                      {"dvth_alters", trim(alters)},
+                      {"blocks", trim(blocks)}},
+                     template_name + " *@stress") +
+                "\n";
     }
     arcs += fill(parts.at("arc"),
                  {{"arc", a.arc},

@@ -23,10 +23,19 @@ struct DeckArc {
   std::map<std::string, bool> side;  // side input values
 };
 
+// A product of slews and loads that one pair of foreach loops runs.
+struct DeckBlock {
+  std::vector<double> slews_s, loads_f;
+};
+
 struct DeckStress {
   double alpha = 0, age_s = 0, x = 0, dvth = 0;
-  bool full_grid = false;  // the fresh point runs the whole grid, aged ones the sub-grid
+  std::vector<DeckBlock> blocks;
 };
+
+// Groups a set of (slew, load) points into products: one row of loads per slew, and slews whose
+// rows are equal share a block. A whole grid is one block.
+std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points);
 
 struct DeckCap {
   std::string pin, in_edge, state;
@@ -46,8 +55,6 @@ struct DeckPlan {
   std::string output;
   std::vector<std::string> nbti_sources; // V<dev>_nbti names inside the cell
   std::string group = "all";             // stress group: uniform alpha, every pMOS in one group
-  std::vector<double> slews_s, loads_f;  // the full grid
-  std::vector<int> sub_slews, sub_loads; // indices of the aged sub-grid
   double window_base_s = 0, window_per_farad = 0;  // expected output time, fresh
   double t0_s = 10e-12;                  // inputs settle before the ramp
   std::vector<DeckArc> arcs;

@@ -15,6 +15,7 @@
 #include "model/characterise.hpp"
 #include "model/store.hpp"
 #include "stress/spec.hpp"
+#include "support.hpp"
 
 using husk::model::ArcEdge;
 using husk::model::ArcEdgeModel;
@@ -39,7 +40,7 @@ husk::stress::Spec ci_spec() {
 }
 
 // An o21ai-like cell of a made-up kit: A1->Y in one side state and B1->Y in two of its three,
-// each with output rise (pMOS pull-up) and fall. 3 slews x 2 loads, sub-grid {0, 2} x {0, 1}.
+// each with output rise (pMOS pull-up) and fall. 3 slews x 2 loads.
 CellPlan synthetic_plan() {
   CellPlan p;
   p.kit = "nokit";
@@ -55,8 +56,6 @@ CellPlan synthetic_plan() {
   }
   p.grid.slews_s = {20 * ps, 200 * ps, 1500 * ps};
   p.grid.loads_f = {1e-15, 8e-15};
-  p.grid.sub_slews = {0, 2};
-  p.grid.sub_loads = {0, 1};
   p.max_capacitance_f = 8e-15;
   auto arc = [](const std::string& related, std::map<std::string, bool> side) {
     husk::model::Arc a;
@@ -116,15 +115,8 @@ std::vector<Point> synthetic_points(const CellPlan& plan, const husk::stress::Sp
   const auto& g = plan.grid;
   for (size_t n = 0; n < plan.arcs.size(); ++n)
     for (size_t k = 0; k < stress.size(); ++k) {
-      std::vector<size_t> is, js;
       for (size_t i = 0; i < g.slews_s.size(); ++i)
-        if (stress[k].full_grid || std::find(g.sub_slews.begin(), g.sub_slews.end(), int(i)) != g.sub_slews.end())
-          is.push_back(i);
-      for (size_t j = 0; j < g.loads_f.size(); ++j)
-        if (stress[k].full_grid || std::find(g.sub_loads.begin(), g.sub_loads.end(), int(j)) != g.sub_loads.end())
-          js.push_back(j);
-      for (size_t i : is)
-        for (size_t j : js) {
+        for (size_t j = 0; j < g.loads_f.size(); ++j) {
           Point p;
           const auto& a = plan.arcs[n];
           p.arc = a.arc.name();
@@ -205,15 +197,15 @@ TEST(Aged, AlphaZeroIsFreshBitForBit) {
     }
 }
 
-TEST(Aged, GridXIsFreshPlusDeltaAtSubGrid) {
+TEST(Aged, GridXIsFreshPlusDeltaAtGridPoints) {
   Built b;
   const double x = b.stress[2].x;  // 0.4
   const auto& g = b.plan.grid;
   for (size_t n = 0; n < b.plan.arcs.size(); ++n) {
     const auto& a = b.plan.arcs[n];
     const auto& st = b.model.arc(a.arc.related_pin, a.out_edge, "negative_unate").states[state_of(n)];
-    for (int i : g.sub_slews)
-      for (int j : g.sub_loads) {
+    for (size_t i = 0; i < g.slews_s.size(); ++i)
+      for (size_t j = 0; j < g.loads_f.size(); ++j) {
         // D as measured: the aged point less the fresh one.
         double d = delay_at(n, 2, i, j) - fresh_delay(n, i, j);
         double s = slew_at(n, 2, i, j) - fresh_slew(n, i, j);
@@ -223,12 +215,12 @@ TEST(Aged, GridXIsFreshPlusDeltaAtSubGrid) {
   }
 }
 
-TEST(Aged, DeltaIsBilinearBetweenSubGridPoints) {
+TEST(Aged, DeltaIsBilinearBetweenGridPoints) {
   Built b;
   const double x = b.stress[2].x;
   const auto& g = b.plan.grid;
   const auto& st = b.model.arc("A1", "rise", "negative_unate").states[0];
-  // One point in each slew interval of the full grid, the second one the last; off the grid in load.
+  // One point in each slew interval, the second one the last; off the grid in load.
   for (double slew : {110 * ps, 900 * ps}) {
     const double load = 3e-15;
     const size_t i = slew < g.slews_s[1] ? 0 : 1;
@@ -236,9 +228,7 @@ TEST(Aged, DeltaIsBilinearBetweenSubGridPoints) {
     double u = (load - g.loads_f[0]) / (g.loads_f[1] - g.loads_f[0]);
     double fresh = bilinear(fresh_delay(0, i, 0), fresh_delay(0, i + 1, 0), fresh_delay(0, i, 1),
                             fresh_delay(0, i + 1, 1), t, u);
-    // D on the sub-grid: slews 0 and 2 of the full grid.
-    double ts = (slew - g.slews_s[0]) / (g.slews_s[2] - g.slews_s[0]);
-    double d = bilinear(delta(0, 2, 0, 0), delta(0, 2, 2, 0), delta(0, 2, 0, 1), delta(0, 2, 2, 1), ts, u);
+    double d = bilinear(delta(0, 2, i, 0), delta(0, 2, i + 1, 0), delta(0, 2, i, 1), delta(0, 2, i + 1, 1), t, u);
     EXPECT_NEAR(st.delay(slew, load, x), fresh + d, 1e-9 * ps) << slew;
     // D alone, apart from the fresh table.
     EXPECT_NEAR(st.delay(slew, load, x) - st.delay(slew, load, 0), d, 1e-9 * ps) << slew;
@@ -255,12 +245,12 @@ TEST(Aged, TimingGroupTakesSlowestStateAndItsTransition) {
     edge.tables(x, delay, slew);
     ASSERT_EQ(delay.index_1, g.slews_s);
     ASSERT_EQ(delay.index_2, g.loads_f);
-    for (int i : g.sub_slews)
-      for (int j : g.sub_loads) {
+    for (size_t i = 0; i < g.slews_s.size(); ++i)
+      for (size_t j = 0; j < g.loads_f.size(); ++j) {
         // ArcEdge 2 is state 0, 4 is state 1, both output rise.
         double d0 = delay_at(2, k, i, j), d1 = delay_at(4, k, i, j);
         double s0 = slew_at(2, k, i, j), s1 = slew_at(4, k, i, j);
-        // The data are made so: state 1 slower at slew index 0, state 0 at index 2.
+        // The data are made so: state 1 slower at slew index 0, state 0 at the others.
         ASSERT_EQ(d1 > d0, i == 0);
         ASSERT_EQ(s1 < s0, i == 0);
         EXPECT_NEAR(delay.values(i, j), std::max(d0, d1), 1e-9 * ps) << k << " " << i << " " << j;
@@ -296,7 +286,7 @@ TEST(Aged, MissingPointFailsNamingIt) {
   auto plan = synthetic_plan();
   auto spec = ci_spec();
   auto points = synthetic_points(plan, spec);
-  // B1->Y state 1, output rise, alpha 1 at 0.1296 H, last sub-grid slew and load.
+  // B1->Y state 1, output rise, alpha 1 at 0.1296 H, last slew and load.
   auto it = std::find_if(points.begin(), points.end(), [&](const Point& p) {
     return p.arc == "B1->Y" && p.state == "A1=1&A2=0" && p.out_edge == "rise" && p.alpha == 1.0 &&
            p.age_s < spec.horizon_s && p.slew_s == 1500 * ps && p.load_f == 8e-15;
@@ -323,6 +313,43 @@ TEST(Aged, XBeyondOneFails) {
   EXPECT_THROW(edge.worst_delay(110 * ps, 3e-15, -1e-9), husk::Error);
   Table delay, slew;
   EXPECT_THROW(edge.tables(1.0 + 1e-9, delay, slew), husk::Error);
+}
+
+TEST(Aged, RefinedGridIsReadFromThePoints) {
+  auto plan = synthetic_plan();
+  auto spec = ci_spec();
+  // the session ran an added slew row at 600 ps
+  auto refined = plan;
+  refined.grid.slews_s = {20 * ps, 200 * ps, 600 * ps, 1500 * ps};
+  auto points = synthetic_points(refined, spec);
+  auto m = build_model(plan, points, synthetic_caps(), spec);
+  EXPECT_EQ(m.grid.slews_s, refined.grid.slews_s);
+  EXPECT_EQ(m.grid.loads_f, plan.grid.loads_f);
+  Table delay, slew;
+  m.arc("A1", "rise", "negative_unate").tables(0, delay, slew);
+  EXPECT_EQ(delay.index_1.size(), 4u);
+  EXPECT_EQ(delay.values(2, 1), fresh_delay(0, 2, 1));
+}
+
+TEST(Aged, MissingBaseLineFails) {
+  auto plan = synthetic_plan();
+  auto spec = ci_spec();
+  auto thinner = plan;
+  thinner.grid.slews_s = {20 * ps, 1500 * ps};
+  auto m = husk_test::error_of([&] { build_model(plan, synthetic_points(thinner, spec), synthetic_caps(), spec); });
+  EXPECT_NE(m.find("no slew row 2e-10"), std::string::npos) << m;
+}
+
+TEST(Aged, PointOffTheGridFails) {
+  auto plan = synthetic_plan();
+  auto spec = ci_spec();
+  auto points = synthetic_points(plan, spec);
+  // an aged point at a load that no fresh point has
+  auto stray = points.back();
+  stray.load_f = 5e-15;
+  points.push_back(stray);
+  auto m = husk_test::error_of([&] { build_model(plan, points, synthetic_caps(), spec); });
+  EXPECT_NE(m.find("off the grid"), std::string::npos) << m;
 }
 
 // ---- store ----

@@ -25,8 +25,8 @@ size_t count(const std::string& text, const std::string& what) {
 
 bool has(const std::string& text, const std::string& what) { return text.find(what) != std::string::npos; }
 
-// One arc A->Y, input fall and output rise; a fresh point on the 3x2 grid and one aged point on
-// its 2x2 sub-grid; one pin capacitance.
+// One arc A->Y, input fall and output rise; a fresh point on a 3x2 grid and one aged point on a
+// 2x2 block; one pin capacitance.
 DeckPlan small_plan() {
   DeckPlan p;
   p.cell = "nokit__inv_1";
@@ -49,10 +49,6 @@ DeckPlan small_plan() {
   p.inputs = {"A"};
   p.output = "Y";
   p.nbti_sources = {"VX1_nbti"};
-  p.slews_s = {1e-11, 1e-10, 1e-9};
-  p.loads_f = {1e-15, 5e-15};
-  p.sub_slews = {0, 2};
-  p.sub_loads = {0, 1};
   p.window_base_s = 80e-12;
   p.window_per_farad = 1e3;
   husk::spice::DeckArc a;
@@ -64,7 +60,8 @@ DeckPlan small_plan() {
   a.sense = "negative_unate";
   a.state = "-";
   p.arcs = {a};
-  p.stress = {{0, 0, 0, 0, true}, {1, 315576000, 1, 0.0321, false}};
+  p.stress = {{0, 0, 0, 0, {{{1e-11, 1e-10, 1e-9}, {1e-15, 5e-15}}}},
+              {1, 315576000, 1, 0.0321, {{{1e-11, 1e-9}, {1e-15, 5e-15}}}}};
   p.caps = {{"A", "rise", "-", {}}};
   p.cap_slew_s = 1e-10;
   p.cap_load_f = 1e-15;
@@ -111,17 +108,17 @@ TEST(Deck, FillValueWithoutPlaceholderFails) {
 
 TEST(Deck, SectionsOfTheTemplate) {
   auto parts = sections(arc_template(), "arc.sp");
-  EXPECT_EQ(parts.size(), 4u);
-  for (auto name : {"deck", "arc", "stress", "cap"}) EXPECT_EQ(parts.count(name), 1u) << name;
+  EXPECT_EQ(parts.size(), 5u);
+  for (auto name : {"deck", "arc", "stress", "block", "cap"}) EXPECT_EQ(parts.count(name), 1u) << name;
   EXPECT_TRUE(has(parts.at("deck"), ".control"));
-  EXPECT_TRUE(has(parts.at("stress"), "meas tran delay"));
+  EXPECT_TRUE(has(parts.at("block"), "meas tran delay"));
   EXPECT_TRUE(has(parts.at("cap"), "meas tran charge"));
   EXPECT_FALSE(has(parts.at("deck"), "*@"));
 }
 
 TEST(Deck, SectionsMissingOneFails) {
   const auto text = arc_template();
-  for (std::string name : {"arc", "stress", "cap"}) {
+  for (std::string name : {"arc", "stress", "block", "cap"}) {
     auto cut = text;
     auto at = cut.find("*@" + name + ":");
     ASSERT_NE(at, std::string::npos) << name;
@@ -148,7 +145,7 @@ TEST(Deck, BuildArcDeck) {
   EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0\n")) << deck;
   EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0.0321\n")) << deck;
 
-  // Fresh point on the whole grid, aged point on the sub-grid.
+  // Fresh point on the whole grid, aged point on its own block.
   EXPECT_TRUE(has(deck, "foreach slew 1e-11 1e-10 1e-09\n")) << deck;
   EXPECT_TRUE(has(deck, "foreach slew 1e-11 1e-09\n")) << deck;
   EXPECT_EQ(count(deck, "foreach load 1e-15 5e-15\n"), 2u) << deck;
@@ -181,4 +178,33 @@ TEST(Deck, BuildArcDeckOutputFall) {
   EXPECT_EQ(count(deck, "meas tran tslew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1\n"), 2u) << deck;
   EXPECT_EQ(count(deck, "if vend < 0.36\n"), 2u) << deck;
   EXPECT_EQ(deck.find('{'), std::string::npos) << deck;
+}
+
+TEST(Deck, BlocksOfAPointSet) {
+  using husk::spice::blocks_of;
+  // a whole grid is one block
+  auto whole = blocks_of({{1, 10}, {1, 20}, {2, 10}, {2, 20}});
+  ASSERT_EQ(whole.size(), 1u);
+  EXPECT_EQ(whole[0].slews_s, (std::vector<double>{1, 2}));
+  EXPECT_EQ(whole[0].loads_f, (std::vector<double>{10, 20}));
+
+  // rows that differ make blocks of their own; repeats are dropped
+  auto rows = blocks_of({{3, 30}, {1, 10}, {2, 10}, {1, 10}, {3, 40}});
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].slews_s, (std::vector<double>{1, 2}));
+  EXPECT_EQ(rows[0].loads_f, (std::vector<double>{10}));
+  EXPECT_EQ(rows[1].slews_s, (std::vector<double>{3}));
+  EXPECT_EQ(rows[1].loads_f, (std::vector<double>{30, 40}));
+  EXPECT_TRUE(blocks_of({}).empty());
+}
+
+TEST(Deck, StressPointWithoutBlockFails) {
+  auto p = small_plan();
+  p.stress[1].blocks.clear();
+  try {
+    build_arc_deck(p, arc_template(), "decks/arc.sp");
+    ADD_FAILURE() << "a stress point with nothing to run was accepted";
+  } catch (const husk::Error& e) {
+    EXPECT_TRUE(has(e.what(), "no slew and load")) << e.what();
+  }
 }
