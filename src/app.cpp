@@ -224,7 +224,7 @@ int library(const Options& o) {
   std::string run_words = "husk library --kit " + o.kit + " --spec " + o.spec;
 
   std::vector<double> ages{0};
-  for (double a : spec.ages_h) ages.push_back(a);
+  for (double a : spec.ages_of_horizon) ages.push_back(a);
   std::vector<liberty::OutLibrary> libs(ages.size());
   std::string report = "# Ageing of " + o.kit + " at " + spec.name + "\n\nWritten by `" + run_words +
                        "` from the ngspice sessions in " + o.input + ". dVth_H = " + exact(spec.dvth_horizon_v() * 1e3) +
@@ -578,7 +578,7 @@ int stress_check(const Options& o) {
   auto rows = pending_rows(o.pending);
   const auto& corner = k.header.nominal().name;
   std::map<std::string, double> aged;  // aged corner: x
-  for (double a : spec.ages_h) aged[spec.aged_corner(corner, a)] = spec.x(spec.output_alpha, spec.age_s(a));
+  for (double a : spec.ages_of_horizon) aged[spec.aged_corner(corner, a)] = spec.x(spec.output_alpha, spec.age_s(a));
   nlohmann::json report;
   try {
     report = nlohmann::json::parse(read_file(o.input));

@@ -15,7 +15,7 @@ struct Spec {
   double temperature_c = 0;      // stress temperature, recorded; enters through K only
   double horizon_s = 0;          // H
   double k_v_per_s_quarter = 0;  // K
-  std::vector<double> ages_h;    // output ages as fractions of H
+  std::vector<double> ages_of_horizon;  // output ages t/H
   double output_alpha = 0;       // uniform alpha of the aged Liberty files
 
   double dvth_horizon_v() const;                 // K * H^(1/4): alpha = 1 at the horizon

@@ -27,12 +27,15 @@ Spec parse_spec(const std::string& text, const std::string& source) {
   } catch (const toml::parse_error& e) {
     fail(source + ":" + std::to_string(e.source().begin.line), std::string(e.description()));
   }
-  static const std::set<std::string> known = {"name",         "supply_v",       "temperature_c",
-                                              "horizon_years", "ages_h",         "output_alpha",
+  static const std::set<std::string> known = {"name",           "supply_v",         "temperature_c",
+                                              "horizon_years",  "ages_of_horizon",  "output_alpha",
                                               "dvth_horizon_v", "k_v_per_s_quarter"};
   for (auto&& [key, value] : t) {
     (void)value;
-    if (!known.count(std::string(key.str()))) fail(source, "unknown key " + std::string(key.str()));
+    std::string word(key.str());
+    // Name the new key for the old ages_h, whose fractions of H read as hours
+    if (word == "ages_h") fail(source, "ages_h is now ages_of_horizon (output ages as fractions t/H of the horizon)");
+    if (!known.count(word)) fail(source, "unknown key " + word);
   }
   Spec s;
   s.source = source;
@@ -46,12 +49,12 @@ Spec parse_spec(const std::string& text, const std::string& source) {
   s.horizon_s = years * seconds_per_year;
   s.output_alpha = need_number(t, "output_alpha", source);
   if (!(s.output_alpha > 0 && s.output_alpha <= 1)) fail(source, "output_alpha must be in (0, 1]");
-  auto* ages = t["ages_h"].as_array();
-  if (!ages || ages->empty()) fail(source, "ages_h must be a list of fractions of the horizon");
+  auto* ages = t["ages_of_horizon"].as_array();
+  if (!ages || ages->empty()) fail(source, "ages_of_horizon must be a list of fractions t/H of the horizon");
   for (auto& a : *ages) {
     auto v = a.value<double>();
-    if (!v || !(*v > 0 && *v <= 1)) fail(source, "each of ages_h must be in (0, 1]");
-    s.ages_h.push_back(*v);
+    if (!v || !(*v > 0 && *v <= 1)) fail(source, "each of ages_of_horizon must be in (0, 1]");
+    s.ages_of_horizon.push_back(*v);
   }
   bool by_shift = static_cast<bool>(t["dvth_horizon_v"]);
   bool by_k = static_cast<bool>(t["k_v_per_s_quarter"]);

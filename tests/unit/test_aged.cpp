@@ -34,7 +34,7 @@ constexpr double ps = 1e-12;
 // The stress spec of CI: 0.5 V at the horizon of 10 years.
 husk::stress::Spec ci_spec() {
   return husk::stress::parse_spec("name = \"nokit-ci\"\nsupply_v = 1.8\ntemperature_c = 25\nhorizon_years = 10\n"
-                                  "dvth_horizon_v = 0.5\nages_h = [0.5, 1.0]\noutput_alpha = 0.5\n",
+                                  "dvth_horizon_v = 0.5\nages_of_horizon = [0.5, 1.0]\noutput_alpha = 0.5\n",
                                   "nokit.toml");
 }
 

@@ -22,7 +22,7 @@ std::string spec_text(const std::string& k_lines) {
          "temperature_c = 25\n"
          "horizon_years = 10\n" +
          k_lines +
-         "ages_h = [0.5, 1.0]\n"
+         "ages_of_horizon = [0.5, 1.0]\n"
          "output_alpha = 0.5\n";
 }
 
@@ -89,6 +89,27 @@ TEST(Nbti, SpecUnknownKeyFails) {
   auto m = error_of(spec_text("dvth_horizon_v = 0.05\nhorizon_hours = 3\n"));
   EXPECT_TRUE(has(m, "horizon_hours")) << m;
   EXPECT_TRUE(has(m, "nokit.toml")) << m;
+}
+
+TEST(Nbti, OldAgesKeyNamesItsSuccessor) {
+  std::string text = spec_text("dvth_horizon_v = 0.05\n");
+  text.replace(text.find("ages_of_horizon"), 15, "ages_h");
+  auto m = error_of(text);
+  EXPECT_TRUE(has(m, "ages_h")) << m;
+  EXPECT_TRUE(has(m, "ages_of_horizon")) << m;
+  EXPECT_TRUE(has(m, "nokit.toml")) << m;
+}
+
+TEST(Nbti, AgesOfHorizonRead) {
+  auto s = spec_of(0.05);
+  ASSERT_EQ(s.ages_of_horizon.size(), 2u);
+  EXPECT_EQ(s.ages_of_horizon[0], 0.5);
+  EXPECT_EQ(s.ages_of_horizon[1], 1.0);
+
+  std::string text = spec_text("dvth_horizon_v = 0.05\n");
+  text.replace(text.find("[0.5, 1.0]"), 10, "[0.5, 1.5]");
+  auto m = error_of(text);
+  EXPECT_TRUE(has(m, "ages_of_horizon")) << m;
 }
 
 TEST(Nbti, SpecNeedsExactlyOneOfShiftAndK) {

@@ -30,6 +30,9 @@ Pass the tests (what CI runs, `.ci/run`; its last line is 'N passed, N failed'):
 in its own run folder with its own CSV, so an interrupted make resumes cell by cell; `make status`
 lists what is done.
 
+A stress spec gives its output ages as fractions of the horizon in `ages_of_horizon` (t/H, so 0.5
+is 5 years at H = 10 years). The older key `ages_h` is refused with an error that names the new one.
+
 ## Tools the project needs
 
 Besides the Debian packages above: ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
