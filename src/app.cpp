@@ -129,14 +129,22 @@ int session(const Options& o) {
   auto run = spice::run_ngspice(fs::absolute(o.input).string(), folder, folder + "/session.log");
   auto s = spice::parse_session(run.log, o.input, points, caps);
   spice::check_log(run.log, o.input);
-  nlohmann::json j = {{"deck", o.input},          {"deck_fnv1a", fnv1a_hex(text)}, {"points", points},
-                      {"cpu_s", run.cpu_s},        {"setup_cpu_s", run.setup_cpu_s}, {"wall_s", run.wall_s},
-                      {"cpu_per_point_s", (run.cpu_s - run.setup_cpu_s) / static_cast<double>(points)}};
+  // Write null for a figure that was not measured, never 0
+  nlohmann::json setup = nullptr, per_point = nullptr;
+  if (run.setup_cpu_s) {
+    setup = *run.setup_cpu_s;
+    per_point = (run.cpu_s - *run.setup_cpu_s) / static_cast<double>(points);
+  }
+  nlohmann::json j = {{"deck", o.input}, {"deck_fnv1a", fnv1a_hex(text)}, {"points", points}, {"cpu_s", run.cpu_s},
+                      {"setup_cpu_s", setup}, {"wall_s", run.wall_s}, {"cpu_per_point_s", per_point}};
   write_file_atomic(folder + "/session.json", j.dump(2) + "\n");
   write_file_atomic(folder + "/caps.csv", model::caps_csv(o.kit, o.cell, s.caps));
   write_file_atomic(folder + "/points.csv", model::points_csv(o.kit, o.cell, s.points));
+  std::ostringstream setup_text;
+  if (run.setup_cpu_s) setup_text << *run.setup_cpu_s << " s set-up";
+  else setup_text << "set-up CPU not measured";
   std::cout << name << ": " << points << " points, " << caps << " pin capacitances, " << run.cpu_s << " s CPU ("
-            << run.setup_cpu_s << " s set-up)\n";
+            << setup_text.str() << ")\n";
   return 0;
 }
 

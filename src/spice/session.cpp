@@ -19,18 +19,6 @@ namespace husk::spice {
 
 namespace {
 
-double process_cpu_s(pid_t pid) {
-  std::ifstream in("/proc/" + std::to_string(pid) + "/stat");
-  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-  auto close = text.rfind(')');
-  if (close == std::string::npos) return 0;
-  auto words = split_ws(text.substr(close + 2));
-  if (words.size() < 13) return 0;
-  // Fields 14 and 15 of stat (utime, stime), counted after the command name.
-  double ticks = std::stod(words[11]) + std::stod(words[12]);
-  return ticks / static_cast<double>(sysconf(_SC_CLK_TCK));
-}
-
 std::string tail(const std::string& log, int lines) {
   size_t at = log.size();
   for (int n = 0; n <= lines && at != std::string::npos && at > 0; ++n) at = log.rfind('\n', at - 1);
@@ -38,6 +26,32 @@ std::string tail(const std::string& log, int lines) {
 }
 
 }  // namespace
+
+std::optional<double> stat_cpu_s(const std::string& stat_text, double ticks_per_s) {
+  // Count fields after the command name, which may itself hold spaces and parentheses
+  auto close = stat_text.rfind(')');
+  if (close == std::string::npos) return std::nullopt;
+  auto words = split_ws(stat_text.substr(close + 1));
+
+  // Read utime and stime, fields 14 and 15 of stat
+  if (words.size() < 13) return std::nullopt;
+  double ticks = 0;
+  for (size_t index : {11, 12}) {
+    const auto& word = words[index];
+    if (word.empty() || word.find_first_not_of("0123456789") != std::string::npos) return std::nullopt;
+    ticks += std::stod(word);
+  }
+  if (!(ticks_per_s > 0)) return std::nullopt;
+  return ticks / ticks_per_s;
+}
+
+std::optional<double> proc_cpu_s(const std::string& stat_path) {
+  std::ifstream in(stat_path);
+  if (!in) return std::nullopt;
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  if (in.bad()) return std::nullopt;
+  return stat_cpu_s(text, static_cast<double>(sysconf(_SC_CLK_TCK)));
+}
 
 SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path) {
   int out[2];
@@ -67,7 +81,7 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
       auto at = run.log.find("\nPOINT ");
       if (at != std::string::npos) {
         first_point = true;
-        run.setup_cpu_s = process_cpu_s(pid);
+        run.setup_cpu_s = proc_cpu_s("/proc/" + std::to_string(pid) + "/stat");
       }
     }
   }
