@@ -63,10 +63,10 @@ $(B)/runs/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE |
 $(B)/runs/%/points.csv: $(B)/runs/%/session.sp
 	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $<
 
-# Fresh and aged Liberty, aged netlists, the model store and the ageing report of a kit.
+# Fresh and aged Liberty of CELLS, aged netlists, the model store and the ageing report of a kit.
 .SECONDEXPANSION:
 $(B)/lib/%/$(CORNER).lib: $$(foreach c,$$(CELLS),$(B)/runs/$$*/$$c/points.csv) FORCE | $(HUSK)
-	$(HUSK) library --kit $* --spec config/$(SPEC).toml --runs $(B)/runs/$* --netlists build/cells/$* --out $(B)
+	$(HUSK) library --kit $* --spec config/$(SPEC).toml --runs $(B)/runs/$* --netlists build/cells/$* --out $(B) --cells-only $(CELLS)
 
 # The NBTI shift's narrow checks, seconds each: the second simulation of one aged pMOS's threshold
 # (constant current) against K alpha t^(1/4), and the ageing of inv_1 A->Y rise at x = 1 at one

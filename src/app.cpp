@@ -262,7 +262,7 @@ int library(const Options& o) {
                              "); pin capacitance is the fresh one.");
   }
 
-  for (auto& cell : k.config.cells) {
+  for (auto& cell : k.config.chosen(o.only_cells)) {
     auto plan = model::plan_cell(k.config, o.kit, cell, k.library, k.header);
     std::string folder = o.input + "/" + cell;
     auto points = model::read_points_csv(folder + "/points.csv", o.kit, cell);

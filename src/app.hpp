@@ -1,6 +1,7 @@
 // The subcommands of husk, each one stage of the flow.
 #pragma once
 #include <string>
+#include <vector>
 
 namespace husk::app {
 
@@ -9,6 +10,7 @@ struct Options {
   std::string deck_template = "decks/arc.sp";
   std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
   std::string pending = "signoff/pending";
+  std::vector<std::string> only_cells;
   int slew_index = 0, load_index = 0;
 };
 

@@ -50,6 +50,7 @@ int main(int argc, char** argv) {
   library->add_option("--runs", o.input, "folder of the cells' session folders")->required();
   library->add_option("--netlists", o.netlists, "folder of the cells' extracted netlists")->required();
   library->add_option("--out", o.out, "writes lib/, netlists/, model/ and reports/ under it")->required();
+  library->add_option("--cells-only", o.only_cells, "the cells the libraries hold (short names); default: every cell of --cells");
 
   auto* vth = app.add_subcommand("vth-check", "second simulation: one aged pMOS's threshold shift against K alpha t^(1/4)");
   common(vth);

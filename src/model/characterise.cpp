@@ -1,5 +1,6 @@
 #include "model/characterise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <set>
@@ -39,6 +40,19 @@ std::string CellsConfig::liberty_path(const std::string& name) const {
   auto at = path.find("{corner}");
   if (at != std::string::npos) path.replace(at, 8, corner);
   return path;
+}
+
+std::vector<std::string> CellsConfig::chosen(const std::vector<std::string>& names) const {
+  if (names.empty()) return cells;
+  for (size_t k = 0; k < names.size(); ++k) {
+    if (std::find(cells.begin(), cells.end(), names[k]) == cells.end()) fail(source, "no cell " + names[k] + " in the list");
+    if (std::find(names.begin(), names.begin() + static_cast<long>(k), names[k]) != names.begin() + static_cast<long>(k))
+      fail(source, "cell " + names[k] + " asked for twice");
+  }
+  std::vector<std::string> out;
+  for (auto& cell : cells)
+    if (std::find(names.begin(), names.end(), cell) != names.end()) out.push_back(cell);
+  return out;
 }
 
 CellsConfig read_cells_config(const std::string& path) {

@@ -23,6 +23,9 @@ struct CellsConfig {
   std::vector<std::string> cells;  // short names: inv_1
   const KitConfig& kit(const std::string& name) const;  // an unknown kit throws, naming it
   std::string liberty_path(const std::string& kit) const;
+  // The named cells in the order of cells.toml, or every cell for no names; a name that
+  // cells.toml does not hold, or one given twice, throws naming it.
+  std::vector<std::string> chosen(const std::vector<std::string>& names) const;
 };
 CellsConfig read_cells_config(const std::string& path);
 

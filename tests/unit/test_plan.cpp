@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "common/error.hpp"
+#include "model/characterise.hpp"
 #include "model/plan.hpp"
 
 using husk::model::Arc;
@@ -95,4 +96,23 @@ TEST(Plan, SideStateNames) {
   EXPECT_THROW(s.name(), husk::Error);
   EXPECT_STREQ(sense_name(Sense::positive_unate), "positive_unate");
   EXPECT_STREQ(sense_name(Sense::negative_unate), "negative_unate");
+}
+
+TEST(Plan, ChosenCellsKeepTheListOrder) {
+  husk::model::CellsConfig c;
+  c.source = "nokit.toml";
+  c.cells = {"inv_1", "nand2_1", "o21ai_2"};
+  EXPECT_EQ(c.chosen({}), c.cells);
+  EXPECT_EQ(c.chosen({"o21ai_2"}), (std::vector<std::string>{"o21ai_2"}));
+  EXPECT_EQ(c.chosen({"o21ai_2", "inv_1"}), (std::vector<std::string>{"inv_1", "o21ai_2"}));
+
+  std::string m;
+  try {
+    c.chosen({"nor4_1"});
+  } catch (const husk::Error& e) {
+    m = e.what();
+  }
+  EXPECT_NE(m.find("nor4_1"), std::string::npos) << m;
+  EXPECT_NE(m.find("nokit.toml"), std::string::npos) << m;
+  EXPECT_THROW(c.chosen({"inv_1", "inv_1"}), husk::Error);
 }

@@ -28,7 +28,8 @@ Pass the tests (what CI runs, `.ci/run`; its last line is 'N passed, N failed'):
 
 `make lib` (SPEC=ci-stress by default) runs one ngspice session per (kit, cell) under make -j, each
 in its own run folder with its own CSV, so an interrupted make resumes cell by cell; `make status`
-lists what is done.
+lists what is done. CELLS picks the cells, and the libraries hold exactly those
+(`make lib SPEC=default CELLS=o21ai_2` is the sample that CI signs off at the default spec).
 
 A stress spec gives its output ages as fractions of the horizon in `ages_of_horizon` (t/H, so 0.5
 is 5 years at H = 10 years). The older key `ages_h` is refused with an error that names the new one.
