@@ -5,25 +5,192 @@ corner from signoff's report.json, and the measured CPU of each ngspice session.
 import glob
 import json
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 SPEC = "ci-stress"
 KITS = ["sky130hd", "sky130hdll"]
 
+POINT = re.compile(r"at slew (\S+) ps .*, load (\S+) fF")
+
+
+class ReportError(Exception):
+    pass
+
 
 def fail(why):
-    sys.exit(f"characterisation-report: {why}")
+    raise ReportError(why)
 
 
-def load(path):
+def load_json(path):
     if not os.path.exists(path):
         fail(f"{path} is missing; run make test first")
     with open(path) as f:
-        return json.load(f)
+        try:
+            return json.load(f)
+        except json.JSONDecodeError as e:
+            fail(f"{path}: not JSON ({e})")
+
+
+def configured_corners(path):
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path, "rb") as f:
+        corners = [c["name"] for c in tomllib.load(f).get("corner", [])]
+    if not corners:
+        fail(f"{path} names no [[corner]]")
+    return corners
+
+
+def arc_items(report, where):
+    arcs = report.get("checks", {}).get("arcs")
+    if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
+        fail(f"{where}: no checks.arcs section with items")
+    return arcs["items"]
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+# Signoff gives one table figure and, in ngspice_ps, the lowest and highest value over the side
+# states it ran (its text reads "ngspice A to B ps"). Which state gave which value is not recorded.
+def figures(item):
+    table, ngspice = item.get("table_ps"), item.get("ngspice_ps")
+    if not number(table):
+        fail(f"{item['name']}: no table_ps")
+    if not isinstance(ngspice, list) or len(ngspice) != 2 or not all(number(v) for v in ngspice) \
+            or ngspice[0] > ngspice[1]:
+        fail(f"{item['name']}: ngspice_ps is not signoff's [lowest, highest] pair: {ngspice!r}")
+    return table, ngspice
+
+
+def point(item):
+    found = POINT.search(item.get("text", ""))
+    if not found:
+        fail(f"{item['name']}: its text gives no slew and load")
+    return found.groups()
+
+
+def delay_reference(item):
+    return figures(item)[1][1]
+
+
+# The library's slew table carries the slew of the side state whose delay is the largest at that
+# point. Take the slew item's delay item at the same point; the slowest state's slew is known only
+# when every state gives the same slew, because signoff records the slews as a range.
+def slew_reference(item, delay_items):
+    name = item["name"]
+    partner = delay_items.get(name.replace("/slew/", "/delay/", 1))
+    if partner is None or point(partner) != point(item):
+        fail(f"{name}: no delay item at the same point to pair with")
+    delay_reference(partner)
+    lowest, highest = figures(item)[1]
+    if lowest != highest:
+        fail(f"{name}: the side states give slews of {lowest:.2f} to {highest:.2f} ps and signoff does not"
+             f" record which is the slowest state's; the slew the library carries cannot be checked")
+    return lowest
+
+
+def error_pct(table, reference):
+    return abs(table - reference) / abs(reference) * 100
+
+
+# Worst delay and slew error of one corner, with the item where each occurs.
+def corner_errors(items, corner):
+    of_corner = [i for i in items if len(i["name"].split("/")) > 2 and i["name"].split("/")[1] == corner]
+    delays = {i["name"]: i for i in of_corner if i["name"].split("/")[2] == "delay"}
+    slews = [i for i in of_corner if i["name"].split("/")[2] == "slew"]
+    if not delays or not slews:
+        fail(f"corner {corner} has no delay or no slew item")
+    worst = {}
+    problems = []
+    for kind, group in (("delay", list(delays.values())), ("slew", slews)):
+        for i in group:
+            try:
+                reference = delay_reference(i) if kind == "delay" else slew_reference(i, delays)
+            except ReportError as e:
+                problems.append(str(e))
+                continue
+            parts = i["name"].split("/")
+            err = error_pct(figures(i)[0], reference)
+            if kind not in worst or err > worst[kind][0]:
+                worst[kind] = (err, "/".join([parts[0].split("__")[-1]] + parts[3:]))
+    if problems:
+        fail("\n".join(problems))
+    return len(delays) + len(slews), worst
+
+
+def median_text(report, corner, where):
+    median = report.get("figures", {}).get(f"kit_median_error_{corner}_extracted_pct")
+    if number(median):
+        return f"{median:.2f}"
+    notes = report.get("checks", {}).get("reference", {}).get("notes", [])
+    if any(n.startswith(f"corner {corner} was not compared") for n in notes):
+        return "not compared (aged)"
+    fail(f"{where}: no kit median error of corner {corner} and no note that it was not compared")
+
+
+def arcs_section(kits):
+    out = [
+        "## Against the kit's tables and against signoff's own ngspice runs",
+        "",
+        "Delay error is against the slowest side state that signoff simulated. Slew error is against that"
+        " same state's slew, which is the one the library carries.",
+        "",
+        "| kit | verdict | corner | kit median error (%) | items | worst delay error (%) | at | worst slew error (%) | at |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    problems = []
+    for kit in kits:
+        where = f"build/signoff/{kit}/report.json"
+        report = load_json(where)
+        items = arc_items(report, where)
+        verdict = report.get("verdict")
+        if not verdict:
+            fail(f"{where}: no verdict")
+        for corner in configured_corners(f"signoff/{kit}.toml"):
+            try:
+                count, worst = corner_errors(items, corner)
+                median = median_text(report, corner, where)
+            except ReportError as e:
+                problems.append(str(e))
+                continue
+            out.append(f"| {kit} | {verdict} | {corner} | {median} | {count}"
+                       f" | {worst['delay'][0]:.2f} | {worst['delay'][1]} | {worst['slew'][0]:.2f} | {worst['slew'][1]} |")
+
+    # Name every item that failed, not only the first
+    if problems:
+        fail("\n".join(problems))
+    return out
+
+
+def seconds(value, scale, places):
+    return "not measured" if value is None else f"{value * scale:.{places}f}"
+
+
+def cpu_section(paths):
+    out = ["## CPU of the ngspice sessions", "",
+           "One session per (kit, cell), one thread. Set-up is the CPU until the first point (loading"
+           " the models), and per point is the rest over the points.", "",
+           "| kit | cell | points | session CPU (s) | set-up CPU (s) | CPU per point (ms) |", "|---|---|---|---|---|---|"]
+    if not paths:
+        fail(f"no session.json under build/{SPEC}/runs")
+    for path in paths:
+        session = load_json(path)
+        for key in ("points", "cpu_s", "setup_cpu_s", "cpu_per_point_s"):
+            if key not in session:
+                fail(f"{path}: no {key}")
+        kit, cell = path.split("/")[-3:-1]
+        out.append(f"| {kit} | {cell} | {session['points']} | {seconds(session['cpu_s'], 1, 1)}"
+                   f" | {seconds(session['setup_cpu_s'], 1, 1)} | {seconds(session['cpu_per_point_s'], 1000, 1)} |")
+    return out
 
 
 def main():
+    os.chdir(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
     out = [
         "# Characterisation, first slice",
@@ -32,48 +199,16 @@ def main():
         f" (stress spec {SPEC}); do not edit. Signoff figures come from `signoff run signoff/KIT.toml`"
         " (build/signoff/KIT/report.json); CPU from husk's session runner (build/ci-stress/runs/KIT/CELL/session.json).",
         "",
-        "## Against the kit's tables and against signoff's own ngspice runs",
-        "",
-        "Delay error is against the slowest side state that signoff simulated; slew error against the"
-        " nearest of its side states (signoff judges the slew of the state that its `when` allows).",
-        "",
-        "| kit | verdict | corner | kit median error (%) | items | worst delay error (%) | at | worst slew error (%) | at |",
-        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for kit in KITS:
-        r = load(f"build/signoff/{kit}/report.json")
-        figures = r.get("figures", {})
-        items = r["checks"]["arcs"]["items"]
-        corners = sorted({i["name"].split("/")[1] for i in items})
-        for corner in corners:
-            worst = {"delay": (0.0, "-"), "slew": (0.0, "-")}
-            n = 0
-            for i in items:
-                parts = i["name"].split("/")
-                if parts[1] != corner or parts[2] not in worst or "table_ps" not in i:
-                    continue
-                n += 1
-                table, ng = i["table_ps"], i["ngspice_ps"]
-                ref = max(ng) if parts[2] == "delay" else min(ng, key=lambda v: abs(v - table))
-                err = abs(table - ref) / abs(ref) * 100
-                if err > worst[parts[2]][0]:
-                    worst[parts[2]] = (err, "/".join([parts[0].split("__")[-1]] + parts[3:]))
-            median = figures.get(f"kit_median_error_{corner}_extracted_pct")
-            median_text = f"{median:.2f}" if median is not None else "not compared (aged)"
-            verdict = r.get("verdict", "?")
-            out.append(f"| {kit} | {verdict} | {corner} | {median_text} | {n} | {worst['delay'][0]:.2f} | {worst['delay'][1]}"
-                       f" | {worst['slew'][0]:.2f} | {worst['slew'][1]} |")
-    out += ["", "## CPU of the ngspice sessions", "",
-            "One session per (kit, cell), one thread; set-up is the CPU until the first point (loading"
-            " the models); per point is the rest over the points.", "",
-            "| kit | cell | points | session CPU (s) | set-up CPU (s) | CPU per point (ms) |", "|---|---|---|---|---|---|"]
-    for path in sorted(glob.glob(f"build/{SPEC}/runs/*/*/session.json")):
-        s = load(path)
-        kit, cell = path.split("/")[-3:-1]
-        out.append(f"| {kit} | {cell} | {s['points']} | {s['cpu_s']:.1f} | {s['setup_cpu_s']:.1f} | {1000 * s['cpu_per_point_s']:.1f} |")
+    out += arcs_section(KITS)
+    out += [""] + cpu_section(sorted(glob.glob(f"build/{SPEC}/runs/*/*/session.json")))
     with open("reports/characterisation.md", "w") as f:
         f.write("\n".join(out) + "\n")
     print("wrote reports/characterisation.md")
 
 
-main()
+if __name__ == "__main__":
+    try:
+        main()
+    except ReportError as e:
+        sys.exit(f"characterisation-report: {e}")

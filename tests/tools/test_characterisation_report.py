@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Tests of tools/characterisation-report.py on tests/cases/report/signoff_report.json, a
+signoff report of the made-up kit nokit: python3 tests/tools/test_characterisation_report.py"""
+import copy
+import importlib.util
+import json
+import os
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+FIXTURE = os.path.join(ROOT, "tests", "cases", "report", "signoff_report.json")
+
+# Load the script as a module: its file name holds a hyphen
+spec = importlib.util.spec_from_file_location("characterisation_report",
+                                              os.path.join(ROOT, "tools", "characterisation-report.py"))
+report_tool = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report_tool)
+ReportError = report_tool.ReportError
+
+FRESH = "tt_025C_1v80"
+AGED = "tt_025C_1v80_a050_y10"
+CONFIG = f"""include = "signoff/nokit.limits.toml"
+[[corner]]
+name = "{FRESH}"
+[[corner]]
+name = "{AGED}"
+"""
+
+
+def fixture():
+    with open(FIXTURE) as f:
+        return json.load(f)
+
+
+def item(report, name):
+    for i in report["checks"]["arcs"]["items"]:
+        if i["name"] == "nokit__o21ai_2/" + name:
+            return i
+    raise KeyError(name)
+
+
+class InProject(unittest.TestCase):
+    """Each test runs in a folder of its own laid out as the project (signoff/, build/signoff/)."""
+
+    def setUp(self):
+        self.start = os.getcwd()
+        self.folder = tempfile.TemporaryDirectory()
+        os.chdir(self.folder.name)
+        os.makedirs("signoff")
+        os.makedirs("build/signoff/nokit")
+        self.write_config(CONFIG)
+
+    def tearDown(self):
+        os.chdir(self.start)
+        self.folder.cleanup()
+
+    def write_config(self, text):
+        with open("signoff/nokit.toml", "w") as f:
+            f.write(text)
+
+    def write_report(self, report):
+        with open("build/signoff/nokit/report.json", "w") as f:
+            json.dump(report, f)
+
+    def section(self, report):
+        self.write_report(report)
+        return report_tool.arcs_section(["nokit"])
+
+    def fails(self, report, *words):
+        with self.assertRaises(ReportError) as caught:
+            self.section(report)
+        for word in words:
+            self.assertIn(word, str(caught.exception))
+        return str(caught.exception)
+
+
+class Arcs(InProject):
+    def test_rows_of_both_corners(self):
+        rows = self.section(fixture())
+        self.assertIn(f"| nokit | PASS | {FRESH} | 4.50 | 6 | 3.45 | o21ai_2/B1-Y/fall/between | 2.00 | o21ai_2/B1-Y/fall |", rows)
+        self.assertIn(f"| nokit | PASS | {AGED} | not compared (aged) | 2 | 1.69 | o21ai_2/A1-Y/rise | 2.00 | o21ai_2/A1-Y/rise |", rows)
+
+    def test_delay_is_the_slowest_state_and_slew_pairs_at_the_same_point(self):
+        # B1-Y/fall: unequal delays 30 and 40 ps; the table's 41.2 ps is 3% off the slowest state
+        report = fixture()
+        items = report["checks"]["arcs"]["items"]
+        count, worst = report_tool.corner_errors(items, FRESH)
+        self.assertEqual(count, 6)
+        self.assertAlmostEqual(report_tool.delay_reference(item(report, f"{FRESH}/delay/B1-Y/fall")), 40.0)
+        delays = {i["name"]: i for i in items if "/delay/" in i["name"]}
+        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall"), delays), 20.0)
+        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall/between"), delays), 33.0)
+
+    def test_delays_out_of_order_fail(self):
+        # Signoff writes the lowest value first; a pair in the other order is not read as states
+        report = fixture()
+        item(report, f"{FRESH}/delay/B1-Y/fall")["ngspice_ps"] = [40.0, 30.0]
+        self.fails(report, "delay/B1-Y/fall:", "[lowest, highest]")
+
+    def test_slews_that_differ_between_states_fail_naming_the_item(self):
+        report = fixture()
+        item(report, f"{FRESH}/slew/B1-Y/fall")["ngspice_ps"] = [20.0, 22.0]
+        self.fails(report, "nokit__o21ai_2/tt_025C_1v80/slew/B1-Y/fall:", "cannot be checked")
+
+    def test_slew_without_a_delay_item_at_its_point_fails(self):
+        report = fixture()
+        partner = item(report, f"{FRESH}/delay/B1-Y/fall/between")
+        partner["text"] = partner["text"].replace("load 8 fF", "load 9 fF")
+        self.fails(report, "slew/B1-Y/fall/between:", "no delay item")
+
+    def test_missing_arcs_section_fails(self):
+        report = fixture()
+        del report["checks"]["arcs"]
+        self.fails(report, "checks.arcs")
+
+    def test_empty_corner_fails(self):
+        self.write_config(CONFIG + '[[corner]]\nname = "tt_025C_1v80_a050_y05"\n')
+        self.fails(fixture(), "tt_025C_1v80_a050_y05")
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(ReportError) as caught:
+            report_tool.arcs_section(["nokit"])
+        self.assertIn("report.json is missing", str(caught.exception))
+
+    def test_missing_figure_fails(self):
+        report = fixture()
+        del item(report, f"{AGED}/slew/A1-Y/rise")["table_ps"]
+        self.fails(report, "slew/A1-Y/rise: no table_ps")
+
+    def test_missing_median_fails(self):
+        report = fixture()
+        report["figures"] = {}
+        self.fails(report, f"median error of corner {FRESH}")
+
+
+class Cpu(InProject):
+    def write_session(self, cell, session):
+        path = f"build/ci-stress/runs/nokit/{cell}/session.json"
+        os.makedirs(os.path.dirname(path))
+        with open(path, "w") as f:
+            json.dump(session, f)
+        return path
+
+    def test_null_figures_are_not_measured(self):
+        measured = self.write_session("inv_1", {"points": 720, "cpu_s": 10.7, "setup_cpu_s": 6.7, "cpu_per_point_s": 0.0055})
+        unmeasured = self.write_session("o21ai_2", {"points": 3600, "cpu_s": 87.6, "setup_cpu_s": None, "cpu_per_point_s": None})
+        rows = report_tool.cpu_section([measured, unmeasured])
+        self.assertIn("| nokit | inv_1 | 720 | 10.7 | 6.7 | 5.5 |", rows)
+        self.assertIn("| nokit | o21ai_2 | 3600 | 87.6 | not measured | not measured |", rows)
+
+    def test_missing_key_fails(self):
+        path = self.write_session("inv_1", {"points": 720, "cpu_s": 10.7, "cpu_per_point_s": 0.0055})
+        with self.assertRaises(ReportError) as caught:
+            report_tool.cpu_section([path])
+        self.assertIn("no setup_cpu_s", str(caught.exception))
+
+    def test_no_session_fails(self):
+        with self.assertRaises(ReportError):
+            report_tool.cpu_section([])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
