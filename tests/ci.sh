@@ -20,24 +20,35 @@ stage() {
   shift
   local log="$B/ci/$name.log" t0 t1 c0 c1
   t0=$(date +%s.%N)
-  c0=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  c0=$(cpu_ticks)
   echo "== $name: $*"
   ( "$@" ) > "$log" 2>&1
   local rc=$?
-  c1=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  c1=$(cpu_ticks)
   t1=$(date +%s.%N)
   tail -n 25 "$log" | sed 's/^/   /'
   local wall cpu
   wall=$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b - a}')
-  cpu=$(awk -v a="$c0" -v b="$c1" -v t="$(getconf CLK_TCK)" 'BEGIN{printf "%.1f", (b - a) / t}')
+  if [ -n "$c0" ] && [ -n "$c1" ]; then
+    cpu="CPU $(awk -v a="$c0" -v b="$c1" -v t="$(getconf CLK_TCK)" 'BEGIN{printf "%.1f", (b - a) / t}') s"
+  else
+    cpu="CPU not measured"
+  fi
   if [ $rc -eq 0 ]; then
     passed=$((passed + 1))
-    echo "== $name: pass (wall ${wall} s, CPU ${cpu} s)"
+    echo "== $name: pass (wall ${wall} s, ${cpu})"
   else
     failed=$((failed + 1))
     failures+=("$name")
-    echo "== $name: FAIL, exit $rc (wall ${wall} s, CPU ${cpu} s); log $log"
+    echo "== $name: FAIL, exit $rc (wall ${wall} s, ${cpu}); log $log"
   fi
+}
+
+# cpu_ticks: user and system ticks of this shell and its waited children, or nothing when
+# /proc/$$/stat cannot be read or a field is not a number.
+cpu_ticks() {
+  awk '$14 ~ /^[0-9]+$/ && $15 ~ /^[0-9]+$/ && $16 ~ /^[0-9]+$/ && $17 ~ /^[0-9]+$/ {print $14 + $15 + $16 + $17}' \
+    "/proc/$$/stat" 2>/dev/null
 }
 
 build_all() {
