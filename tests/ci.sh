@@ -6,6 +6,8 @@ cd "$(dirname "$0")/.."
 SPEC=ci-stress
 B=build/$SPEC
 KITS="sky130hd sky130hdll"
+# Signoff configurations: CI's stress spec on every cell, and the default spec's o21ai_2 sample
+SIGNOFF_CONFIGS="sky130hd sky130hdll sky130hd-default sky130hdll-default"
 JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long and TERM unset
 export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" CCACHE_SLOPPINESS=locale   # as the Makefile sets them
@@ -55,21 +57,21 @@ build_all() {
   make build JOBS="$JOBS" && cmake --build build/cmake -j"$JOBS" --target husk_tests
 }
 
-signoff_both() {
-  # Both kits at once, in the background, as signoff's help asks; each whole.
+signoff_all() {
+  # Every configuration at once, in the background, as signoff's help asks; each whole.
   local pids=() rc=0
-  for kit in $KITS; do
-    signoff run "signoff/$kit.toml" > "$B/ci/signoff-$kit.out" 2>&1 &
+  for config in $SIGNOFF_CONFIGS; do
+    signoff run "signoff/$config.toml" > "$B/ci/signoff-$config.out" 2>&1 &
     pids+=($!)
   done
   for pid in "${pids[@]}"; do wait "$pid" || rc=1; done
-  for kit in $KITS; do
-    echo "-- signoff $kit"
-    cat "$B/ci/signoff-$kit.out"
-    last=$(tail -n 1 "$B/ci/signoff-$kit.out")
+  for config in $SIGNOFF_CONFIGS; do
+    echo "-- signoff $config"
+    cat "$B/ci/signoff-$config.out"
+    last=$(tail -n 1 "$B/ci/signoff-$config.out")
     case "$last" in
       "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-      *) echo "signoff $kit did not pass: $last"; rc=1 ;;
+      *) echo "signoff $config did not pass: $last"; rc=1 ;;
     esac
   done
   return $rc
@@ -85,7 +87,10 @@ map_all() {
 
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
+stage report-tool python3 tests/tools/test_characterisation_report.py
 stage characterise make -j"$JOBS" lib SPEC=$SPEC
+# The libraries a user takes away (make run): a fixed sample at the default spec, for signoff
+stage characterise-default make -j"$JOBS" lib SPEC=default CELLS=o21ai_2
 for kit in $KITS; do
   stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
     --listed "$B/reports/$kit-nmos-falls.md"
@@ -98,7 +103,7 @@ done
 stage ramp-hdll build/cmake/husk ramp-check --lib "$B/lib/sky130hdll/tt_025C_1v80.lib" --deck tests/cases/hdll_inv_1_ramp.sp \
   --netlist build/cells/sky130hdll/inv_1.extracted.spice --work "$B/checks/ramp-hdll"
 stage yosys-map map_all
-stage signoff signoff_both
+stage signoff signoff_all
 for kit in $KITS; do
   stage "stress-case-$kit" build/cmake/husk stress-check --kit "$kit" --spec config/$SPEC.toml \
     --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md"

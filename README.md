@@ -40,7 +40,9 @@ Besides the Debian packages above: ngspice 45, Magic, Yosys, the sky130 kits in 
 (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll), and `signoff`, the machine's sign-off
 command, which judges the Liberty files (`signoff run signoff/sky130hd.toml`, and the same for
 sky130hdll). Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that all that failed stands on the pending list.
+that all that failed stands on the pending list. `signoff/KIT-default.toml` judges the default
+spec's sample (o21ai_2, fresh and at the horizon corner tt_025C_1v80_a050_y10), and CI runs all
+four configurations.
 
 ## Layout
 
@@ -49,7 +51,7 @@ that all that failed stands on the pending list.
     decks/                SPICE templates: arc.sp (the session), pmos_vth.sp (threshold check)
     tcl/extract.tcl       Magic extraction of a kit cell from the kit GDS
     src/                  liberty, spice, stress, model: readers, deck builder, aged model, writer
-    tests/                unit tests (GoogleTest), own cases, fault patches, ci.sh
+    tests/                unit tests (GoogleTest), script tests (tests/tools), own cases, fault patches, ci.sh
     signoff/              signoff configurations, the locked limits, pending
     lib/KIT/              committed fresh Liberty samples (signoff's [[rebuilt]] compares them)
     reports/              short committed reports, each naming the run that made it
