@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <iostream>
 #include <nlohmann/json.hpp>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -139,6 +140,7 @@ struct Step {
   std::vector<spice::Point> points;
   std::vector<spice::PinCap> caps;
   double cpu_s = 0, wall_s = 0;
+  std::optional<double> setup_cpu_s;  // not measured where /proc cannot be read
   bool reused = false;
 };
 
@@ -153,8 +155,9 @@ Step run_step(const std::string& folder, const std::string& name, const std::str
     if (done.value("deck_fnv1a", "") == fnv1a_hex(deck_text)) {
       step.points = model::read_points_csv(points_path, kit, cell);
       if (fs::exists(caps_path)) step.caps = model::read_caps_csv(caps_path, kit, cell);
-      step.cpu_s = done.value("cpu_s", 0.0);
-      step.wall_s = done.value("wall_s", 0.0);
+      step.cpu_s = done.at("cpu_s").get<double>();
+      step.wall_s = done.at("wall_s").get<double>();
+      if (done.contains("setup_cpu_s") && !done["setup_cpu_s"].is_null()) step.setup_cpu_s = done["setup_cpu_s"].get<double>();
       step.reused = true;
       return step;
     }
@@ -172,9 +175,13 @@ Step run_step(const std::string& folder, const std::string& name, const std::str
   step.caps = s.caps;
   step.cpu_s = run.cpu_s;
   step.wall_s = run.wall_s;
+  step.setup_cpu_s = run.setup_cpu_s;
   write_file_atomic(points_path, model::points_csv(kit, cell, s.points));
   if (caps) write_file_atomic(caps_path, model::caps_csv(kit, cell, s.caps));
-  write_file_atomic(done_path, nlohmann::json{{"deck_fnv1a", fnv1a_hex(deck_text)}, {"cpu_s", run.cpu_s}, {"wall_s", run.wall_s}}.dump() + "\n");
+  nlohmann::json setup = nullptr;
+  if (run.setup_cpu_s) setup = *run.setup_cpu_s;
+  write_file_atomic(done_path, nlohmann::json{{"deck_fnv1a", fnv1a_hex(deck_text)}, {"cpu_s", run.cpu_s}, {"wall_s", run.wall_s},
+                                              {"setup_cpu_s", setup}}.dump() + "\n");
   return step;
 }
 
@@ -242,7 +249,13 @@ int session(const Options& o) {
   nlohmann::json misses = nlohmann::json::array();
   for (auto& m : r.misses) misses.push_back(nlohmann::json::parse(model::judged_json(m)));
 
+  // write null for a figure that was not measured, never 0
   double base_cpu = base.cpu_s;
+  nlohmann::json setup = nullptr, per_point = nullptr;
+  if (base.setup_cpu_s) {
+    setup = *base.setup_cpu_s;
+    per_point = (base_cpu - *base.setup_cpu_s) / static_cast<double>(base.points.size());
+  }
   nlohmann::json j = {{"deck", o.input},
                       {"deck_fnv1a", fnv1a_hex(base_text)},
                       {"points", r.points.size()},
@@ -256,7 +269,8 @@ int session(const Options& o) {
                       {"probe_cpu_s", probe_cpu},
                       {"line_cpu_s", line_cpu},
                       {"base_session_points", base.points.size()},
-                      {"cpu_per_point_s", base_cpu / static_cast<double>(base.points.size())},
+                      {"setup_cpu_s", setup},
+                      {"cpu_per_point_s", per_point},
                       {"policy", {{"split_fraction", policy.split_fraction}, {"passes", policy.passes}, {"lines", policy.lines}}},
                       {"passes", pass_list},
                       {"worst_before", nlohmann::json::parse(model::judged_json(r.worst_before))},
@@ -270,8 +284,9 @@ int session(const Options& o) {
   std::cout << name << ": grid " << r.grid.slews_s.size() << " x " << r.grid.loads_f.size() << ", " << r.points.size()
             << " points (" << r.line_points << " on added lines), " << r.probes.size() << " off-grid probes; worst between points "
             << g4_text(r.worst_before.fraction) << " of the bound before, " << g4_text(r.worst_after.fraction) << " after; "
-            << r.misses.size() << " tables over the bound; CPU " << base_cpu << " s base, " << probe_cpu << " s probes, "
-            << line_cpu << " s lines\n";
+            << r.misses.size() << " tables over the bound; CPU " << base_cpu << " s base ("
+            << (base.setup_cpu_s ? g4_text(*base.setup_cpu_s) + " s set-up" : std::string("set-up not measured")) << "), "
+            << probe_cpu << " s probes, " << line_cpu << " s lines\n";
   return 0;
 }
 
@@ -361,7 +376,7 @@ int library(const Options& o) {
   std::string run_words = "husk library --kit " + o.kit + " --spec " + o.spec;
 
   std::vector<double> ages{0};
-  for (double a : spec.ages_h) ages.push_back(a);
+  for (double a : spec.ages_of_horizon) ages.push_back(a);
   std::vector<liberty::OutLibrary> libs(ages.size());
   std::string report = "# Ageing of " + o.kit + " at " + spec.name + "\n\nWritten by `" + run_words +
                        "` from the ngspice sessions in " + o.input + ". dVth_H = " + exact(spec.dvth_horizon_v() * 1e3) +
@@ -394,7 +409,7 @@ int library(const Options& o) {
   auto rows = report::parse_pending(read_file(o.pending), o.pending);
   std::string left_out_report;
   int unlisted = 0;
-  for (auto& cell : k.config.cells) {
+  for (auto& cell : k.config.chosen(o.only_cells)) {
     auto plan = model::plan_cell(k.config, o.kit, cell, k.library, k.header);
     std::string folder = o.input + "/" + cell;
     auto points = model::read_points_csv(folder + "/points.csv", o.kit, cell);
@@ -738,7 +753,7 @@ int stress_check(const Options& o) {
   auto rows = pending_rows(o.pending);
   const auto& corner = k.header.nominal().name;
   std::map<std::string, double> aged;  // aged corner: x
-  for (double a : spec.ages_h) aged[spec.aged_corner(corner, a)] = spec.x(spec.output_alpha, spec.age_s(a));
+  for (double a : spec.ages_of_horizon) aged[spec.aged_corner(corner, a)] = spec.x(spec.output_alpha, spec.age_s(a));
   nlohmann::json report;
   try {
     report = nlohmann::json::parse(read_file(o.input));

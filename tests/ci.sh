@@ -6,6 +6,8 @@ cd "$(dirname "$0")/.."
 SPEC=ci-stress
 B=build/$SPEC
 KITS="sky130hd sky130hdll"
+# Signoff configurations: CI's stress spec on every cell, and the default spec's o21ai_2 sample
+SIGNOFF_CONFIGS="sky130hd sky130hdll sky130hd-default sky130hdll-default"
 JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long and TERM unset
 export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" CCACHE_SLOPPINESS=locale   # as the Makefile sets them
@@ -20,45 +22,56 @@ stage() {
   shift
   local log="$B/ci/$name.log" t0 t1 c0 c1
   t0=$(date +%s.%N)
-  c0=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  c0=$(cpu_ticks)
   echo "== $name: $*"
   ( "$@" ) > "$log" 2>&1
   local rc=$?
-  c1=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+  c1=$(cpu_ticks)
   t1=$(date +%s.%N)
   tail -n 25 "$log" | sed 's/^/   /'
   local wall cpu
   wall=$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b - a}')
-  cpu=$(awk -v a="$c0" -v b="$c1" -v t="$(getconf CLK_TCK)" 'BEGIN{printf "%.1f", (b - a) / t}')
+  if [ -n "$c0" ] && [ -n "$c1" ]; then
+    cpu="CPU $(awk -v a="$c0" -v b="$c1" -v t="$(getconf CLK_TCK)" 'BEGIN{printf "%.1f", (b - a) / t}') s"
+  else
+    cpu="CPU not measured"
+  fi
   if [ $rc -eq 0 ]; then
     passed=$((passed + 1))
-    echo "== $name: pass (wall ${wall} s, CPU ${cpu} s)"
+    echo "== $name: pass (wall ${wall} s, ${cpu})"
   else
     failed=$((failed + 1))
     failures+=("$name")
-    echo "== $name: FAIL, exit $rc (wall ${wall} s, CPU ${cpu} s); log $log"
+    echo "== $name: FAIL, exit $rc (wall ${wall} s, ${cpu}); log $log"
   fi
+}
+
+# cpu_ticks: user and system ticks of this shell and its waited children, or nothing when
+# /proc/$$/stat cannot be read or a field is not a number.
+cpu_ticks() {
+  awk '$14 ~ /^[0-9]+$/ && $15 ~ /^[0-9]+$/ && $16 ~ /^[0-9]+$/ && $17 ~ /^[0-9]+$/ {print $14 + $15 + $16 + $17}' \
+    "/proc/$$/stat" 2>/dev/null
 }
 
 build_all() {
   make build JOBS="$JOBS" && cmake --build build/cmake -j"$JOBS" --target husk_tests
 }
 
-signoff_both() {
-  # Both kits at once, in the background, as signoff's help asks; each whole.
+signoff_all() {
+  # Every configuration at once, in the background, as signoff's help asks; each whole.
   local pids=() rc=0
-  for kit in $KITS; do
-    signoff run "signoff/$kit.toml" > "$B/ci/signoff-$kit.out" 2>&1 &
+  for config in $SIGNOFF_CONFIGS; do
+    signoff run "signoff/$config.toml" > "$B/ci/signoff-$config.out" 2>&1 &
     pids+=($!)
   done
   for pid in "${pids[@]}"; do wait "$pid" || rc=1; done
-  for kit in $KITS; do
-    echo "-- signoff $kit"
-    cat "$B/ci/signoff-$kit.out"
-    last=$(tail -n 1 "$B/ci/signoff-$kit.out")
+  for config in $SIGNOFF_CONFIGS; do
+    echo "-- signoff $config"
+    cat "$B/ci/signoff-$config.out"
+    last=$(tail -n 1 "$B/ci/signoff-$config.out")
     case "$last" in
       "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-      *) echo "signoff $kit did not pass: $last"; rc=1 ;;
+      *) echo "signoff $config did not pass: $last"; rc=1 ;;
     esac
   done
   return $rc
@@ -74,7 +87,10 @@ map_all() {
 
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
+stage report-tool python3 tests/tools/test_characterisation_report.py
 stage characterise make -j"$JOBS" lib SPEC=$SPEC
+# The libraries a user takes away (make run): a fixed sample at the default spec, for signoff
+stage characterise-default make -j"$JOBS" lib SPEC=default CELLS=o21ai_2
 for kit in $KITS; do
   stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
     --listed "$B/reports/$kit-nmos-falls.md"
@@ -87,7 +103,7 @@ done
 stage ramp-hdll build/cmake/husk ramp-check --lib "$B/lib/sky130hdll/tt_025C_1v80.lib" --deck tests/cases/hdll_inv_1_ramp.sp \
   --netlist build/cells/sky130hdll/inv_1.extracted.spice --work "$B/checks/ramp-hdll"
 stage yosys-map map_all
-stage signoff signoff_both
+stage signoff signoff_all
 for kit in $KITS; do
   stage "stress-case-$kit" build/cmake/husk stress-check --kit "$kit" --spec config/$SPEC.toml \
     --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md"
