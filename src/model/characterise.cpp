@@ -134,6 +134,18 @@ std::vector<spice::DeckStress> stress_points(const stress::Spec& spec) {
   return points;
 }
 
+CapPlan cap_plan(const CellPlan& plan) {
+  CapPlan c;
+  std::set<std::string> done;
+  for (auto& a : plan.arcs) {
+    if (!done.insert(a.arc.related_pin).second) continue;
+    for (std::string edge : {"rise", "fall"}) c.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
+  }
+  c.slew_s = plan.grid.slews_s[4];
+  c.load_f = plan.grid.loads_f[0];
+  return c;
+}
+
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
                           const std::string& models, const std::string& process, const std::string& netlist,
                           const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources) {
@@ -217,15 +229,10 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
     d.arcs.push_back(da);
   }
   d.stress = stress_points(spec);
-  // Pin capacitance in the first side state that sensitises the pin, at a middle slew and the
-  // smallest load: charge over swing, rise and fall.
-  std::set<std::string> done;
-  for (auto& a : plan.arcs) {
-    if (!done.insert(a.arc.related_pin).second) continue;
-    for (std::string edge : {"rise", "fall"}) d.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
-  }
-  d.cap_slew_s = plan.grid.slews_s[4];
-  d.cap_load_f = plan.grid.loads_f[0];
+  auto caps = cap_plan(plan);
+  d.caps = caps.caps;
+  d.cap_slew_s = caps.slew_s;
+  d.cap_load_f = caps.load_f;
   return d;
 }
 

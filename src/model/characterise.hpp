@@ -61,6 +61,14 @@ CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std:
 // The stress points of a session: x = 0 on the whole grid, then the ageing grid on the sub-grid.
 std::vector<spice::DeckStress> stress_points(const stress::Spec& spec);
 
+// Pin capacitance: each input in the first side state that sensitises it, rise and fall, at a
+// middle slew and the smallest load.
+struct CapPlan {
+  std::vector<spice::DeckCap> caps;
+  double slew_s = 0, load_f = 0;
+};
+CapPlan cap_plan(const CellPlan& plan);
+
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
                           const std::string& models, const std::string& process, const std::string& netlist,
                           const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources);

@@ -31,7 +31,8 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
   return out;
 }
 
-std::map<std::string, std::string> sections(const std::string& text, const std::string& where) {
+std::map<std::string, std::string> sections(const std::string& text, const std::string& where,
+                                            const std::vector<std::string>& required) {
   std::map<std::string, std::string> out;
   std::string current = "deck";
   std::istringstream in(text);
@@ -47,8 +48,8 @@ std::map<std::string, std::string> sections(const std::string& text, const std::
     out[current] += line + "\n";
   }
   for (auto& [name, body] : out) body = trim(body) + "\n";
-  for (auto need : {"deck", "arc", "stress", "cap"})
-    if (!out.count(need)) fail(where, std::string("no section *@") + need);
+  for (auto& need : required)
+    if (!out.count(need)) fail(where, "no section *@" + need);
   return out;
 }
 

@@ -12,7 +12,9 @@ namespace husk::spice {
 std::string fill(const std::string& text, const std::map<std::string, std::string>& values, const std::string& where);
 
 // The sections of a template: "deck" (before the first "*@" line) and one per "*@name" line.
-std::map<std::string, std::string> sections(const std::string& text, const std::string& where);
+// A section of required that the template lacks throws.
+std::map<std::string, std::string> sections(const std::string& text, const std::string& where,
+                                            const std::vector<std::string>& required = {"deck", "arc", "stress", "cap"});
 
 struct DeckArc {
   std::string arc;                 // A1->Y
