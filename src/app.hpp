@@ -9,6 +9,7 @@ struct Options {
   std::string deck_template = "decks/arc.sp";
   std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
   std::string pending = "signoff/pending";
+  std::string pin_cap_template = "decks/pin_cap.sp";
   int slew_index = 0, load_index = 0;
 };
 
@@ -24,5 +25,6 @@ int map_check(const Options& o);
 int invariants(const Options& o);
 int ramp_check(const Options& o);
 int pending_check(const Options& o);
+int pin_cap_check(const Options& o);
 
 }  // namespace husk::app

@@ -102,6 +102,15 @@ int main(int argc, char** argv) {
   ramp->add_option("--netlist", o.netlists)->required();
   ramp->add_option("--work", o.out, "run folder")->required();
 
+  auto* pin_cap = app.add_subcommand("pin-cap-check", "second simulation: each written input capacitance against inv_1's delay into the pin");
+  common(pin_cap);
+  pin_cap->add_option("--kit", o.kit)->required();
+  pin_cap->add_option("--lib", o.input, "the written fresh Liberty")->required();
+  pin_cap->add_option("--netlists", o.netlists, "folder of the extracted netlists, the driver's inv_1 among them")->required();
+  pin_cap->add_option("--template", o.pin_cap_template)->capture_default_str();
+  pin_cap->add_option("--work", o.out, "run folder")->required();
+  pin_cap->add_option("--report", o.listed, "where to write the Markdown table")->required();
+
   auto* pend = app.add_subcommand("pending-check", "print signoff/pending; fail on a row that names an accuracy check");
   pend->add_option("--pending", o.pending)->capture_default_str();
 
@@ -123,6 +132,7 @@ int main(int argc, char** argv) {
     if (*inv) return husk::app::invariants(o);
     if (*ramp) return husk::app::ramp_check(o);
     if (*pend) return husk::app::pending_check(o);
+    if (*pin_cap) return husk::app::pin_cap_check(o);
   } catch (const husk::Error& e) {
     std::cerr << "husk: " << e.what() << "\n";
     return 1;
