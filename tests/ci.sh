@@ -83,6 +83,8 @@ for kit in $KITS; do
   stage "stress-sample-$kit" build/cmake/husk stress-sample --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
     --netlist "build/cells/$kit/inv_1.extracted.spice" --work "$B/checks/sample-$kit" --related A --edge rise \
     --slew-index 3 --load-index 2
+  stage "pin-cap-$kit" build/cmake/husk pin-cap-check --kit "$kit" --lib "$B/lib/$kit/tt_025C_1v80.lib" \
+    --netlists "build/cells/$kit" --work "$B/checks/pin-cap-$kit" --report "$B/reports/$kit-pin-cap.md"
 done
 stage ramp-hdll build/cmake/husk ramp-check --lib "$B/lib/sky130hdll/tt_025C_1v80.lib" --deck tests/cases/hdll_inv_1_ramp.sp \
   --netlist build/cells/sky130hdll/inv_1.extracted.spice --work "$B/checks/ramp-hdll"

@@ -42,7 +42,8 @@ that all that failed stands on the pending list.
 
     cells/cells.toml      the cells and the kit files they are read from
     config/*.toml         stress specs (default, ci-stress)
-    decks/                SPICE templates: arc.sp (the session), pmos_vth.sp (threshold check)
+    decks/                SPICE templates: arc.sp (the session), pmos_vth.sp (threshold check),
+                          pin_cap.sp (pin capacitance against inv_1's delay)
     tcl/extract.tcl       Magic extraction of a kit cell from the kit GDS
     src/                  liberty, spice, stress, model: readers, deck builder, aged model, writer
     tests/                unit tests (GoogleTest), own cases, fault patches, ci.sh
