@@ -11,6 +11,7 @@ struct Options {
   std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
   std::string pending = "signoff/pending";
   std::vector<std::string> only_cells;
+  std::string pin_cap_template = "decks/pin_cap.sp";
   int slew_index = 0, load_index = 0;
   // base grid and refinement; the defaults are the product's, others serve measurements
   int grid_slews = 8, grid_loads = 8;
@@ -30,5 +31,6 @@ int map_check(const Options& o);
 int invariants(const Options& o);
 int ramp_check(const Options& o);
 int pending_check(const Options& o);
+int pin_cap_check(const Options& o);
 
 }  // namespace husk::app

@@ -152,6 +152,22 @@ std::vector<spice::DeckStress> stress_points(const stress::Spec& spec) {
   return points;
 }
 
+CapPlan cap_plan(const CellPlan& plan) {
+  CapPlan c;
+  std::set<std::string> done;
+  for (auto& a : plan.arcs) {
+    if (!done.insert(a.arc.related_pin).second) continue;
+    for (std::string edge : {"rise", "fall"}) c.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
+  }
+
+  // The 9 x 8 grid's middle slew and least load, whatever the base grid, so that a denser grid
+  // leaves the pin capacitance as it is.
+  auto standard = fresh_grid(plan.max_capacitance_f);
+  c.slew_s = standard.slews_s[4];
+  c.load_f = standard.loads_f[0];
+  return c;
+}
+
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
                           const std::string& models, const std::string& process, const std::string& netlist,
                           const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources) {
@@ -236,18 +252,11 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   // first check of the refinement: the grid cells' centres, fresh and at the largest x
   d.stress.front().blocks.push_back(centres_block(plan.grid));
   d.stress.back().blocks.push_back(centres_block(plan.grid));
-  // Pin capacitance in the first side state that sensitises the pin, at a middle slew and the
-  // smallest load: charge over swing, rise and fall.
-  std::set<std::string> done;
-  for (auto& a : plan.arcs) {
-    if (!done.insert(a.arc.related_pin).second) continue;
-    for (std::string edge : {"rise", "fall"}) d.caps.push_back({a.arc.related_pin, edge, a.arc.state.name(), a.arc.state.values});
-  }
-  // The 9 x 8 grid's middle slew and least load, whatever the base grid, so that a denser grid
-  // leaves the pin capacitance as it is.
-  auto standard = fresh_grid(plan.max_capacitance_f);
-  d.cap_slew_s = standard.slews_s[4];
-  d.cap_load_f = standard.loads_f[0];
+
+  auto caps = cap_plan(plan);
+  d.caps = caps.caps;
+  d.cap_slew_s = caps.slew_s;
+  d.cap_load_f = caps.load_f;
   return d;
 }
 
