@@ -79,19 +79,19 @@ def delay_reference(item):
 
 
 # The library's slew table carries the slew of the side state whose delay is the largest at that
-# point. Take the slew item's delay item at the same point; the slowest state's slew is known only
-# when every state gives the same slew, because signoff records the slews as a range.
+# point. Signoff records the slews of its states only as a range, so where they differ the slowest
+# state's slew is somewhere in it: the error is taken against the end farther from the table,
+# which bounds the error against the state the library carries. Returns (reference, bound).
 def slew_reference(item, delay_items):
     name = item["name"]
     partner = delay_items.get(name.replace("/slew/", "/delay/", 1))
     if partner is None or point(partner) != point(item):
         fail(f"{name}: no delay item at the same point to pair with")
     delay_reference(partner)
-    lowest, highest = figures(item)[1]
-    if lowest != highest:
-        fail(f"{name}: the side states give slews of {lowest:.2f} to {highest:.2f} ps and signoff does not"
-             f" record which is the slowest state's; the slew the library carries cannot be checked")
-    return lowest
+    table, (lowest, highest) = figures(item)
+    if lowest == highest:
+        return lowest, False
+    return (lowest if abs(table - lowest) > abs(table - highest) else highest), True
 
 
 def error_pct(table, reference):
@@ -110,14 +110,14 @@ def corner_errors(items, corner):
     for kind, group in (("delay", list(delays.values())), ("slew", slews)):
         for i in group:
             try:
-                reference = delay_reference(i) if kind == "delay" else slew_reference(i, delays)
+                reference, bound = (delay_reference(i), False) if kind == "delay" else slew_reference(i, delays)
             except ReportError as e:
                 problems.append(str(e))
                 continue
             parts = i["name"].split("/")
             err = error_pct(figures(i)[0], reference)
             if kind not in worst or err > worst[kind][0]:
-                worst[kind] = (err, "/".join([parts[0].split("__")[-1]] + parts[3:]))
+                worst[kind] = (err, "/".join([parts[0].split("__")[-1]] + parts[3:]) + (" (bound)" if bound else ""))
     if problems:
         fail("\n".join(problems))
     return len(delays) + len(slews), worst
@@ -138,7 +138,9 @@ def arcs_section(kits):
         "## Against the kit's tables and against signoff's own ngspice runs",
         "",
         "Delay error is against the slowest side state that signoff simulated. Slew error is against that"
-        " same state's slew, which is the one the library carries.",
+        " same state's slew, which is the one the library carries, where signoff's side states give one slew;"
+        " where they differ, signoff records only their range, and the error against the end of the range"
+        " farther from the table is given, marked (bound).",
         "",
         "| kit | verdict | corner | kit median error (%) | items | worst delay error (%) | at | worst slew error (%) | at |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -171,21 +173,58 @@ def seconds(value, scale, places):
     return "not measured" if value is None else f"{value * scale:.{places}f}"
 
 
-def cpu_section(paths):
-    out = ["## CPU of the ngspice sessions", "",
-           "One session per (kit, cell), one thread. Set-up is the CPU until the first point (loading"
-           " the models), and per point is the rest over the points.", "",
-           "| kit | cell | points | session CPU (s) | set-up CPU (s) | CPU per point (ms) |", "|---|---|---|---|---|---|"]
+def session_records(paths):
     if not paths:
         fail(f"no session.json under build/{SPEC}/runs")
+    records = []
     for path in paths:
         session = load_json(path)
-        for key in ("points", "cpu_s", "setup_cpu_s", "cpu_per_point_s"):
+        for key in ("points", "base_grid", "grid", "base_session_points", "line_points", "probe_points", "cpu_s",
+                    "base_cpu_s", "probe_cpu_s", "line_cpu_s", "setup_cpu_s", "cpu_per_point_s", "worst_before",
+                    "worst_after", "misses", "passes"):
             if key not in session:
                 fail(f"{path}: no {key}")
         kit, cell = path.split("/")[-3:-1]
-        out.append(f"| {kit} | {cell} | {session['points']} | {seconds(session['cpu_s'], 1, 1)}"
-                   f" | {seconds(session['setup_cpu_s'], 1, 1)} | {seconds(session['cpu_per_point_s'], 1000, 1)} |")
+        records.append((kit, cell, session))
+    return records
+
+
+def where(judged):
+    return (f"{judged['table']}, x = {judged['x']:g}, {judged['slew_s'] * 1e12:.4g} ps, "
+            f"{judged['load_f'] * 1e15:.4g} fF")
+
+
+def refinement_section(records):
+    out = ["## Refinement between grid points", "",
+           "Each cell's session checks the centre of every grid cell, fresh and at the largest x (1.0),"
+           " against a direct ngspice run of that point. A centre that misses by more than half the bound"
+           " max(5%, 2 ps) splits its interval in the axis whose edge midpoints miss more; the new lines run"
+           " at every stress point and the new cells are checked in turn, at most 4 checks and 8 added lines"
+           " per cell. Before is the worst centre of the base grid; after is the worst of every point"
+           " simulated off the final grid, against the final tables.", "",
+           "| kit | cell | grid | added table points | checked points | worst before (of bound) | error (%) | at"
+           " | worst after (of bound) | error (%) | at | tables over the bound |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for kit, cell, s in records:
+        before, after = s["worst_before"], s["worst_after"]
+        out.append(f"| {kit} | {cell} | {s['base_grid']} to {s['grid']} | {s['line_points']} | {s['probe_points']}"
+                   f" | {before['of_bound']:.2f} | {before['error_pct']:.1f} | {where(before)}"
+                   f" | {after['of_bound']:.2f} | {after['error_pct']:.1f} | {where(after)} | {len(s['misses'])} |")
+    return out
+
+
+def cpu_section(records):
+    out = ["## CPU of the ngspice sessions", "",
+           "One session per (kit, cell) and step, one thread each. The base session runs the base grid at every"
+           " stress point, the first centres and the pin capacitances; set-up is its CPU until the first point"
+           " (loading the models), and per point is the rest over its points. Probes are the edge midpoints that"
+           " decide an axis, lines the added grid lines with the next centres.", "",
+           "| kit | cell | base points | base CPU (s) | set-up CPU (s) | CPU per point (ms) | probe CPU (s)"
+           " | line CPU (s) | session CPU (s) |", "|---|---|---|---|---|---|---|---|---|"]
+    for kit, cell, s in records:
+        out.append(f"| {kit} | {cell} | {s['base_session_points']} | {seconds(s['base_cpu_s'], 1, 1)}"
+                   f" | {seconds(s['setup_cpu_s'], 1, 1)} | {seconds(s['cpu_per_point_s'], 1000, 1)}"
+                   f" | {seconds(s['probe_cpu_s'], 1, 1)} | {seconds(s['line_cpu_s'], 1, 1)} | {seconds(s['cpu_s'], 1, 1)} |")
     return out
 
 
@@ -193,7 +232,7 @@ def main():
     os.chdir(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
     out = [
-        "# Characterisation, first slice",
+        "# Characterisation",
         "",
         f"Generated by `tools/characterisation-report.py` from the `make test` run at commit {commit}"
         f" (stress spec {SPEC}); do not edit. Signoff figures come from `signoff run signoff/KIT.toml`"
@@ -201,7 +240,9 @@ def main():
         "",
     ]
     out += arcs_section(KITS)
-    out += [""] + cpu_section(sorted(glob.glob(f"build/{SPEC}/runs/*/*/session.json")))
+    records = session_records(sorted(glob.glob(f"build/{SPEC}/runs/*/*/session.json")))
+    out += [""] + refinement_section(records)
+    out += [""] + cpu_section(records)
     with open("reports/characterisation.md", "w") as f:
         f.write("\n".join(out) + "\n")
     print("wrote reports/characterisation.md")

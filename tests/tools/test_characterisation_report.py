@@ -89,8 +89,8 @@ class Arcs(InProject):
         self.assertEqual(count, 6)
         self.assertAlmostEqual(report_tool.delay_reference(item(report, f"{FRESH}/delay/B1-Y/fall")), 40.0)
         delays = {i["name"]: i for i in items if "/delay/" in i["name"]}
-        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall"), delays), 20.0)
-        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall/between"), delays), 33.0)
+        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall"), delays), (20.0, False))
+        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall/between"), delays), (33.0, False))
 
     def test_delays_out_of_order_fail(self):
         # Signoff writes the lowest value first; a pair in the other order is not read as states
@@ -98,10 +98,19 @@ class Arcs(InProject):
         item(report, f"{FRESH}/delay/B1-Y/fall")["ngspice_ps"] = [40.0, 30.0]
         self.fails(report, "delay/B1-Y/fall:", "[lowest, highest]")
 
-    def test_slews_that_differ_between_states_fail_naming_the_item(self):
+    def test_slews_that_differ_between_states_bound_the_error_from_the_farther_end(self):
+        # the table below, inside and above the range, in both orders of the farther end
         report = fixture()
-        item(report, f"{FRESH}/slew/B1-Y/fall")["ngspice_ps"] = [20.0, 22.0]
-        self.fails(report, "nokit__o21ai_2/tt_025C_1v80/slew/B1-Y/fall:", "cannot be checked")
+        items = report["checks"]["arcs"]["items"]
+        delays = {i["name"]: i for i in items if "/delay/" in i["name"]}
+        slew = item(report, f"{FRESH}/slew/B1-Y/fall")
+        slew["ngspice_ps"] = [20.0, 22.0]
+        for table, farther in ((19.0, 22.0), (20.5, 22.0), (21.5, 20.0), (23.0, 20.0)):
+            slew["table_ps"] = table
+            self.assertEqual(report_tool.slew_reference(slew, delays), (farther, True), table)
+        slew["table_ps"] = 23.0
+        rows = self.section(report)
+        self.assertTrue(any("o21ai_2/B1-Y/fall (bound)" in r and "| 15.00 |" in r for r in rows), rows)
 
     def test_slew_without_a_delay_item_at_its_point_fails(self):
         report = fixture()
@@ -134,7 +143,21 @@ class Arcs(InProject):
         self.fails(report, f"median error of corner {FRESH}")
 
 
-class Cpu(InProject):
+def judged(table, of_bound, error, x=1.0, slew=1.249e-09, load=4.038e-15):
+    return {"table": table, "of_bound": of_bound, "error_pct": error, "x": x, "slew_s": slew, "load_f": load}
+
+
+def session_record(**changes):
+    s = {"points": 1560, "base_grid": "9x8", "grid": "13x12", "base_session_points": 944, "line_points": 840,
+         "probe_points": 708, "cpu_s": 48.7, "base_cpu_s": 17.3, "probe_cpu_s": 12.1, "line_cpu_s": 19.3,
+         "setup_cpu_s": 6.7, "cpu_per_point_s": 0.0112, "passes": [],
+         "worst_before": judged("A->Y fall - delay", 1.793, -19.2),
+         "worst_after": judged("A->Y fall - delay", 0.608, -3.0, load=3.583e-15), "misses": []}
+    s.update(changes)
+    return s
+
+
+class Sessions(InProject):
     def write_session(self, cell, session):
         path = f"build/ci-stress/runs/nokit/{cell}/session.json"
         os.makedirs(os.path.dirname(path))
@@ -143,21 +166,29 @@ class Cpu(InProject):
         return path
 
     def test_null_figures_are_not_measured(self):
-        measured = self.write_session("inv_1", {"points": 720, "cpu_s": 10.7, "setup_cpu_s": 6.7, "cpu_per_point_s": 0.0055})
-        unmeasured = self.write_session("o21ai_2", {"points": 3600, "cpu_s": 87.6, "setup_cpu_s": None, "cpu_per_point_s": None})
-        rows = report_tool.cpu_section([measured, unmeasured])
-        self.assertIn("| nokit | inv_1 | 720 | 10.7 | 6.7 | 5.5 |", rows)
-        self.assertIn("| nokit | o21ai_2 | 3600 | 87.6 | not measured | not measured |", rows)
+        measured = self.write_session("inv_1", session_record())
+        unmeasured = self.write_session("o21ai_2", session_record(setup_cpu_s=None, cpu_per_point_s=None))
+        rows = report_tool.cpu_section(report_tool.session_records([measured, unmeasured]))
+        self.assertIn("| nokit | inv_1 | 944 | 17.3 | 6.7 | 11.2 | 12.1 | 19.3 | 48.7 |", rows)
+        self.assertIn("| nokit | o21ai_2 | 944 | 17.3 | not measured | not measured | 12.1 | 19.3 | 48.7 |", rows)
+
+    def test_refinement_row(self):
+        path = self.write_session("inv_1", session_record())
+        rows = report_tool.refinement_section(report_tool.session_records([path]))
+        self.assertIn("| nokit | inv_1 | 9x8 to 13x12 | 840 | 708 | 1.79 | -19.2 | A->Y fall - delay, x = 1, 1249 ps, 4.038 fF"
+                      " | 0.61 | -3.0 | A->Y fall - delay, x = 1, 1249 ps, 3.583 fF | 0 |", rows)
 
     def test_missing_key_fails(self):
-        path = self.write_session("inv_1", {"points": 720, "cpu_s": 10.7, "cpu_per_point_s": 0.0055})
+        record = session_record()
+        del record["setup_cpu_s"]
+        path = self.write_session("inv_1", record)
         with self.assertRaises(ReportError) as caught:
-            report_tool.cpu_section([path])
+            report_tool.session_records([path])
         self.assertIn("no setup_cpu_s", str(caught.exception))
 
     def test_no_session_fails(self):
         with self.assertRaises(ReportError):
-            report_tool.cpu_section([])
+            report_tool.session_records([])
 
 
 if __name__ == "__main__":
