@@ -12,7 +12,7 @@ CORNER := tt_025C_1v80
 RUNS  := $(foreach k,$(KITS),$(foreach c,$(CELLS),$(B)/runs/$(k)/$(c)/points.csv))
 LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
 
-.PHONY: all build run lib test unit status clean check-nbti-shift FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -39,6 +39,9 @@ run:
 	$(MAKE) lib SPEC=default
 
 lib: $(LIBS)
+
+# The netlists of CELLS on KITS, extracted once, before sessions of two specs run side by side.
+netlists: $(foreach k,$(KITS),$(foreach c,$(CELLS),build/cells/$(k)/$(c).stressed.spice))
 
 test:
 	tests/ci.sh

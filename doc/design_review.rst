@@ -40,3 +40,16 @@ on the wrong shift. Fixed: K is in V/s^(1/4) with t in seconds, the stress spec'
 (k_v_per_s_quarter, or dvth_horizon_v for the shift itself), and the ageing report that
 `husk library` writes prints dVth_H in mV. Unit test Nbti.KGivenInSeconds reads
 K = 3.75e-4 as about 50 mV at the horizon.
+
+R1. Transition tables between grid points
+-----------------------------------------
+Random points off the 9 x 8 grid of the first slice, run directly in ngspice, missed the bound
+max(5%, 2 ps) on four output transitions of sky130hd (worst: inv_1 A->Y fall_transition at
+a050_y10, 1.400 ns and 0.99 fF, -6.4%); every miss lay below 2 fF with an input slew above 0.5 ns.
+signoff's one point between grid lines per table did not land there. Fixed in the method: each
+session checks the centre of every grid cell fresh and at the largest x and splits an interval
+where the centre misses by more than half the bound, in the axis whose edge midpoints miss more
+(src/model/refine.cpp, tests Refine.*). The first check of the 9 x 8 grid found centres at up to
+1.8 times the bound, on delays as well (hd o21ai_2 B1->Y fall at x = 1, 1.25 ns, 4 fF: -9.8%).
+reports/characterisation.md gives the worst centre before and after for every cell, and
+reports/grid-choice.md the refinement against denser fixed grids on o21ai_2.

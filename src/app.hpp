@@ -8,7 +8,7 @@ namespace husk::app {
 struct Options {
   std::string cells = "cells/cells.toml";
   std::string deck_template = "decks/arc.sp";
-  std::string kit, cell, spec, input, out, netlists, listed, related, edge, design;
+  std::string kit, cell, spec, input, out, netlists, listed, related, edge, design, lib;
   std::string pending = "signoff/pending";
   std::vector<std::string> only_cells;
   std::string pin_cap_template = "decks/pin_cap.sp";
@@ -24,6 +24,7 @@ int netlist(const Options& o);
 int deck(const Options& o);
 int session(const Options& o);
 int library(const Options& o);
+int alpha_zero_check(const Options& o);
 int vth_check(const Options& o);
 int stress_sample(const Options& o);
 int stress_check(const Options& o);

@@ -123,6 +123,15 @@ int main(int argc, char** argv) {
   pin_cap->add_option("--work", o.out, "run folder")->required();
   pin_cap->add_option("--report", o.listed, "where to write the Markdown table")->required();
 
+  auto* zero = app.add_subcommand("alpha-zero-check", "aged Liberty written at alpha 0 for every age, read back: equal to the fresh one, table for table");
+  common(zero);
+  zero->add_option("--kit", o.kit)->required();
+  zero->add_option("--spec", o.spec)->required();
+  zero->add_option("--runs", o.input, "folder of the cells' session folders")->required();
+  zero->add_option("--lib", o.lib, "the written fresh Liberty")->required();
+  zero->add_option("--cells-only", o.only_cells, "the cells the fresh library holds (short names); default: every cell of --cells");
+  zero->add_option("--work", o.out, "where the alpha-0 libraries are written")->required();
+
   auto* pend = app.add_subcommand("pending-check", "print signoff/pending; fail on a row that names an accuracy check");
   pend->add_option("--pending", o.pending)->capture_default_str();
 
@@ -144,6 +153,7 @@ int main(int argc, char** argv) {
     if (*inv) return husk::app::invariants(o);
     if (*ramp) return husk::app::ramp_check(o);
     if (*pend) return husk::app::pending_check(o);
+    if (*zero) return husk::app::alpha_zero_check(o);
     if (*pin_cap) return husk::app::pin_cap_check(o);
   } catch (const husk::Error& e) {
     std::cerr << "husk: " << e.what() << "\n";

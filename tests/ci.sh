@@ -53,6 +53,20 @@ cpu_ticks() {
     "/proc/$$/stat" 2>/dev/null
 }
 
+# CI's stress spec on every cell, and beside it a fixed sample of the libraries a user takes away
+# (make run): o21ai_2 at the default spec. The netlists are extracted once, first.
+characterise_both() {
+  local rc=0 stress default
+  make -j"$JOBS" netlists || return 1
+  make -j"$JOBS" lib SPEC=$SPEC &
+  stress=$!
+  make -j"$JOBS" lib SPEC=default CELLS=o21ai_2 &
+  default=$!
+  wait "$stress" || rc=1
+  wait "$default" || rc=1
+  return $rc
+}
+
 build_all() {
   make build JOBS="$JOBS" && cmake --build build/cmake -j"$JOBS" --target husk_tests
 }
@@ -88,12 +102,12 @@ map_all() {
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
 stage report-tool python3 tests/tools/test_characterisation_report.py
-stage characterise make -j"$JOBS" lib SPEC=$SPEC
-# The libraries a user takes away (make run): a fixed sample at the default spec, for signoff
-stage characterise-default make -j"$JOBS" lib SPEC=default CELLS=o21ai_2
+stage characterise characterise_both
 for kit in $KITS; do
   stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
     --listed "$B/reports/$kit-nmos-falls.md"
+  stage "alpha-zero-$kit" build/cmake/husk alpha-zero-check --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
+    --lib "$B/lib/$kit/tt_025C_1v80.lib" --work "$B/checks/alpha-zero-$kit"
   stage "pmos-vth-$kit" build/cmake/husk vth-check --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
     --netlist "build/cells/$kit/inv_1.extracted.spice" --template decks/pmos_vth.sp --work "$B/checks/vth-$kit"
   stage "stress-sample-$kit" build/cmake/husk stress-sample --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \

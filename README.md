@@ -31,6 +31,20 @@ in its own run folder with its own CSV, so an interrupted make resumes cell by c
 lists what is done. CELLS picks the cells, and the libraries hold exactly those
 (`make lib SPEC=default CELLS=o21ai_2` is the sample that CI signs off at the default spec).
 
+## Table grids
+
+Each cell's tables start on a 9 x 8 grid: input slews from 5 ps to 1.5 ns and loads from 0.5 fF to
+the cell's max_capacitance, both geometric. Bilinear interpolation between those points misses by
+up to 9% at slow inputs and light loads, where the output follows the input ramp, so each session
+checks the centre of every grid cell, fresh and at the largest stress x, against a direct ngspice
+run. Where a centre misses by more than half the bound max(5%, 2 ps), the interval is split in the
+axis whose edge midpoints miss more, the new line is run at every stress point and the new cells
+are checked in turn (at most 4 checks and 8 added lines per cell). You find each cell's grid, its
+passes and the worst point before and after in `build/SPEC/runs/KIT/CELL/session.json` and
+`refine.csv`. A timing group that still misses the bound is left out of every library and must
+stand in `signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`; `husk library` fails
+otherwise.
+
 A stress spec gives its output ages as fractions of the horizon in `ages_of_horizon` (t/H, so 0.5
 is 5 years at H = 10 years). The older key `ages_h` is refused with an error that names the new one.
 
