@@ -215,7 +215,7 @@ int session(const Options& o) {
     fail(o.input, "the deck is not the one that husk deck writes for this cell, spec and netlist; run husk deck again");
   auto base = run_step(folder, fs::path(o.input).stem().string(), base_text, o.kit, o.cell);
   std::cout << name << ": base grid " << c.plan.grid.slews_s.size() << " x " << c.plan.grid.loads_f.size() << ", "
-            << base.points.size() << " points" << (base.reused ? " (kept from an earlier run)" : "") << "\n";
+            << base.points.size() << " points" << (base.reused ? " (kept from an earlier run)" : "") << std::endl;
 
   // refinement between grid points, fresh and at the largest x
   model::RefinePolicy policy;
@@ -230,7 +230,7 @@ int session(const Options& o) {
     d.caps.clear();
     auto s = run_step(folder, step, spice::build_arc_deck(d, template_text, o.deck_template), o.kit, o.cell);
     (starts_with(step, "lines") ? line_cpu : probe_cpu) += s.cpu_s;
-    std::cout << name << ": " << step << ", " << s.points.size() << " points" << (s.reused ? " (kept)" : "") << "\n";
+    std::cout << name << ": " << step << ", " << s.points.size() << " points" << (s.reused ? " (kept)" : "") << std::endl;
     return s.points;
   };
   auto r = model::refine(c.plan, c.deck.stress, base.points, policy, simulate);
@@ -830,7 +830,7 @@ int stress_check(const Options& o) {
   double least_ratio = -1;
   std::string least_where;
   std::set<std::string> corners_seen;
-  std::string table = "| cell | corner | arc | edge | slew (ps) | load (fF) | fresh (ps) | aged (ps) | ageing (ps) | needs (ps) | signoff's ngspice (ps) | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  std::string table = "| cell | corner | arc | edge | slew (ps) | load (fF) | fresh (ps) | aged (ps) | ageing (ps) | needs (ps) | signoff's ngspice, least to greatest state (ps) | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& item : report["checks"]["arcs"]["items"]) {
     std::string name = item.value("name", "");
     auto d = report::parse_delay_item(name, item.value("text", ""), o.input);
@@ -859,8 +859,9 @@ int stress_check(const Options& o) {
     double fresh = e->worst_delay(slew, load, 0), old = e->worst_delay(slew, load, aged.at(corner_name));
     double need = report::stress_need_s(fresh), got = old - fresh;
     std::string ngspice = "-";
-    if (item.contains("ngspice_ps") && item["ngspice_ps"].is_array() && !item["ngspice_ps"].empty())
-      ngspice = ps(item["ngspice_ps"][0].get<double>() * 1e-12);
+    // signoff records the least and the greatest delay over its side states
+    if (item.contains("ngspice_ps") && item["ngspice_ps"].is_array() && item["ngspice_ps"].size() == 2)
+      ngspice = ps(item["ngspice_ps"][0].get<double>() * 1e-12) + " to " + ps(item["ngspice_ps"][1].get<double>() * 1e-12);
     std::string verdict;
     ++tested;
     if (e->pmos_driven && (least_ratio < 0 || got / need < least_ratio)) {
