@@ -30,6 +30,15 @@ Pass the tests (what CI runs, `.ci/run`; its last line is 'N passed, N failed'):
 in its own run folder with its own CSV, so an interrupted make resumes cell by cell; `make status`
 lists what is done.
 
+Review a built library between its grid points (a review, not a gate; `--help` lists the options):
+
+    tools/between-points-review.py --build build/ci-stress --build-commit COMMIT \
+        --report reports/between-points-COMMIT.md --work /tmp/between-points
+
+It draws random points inside every timing table, simulates each with its own ngspice deck on the
+build's netlists, and reports the error of the bilinear table value against max(5%, 2 ps). Its
+tests run with `python3 -m unittest tests/tools/test_between_points_review.py`.
+
 ## Tools the project needs
 
 Besides the Debian packages above: ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
