@@ -611,7 +611,7 @@ def plan_points(kit, corner, cell, header, count, seed, named, given):
 # Deck
 
 def spice_number(value):
-    return f"{value:.6g}"
+    return f"{value:.9g}"
 
 
 def node(pin):
