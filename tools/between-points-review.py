@@ -862,6 +862,9 @@ def write_report(path, csv_path, args, command, tool_commit, version, runs, resu
         cells = []
         for kind in ("delay", "transition"):
             of_kind = [r for r in chosen if r.kind() == kind]
+            if not of_kind:
+                cells += ["no point", "-"]
+                continue
             worst = max(of_kind, key=lambda r: r.share)
             cells += [f"{worst.error_pct:+.2f}% ({worst.error_s / 1e-12:+.2f} ps, {worst.share:.2f} of bound)", worst.where()]
         over = sum(1 for r in chosen if r.share > 1)
@@ -1058,7 +1061,7 @@ def main(argv):
             results.append(Result(job["kit"], job["corner"], job["cell"].short_name(), point, job["header"]))
     for (kit, corner) in runs:
         chosen = [r for r in results if (r.kit, r.corner) == (kit, corner)]
-        if not any(r.kind() == "delay" for r in chosen) or not any(r.kind() == "transition" for r in chosen):
+        if not chosen:
             raise ReviewError(f"{kit} {corner}: no point drawn; --points must be 1 or more unless points are named")
         worst = max(chosen, key=lambda r: r.share)
         print(f"{kit} {corner}: worst {worst.error_pct:+.2f}% ({worst.share:.2f} of bound) at {worst.where()},"
