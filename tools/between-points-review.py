@@ -25,8 +25,9 @@ POWER_TYPES = ("primary_power", "nwell")
 GROUND_TYPES = ("primary_ground", "pwell")
 GRID_MARGIN = 1e-3
 
-# Deck timing: the ramp starts at RAMP_START, the first window is WINDOW_S plus WINDOW_PER_FARAD
-# times the load past the ramp's end, and is doubled at most WINDOW_TRIES - 1 times.
+# The ramp starts at RAMP_START_S. The first window ends WINDOW_S plus WINDOW_PER_FARAD times the
+# load after the ramp, and is doubled at most four times while the output has not passed its far
+# slew threshold.
 RAMP_START_S = 20e-12
 WINDOW_S = 100e-12
 WINDOW_PER_FARAD = 40e-12 / 1e-15
@@ -42,7 +43,7 @@ class ReviewError(Exception):
     pass
 
 
-# Liberty reader
+# Read Liberty
 
 class Group:
     def __init__(self, kind, args, line):
@@ -163,7 +164,7 @@ def number(group, name, where):
     return numbers(group.simple[name], f"{where}: {name}")[0]
 
 
-# Header
+# Read the header
 
 UNIT_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -229,7 +230,7 @@ class Header:
                                               f" ({edge}, slew {slew}, level {level}: {value - row[0]} against {level * full})")
 
 
-# Tables and bilinear value
+# Interpolate tables
 
 class Table:
     def __init__(self, slews, loads, values, where=""):
@@ -287,7 +288,7 @@ def parse_table(group, templates, where):
     return Table(indices[1], indices[0], [list(column) for column in zip(*rows)], where)
 
 
-# Function evaluator
+# Evaluate functions
 
 _FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|([!'&*|+^()]))")
 
@@ -395,7 +396,7 @@ def function_pins(tree):
     return set().union(*(function_pins(child) for child in tree[1:]))
 
 
-# Side states
+# Find side states
 
 def side_states(tree, inputs, related, sense, when=None):
     if sense not in SENSES:
@@ -429,7 +430,7 @@ def input_edge(sense, output_edge):
     return "fall" if output_edge == "rise" else "rise"
 
 
-# Bound
+# Judge against the bound
 
 def bound_s(simulated_s):
     return max(BOUND_FRACTION * abs(simulated_s), BOUND_FLOOR_S)
@@ -439,7 +440,7 @@ def share_of_bound(library_s, simulated_s):
     return abs(library_s - simulated_s) / bound_s(simulated_s)
 
 
-# Cells
+# Collect cells and arcs
 
 class Arc:
     def __init__(self, related, output, sense, tables, states):
@@ -537,7 +538,7 @@ def read_library(path, cells=None):
     return header, found
 
 
-# Points
+# Draw points
 
 class Point:
     def __init__(self, arc, table, slew, load, origin):
@@ -608,7 +609,7 @@ def plan_points(kit, corner, cell, header, count, seed, named, given):
     return points
 
 
-# Deck
+# Write the deck
 
 def spice_number(value):
     return f"{value:.9g}"
@@ -719,7 +720,7 @@ def build_deck(kit, corner, cell, header, points, netlist, models, steps):
     return "\n".join(lines), blocks
 
 
-# ngspice runs
+# Run ngspice
 
 _POINT_LINE = re.compile(r"^POINT (\d+) (\d+) tries=(\S+) start=(\S+) delay=(\S+) slew=(\S+)\s*$")
 _TROUBLE = re.compile(r"error|fail|warning|too small|abort", re.I)
@@ -779,7 +780,7 @@ def run_ngspice(deck_path, log_path, stop):
     return usage.ru_utime + usage.ru_stime
 
 
-# Comparison
+# Compare
 
 class Result:
     def __init__(self, kit, corner, cell, point, header):
@@ -811,7 +812,7 @@ class Result:
         return f"{self.cell} {self.table_label()} at {self.slew_ns:.4g} ns, {self.load_ff:.4g} fF"
 
 
-# Report
+# Write the report
 
 def git_commit(folder):
     try:
@@ -897,7 +898,7 @@ def write_report(path, csv_path, args, command, tool_commit, version, runs, resu
                              f"{r.simulated_s / 1e-9:.6g}", f"{r.error_pct:.4f}", f"{r.share:.4f}"])
 
 
-# Command line
+# Parse the command line
 
 HELP = """\
 Draws random points off the grid of every timing table of written Liberty files, simulates each in
