@@ -48,6 +48,15 @@ otherwise.
 A stress spec gives its output ages as fractions of the horizon in `ages_of_horizon` (t/H, so 0.5
 is 5 years at H = 10 years). The older key `ages_h` is refused with an error that names the new one.
 
+Review a built library between its grid points (a review, not a gate; `--help` lists the options):
+
+    tools/between-points-review.py --build build/ci-stress --build-commit COMMIT \
+        --report reports/between-points-COMMIT.md --work /tmp/between-points
+
+It draws random points inside every timing table, simulates each with its own ngspice deck on the
+build's netlists, and reports the error of the bilinear table value against max(5%, 2 ps). Its
+tests run with `python3 -m unittest tests/tools/test_between_points_review.py`.
+
 ## Tools the project needs
 
 Besides the Debian packages above: ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
