@@ -851,7 +851,8 @@ def write_report(path, csv_path, args, command, tool_commit, version, runs, resu
         + " The library value is the bilinear value of the table in input slew and load. A delay is compared"
         " with the slowest sensitising side state, a transition with the transition of that state. The bound"
         f" is max({BOUND_FRACTION:.0%}, {BOUND_FLOOR_S / 1e-12:.0f} ps) of the ngspice value, and the share is"
-        f" the error over the bound. Every point is listed in `{os.path.basename(csv_path)}` beside this report.",
+        f" the error over the bound. Every point is listed in `points.csv` of the run's work folder, which is not kept"
+        f" with the report.",
         "",
         "## Worst errors",
         "",
@@ -933,7 +934,7 @@ def parse_arguments(argv):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--build", required=True, help="build folder to read (lib/ and netlists/); never written")
     parser.add_argument("--build-commit", required=True, help="commit the build was made from, printed in the report")
-    parser.add_argument("--report", required=True, help="Markdown report to write; the point list goes beside it as .csv")
+    parser.add_argument("--report", required=True, help="Markdown report to write; the point list goes to WORK/points.csv")
     parser.add_argument("--work", required=True, help="folder for the decks and ngspice logs (KIT/CORNER/CELL/)")
     parser.add_argument("--kits", nargs="+", default=["sky130hd", "sky130hdll"], help="kits under BUILD/lib (default: %(default)s)")
     parser.add_argument("--corners", nargs="+", help="corners to review (default: every .lib in BUILD/lib/KIT)")
@@ -1068,7 +1069,7 @@ def main(argv):
         print(f"{kit} {corner}: worst {worst.error_pct:+.2f}% ({worst.share:.2f} of bound) at {worst.where()},"
               f" {sum(1 for r in chosen if r.share > 1)} of {len(chosen)} over the bound", flush=True)
     cpu_total = sum(run_entry["cpu"] for run_entry in runs.values())
-    csv_path = os.path.splitext(args.report)[0] + ".csv"
+    csv_path = os.path.join(args.work, "points.csv")
     write_report(args.report, csv_path, args, command, tool_commit, version, runs, results, len(jobs), cpu_total,
                  time.time() - started)
     own = resource.getrusage(resource.RUSAGE_SELF)
