@@ -101,7 +101,7 @@ map_all() {
 
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
-stage report-tool python3 tests/tools/test_characterisation_report.py
+stage script-tests python3 -m unittest discover -s tests/tools -p "test_*.py"
 stage characterise characterise_both
 for kit in $KITS; do
   stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
