@@ -186,12 +186,6 @@ Step run_step(const std::string& folder, const std::string& name, const std::str
   return step;
 }
 
-std::string g4_text(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.4g", v);
-  return b;
-}
-
 
 }  // namespace
 
@@ -242,8 +236,8 @@ int session(const Options& o) {
     std::string splits;
     for (auto& s : p.splits) splits += (splits.empty() ? "" : " ") + std::string(s.axis == model::Axis::slew ? "slew" : "load") + ":" + std::to_string(s.interval);
     passes += std::to_string(p.pass) + "," + std::to_string(p.slews) + "," + std::to_string(p.loads) + "," +
-              std::to_string(p.checked) + "," + std::to_string(p.flagged) + "," + g4_text(p.worst.fraction) + "," +
-              p.worst.table + "," + g4_text(p.worst.x) + "," + exact(p.worst.slew_s) + "," + exact(p.worst.load_f) + "," + splits + "\n";
+              std::to_string(p.checked) + "," + std::to_string(p.flagged) + "," + g4(p.worst.fraction) + "," +
+              p.worst.table + "," + g4(p.worst.x) + "," + exact(p.worst.slew_s) + "," + exact(p.worst.load_f) + "," + splits + "\n";
     pass_list.push_back({{"pass", p.pass}, {"grid", std::to_string(p.slews) + "x" + std::to_string(p.loads)},
                          {"checked", p.checked}, {"flagged", p.flagged}, {"worst", nlohmann::json::parse(model::judged_json(p.worst))}, {"splits", splits}});
   }
@@ -284,9 +278,9 @@ int session(const Options& o) {
   write_file_atomic(folder + "/points.csv", model::points_csv(o.kit, o.cell, r.points));
   std::cout << name << ": grid " << r.grid.slews_s.size() << " x " << r.grid.loads_f.size() << ", " << r.points.size()
             << " points (" << r.line_points << " on added lines), " << r.probes.size() << " off-grid probes; worst between points "
-            << g4_text(r.worst_before.fraction) << " of the bound before, " << g4_text(r.worst_after.fraction) << " after; "
+            << g4(r.worst_before.fraction) << " of the bound before, " << g4(r.worst_after.fraction) << " after; "
             << r.misses.size() << " tables over the bound; CPU " << base_cpu << " s base ("
-            << (base.setup_cpu_s ? g4_text(*base.setup_cpu_s) + " s set-up" : std::string("set-up not measured")) << "), "
+            << (base.setup_cpu_s ? g4(*base.setup_cpu_s) + " s set-up" : std::string("set-up not measured")) << "), "
             << probe_cpu << " s probes, " << line_cpu << " s lines\n";
   return 0;
 }
@@ -353,18 +347,6 @@ liberty::OutCell out_cell(const model::CellModel& m, const model::CellPlan& plan
   return c;
 }
 
-std::string ps(double s) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.2f", s * 1e12);
-  return b;
-}
-
-// Four significant digits, for loads and the like in reports.
-std::string g4(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.4g", v);
-  return b;
-}
 
 }  // namespace
 

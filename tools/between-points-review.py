@@ -400,7 +400,7 @@ def function_pins(tree):
 
 def side_states(tree, inputs, related, sense, when=None):
     if sense not in SENSES:
-        raise ReviewError(f"timing_sense {sense} is not reviewed (positive_unate or negative_unate only)")
+        raise ReviewError(f"timing_sense {sense}: the tool handles positive_unate and negative_unate only")
     if related not in inputs:
         raise ReviewError(f"related pin {related} is not an input")
     unknown = function_pins(tree) - set(inputs)
@@ -461,7 +461,7 @@ class Cell:
         where = f"{origin}: cell {self.name}"
         for kind in ("ff", "latch", "statetable", "ff_bank", "latch_bank"):
             if group.find(kind):
-                raise ReviewError(f"{where}: sequential cells are not reviewed (pass --cells)")
+                raise ReviewError(f"{where}: the tool handles combinational cells only (pass --cells)")
         self.supplies = {}
         for pg in group.find("pg_pin"):
             kind = pg.simple.get("pg_type")
@@ -483,7 +483,7 @@ class Cell:
                 raise ReviewError(f"{where}: pin {pin.name()} has direction {direction!r}")
         timed = [pin for pin in outputs if pin.find("timing")]
         if len(timed) != 1:
-            raise ReviewError(f"{where}: {len(timed)} timed outputs; one is reviewed")
+            raise ReviewError(f"{where}: {len(timed)} timed outputs; the tool handles one")
         self.output = timed[0].name()
         if "function" not in timed[0].simple:
             raise ReviewError(f"{where}: output {self.output} has no function")
@@ -492,7 +492,7 @@ class Cell:
         for timing in timed[0].find("timing"):
             kind = timing.simple.get("timing_type", "combinational")
             if kind != "combinational":
-                raise ReviewError(f"{where}: timing_type {kind} is not reviewed")
+                raise ReviewError(f"{where}: timing_type {kind}: the tool handles combinational timing only")
             sense = timing.simple.get("timing_sense")
             when = parse_function(timing.simple["when"]) if "when" in timing.simple else None
             relateds = timing.simple.get("related_pin", "").split()

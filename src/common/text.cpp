@@ -158,4 +158,16 @@ std::string fnv1a_hex(const std::string& text) {
   return buffer;
 }
 
+std::string g4(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.4g", v);
+  return b;
+}
+
+std::string ps(double seconds) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.2f", seconds * 1e12);
+  return b;
+}
+
 }  // namespace husk

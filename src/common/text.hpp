@@ -21,6 +21,10 @@ double spice_number(const std::string& word, const std::string& where);
 double parse_number(const std::string& word, const std::string& where);
 // Shortest round-trip text of a double, for decks and CSV (17 significant digits).
 std::string exact(double v);
+// Four significant digits, for reports ("%.4g").
+std::string g4(double v);
+// Seconds as picoseconds with two decimals, for reports ("12.34").
+std::string ps(double seconds);
 std::string expand_env(const std::string& s);  // $NAME and ${NAME}; an unset name is an error
 std::string fnv1a_hex(const std::string& text);
 

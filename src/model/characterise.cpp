@@ -23,11 +23,7 @@ std::string need_string(const toml::table& t, const std::string& key, const std:
 
 }  // namespace
 
-double round4(double v) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.4g", v);
-  return std::stod(buffer);
-}
+double round4(double v) { return std::stod(g4(v)); }
 
 const KitConfig& CellsConfig::kit(const std::string& name) const {
   auto it = kits.find(name);
