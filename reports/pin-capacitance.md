@@ -6,12 +6,12 @@ The error is written over equivalent, minus 1, and must lie within 25% either wa
 
 ## Run
 
-The libraries and netlists come from CI's `make test` on a clean clone of main at 1347b25 (/tmp/ci-base/main). The husk that ran them was built from branch i6-pincap at 2aa9185. The commands were:
+The figures come from the `pin-cap-sky130hd` and `pin-cap-sky130hdll` stages of CI's `make test` on a clean clone of main at 3f09676, which ran:
 
-    build/cmake/husk pin-cap-check --kit sky130hd --lib /tmp/ci-base/main/build/ci-stress/lib/sky130hd/tt_025C_1v80.lib --netlists /tmp/ci-base/main/build/cells/sky130hd --work build/pin-cap/sky130hd --report build/pin-cap/sky130hd.md
-    build/cmake/husk pin-cap-check --kit sky130hdll --lib /tmp/ci-base/main/build/ci-stress/lib/sky130hdll/tt_025C_1v80.lib --netlists /tmp/ci-base/main/build/cells/sky130hdll --work build/pin-cap/sky130hdll --report build/pin-cap/sky130hdll.md
+    build/cmake/husk pin-cap-check --kit KIT --lib build/ci-stress/lib/KIT/tt_025C_1v80.lib --netlists build/cells/KIT \
+        --work build/ci-stress/checks/pin-cap-KIT --report build/ci-stress/reports/KIT-pin-cap.md
 
-Both passed (exit 0), with 26.5 s and 25.4 s of ngspice CPU. The driver input ramp is 217.0 ps from 0 to 100% on hd and 162.8 ps on hdll, which is the characterisation's cap-measurement slew of 130.2 ps.
+Both passed, with 22.5 s (hd) and 21.0 s (hdll) of ngspice CPU. The driver's input ramp is 217.0 ps from 0 to 100% on hd and 162.8 ps on hdll, which is the characterisation's cap-measurement slew of 130.2 ps. The same figures, to the last digit, came from the libraries of 1347b25: the grid refinement leaves the pin capacitance as it was.
 
 ## sky130_fd_sc_hd
 
@@ -51,7 +51,7 @@ Every rising pin lies within 6.6% of its equivalent. Every falling pin reads hig
 
 ## Signoff's figure for hd inv_1 A
 
-signoff compares capacitance only roughly, and its arcs check says so in a note ("compared only roughly, so a tighter bound is the project's to prove: capacitance"). Its item in /tmp/ci-base/main/build/signoff/sky130hd/report.json reads:
+signoff compares capacitance only roughly, and its arcs check says so in a note ("compared only roughly, so a tighter bound is the project's to prove: capacitance"). Its item in build/signoff/sky130hd/report.json of the same run reads:
 
 | item | status | text |
 |---|---|---|
@@ -68,4 +68,4 @@ The written values lie closer to the delay of inv_1 into the pin than signoff's 
 
 ## Worked example
 
-You can recompute one row from the session log (build/pin-cap/sky130hd/pin_cap.log, stage s0). For hd inv_1 A rise, the delay into the pin is 90.055 ps. It is bracketed by the capacitors at 0.7 and 1 times 2.249 fF (1.5743 fF at 83.7957 ps and 2.249 fF at 90.8012 ps), so the equivalent is 1.5743 + (90.055 - 83.7957) / (90.8012 - 83.7957) x (2.249 - 1.5743) = 2.1771 fF, and the error is 2.249 / 2.1771 - 1 = +3.3%.
+You can recompute one row from the session log (build/ci-stress/checks/pin-cap-sky130hd/pin_cap.log, the line PINCAP s0). For hd inv_1 A rise, the delay into the pin is 90.055 ps. It is bracketed by the capacitors at 0.7 and 1 times 2.249 fF (1.5743 fF at 83.7957 ps and 2.249 fF at 90.8012 ps), so the equivalent is 1.5743 + (90.055 - 83.7957) / (90.8012 - 83.7957) x (2.249 - 1.5743) = 2.1771 fF, and the error is 2.249 / 2.1771 - 1 = +3.3%.
