@@ -216,7 +216,6 @@ int session(const Options& o) {
   policy.split_fraction = o.split_fraction;
   policy.passes = o.refine_passes;
   policy.lines = o.refine_lines;
-  std::map<std::string, double> step_cpu;
   double probe_cpu = 0, line_cpu = 0;
   auto simulate = [&](const std::string& step, const std::vector<spice::DeckStress>& stress) {
     spice::DeckPlan d = c.deck;
