@@ -51,5 +51,11 @@ session checks the centre of every grid cell fresh and at the largest x and spli
 where the centre misses by more than half the bound, in the axis whose edge midpoints miss more
 (src/model/refine.cpp, tests Refine.*). The first check of the 9 x 8 grid found centres at up to
 1.8 times the bound, on delays as well (hd o21ai_2 B1->Y fall at x = 1, 1.25 ns, 4 fF: -9.8%).
-reports/characterisation.md gives the worst centre before and after for every cell, and
-reports/grid-choice.md the refinement against denser fixed grids on o21ai_2.
+reports/characterisation.md gives the worst centre before and after for every cell (at most 0.63
+of the bound after, make test at 3f09676), and reports/grid-choice.md the refinement against denser
+fixed grids on o21ai_2. A fresh draw of 1,152 random points off the grid of every table, each run
+in ngspice with tools/between-points-review.py's own deck, reached 0.97 of the bound on the
+libraries of 1347b25 and 0.56 on those of 3f09676 (reports/between-points-1347b25.md and
+reports/between-points-3f09676.md). The review could not reproduce the four transition misses
+of the first draw (its ngspice gives 0.1241 ns where that draw gave 0.1302 ns); its worst points on
+1347b25 were optimistic cell_fall delays, the same kind that the refinement's first check found.
