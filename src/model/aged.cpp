@@ -67,6 +67,20 @@ const ArcEdgeModel& CellModel::arc(const std::string& related, const std::string
   fail(full_name, "no arc " + related + "->" + output + " " + out_edge + " " + sense);
 }
 
+spice::Point point_of(const ArcEdge& a, double alpha, double age_s, double slew_s, double load_f) {
+  spice::Point p;
+  p.arc = a.arc.name();
+  p.out_edge = a.out_edge;
+  p.sense = sense_name(a.arc.sense);
+  p.state = a.arc.state.name();
+  p.group = "all";
+  p.alpha = alpha;
+  p.age_s = age_s;
+  p.slew_s = slew_s;
+  p.load_f = load_f;
+  return p;
+}
+
 Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points) {
   std::set<double> slews, loads;
   for (auto& p : points)
@@ -102,16 +116,7 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
   for (auto& p : points) by_key[p.key()] = &p;
   size_t used = 0;
   auto find = [&](const ArcEdge& a, const spice::DeckStress& s, double slew, double load) -> const spice::Point& {
-    spice::Point want;
-    want.arc = a.arc.name();
-    want.out_edge = a.out_edge;
-    want.sense = sense_name(a.arc.sense);
-    want.state = a.arc.state.name();
-    want.group = "all";
-    want.alpha = s.alpha;
-    want.age_s = s.age_s;
-    want.slew_s = slew;
-    want.load_f = load;
+    auto want = point_of(a, s.alpha, s.age_s, slew, load);
     auto it = by_key.find(want.key());
     if (it == by_key.end()) fail(plan.full_name, "the session has no point " + want.key());
     ++used;

@@ -45,6 +45,10 @@ struct CellModel {
   const ArcEdgeModel& arc(const std::string& related, const std::string& out_edge, const std::string& sense) const;
 };
 
+// The point of a session that an arc edge has at a stress point, slew and load, with no measured
+// values: what Point::key() names it by.
+spice::Point point_of(const ArcEdge& a, double alpha, double age_s, double slew_s, double load_f);
+
 // The grid of a session's points: every slew and load of its fresh points. A line of the plan's
 // base grid that is missing throws.
 Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points);

@@ -8,25 +8,12 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "model/aged.hpp"
 #include "model/table.hpp"
 
 namespace husk::model {
 
 namespace {
-
-spice::Point wanted(const ArcEdge& a, double alpha, double age_s, double slew, double load) {
-  spice::Point p;
-  p.arc = a.arc.name();
-  p.out_edge = a.out_edge;
-  p.sense = sense_name(a.arc.sense);
-  p.state = a.arc.state.name();
-  p.group = "all";
-  p.alpha = alpha;
-  p.age_s = age_s;
-  p.slew_s = slew;
-  p.load_f = load;
-  return p;
-}
 
 using Index = std::map<std::string, const spice::Point*>;
 
@@ -115,7 +102,7 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
   for (size_t n = 0; n < n_arcs; ++n)
     for (size_t i = 0; i < grid.slews_s.size(); ++i)
       for (size_t j = 0; j < grid.loads_f.size(); ++j) {
-        const auto& p = look_up(on_grid, wanted(plan.arcs[n], alpha, age_s, grid.slews_s[i], grid.loads_f[j]),
+        const auto& p = look_up(on_grid, point_of(plan.arcs[n], alpha, age_s, grid.slews_s[i], grid.loads_f[j]),
                                 plan.full_name, "grid");
         delay[n].values(i, j) = p.delay_s;
         slew[n].values(i, j) = p.slew_out_s;
@@ -147,7 +134,7 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
   for (auto& [s, c] : where) {
     std::vector<const spice::Point*> at(n_arcs);
     for (size_t n = 0; n < n_arcs; ++n) {
-      at[n] = &look_up(off_grid, wanted(plan.arcs[n], alpha, age_s, s, c), plan.full_name, "midpoint");
+      at[n] = &look_up(off_grid, point_of(plan.arcs[n], alpha, age_s, s, c), plan.full_name, "midpoint");
       const auto& a = plan.arcs[n];
       out.push_back(judged(a, a.arc.state.name(), "delay", x, s, c, delay[n](s, c), at[n]->delay_s));
       out.push_back(judged(a, a.arc.state.name(), "slew", x, s, c, slew[n](s, c), at[n]->slew_out_s));
@@ -232,7 +219,7 @@ RefineResult refine(const CellPlan& plan, const std::vector<spice::DeckStress>& 
         if (std::find(q.at->begin(), q.at->end(), &s) == q.at->end()) continue;
         for (auto& [slew, load] : q.where) {
           bool all_known = true;
-          for (auto& a : plan.arcs) all_known &= known.count(wanted(a, s.alpha, s.age_s, slew, load).key()) > 0;
+          for (auto& a : plan.arcs) all_known &= known.count(point_of(a, s.alpha, s.age_s, slew, load).key()) > 0;
           if (!all_known) wanted_here.push_back({slew, load});
         }
       }
@@ -241,7 +228,7 @@ RefineResult refine(const CellPlan& plan, const std::vector<spice::DeckStress>& 
       d.blocks = spice::blocks_of(wanted_here);
       asked.push_back(d);
       for (auto& [slew, load] : wanted_here)
-        for (auto& a : plan.arcs) expect.insert(wanted(a, s.alpha, s.age_s, slew, load).key());
+        for (auto& a : plan.arcs) expect.insert(point_of(a, s.alpha, s.age_s, slew, load).key());
     }
     if (asked.empty()) return std::vector<spice::Point>{};
     auto got = simulate(step, asked);
