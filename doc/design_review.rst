@@ -52,8 +52,12 @@ where the centre misses by more than half the bound, in the axis whose edge midp
 (src/model/refine.cpp, tests Refine.*). The first check of the 9 x 8 grid found centres at up to
 1.8 times the bound, on delays as well (hd o21ai_2 B1->Y fall at x = 1, 1.25 ns, 4 fF: -9.8%).
 reports/characterisation.md gives the worst centre before and after for every cell (at most 0.63
-of the bound after, make test at 3f09676), and reports/grid-choice.md the refinement against denser
-fixed grids on o21ai_2. A fresh draw of 1,152 random points off the grid of every table, each run
+of the bound after, make test at 3f09676). The refinement was chosen over a denser fixed grid on
+the measurement of reports/grid-choice.md (hd o21ai_2): it reaches 0.61 of the bound with 7,800
+table points and 457 s of CPU, its checks included, where a fixed 16 x 15 grid reaches 0.68 with
+12,000 points and 371 s and a fixed 20 x 19 grid 0.49 with 589 s. For about the same CPU the
+refinement gives smaller tables, and it measures every cell's error between points on every run,
+which a fixed grid would not. A fresh draw of 1,152 random points off the grid of every table, each run
 in ngspice with tools/between-points-review.py's own deck, reached 0.97 of the bound on the
 libraries of 1347b25 and 0.56 on those of 3f09676 (reports/between-points-1347b25.md and
 reports/between-points-3f09676.md). The review could not reproduce the four transition misses
