@@ -530,16 +530,6 @@ int alpha_zero_check(const Options& o) {
 
 namespace {
 
-// Supplies by their Liberty pg_type: power and nwell to power, ground and pwell to 0.
-std::string supply_node(const liberty::Cell& cell, const std::string& port, const std::string& power) {
-  for (auto& pg : cell.pg_pins)
-    if (pg.name == port) {
-      if (pg.pg_type == "primary_power" || pg.pg_type == "nwell") return power;
-      if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell") return "0";
-    }
-  fail(cell.name, "port " + port + " is neither a pin nor a known pg_pin");
-}
-
 double named_value(const std::string& log, const std::string& name, const std::string& where) {
   std::smatch m;
   if (!std::regex_search(log, m, std::regex("\\b" + name + "=(\\S*)")) || m[1].str().empty())
@@ -593,7 +583,7 @@ int vth_check(const Options& o) {
   auto nodes = [&](const std::string& power, const std::string& out) {
     std::string s;
     for (auto& port : fresh.ports) {
-      std::string n = port == inputs[0] ? "in" : port == outputs[0] ? out : supply_node(cell, port, power);
+      std::string n = port == inputs[0] ? "in" : port == outputs[0] ? out : liberty::supply_node(cell, port, power);
       s += (s.empty() ? "" : " ") + n;
     }
     return s;

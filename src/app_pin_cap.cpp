@@ -24,15 +24,6 @@ namespace husk::app {
 
 namespace {
 
-std::string supply_role(const liberty::Cell& cell, const std::string& port) {
-  for (auto& pg : cell.pg_pins)
-    if (pg.name == port) {
-      if (pg.pg_type == "primary_power" || pg.pg_type == "nwell") return "vpwr";
-      if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell") return "0";
-    }
-  fail(cell.name, "port " + port + " is neither a pin nor a known pg_pin");
-}
-
 std::string format(const char* form, double v) {
   char b[32];
   std::snprintf(b, sizeof b, form, v);
@@ -94,7 +85,7 @@ int pin_cap_check(const Options& o) {
   for (auto& port : driver_net.ports)
     d.driver_ports.push_back(port == driver_cell.inputs()[0]    ? "in"
                              : port == driver_cell.outputs()[0] ? "out"
-                                                                : supply_role(driver_cell, port));
+                                                                : liberty::supply_node(driver_cell, port, "vpwr"));
   d.netlists.push_back(driver_path);
 
   // Plan a stage per input pin and edge
@@ -139,7 +130,7 @@ int pin_cap_check(const Options& o) {
           else if (measured->side.count(port)) s.dut_ports.push_back(measured->side.at(port) ? "vpwr" : "0");
           else if (std::find(inputs.begin(), inputs.end(), port) != inputs.end())
             fail(name, "input " + port + " has no value in side state " + s.state);
-          else s.dut_ports.push_back(supply_role(written, port));
+          else s.dut_ports.push_back(liberty::supply_node(written, port, "vpwr"));
         }
         d.stages.push_back(s);
         rows.push_back({name, pin, edge, s.state, s.written_f, 0, 0, {}});

@@ -103,4 +103,13 @@ Cell read_cell(const Group& library, const std::string& cell, const std::string&
   return c;
 }
 
+std::string supply_node(const Cell& cell, const std::string& port, const std::string& power) {
+  for (auto& pg : cell.pg_pins)
+    if (pg.name == port) {
+      if (pg.pg_type == "primary_power" || pg.pg_type == "nwell") return power;
+      if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell") return "0";
+    }
+  fail(cell.name, "port " + port + " is neither a pin nor a known pg_pin");
+}
+
 }  // namespace husk::liberty

@@ -36,4 +36,8 @@ struct Cell {
 // Throws if the library has no such cell, or an output has no function or a pin no direction.
 Cell read_cell(const Group& library, const std::string& cell, const std::string& source);
 
+// The node a supply port of a cell ties to, by its pg_type: primary_power and nwell to power,
+// primary_ground and pwell to "0". A port that is no known pg_pin throws, naming the cell.
+std::string supply_node(const Cell& cell, const std::string& port, const std::string& power);
+
 }  // namespace husk::liberty

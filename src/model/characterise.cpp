@@ -213,15 +213,7 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   for (auto& i : plan.kit_cell.inputs()) inputs.insert(i);
   for (auto& port : ports) {
     if (inputs.count(port) || port == plan.output) d.nodes.push_back(port);
-    else {
-      // Supplies by their Liberty pg_type: power and nwell to vpwr, ground and pwell to 0.
-      std::string type;
-      for (auto& pg : plan.kit_cell.pg_pins)
-        if (pg.name == port) type = pg.pg_type;
-      if (type == "primary_power" || type == "nwell") d.nodes.push_back("vpwr");
-      else if (type == "primary_ground" || type == "pwell") d.nodes.push_back("0");
-      else fail(header.source, plan.full_name + ": port " + port + " is neither a pin nor a known pg_pin");
-    }
+    else d.nodes.push_back(liberty::supply_node(plan.kit_cell, port, "vpwr"));
   }
   d.inputs = plan.kit_cell.inputs();
   d.output = plan.output;

@@ -135,3 +135,17 @@ TEST(LibertyLef, GarbledOrMissingSizeFails) {
   EXPECT_EQ(error_of([&] { lef_size(lef, "b", "t.lef"); }), "t.lef:9: MACRO b: expected 'SIZE w BY h ;'");
   EXPECT_EQ(error_of([&] { lef_size(lef, "c", "t.lef"); }), "t.lef:12: SIZE: '2.x' is not a number");
 }
+
+TEST(LibertyCells, SupplyNodeByPgType) {
+  husk::liberty::Cell c;
+  c.name = "nokit__inv_1";
+  c.pg_pins = {{"VPWR", "primary_power", "VPWR", ""}, {"VGND", "primary_ground", "VGND", ""},
+               {"VPB", "nwell", "VPWR", ""},          {"VNB", "pwell", "VGND", ""}};
+  EXPECT_EQ(husk::liberty::supply_node(c, "VPWR", "vpwr"), "vpwr");
+  EXPECT_EQ(husk::liberty::supply_node(c, "VPB", "pwr_a"), "pwr_a");
+  EXPECT_EQ(husk::liberty::supply_node(c, "VGND", "vpwr"), "0");
+  EXPECT_EQ(husk::liberty::supply_node(c, "VNB", "vpwr"), "0");
+  auto m = husk_test::error_of([&] { husk::liberty::supply_node(c, "KAPWR", "vpwr"); });
+  EXPECT_NE(m.find("KAPWR"), std::string::npos) << m;
+  EXPECT_NE(m.find("nokit__inv_1"), std::string::npos) << m;
+}
