@@ -710,7 +710,7 @@ int invariants(const Options& o) {
   std::set<std::string> listed_keys;
   std::vector<double> xs;
   for (int i = 0; i <= 128; ++i) xs.push_back(i / 128.0);
-  for (auto& cell : k.config.cells) {
+  for (auto& cell : k.config.chosen(o.only_cells)) {
     auto plan = model::plan_cell(k.config, o.kit, cell, k.library, k.header);
     std::string folder = o.input + "/" + cell;
     auto points = model::read_points_csv(folder + "/points.csv", o.kit, cell);

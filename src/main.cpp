@@ -106,6 +106,7 @@ int main(int argc, char** argv) {
   inv->add_option("--runs", o.input, "folder of the cells' session folders")->required();
   inv->add_option("--pending", o.pending)->capture_default_str();
   inv->add_option("--listed", o.listed, "where to write the output falls that age faster")->required();
+  inv->add_option("--cells-only", o.only_cells, "the cells to check (short names); default: every cell of --cells");
 
   auto* ramp = app.add_subcommand("ramp-check", "second computation: one Liberty entry against a hand deck with its ramp");
   common(ramp);
