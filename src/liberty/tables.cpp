@@ -1,6 +1,8 @@
 // Timing tables of a Liberty file
 #include "liberty/tables.hpp"
 
+#include <cmath>
+
 #include "common/error.hpp"
 #include "common/text.hpp"
 
@@ -81,6 +83,37 @@ std::vector<std::string> table_differences(const std::map<std::string, model::Ta
   for (auto& [key, a] : actual)
     if (!expected.count(key)) out.push_back(key + ": not expected");
   return out;
+}
+
+model::Table find_table(const Group& library, const Header& header, const std::string& cell, const std::string& pin,
+                        const std::string& related, const std::string& kind, const std::string& where) {
+  const model::Table* found = nullptr;
+  std::string prefix = cell + "/" + pin + "/" + related + "/";
+  std::string suffix = "/" + kind;
+  auto tables = timing_tables(library, header, where);
+  for (auto& [key, table] : tables) {
+    bool ends = key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
+    if (!starts_with(key, prefix) || !ends) continue;
+    if (found) fail(where, kind + " of " + related + "->" + pin + " in " + cell + " is not one table");
+    found = &table;
+  }
+  if (!found) fail(where, "no " + kind + " of " + related + "->" + pin + " in " + cell);
+  return *found;
+}
+
+double pin_capacitance(const Group& library, const Header& header, const std::string& cell, const std::string& pin,
+                       const std::string& edge, const std::string& where) {
+  auto* group = library.child("cell", cell);
+  auto* pin_group = group ? group->child("pin", pin) : nullptr;
+  if (!pin_group) fail(where, cell + " has no pin " + pin);
+  std::string name = edge + "_capacitance";
+  auto* attribute = pin_group->attribute(name);
+  if (!attribute || attribute->values.empty())
+    fail(where + ":" + std::to_string(pin_group->line), cell + " pin " + pin + " has no " + name);
+  std::string at = where + ":" + std::to_string(attribute->line);
+  double value = number(attribute->values[0], at) * header.cap_unit_f;
+  if (!std::isfinite(value) || !(value > 0)) fail(at, name + " is not positive");
+  return value;
 }
 
 }  // namespace husk::liberty

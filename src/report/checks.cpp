@@ -10,6 +10,10 @@
 
 namespace husk::report {
 
+std::string nmos_fall_key(const std::string& kit, const std::string& cell, const std::string& arc) {
+  return "husk:nmos_fall:" + kit + "/" + cell + "/" + arc;
+}
+
 double stress_need_s(double fresh_s) { return 2 * std::max(0.05 * std::fabs(fresh_s), 2e-12); }
 
 // A relative slack of 1e-12 (1e-23 s at 10 ps): aged minus fresh exactly at the need must pass,

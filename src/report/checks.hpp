@@ -9,6 +9,10 @@
 
 namespace husk::report {
 
+// The pending key of an output fall through nMOS alone (arc A-Y), for both checks that it
+// cannot meet: delay never falls, and the stress case.
+std::string nmos_fall_key(const std::string& kit, const std::string& cell, const std::string& arc);
+
 // The stress case: aged minus fresh delay at least twice the bound, max(5%, 2 ps).
 double stress_need_s(double fresh_s);
 bool meets_stress(double fresh_s, double aged_s);

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -73,6 +74,13 @@ Session parse_session(const std::string& log, const std::string& deck, size_t ex
   if (s.caps.size() != expect_caps)
     fail(deck, std::to_string(s.caps.size()) + " CAP lines, expected " + std::to_string(expect_caps));
   return s;
+}
+
+double named_value(const std::string& log, const std::string& name, const std::string& where) {
+  std::smatch match;
+  if (!std::regex_search(log, match, std::regex("\\b" + name + "=(\\S*)")) || match[1].str().empty())
+    fail(where, name + " missing (a meas failed)");
+  return parse_number(match[1].str(), where + ", " + name);
 }
 
 }  // namespace husk::spice

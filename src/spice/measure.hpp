@@ -29,4 +29,8 @@ struct Session {
 // than expected throw, naming the deck and the point.
 Session parse_session(const std::string& log, const std::string& deck, size_t expect_points, size_t expect_caps);
 
+// The value of a NAME=VALUE word of a log (an echoed .meas result); a missing or empty value
+// (a failed meas) or a word that is not a number throws, naming where.
+double named_value(const std::string& log, const std::string& name, const std::string& where);
+
 }  // namespace husk::spice

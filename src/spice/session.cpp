@@ -1,3 +1,4 @@
+// One ngspice session
 #include "spice/session.hpp"
 
 #include <sys/resource.h>
@@ -5,6 +6,7 @@
 #include <unistd.h>
 
 #include <chrono>
+#include <csignal>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -53,7 +55,17 @@ std::optional<double> proc_cpu_s(const std::string& stat_path) {
   return stat_cpu_s(text, static_cast<double>(sysconf(_SC_CLK_TCK)));
 }
 
-SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path) {
+size_t count_result_lines(const std::string& log, size_t& offset) {
+  size_t count = 0;
+  for (size_t end = log.find('\n', offset); end != std::string::npos; end = log.find('\n', offset)) {
+    count += log.compare(offset, 6, "POINT ") == 0 || log.compare(offset, 4, "CAP ") == 0;
+    offset = end + 1;
+  }
+  return count;
+}
+
+SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path,
+                       const std::function<void(size_t)>& on_lines) {
   int out[2];
   if (pipe(out) != 0) fail(deck_path, "cannot make a pipe");
   auto start = std::chrono::steady_clock::now();
@@ -74,15 +86,25 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   std::string pending;
   char buffer[8192];
   bool first_point = false;
+  size_t scanned = 0, lines = 0;
   ssize_t n;
   while ((n = read(out[0], buffer, sizeof buffer)) > 0) {
     run.log.append(buffer, static_cast<size_t>(n));
+
+    // Take the set-up CPU at the first POINT line
     if (!first_point) {
       auto at = run.log.find("\nPOINT ");
       if (at != std::string::npos) {
         first_point = true;
         run.setup_cpu_s = proc_cpu_s("/proc/" + std::to_string(pid) + "/stat");
       }
+    }
+
+    // Count results as they come
+    size_t more = count_result_lines(run.log, scanned);
+    if (more) {
+      lines += more;
+      if (on_lines) on_lines(lines);
     }
   }
   close(out[0]);
@@ -93,7 +115,13 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   run.cpu_s = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
   run.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   write_file_atomic(log_path, run.log);
-  if (WIFSIGNALED(status)) fail(deck_path, "ngspice died of signal " + std::to_string(WTERMSIG(status)) + ":\n" + tail(run.log, 10));
+  if (WIFSIGNALED(status)) {
+    int signal = WTERMSIG(status);
+    const char* name = strsignal(signal);
+    throw Killed(deck_path + ": ngspice was killed by signal " + std::to_string(signal) + " (" + (name ? name : "unknown") +
+                     ") after " + std::to_string(lines) + " results; its output is in " + log_path,
+                 signal, lines);
+  }
   int code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   if (code == 127) fail(deck_path, "ngspice (or stdbuf) is not installed or not on PATH");
   if (code != 0) fail(deck_path, "ngspice exited with " + std::to_string(code) + ":\n" + tail(run.log, 10));

@@ -1,7 +1,11 @@
-// Runs one ngspice session (one thread, one process) in its run folder and keeps its log.
+// One ngspice session
 #pragma once
+#include <cstddef>
+#include <functional>
 #include <optional>
 #include <string>
+
+#include "common/error.hpp"
 
 namespace husk::spice {
 
@@ -14,14 +18,28 @@ struct SessionRun {
   double wall_s = 0;
 };
 
+// ngspice stopped by a signal, and how many POINT and CAP lines it had printed by then.
+class Killed : public Error {
+ public:
+  Killed(const std::string& what, int signal, size_t lines) : Error(what), signal(signal), lines(lines) {}
+  int signal;
+  size_t lines;
+};
+
 // User plus system CPU (s) of a process from the text of /proc/PID/stat; empty for a garbled text.
 std::optional<double> stat_cpu_s(const std::string& stat_text, double ticks_per_s);
 // The same from the file itself; empty when it cannot be read.
 std::optional<double> proc_cpu_s(const std::string& stat_path);
 
-// ngspice -b deck, in folder, its output also written to log_path. A missing ngspice, a crash,
-// or a non-zero exit throws, naming the deck and the last lines of the log.
-SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path);
+// Lines of a log that start with POINT or CAP, from offset on; offset moves past the last
+// whole line.
+size_t count_result_lines(const std::string& log, size_t& offset);
+
+// Run ngspice -b on the deck in folder, one thread, and keep its output in log_path. on_lines
+// hears the count of POINT and CAP lines each time it grows. A missing ngspice or a non-zero
+// exit throws, naming the deck and the last lines of the log; a signal throws Killed.
+SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path,
+                       const std::function<void(size_t)>& on_lines = {});
 
 // Any error line in the log voids the session (ngspice goes on after most of them).
 void check_log(const std::string& log, const std::string& deck_path);
