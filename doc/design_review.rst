@@ -1,65 +1,209 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Cases of issue 4 ("Cases from a second review of the plan") that hold for the plan, each in
-brief. Cases 1 to 3 concern parts not built yet; their rules stand in the parts' rows of
-signoff/pending until those parts are built and the case is a test. Case 4 is fixed.
+Before husk-drift was built, its plan (the architecture, "husk-drift: architecture") was given to
+reviewers who had no part in it. They worked concrete cases through it and reported only the
+faults they could show. The plan was fixed for each case, and work that later changed it was
+reviewed in the same way. The table below holds each case with its fix and what covers it now.
 
-1. Critical path by slack in STA, by delay in SPICE
----------------------------------------------------
-report_checks ranks by slack, which carries the capture register's setup time; the path decks
-measure arrival at D only. With equal delays in STA and SPICE, a path with a larger setup time
-(P: 2000 + 200 s ps, setup 110 ps) is STA's age-0 critical path while another (Q: 2040 + 326 s
-ps, setup 50 ps) has the larger arrival, s = (t/H)^(1/4). STA's limit is then 2300 ps, reached by
-Q at s = 0.798 (4.0 years); SPICE's is 2346 ps, reached at s = 0.939 (7.8 years). The
-specification defines lifetime by delay. Rule: at every age, in STA and in SPICE, the critical
-path is the one with the largest data arrival; paths are listed deep enough to cover the spread of
-setup times, then sorted by arrival. The dense scan uses the same definition.
+Rows O, L and B come from the design review, sections "Ordinary operation", "Limits, errors and
+mode changes" and "Budgets". D1 comes from its section "Found while prototyping the plan" and rows
+P from its "Review of the part 1 and repair plans". Rows S1 to S4 are the cases of a second review
+of the plan that hold for it, and R1 comes from the review of the first slice's libraries between
+grid points. Stage numbers are those of the architecture, section 12 ("Stages"). CI stages are
+the ones that ``make test`` (tests/ci.sh) prints, with KIT standing for sky130hd and sky130hdll.
+A case whose part is not built yet is covered by that part's row in signoff/pending, named by its
+key, until the part and its test are built.
 
-2. The path list is cut short
------------------------------
-OpenSTA reports one path per endpoint unless -endpoint_path_count is raised, and
--group_path_count N caps the list; a path that overtakes the age-0 critical path can go unnamed
-(several paths into one adder register; more overtakers than N). Rule: at each age, raise both
-counts until the list reaches below the age-0 critical path's own delay at that age, and name
-every path above it.
+The design review grades no case, so the severity column uses one of four words:
 
-3. SPICE lifetime candidates chosen at the STA lifetime only
-------------------------------------------------------------
-The 0.82 x candidate rule, applied at the STA lifetime alone, can drop the path that SPICE finds
-critical at age 0 (its STA delay 940 ps against 0.82 x 1150 = 943 ps), and is undefined when STA
-is beyond the horizon while SPICE is not. Rule: candidates are the union of the paths within 0.81
-of the STA critical delay at age 0 and at every age that SPICE evaluates, up to H; SPICE searches
-up to H even when STA is beyond the horizon.
+gate-breaking
+   A gate, check or run fails although the design is right.
+accuracy
+   A table or delay misses its bound against ngspice or the kit.
+wrong result
+   A figure, path list or lifetime comes out wrong and no check fails.
+budget
+   A run exceeds its CPU or wall-time budget, or cannot resume.
 
-4. K without a time unit
-------------------------
-A user working in seconds gives K = 3.75e-4 for 50 mV at 10 years; read with t in years it gives
-0.67 mV at the horizon, which passes the range check, and STA, SPICE and the threshold check agree
-on the wrong shift. Fixed: K is in V/s^(1/4) with t in seconds, the stress spec's key says so
-(k_v_per_s_quarter, or dvth_horizon_v for the shift itself), and the ageing report that
-`husk library` writes prints dVth_H in mV. Unit test Nbti.KGivenInSeconds reads
-K = 3.75e-4 as about 50 mV at the horizon.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
 
-R1. Transition tables between grid points
------------------------------------------
-Random points off the 9 x 8 grid of the first slice, run directly in ngspice, missed the bound
-max(5%, 2 ps) on four output transitions of sky130hd (worst: inv_1 A->Y fall_transition at
-a050_y10, 1.400 ns and 0.99 fF, -6.4%); every miss lay below 2 fF with an input slew above 0.5 ns.
-signoff's one point between grid lines per table did not land there. Fixed in the method: each
-session checks the centre of every grid cell fresh and at the largest x and splits an interval
-where the centre misses by more than half the bound, in the axis whose edge midpoints miss more
-(src/model/refine.cpp, tests Refine.*). The first check of the 9 x 8 grid found centres at up to
-1.8 times the bound, on delays as well (hd o21ai_2 B1->Y fall at x = 1, 1.25 ns, 4 fF: -9.8%).
-reports/characterisation.md gives the worst centre before and after for every cell (at most 0.63
-of the bound after, make test at 3f09676). The refinement was chosen over a denser fixed grid on
-the measurement of reports/grid-choice.md (hd o21ai_2): it reaches 0.61 of the bound with 7,800
-table points and 457 s of CPU, its checks included, where a fixed 16 x 15 grid reaches 0.68 with
-12,000 points and 371 s and a fixed 20 x 19 grid 0.49 with 589 s. For about the same CPU the
-refinement gives smaller tables, and it measures every cell's error between points on every run,
-which a fixed grid would not. A fresh draw of 1,152 random points off the grid of every table, each run
-in ngspice with tools/between-points-review.py's own deck, reached 0.97 of the bound on the
-libraries of 1347b25 and 0.56 on those of 3f09676 (reports/between-points-1347b25.md and
-reports/between-points-3f09676.md). The review could not reproduce the four transition misses
-of the first draw (its ngspice gives 0.1241 ns where that draw gave 0.1302 ns); its worst points on
-1347b25 were optimistic cell_fall delays, the same kind that the refinement's first check found.
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - O1. dfrtp_1 has no setup arc, so no register D pin is an endpoint and the tap paths vanish.
+     - wrong result
+     - Fresh setup, hold, recovery and removal for dfrtp_1 (stage 3). A gate requires every
+       register D pin to be an endpoint (stage 4).
+     - Not built: plan:cells:dfrtp_1, plan:gate:endpoints_clock
+   * - O2. STA uses an ideal clock while the path deck runs the clock network (0.41 ns against
+       0.63 ns).
+     - accuracy
+     - set_propagated_clock and the clock port's input transition. A gate holds the clock network
+       delay within 2 ps of a direct clkbuf_8 run (stage 4).
+     - Not built: plan:part:sta_driver
+   * - O3. The driver ignored hdll's slew_derate_from_library of 0.75 (inv_1 at 1.5 ns and
+       0.5 fF gives 242.6 ps against 198.6 ps).
+     - accuracy
+     - The 20-80 time is the derate times the index slew, read from the header. A header without
+       a driver waveform gets Liberty's straight ramp.
+     - Unit tests LibertyHeader.StraightRampDerate075, LibertyHeader.StraightRampDerate100 and
+       LibertyHeader.MissingWaveformGivesStraightRamp. CI stage ramp-hdll checks one hdll entry
+       against the hand deck tests/cases/hdll_inv_1_ramp.sp, which also shows that the derate left
+       out or applied twice lands 16% to 19% away. signoff's arc checks on sky130hdll.
+   * - O4. Clamping the ageing delta at zero on output falls (inv_1 at 1.5 ns and 0.5 fF falls
+       from -62.5 ps fresh to -70.9 ps at 25 mV).
+     - accuracy
+     - The model keeps the measured signed D (src/model/aged.cpp). "Delay never falls" is tested
+       on pMOS-driven entries, and the falls through nMOS alone are listed with their size.
+     - CI stages invariants-KIT and stress-case-KIT, and signoff's arc checks on the aged corners.
+       The falls stand in signoff/pending as husk:nmos_fall rows until the user rules.
+   * - O5. write_sdf's default 3 digits round away default-K ageing (up to 0.5 ps an arc).
+     - wrong result
+     - write_sdf -digits 6, with a test that reads a 0.3 ps delta back as 0.3 ps (stage 4).
+     - Not built: plan:part:sdf_ager
+   * - L1. Same as O1 and O2, found independently.
+     - as O1 and O2
+     - As O1 and O2.
+     - Not built, as O1 and O2.
+   * - L2. Non-unate arcs folded into one table (xnor2_1 A->Y costs +64% on one stage).
+     - accuracy
+     - One timing group per related pin and sense (src/model/plan.cpp). xnor2_1 and mux2i_1
+       carry when and sdf_cond (stage 3).
+     - Unit test Plan.Xnor2BothSenses covers the split. The cells are not built:
+       plan:cells:xnor2_1, plan:cells:mux2i_1.
+   * - L3. The ratio to fresh divides by about zero where a fresh fall delay crosses zero, and
+       IOPATH values can fall.
+     - gate-breaking
+     - D itself is interpolated (src/model/aged.cpp). The invariant is held per timing group at
+       fixed slew and load, and on path delays (stage 5).
+     - Unit tests Aged.* and CI stages invariants-KIT cover the arcs. Path delays are not built
+       (plan:part:path_extractor).
+   * - L4. Same as O3.
+     - accuracy
+     - As O3.
+     - As O3.
+   * - L5. CI's stress K set against the x = 1 grid point would need about 0.87 V, where
+       clkbuf_8's rise takes up to 34.8 ns and windows sized from fresh delays lose the meas.
+     - gate-breaking
+     - dVth_H must lie in (0, 0.5] V, and any other K is an error that names it. Windows come from
+       the aged delay and are doubled at most 4 times (decks/arc.sp). The stress case is asserted
+       at signoff's aged-corner points, with CI's K taken from a committed sweep.
+     - Unit tests Nbti.* and Measure.FiveTriesFailsFourPasses, CI stages stress-case-KIT, and
+       reports/stress-sweep.md.
+   * - L (smaller). Register outputs and the sampling clock edge share one VCD time stamp, which
+       breaks the flop self-check.
+     - gate-breaking
+     - Register outputs change one time unit after the edge (stage 2).
+     - Not built: plan:part:vcd_reader
+   * - B1. Characterisation needs 2 to 3 times its CPU estimate.
+     - budget
+     - CPU per point is measured, and uniform-alpha deltas run on the whole grid because the 4 x 4
+       sub-grid missed signoff's aged check by 14% (hd nand2_1 rise transition) and does not meet
+       its own condition. Skipping stress groups that are off in both states is planned.
+     - build/ci-stress/runs/KIT/CELL/session.json on every run, and reports/characterisation.md.
+       Skipped groups are not built: plan:part:skipped_groups.
+   * - B2. The nmos_shift fault would re-run the whole aged characterisation.
+     - budget
+     - The fault's command is ``make check-nbti-shift``, which runs the threshold check and one
+       inv_1 sample in seconds after husk is rebuilt.
+     - signoff's fault nmos_shift, which runs ``make check-nbti-shift``.
+   * - B3. Path decks and the SPICE lifetime had no budget.
+     - budget
+     - Batched path sessions and a count budget (stage 5).
+     - Not built: plan:part:path_extractor, plan:part:lifetime
+   * - B4. The next release multiplies corner-driven counts by 9.5.
+     - budget
+     - CI keeps a fixed corner sample, and every shipped corner runs in ``make release``
+       (stage 6).
+     - Not built: plan:part:next_release
+   * - B5. Long targets run against a 10-minute command with no resume.
+     - budget
+     - One run folder and CSV per (kit, cell) session, so make resumes cell by cell.
+       ``make status`` lists what is done.
+     - tests/ci.sh runs the characterisation and signoff of both kits in the background.
+   * - D1. The SDF round trip loses the sense of non-unate arcs (one xnor2_1 stage goes from
+       0.229 ns to 0.258 ns).
+     - accuracy
+     - Such groups carry when and sdf_cond, which the writer already emits and the stage 3 cells
+       will use. A read-back gate holds every listed path within 1 ps (stage 4).
+     - Not built: plan:part:sdf_ager
+   * - P1. dfrtp_1 fights at ordinary clock edges in a switch model that lets one clock phase run
+       ahead (2 of the 8 edge, Q and D cases).
+     - gate-breaking
+     - All changes of one time stamp form one event, settled in the order of cause. A fight fails
+       only if it remains at the settled point.
+     - Not built: plan:part:switch_level_alpha
+   * - P2. The self-check and the VCD's time stamps disagree on the unit delay, on file order and
+       on inputs that change together.
+     - gate-breaking
+     - The bench changes its ports on the falling edge. Outputs are compared at the end of each
+       time stamp, Q after the unit delay.
+     - Not built: plan:part:fir_workload, plan:part:switch_level_alpha
+   * - P3. OpenSTA drops SAIF entries of inner nets without a word, so the read-back cannot fail
+       on them.
+     - wrong result
+     - Each net is written on its driving instance's output pin with TC. The read-back fails on an
+       unannotated driven pin or a duty that differs from the reader's.
+     - Not built: plan:part:vcd_reader, plan:gate:sdf_saif_readback
+   * - P4. The hand checks cannot see an error on an inner node (clkbuf_8's inner node on the FIR
+       clock differs by at most 5e-5).
+     - wrong result
+     - Hand VCD cases that can see an inner node, and the own fault inner_node that they catch.
+     - Not built: plan:part:switch_level_alpha
+   * - S1. STA ranks by slack and SPICE by delay. P (2000 + 200 s ps, setup 110 ps) leads STA at
+       age 0 while Q (2040 + 326 s ps, setup 50 ps) has the larger arrival, with
+       s = (t/H)^(1/4). STA's lifetime comes out at 4.0 years and SPICE's at 7.8 years.
+     - wrong result
+     - The specification defines lifetime by delay, so at every age, in STA and in SPICE, the
+       critical path is the one with the largest data arrival. Paths are listed deep enough to
+       cover the spread of setup times and then sorted by arrival, and the dense scan uses the
+       same definition.
+     - Not built: plan:part:paths, plan:case:issue4_1_slack_vs_arrival (a test with P and Q)
+   * - S2. The path list is cut short, because OpenSTA reports one path per endpoint and
+       -group_path_count caps the list, so a path that overtakes the age-0 critical path can go
+       unnamed.
+     - wrong result
+     - At each age, -endpoint_path_count and -group_path_count are raised until the list reaches
+       below the age-0 critical path's delay at that age, and every path above it is named.
+     - Not built: plan:part:paths, plan:case:issue4_2_short_path_list
+   * - S3. SPICE lifetime candidates chosen at the STA lifetime alone can drop SPICE's age-0
+       critical path (940 ps against 0.82 x 1150 = 943 ps), and the rule is undefined when STA
+       is beyond the horizon.
+     - wrong result
+     - Candidates are the union of the paths within 0.81 of the STA critical delay at age 0 and
+       at every age that SPICE evaluates, up to H. SPICE searches up to H even when STA is beyond
+       the horizon.
+     - Not built: plan:part:lifetime, plan:case:issue4_3_lifetime_candidates
+   * - S4. K without a time unit. K = 3.75e-4 meant for seconds but read with t in years gives
+       0.67 mV at the horizon, which passes the range check, and STA, SPICE and the threshold
+       check agree on the wrong shift.
+     - wrong result
+     - K is in V/s^(1/4) with t in seconds, and the stress spec's key says so (k_v_per_s_quarter, or
+       dvth_horizon_v for the shift itself). The ageing report of ``husk library`` prints dVth_H
+       in mV.
+     - Unit test Nbti.KGivenInSeconds reads K = 3.75e-4 as about 50 mV at the horizon.
+   * - R1. Transition tables between grid points. A first draw off the 9 x 8 grid missed
+       max(5%, 2 ps) on four hd output transitions, all below 2 fF with input slews above 0.5 ns
+       (worst inv_1 A->Y fall_transition at a050_y10, 1.400 ns and 0.99 fF, -6.4%). signoff's one
+       point between grid lines per table did not land there.
+     - accuracy
+     - Each session checks the centre of every grid cell, fresh and at the largest x, and splits
+       an interval whose centre misses by more than half the bound, in the axis whose edge
+       midpoints miss more (src/model/refine.cpp). Its first check of the 9 x 8 grid found
+       centres at up to 1.8 times the bound, on delays as well. Refinement was preferred to a
+       denser fixed grid because it gives smaller tables for about the same CPU and measures
+       every cell's error between points on every run. A timing group that still misses is left
+       out of every library and must stand in signoff/pending as
+       husk:between_points:KIT/CELL/PIN-OUT/SENSE.
+     - Unit tests Refine.*. reports/characterisation.md gives every cell's worst centre before
+       and after (at most 0.63 of the bound after, make test at 3f09676), and
+       reports/grid-choice.md the comparison with fixed grids on hd o21ai_2.
+       tools/between-points-review.py drew 1,152 fresh points, reaching 0.97 of the bound on
+       1347b25 and 0.56 on 3f09676 (reports/between-points-1347b25.md and
+       reports/between-points-3f09676.md). It did not reproduce the first draw's misses (its
+       ngspice gives 0.1241 ns where that draw gave 0.1302 ns), and its worst points on 1347b25
+       were optimistic cell_fall delays of the kind the refinement's first check found.

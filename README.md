@@ -1,82 +1,145 @@
 # husk-drift
 
-husk-drift proves, path by path, that aged static timing agrees with aged transistor-level paths
-on sky130. It characterises NBTI-aged NLDM tables from its own ngspice runs (the two-phase method
-of the seed "Power and Aging Characterization of Digital FIR Filters Architectures", sections 2
-and 4) and writes fresh and aged Liberty that OpenSTA and Yosys read. The kits ship no ageing
-data, so K of dVth = K * alpha * t^(1/4) is a parameter of the study (K in V/s^(1/4), t in s).
+husk-drift checks, path by path, that aged static timing agrees with aged transistor-level paths
+on sky130. It is written for a sign-off engineer who does not trust a flat NBTI margin. It
+characterises NBTI-aged NLDM tables from its own ngspice runs, with the two-phase method of the
+seed "Power and Aging Characterization of Digital FIR Filters Architectures" (sections 2 and 4),
+and writes fresh and aged Liberty that OpenSTA and Yosys read. The threshold shift is
+dVth = K * alpha * t^(1/4), with K in V/s^(1/4) and t in seconds. The kits ship no ageing data, so
+K is a parameter of the study.
 
-This first slice characterises inv_1, nand2_1 and o21ai_2 on sky130_fd_sc_hd and
-sky130_fd_sc_hdll at tt_025C_1v80, uniform alpha, from Magic-extracted netlists (C only). What
-the plan holds and is not built yet stands in `signoff/pending`.
+This first slice characterises inv_1, nand2_1 and o21ai_2 of sky130_fd_sc_hd and
+sky130_fd_sc_hdll at tt_025C_1v80, with uniform alpha, from Magic-extracted netlists (C only).
+Each part of the architecture ("husk-drift: architecture", section 12) that is not built yet has
+a row in `signoff/pending`.
 
-## Commands
+## Setting up
 
-Set up a fresh machine (two commands):
+You set up a fresh machine with two commands:
 
-    tools/install-deps.sh      # Debian packages (cmake, Eigen, GoogleTest, nlohmann-json, toml++, CLI11, zlib)
-    make build                 # builds husk
+    tools/install-deps.sh
+    make build
 
-Run the main job, the characterisation at the default stress spec (dVth_H = 50 mV, ages 0.1, 0.2,
-0.5 and 1 H), writing build/default/lib/KIT/*.lib:
+The first installs the Debian packages (cmake, Eigen, GoogleTest, nlohmann-json, toml++, CLI11
+and zlib), and the second builds `husk`. The tools that do not come as packages are listed under
+"Tools the project needs" below.
+
+## Running
+
+You run the main job with one command:
 
     make run
 
-Pass the tests (what CI runs, `.ci/run`; its last line is 'N passed, N failed'):
+It characterises the cells of both kits at the default stress spec (`config/default.toml`) and
+writes their fresh and aged libraries. The run uses all cores of the machine, because it calls
+`make -j` with JOBS, which defaults to `nproc`. Set `JOBS=N` to use fewer. Each (kit, cell) gets
+one ngspice session in its own run folder, and each session prints its progress as the number
+of points done out of the total. The run checks what it writes as CI does, with the invariants
+and the alpha-0 check on each kit, and ends by printing the libraries and reports it wrote.
 
-    make test
+`make status` shows the run folders of the spec that was run, which is `SPEC=default` after
+`make run` and `SPEC=ci-stress` after `make test`. Without SPEC it shows both. If you kill a run,
+or ngspice is killed, the run reports how many points were done. When you run `make run`
+again, each cell resumes where it stopped.
 
-`make lib` (SPEC=ci-stress by default) runs one ngspice session per (kit, cell) under make -j, each
-in its own run folder with its own CSV, so an interrupted make resumes cell by cell; `make status`
-lists what is done. CELLS picks the cells, and the libraries hold exactly those
-(`make lib SPEC=default CELLS=o21ai_2` is the sample that CI signs off at the default spec).
+`make lib` runs the same flow at `SPEC=ci-stress` unless you give another SPEC. CELLS picks the
+cells, and the libraries then hold exactly those. For example, `make lib SPEC=default
+CELLS=o21ai_2` builds the sample that CI signs off at the default spec.
 
-## Table grids
+A stress spec gives its output ages in `ages_of_horizon` as fractions t/H of the horizon, so 0.5
+is 5 years at H = 10 years. The older key `ages_h` is refused with an error that names the new
+one.
 
-Each cell's tables start on a 9 x 8 grid: input slews from 5 ps to 1.5 ns and loads from 0.5 fF to
-the cell's max_capacitance, both geometric. Bilinear interpolation between those points misses by
-up to 9% at slow inputs and light loads, where the output follows the input ramp, so each session
-checks the centre of every grid cell, fresh and at the largest stress x, against a direct ngspice
-run. Where a centre misses by more than half the bound max(5%, 2 ps), the interval is split in the
-axis whose edge midpoints miss more, the new line is run at every stress point and the new cells
-are checked in turn (at most 4 checks and 8 added lines per cell). You find each cell's grid, its
-passes and the worst point before and after in `build/SPEC/runs/KIT/CELL/session.json` and
-`refine.csv`. A timing group that still misses the bound is left out of every library and must
-stand in `signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`; `husk library` fails
-otherwise.
+## Results
 
-A stress spec gives its output ages as fractions of the horizon in `ages_of_horizon` (t/H, so 0.5
-is 5 years at H = 10 years). The older key `ages_h` is refused with an error that names the new one.
+After `make run` you find the following under `build/default`, with KIT standing for sky130hd or
+sky130hdll. `make test` writes the same under `build/ci-stress`.
 
-Review a built library between its grid points (a review, not a gate; `--help` lists the options):
+| file | contains |
+|---|---|
+| `lib/KIT/tt_025C_1v80.lib` | the fresh library |
+| `lib/KIT/tt_025C_1v80_aAAA_yYY.lib` | one aged library per output age |
+| `reports/KIT-ageing.md` | the ageing report |
+| `netlists/KIT/CORNER/CELL.spice` | the netlist of each corner, which signoff simulates |
+| `model/KIT/CELL.csv` | the model store |
+| `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
+
+An aged library is named after its corner. The name is the fresh corner followed by `_a` and
+alpha in hundredths (three digits), then `_y` and the age in whole years (two digits). An age
+that is not a whole number of years is written in tenths, as `y0p5` for half a year. The default
+spec has dVth_H = 50 mV at H = 10 years, `output_alpha = 0.5` and `ages_of_horizon = [0.1, 0.2,
+0.5, 1.0]`, which gives these four aged corners:
+
+| corner | alpha | age (years) | dVth (mV) | x |
+|---|---|---|---|---|
+| `tt_025C_1v80_a050_y01` | 0.5 | 1 | 14.06 | 0.281 |
+| `tt_025C_1v80_a050_y02` | 0.5 | 2 | 16.72 | 0.334 |
+| `tt_025C_1v80_a050_y05` | 0.5 | 5 | 21.02 | 0.420 |
+| `tt_025C_1v80_a050_y10` | 0.5 | 10 | 25.00 | 0.500 |
+
+For example, `tt_025C_1v80_a050_y05` is alpha 0.5 at 5 years (t/H = 0.5), where the shift is
+50 mV * 0.5 * 0.5^(1/4) = 21.02 mV.
+
+The ageing report lists, for each timing group, the smallest and largest D at x = 1 and how many
+entries have D below zero. D is the aged minus the fresh delay of the timing group's slowest side
+state. x is the stress coordinate, x = dVth / dVth_H = alpha * (t/H)^(1/4), so x = 1 means
+alpha = 1 at the horizon.
+
+### Table grids
+
+Each cell's tables start on a 9 x 8 grid, with input slews from 5 ps to 1.5 ns and loads from
+0.5 fF to the cell's max_capacitance, both spaced geometrically. Bilinear interpolation between
+those points misses by up to 9% at slow inputs and light loads, where the output follows the
+input ramp. Each session therefore checks the centre of every grid cell, fresh and at the largest
+stress x, against a direct ngspice run. Where a centre misses by more than half the bound
+max(5%, 2 ps), the interval is split in the axis whose edge midpoints miss more. The new line is
+run at all stress points and the new cells are checked in turn, with at most 4 checks and 8
+added lines per cell.
+
+A timing group that still misses the bound is left out of the libraries. It must stand in
+`signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`, or `husk library` fails.
+
+### Reviewing between grid points
+
+You can review a built library between its grid points with the review tool. It is a review and
+not a gate, and `--help` lists its options.
 
     tools/between-points-review.py --build build/ci-stress --build-commit COMMIT \
         --report reports/between-points-COMMIT.md --work /tmp/between-points
 
-It draws random points inside every timing table, simulates each with its own ngspice deck on the
-build's netlists, and reports the error of the bilinear table value against max(5%, 2 ps). Its
+It draws random points inside each timing table, simulates each with its own ngspice deck on the
+build's netlists, and reports the error of the bilinear table value against max(5%, 2 ps).
+
+## Tests
+
+You pass the tests with one command:
+
+    make test
+
+This is what CI runs (`.ci/run`), and its last line reads 'N passed, N failed'. The review tool's
 tests run with `python3 -m unittest tests/tools/test_between_points_review.py`.
 
 ## Tools the project needs
 
-Besides the Debian packages above: ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
-(sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll), and `signoff`, the machine's sign-off
-command, which judges the Liberty files (`signoff run signoff/sky130hd.toml`, and the same for
-sky130hdll). Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that all that failed stands on the pending list. `signoff/KIT-default.toml` judges the default
-spec's sample (o21ai_2, fresh and at the horizon corner tt_025C_1v80_a050_y10), and CI runs all
-four configurations.
+Besides the Debian packages, you need ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
+(sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll) and `signoff`, the machine's sign-off
+command. signoff judges the Liberty files (`signoff run signoff/sky130hd.toml`, and the same for
+sky130hdll). The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands on the pending list. `signoff/KIT-default.toml`
+judges the default spec's sample (o21ai_2, fresh and at the horizon corner
+`tt_025C_1v80_a050_y10`), and CI runs all four configurations.
 
 ## Layout
 
-    cells/cells.toml      the cells and the kit files they are read from
-    config/*.toml         stress specs (default, ci-stress)
-    decks/                SPICE templates: arc.sp (the session), pmos_vth.sp (threshold check),
-                          pin_cap.sp (pin capacitance against inv_1's delay)
-    tcl/extract.tcl       Magic extraction of a kit cell from the kit GDS
-    src/                  liberty, spice, stress, model: readers, deck builder, aged model, writer
-    tests/                unit tests (GoogleTest), script tests (tests/tools), own cases, fault patches, ci.sh
-    signoff/              signoff configurations, the locked limits, pending
-    lib/KIT/              committed fresh Liberty samples (signoff's [[rebuilt]] compares them)
-    reports/              short committed reports, each naming the run that made it
-    docs/review.md        the design review's findings and what answers each
+| path | contains |
+|---|---|
+| `cells/cells.toml` | the cells and the kit files they are read from |
+| `config/*.toml` | the stress specs (default and ci-stress) |
+| `decks/` | SPICE templates for the session (`arc.sp`), the threshold check (`pmos_vth.sp`) and the pin capacitance against inv_1's delay (`pin_cap.sp`) |
+| `tcl/extract.tcl` | Magic extraction of a kit cell from the kit GDS |
+| `src/` | the liberty, spice, stress and model code (readers, deck builder, aged model, writer) |
+| `tests/` | unit tests (GoogleTest), script tests (`tests/tools`), own cases, fault patches and `ci.sh` |
+| `signoff/` | the signoff configurations, the locked limits and the pending list |
+| `lib/KIT/` | committed fresh Liberty samples, which signoff's `[[rebuilt]]` compares |
+| `reports/` | short committed reports, each naming the run that made it |
+| `doc/design_review.rst` | the review table, with every design review case, its fix and what covers it |
