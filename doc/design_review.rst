@@ -1,10 +1,11 @@
 Design review
 =============
 
-Before husk-drift was built, its plan (the architecture, "husk-drift: architecture") was given to
-reviewers who had no part in it. They worked concrete cases through it and reported only the
-faults they could show. The plan was fixed for each case, and work that later changed it was
-reviewed in the same way. The table below holds each case with its fix and what covers it now.
+The plan of husk-drift (the architecture, "husk-drift: architecture") went through a design
+review before it was built. Three readings of the specification and the plan, each for one kind
+of failure, worked concrete cases through it, and each finding was checked against the kit files
+or with a small OpenSTA or ngspice run before the plan was changed. The table below holds each
+case with its fix and what covers it now.
 
 Rows O, L and B come from the design review, sections "Ordinary operation", "Limits, errors and
 mode changes" and "Budgets". D1 comes from its section "Found while prototyping the plan" and rows
@@ -162,14 +163,14 @@ budget
        critical path is the one with the largest data arrival. Paths are listed deep enough to
        cover the spread of setup times and then sorted by arrival, and the dense scan uses the
        same definition.
-     - Not built: plan:part:paths, plan:case:issue4_1_slack_vs_arrival (a test with P and Q)
+     - Not built: plan:part:paths, plan:case:slack_vs_arrival (a test with P and Q)
    * - S2. The path list is cut short, because OpenSTA reports one path per endpoint and
        -group_path_count caps the list, so a path that overtakes the age-0 critical path can go
        unnamed.
      - wrong result
      - At each age, -endpoint_path_count and -group_path_count are raised until the list reaches
        below the age-0 critical path's delay at that age, and every path above it is named.
-     - Not built: plan:part:paths, plan:case:issue4_2_short_path_list
+     - Not built: plan:part:paths, plan:case:short_path_list
    * - S3. SPICE lifetime candidates chosen at the STA lifetime alone can drop SPICE's age-0
        critical path (940 ps against 0.82 x 1150 = 943 ps), and the rule is undefined when STA
        is beyond the horizon.
@@ -177,7 +178,7 @@ budget
      - Candidates are the union of the paths within 0.81 of the STA critical delay at age 0 and
        at every age that SPICE evaluates, up to H. SPICE searches up to H even when STA is beyond
        the horizon.
-     - Not built: plan:part:lifetime, plan:case:issue4_3_lifetime_candidates
+     - Not built: plan:part:lifetime, plan:case:lifetime_candidates
    * - S4. K without a time unit. K = 3.75e-4 meant for seconds but read with t in years gives
        0.67 mV at the horizon, which passes the range check, and STA, SPICE and the threshold
        check agree on the wrong shift.
