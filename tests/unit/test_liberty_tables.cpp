@@ -108,3 +108,69 @@ TEST(LibertyTables, GarbledTableFails) {
   auto word = library("\"0.02, x\", \"0.03, 0.06\"");
   EXPECT_NE(error_of([&] { tables_of(word); }).find("nokit.lib"), std::string::npos);
 }
+
+// One table by pin, related pin and kind
+TEST(LibertyTables, FindTableTakesTheOneOfItsKind) {
+  auto lib = husk::liberty::parse(library(), "nokit.lib");
+  auto header = husk::liberty::read_header(lib, "nokit.lib");
+  auto fall = husk::liberty::find_table(lib, header, "nokit__inv_1", "Y", "A", "cell_fall", "nokit.lib");
+  EXPECT_DOUBLE_EQ(fall.values(1, 1), 0.03e-9);
+  auto slew = husk::liberty::find_table(lib, header, "nokit__inv_1", "Y", "B", "rise_transition", "nokit.lib");
+  EXPECT_DOUBLE_EQ(slew.values(0, 1), 0.07e-9);
+  auto none = error_of([&] { husk::liberty::find_table(lib, header, "nokit__inv_1", "Y", "B", "cell_rise", "nokit.lib"); });
+  EXPECT_NE(none.find("no cell_rise of B->Y"), std::string::npos) << none;
+}
+
+TEST(LibertyTables, FindTableRefusesTwoSenses) {
+  std::string text = library();
+  std::string second = R"(
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.002");
+                    values("0.01, 0.02", "0.015, 0.03");
+                }
+            }
+        }
+    }
+}
+)";
+  text = text.substr(0, text.rfind("        }\n    }\n}")) + second;
+  auto lib = husk::liberty::parse(text, "nokit.lib");
+  auto header = husk::liberty::read_header(lib, "nokit.lib");
+  auto message = error_of([&] { husk::liberty::find_table(lib, header, "nokit__inv_1", "Y", "A", "cell_fall", "nokit.lib"); });
+  EXPECT_NE(message.find("is not one table"), std::string::npos) << message;
+}
+
+// Input pin capacitance in farads
+namespace {
+
+husk::liberty::Group pin_library(const std::string& attributes) {
+  std::string text = header();
+  text = text.substr(0, text.rfind('}')) + "cell (\"nokit__inv_1\") { pin (\"A\") { direction : \"input\"; " + attributes +
+         " } }\n}\n";
+  return husk::liberty::parse(text, "nokit.lib");
+}
+
+}  // namespace
+
+TEST(LibertyTables, PinCapacitanceByEdge) {
+  auto lib = pin_library("rise_capacitance : 0.0021; fall_capacitance : 0.0019;");
+  auto header = husk::liberty::read_header(lib, "nokit.lib");
+  EXPECT_DOUBLE_EQ(husk::liberty::pin_capacitance(lib, header, "nokit__inv_1", "A", "rise", "nokit.lib"), 2.1e-15);
+  EXPECT_DOUBLE_EQ(husk::liberty::pin_capacitance(lib, header, "nokit__inv_1", "A", "fall", "nokit.lib"), 1.9e-15);
+}
+
+TEST(LibertyTables, PinCapacitanceMissingOrNotPositiveFails) {
+  auto lib = pin_library("rise_capacitance : 0.0021; fall_capacitance : 0;");
+  auto header = husk::liberty::read_header(lib, "nokit.lib");
+  auto zero = error_of([&] { husk::liberty::pin_capacitance(lib, header, "nokit__inv_1", "A", "fall", "nokit.lib"); });
+  EXPECT_NE(zero.find("fall_capacitance is not positive"), std::string::npos) << zero;
+  auto no_pin = error_of([&] { husk::liberty::pin_capacitance(lib, header, "nokit__inv_1", "B", "rise", "nokit.lib"); });
+  EXPECT_NE(no_pin.find("has no pin B"), std::string::npos) << no_pin;
+  auto bare = pin_library("capacitance : 0.002;");
+  auto missing = error_of([&] { husk::liberty::pin_capacitance(bare, header, "nokit__inv_1", "A", "rise", "nokit.lib"); });
+  EXPECT_NE(missing.find("has no rise_capacitance"), std::string::npos) << missing;
+}
