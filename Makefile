@@ -1,16 +1,23 @@
-# husk-drift: thin job control. Each stage is a husk subcommand that reads files and writes
-# files; make -j runs one ngspice session per (kit, cell) in parallel, each in its own run folder,
-# writing its own CSV, so an interrupted make resumes cell by cell.
+# husk-drift job control
 
 SPEC  ?= ci-stress
 KITS  ?= sky130hd sky130hdll
 CELLS ?= inv_1 nand2_1 o21ai_2
+JOBS  ?= $(shell nproc)
 B     := build/$(SPEC)
 HUSK  := build/cmake/husk
 CORNER := tt_025C_1v80
 
-RUNS  := $(foreach k,$(KITS),$(foreach c,$(CELLS),$(B)/runs/$(k)/$(c)/points.csv))
 LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
+
+# Show the spec given, or both specs when SPEC is left to its default
+STATUS_SPECS := $(if $(filter file,$(origin SPEC)),default ci-stress,$(SPEC))
+
+# Checks of a kit, shared by the library rule and CI
+invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
+  --listed $(B)/reports/$(1)-nmos-falls.md --cells-only $(CELLS)
+alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
+  --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
 .PHONY: all build run lib netlists test unit status clean check-nbti-shift FORCE
 .SECONDARY:
@@ -18,63 +25,79 @@ LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
 
 all: lib
 
-# Two commands set up a fresh machine: tools/install-deps.sh (apt), then make build.
+# Build husk
 build: $(HUSK)
 
-# CMake holds absolute paths: a build folder copied with the project (signoff's fault copies)
-# is configured afresh rather than building the original's sources. ccache, with its cache in
-# build/ and paths taken relative to the project, lets such a copy recompile only what differs.
-# Locale out of the hash: Python (signoff) sets LC_CTYPE for its children, which missed every file.
+# CMake holds absolute paths, so a build folder copied with the project (signoff's fault copies)
+# is configured afresh rather than building the original's sources. ccache keeps its cache in
+# build/ and hashes paths relative to the project, so such a copy recompiles only what differs.
+# The locale is left out of the hash because Python (signoff) sets LC_CTYPE for its children,
+# which otherwise missed the cache on every file.
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_SLOPPINESS := locale
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+
+# CMake's own make is given an empty MAKEFLAGS, so it keeps its -j rather than warning about the
+# jobserver of a make -j above it.
+COMPILE := MAKEFLAGS= cmake --build build/cmake -j$(JOBS)
+
 $(HUSK): FORCE
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(LAUNCHER) > /dev/null
-	@cmake --build build/cmake -j$(or $(JOBS),2) --target husk
+	@$(COMPILE) --target husk
 
-# The main job: the default stress spec (dVth_H = 50 mV, four ages).
+# Characterise at the default spec and list what was written
 run:
-	$(MAKE) lib SPEC=default
+	$(MAKE) -j$(JOBS) lib SPEC=default
+	@tools/build-outputs.py list --spec default --kits "$(KITS)" --cells "$(CELLS)"
 
 lib: $(LIBS)
 
-# The netlists of CELLS on KITS, extracted once, before sessions of two specs run side by side.
+# Extract the netlists once, before two specs run side by side
 netlists: $(foreach k,$(KITS),$(foreach c,$(CELLS),build/cells/$(k)/$(c).stressed.spice))
 
 test:
 	tests/ci.sh
 
 unit: $(HUSK)
-	cmake --build build/cmake -j$(or $(JOBS),2) --target husk_tests
+	$(COMPILE) --target husk_tests
 	cd build/cmake && ctest --output-on-failure
 
-# Magic extraction of a kit cell, C-only parasitics (tcl/extract.tcl).
+# Extract a kit cell with Magic
 build/cells/%.magic.spice: tcl/extract.tcl cells/cells.toml | $(HUSK)
 	$(HUSK) extract --kit $(*D) --cell $(*F) --tcl tcl/extract.tcl --out build/cells/$(*D)
 
-# The project's netlist (kit port order) and the same with every pMOS gate behind V<dev>_nbti.
+# Write the plain and the stressed netlist
 build/cells/%.stressed.spice: build/cells/%.magic.spice FORCE | $(HUSK)
 	$(HUSK) netlist --kit $(*D) --cell $(*F) --magic $< --out-dir build/cells/$(*D)
 
-# The session deck: rewritten only when its text changes, so a relink alone re-runs nothing.
+# Write the session deck. It is rewritten only when its text changes, so a relink alone re-runs
+# no session.
 $(B)/runs/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE | $(HUSK)
 	$(HUSK) deck --kit $(*D) --cell $(*F) --spec config/$(SPEC).toml --netlist $< --out $@
 
-# One ngspice session per (kit, cell), one thread each.
+# Run one ngspice session per kit and cell
 $(B)/runs/%/points.csv: $(B)/runs/%/session.sp
 	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $< --spec config/$(SPEC).toml \
 	  --netlist build/cells/$*.stressed.spice
 
-# Fresh and aged Liberty of CELLS, aged netlists, the model store and the ageing report of a kit.
+# Check the sessions, write the libraries of a kit, then check them at alpha 0
 .SECONDEXPANSION:
 $(B)/lib/%/$(CORNER).lib: $$(foreach c,$$(CELLS),$(B)/runs/$$*/$$c/points.csv) FORCE | $(HUSK)
+	$(call invariants,$*)
 	$(HUSK) library --kit $* --spec config/$(SPEC).toml --runs $(B)/runs/$* --netlists build/cells/$* --out $(B) --cells-only $(CELLS)
+	$(call alpha_zero,$*)
 
-# The NBTI shift's narrow checks, seconds each: the second simulation of one aged pMOS's threshold
-# (constant current) against K alpha t^(1/4), and the ageing of inv_1 A->Y rise at x = 1 at one
-# slew and load. signoff's fault nmos_shift runs this in a patched copy; both run, either fails it.
+# Run one check of a kit alone
+invariants-%: FORCE | $(HUSK)
+	$(call invariants,$*)
+
+alpha-zero-%: FORCE | $(HUSK)
+	$(call alpha_zero,$*)
+
+# Check the NBTI shift of inv_1 in seconds. Both checks run and either fails the target, because
+# signoff's fault nmos_shift runs this in a patched copy and must see the failure.
 check-nbti-shift: build/cells/sky130hd/inv_1.stressed.spice | $(HUSK)
 	@ok=0; \
 	$(HUSK) vth-check --kit sky130hd --cell inv_1 --spec config/ci-stress.toml --netlist build/cells/sky130hd/inv_1.extracted.spice \
@@ -84,7 +107,7 @@ check-nbti-shift: build/cells/sky130hd/inv_1.stressed.spice | $(HUSK)
 	exit $$ok
 
 status:
-	@for f in $(RUNS); do if [ -f $$f ]; then echo "done    $$f"; else echo "pending $$f"; fi; done
+	@tools/build-outputs.py status $(addprefix --spec ,$(STATUS_SPECS)) --kits "$(KITS)" --cells "$(CELLS)"
 
 clean:
 	rm -rf build

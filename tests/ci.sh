@@ -91,6 +91,61 @@ signoff_all() {
   return $rc
 }
 
+# Copy one kit's sessions twice and lower one aged pMOS-driven delay below the fresh one in the
+# second copy. The library rule's check must pass the first copy and stop the second, naming the cell.
+tampered_points() {
+  local kit=sky130hd cell=o21ai_2 work=$B/ci/tampered
+  rm -rf "$work"
+  mkdir -p "$work/kept/runs" "$work/edited/runs" || return 1
+
+  echo "-- copy $B/runs/$kit twice"
+  cp -a "$B/runs/$kit" "$work/kept/runs/" || return 1
+  cp -a "$B/runs/$kit" "$work/edited/runs/" || return 1
+
+  echo "-- check the unedited copy"
+  make "invariants-$kit" SPEC=$SPEC B="$work/kept" || { echo "the unedited copy fails"; return 1; }
+
+  echo "-- edit $cell"
+  python3 - "$work/edited/runs/$kit/$cell/points.csv" <<'PY' || return 1
+import csv
+import sys
+
+path = sys.argv[1]
+with open(path, newline="") as f:
+    rows = list(csv.DictReader(f))
+fields = list(rows[0].keys())
+
+# Lower the first rise at the largest alpha and age below its fresh delay
+top = max((float(r["alpha"]), float(r["age_s"])) for r in rows)
+key = lambda r: (r["arc"], r["state"], r["slew_s"], r["load_f"])
+fresh = {key(r): float(r["delay_s"]) for r in rows if r["out_edge"] == "rise" and float(r["alpha"]) == 0}
+row = next(r for r in rows if r["out_edge"] == "rise" and (float(r["alpha"]), float(r["age_s"])) == top)
+before = row["delay_s"]
+row["delay_s"] = repr(0.9 * fresh[key(row)])
+print(f"{row['arc']} rise, state {row['state']}, alpha {row['alpha']}, age {row['age_s']} s, slew {row['slew_s']} s, "
+      f"load {row['load_f']} F: delay {before} s lowered to {row['delay_s']} s (fresh {fresh[key(row)]} s)")
+
+with open(path, "w", newline="") as f:
+    writer = csv.DictWriter(f, fieldnames=fields, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+PY
+
+  echo "-- check the edited copy"
+  if make "invariants-$kit" SPEC=$SPEC B="$work/edited" > "$work/edited.log" 2>&1; then
+    cat "$work/edited.log"
+    echo "the edited copy passes"
+    return 1
+  fi
+  grep "^FAIL" "$work/edited.log"
+  if ! grep -q "^FAIL $kit $cell .*delay falls" "$work/edited.log"; then
+    cat "$work/edited.log"
+    echo "no failure names $cell"
+    return 1
+  fi
+  echo "the edited copy fails on $cell"
+}
+
 map_all() {
   local rc=0
   for lib in $B/lib/*/*.lib; do
@@ -103,11 +158,10 @@ stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
 stage script-tests python3 -m unittest discover -s tests/tools -p "test_*.py"
 stage characterise characterise_both
+stage tampered-points tampered_points
 for kit in $KITS; do
-  stage "invariants-$kit" build/cmake/husk invariants --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
-    --listed "$B/reports/$kit-nmos-falls.md"
-  stage "alpha-zero-$kit" build/cmake/husk alpha-zero-check --kit "$kit" --spec config/$SPEC.toml --runs "$B/runs/$kit" \
-    --lib "$B/lib/$kit/tt_025C_1v80.lib" --work "$B/checks/alpha-zero-$kit"
+  stage "invariants-$kit" make "invariants-$kit" SPEC=$SPEC
+  stage "alpha-zero-$kit" make "alpha-zero-$kit" SPEC=$SPEC
   stage "pmos-vth-$kit" build/cmake/husk vth-check --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
     --netlist "build/cells/$kit/inv_1.extracted.spice" --template decks/pmos_vth.sp --work "$B/checks/vth-$kit"
   stage "stress-sample-$kit" build/cmake/husk stress-sample --kit "$kit" --cell inv_1 --spec config/$SPEC.toml \
