@@ -137,8 +137,9 @@ judges the default spec's sample (o21ai_2, fresh and at the horizon corner
 | `config/*.toml` | the stress specs (default and ci-stress) |
 | `decks/` | SPICE templates for the session (`arc.sp`), the threshold check (`pmos_vth.sp`) and the pin capacitance against inv_1's delay (`pin_cap.sp`) |
 | `tcl/extract.tcl` | Magic extraction of a kit cell from the kit GDS |
-| `src/` | the liberty, spice, stress and model code (readers, deck builder, aged model, writer) |
+| `src/` | one folder per domain (common, liberty, spice, stress, model, report), each holding its readers, models and writers beside the `husk` subcommands of its stage |
 | `tests/` | unit tests (GoogleTest), script tests (`tests/tools`), own cases, fault patches and `ci.sh` |
+| `tools/` | the set-up script, the listing behind `make status`, and the review and report scripts |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `lib/KIT/` | committed fresh Liberty samples, which signoff's `[[rebuilt]]` compares |
 | `reports/` | short committed reports, each naming the run that made it |
