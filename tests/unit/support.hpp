@@ -1,5 +1,4 @@
-// Shared by the unit tests: the message of the error a call throws, and the kit files under
-// $PDK_ROOT (an unset $PDK_ROOT throws, so a test fails rather than skips).
+// Unit test support
 #pragma once
 #include <gtest/gtest.h>
 
@@ -22,7 +21,9 @@ std::string error_of(F f) {
   return "(no error)";
 }
 
+// A kit file under $PDK_ROOT. An unset $PDK_ROOT throws, so a test fails rather than skips.
 std::string kit_path(const std::string& relative);
+
 // Each kit Liberty is parsed once per test run; the header and cell tests share it.
 const husk::liberty::Group& kit_library(const std::string& relative);
 

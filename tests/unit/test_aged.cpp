@@ -1,3 +1,4 @@
+// Aged arc model tests
 #include <gtest/gtest.h>
 
 #include <unistd.h>

@@ -1,3 +1,4 @@
+// Check decision tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

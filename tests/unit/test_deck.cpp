@@ -1,3 +1,4 @@
+// Session deck tests
 #include <gtest/gtest.h>
 
 #include <map>

@@ -1,3 +1,4 @@
+// Cell function tests
 #include <gtest/gtest.h>
 
 #include "common/error.hpp"

@@ -1,4 +1,4 @@
-// Cells from the kit Liberty (functions, pins, max_capacitance) and their size from the kit LEF.
+// Kit cell and LEF tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

@@ -1,5 +1,4 @@
-// The kit Liberty header: units, thresholds, slew derate, driver waveform and the input ramp
-// they give, read from tiny headers in tests/cases/liberty and from both kit files.
+// Liberty header tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

@@ -1,5 +1,4 @@
-// The Liberty tokenizer and parser: groups, attributes, continuations, comments, numbers, and
-// errors that name the file and line. Also holds the kit-file cache the other Liberty tests share.
+// Liberty parser tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

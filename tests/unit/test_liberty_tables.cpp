@@ -1,3 +1,4 @@
+// Liberty table reading tests
 #include <gtest/gtest.h>
 
 #include <string>

@@ -1,3 +1,4 @@
+// Yosys mapping check tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

@@ -1,3 +1,4 @@
+// ngspice log parsing tests
 #include <gtest/gtest.h>
 
 #include <string>

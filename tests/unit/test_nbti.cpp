@@ -1,3 +1,4 @@
+// NBTI model and stress spec tests
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,3 +1,4 @@
+// Monotone cubic tests
 #include <gtest/gtest.h>
 
 #include <algorithm>

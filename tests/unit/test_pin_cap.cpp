@@ -1,3 +1,4 @@
+// Pin capacitance check tests
 #include <gtest/gtest.h>
 
 #include "support.hpp"

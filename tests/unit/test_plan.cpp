@@ -1,3 +1,4 @@
+// Characterisation plan tests
 #include <gtest/gtest.h>
 
 #include "common/error.hpp"

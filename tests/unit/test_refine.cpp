@@ -1,3 +1,4 @@
+// Grid refinement tests
 #include <gtest/gtest.h>
 
 #include <cmath>

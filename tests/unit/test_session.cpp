@@ -1,3 +1,4 @@
+// ngspice session tests
 #include <gtest/gtest.h>
 
 #include <unistd.h>

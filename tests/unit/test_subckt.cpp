@@ -1,3 +1,4 @@
+// Subcircuit reader tests
 #include <gtest/gtest.h>
 
 #include <string>

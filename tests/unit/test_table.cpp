@@ -1,3 +1,4 @@
+// Table lookup tests
 #include <gtest/gtest.h>
 
 #include <cmath>
