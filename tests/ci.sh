@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# make test: every stage of CI in order, each timed (wall and CPU), each a pass or a fail, and a
-# last line 'N passed, N failed'. A stage that cannot run fails; nothing is skipped.
+# CI stages
 set -u
 cd "$(dirname "$0")/.."
 SPEC=ci-stress
@@ -181,6 +180,7 @@ done
 # The one unmet-figure list, printed; a row naming an accuracy check fails CI.
 stage pending build/cmake/husk pending-check --pending signoff/pending
 
+# Print the verdict last. A stage that cannot run counts as failed, and none is skipped.
 [ ${#failures[@]} -gt 0 ] && echo "failed: ${failures[*]}"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
