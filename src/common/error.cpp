@@ -1,3 +1,4 @@
+// Error type
 #include "common/error.hpp"
 
 namespace husk {

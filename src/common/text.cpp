@@ -1,3 +1,4 @@
+// Text helpers
 #include "common/text.hpp"
 
 #include <zlib.h>
@@ -15,16 +16,21 @@
 namespace husk {
 
 std::string read_file(const std::string& path) {
-  // gzopen reads plain files as they are, so one path serves hd's .lib and hdll's .lib.gz.
+  // Open every file through zlib, because gzopen reads a plain file as it is and so one path
+  // serves hd's .lib and hdll's .lib.gz.
   gzFile in = gzopen(path.c_str(), "rb");
   if (!in) fail(path, "cannot open");
+
+  // Read the whole file
   std::string text;
   char buffer[1 << 16];
-  int n = 0;
-  while ((n = gzread(in, buffer, sizeof buffer)) > 0) text.append(buffer, static_cast<size_t>(n));
+  int count = 0;
+  while ((count = gzread(in, buffer, sizeof buffer)) > 0) text.append(buffer, static_cast<size_t>(count));
+
+  // Report a read error
   int code = 0;
   const char* message = gzerror(in, &code);
-  if (n < 0 || code < 0) {
+  if (count < 0 || code < 0) {
     std::string why = message ? message : "read error";
     gzclose(in);
     fail(path, why);
@@ -37,6 +43,8 @@ void write_file_atomic(const std::string& path, const std::string& text) {
   namespace fs = std::filesystem;
   fs::path target(path);
   if (target.has_parent_path()) fs::create_directories(target.parent_path());
+
+  // Write the temporary file
   std::string temporary = path + ".part";
   {
     std::ofstream out(temporary, std::ios::binary);
@@ -44,47 +52,54 @@ void write_file_atomic(const std::string& path, const std::string& text) {
     out << text;
     if (!out) fail(temporary, "write failed");
   }
+
+  // Rename it into place
   fs::rename(temporary, target);
 }
 
 bool write_file_if_changed(const std::string& path, const std::string& text) {
+  // Compare with the file on disk
   if (std::filesystem::exists(path)) {
     std::ifstream in(path, std::ios::binary);
     std::stringstream old;
     old << in.rdbuf();
     if (old.str() == text) return false;
   }
+
   write_file_atomic(path, text);
   return true;
 }
 
 std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  for (auto& letter : s) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
   return s;
 }
 
 std::string trim(const std::string& s) {
-  size_t a = s.find_first_not_of(" \t\r\n");
-  if (a == std::string::npos) return "";
-  size_t b = s.find_last_not_of(" \t\r\n");
-  return s.substr(a, b - a + 1);
+  size_t first = s.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  size_t last = s.find_last_not_of(" \t\r\n");
+  return s.substr(first, last - first + 1);
 }
 
 std::vector<std::string> split_ws(const std::string& s) {
   std::istringstream in(s);
   std::vector<std::string> words;
-  std::string w;
-  while (in >> w) words.push_back(w);
+  std::string word;
+  while (in >> word) words.push_back(word);
   return words;
 }
 
 bool starts_with(const std::string& s, const std::string& prefix) { return s.compare(0, prefix.size(), prefix) == 0; }
 
 double spice_number(const std::string& word, const std::string& where) {
+  // Read the number
   const char* begin = word.c_str();
   char* end = nullptr;
-  double v = std::strtod(begin, &end);
-  if (end == begin || !std::isfinite(v)) fail(where, "'" + word + "' is not a number");
+  double value = std::strtod(begin, &end);
+  if (end == begin || !std::isfinite(value)) fail(where, "'" + word + "' is not a number");
+
+  // Scale by the unit prefix
   std::string rest = lower(end);
   double scale = 1.0;
   if (starts_with(rest, "meg")) scale = 1e6;
@@ -102,21 +117,22 @@ double spice_number(const std::string& word, const std::string& where) {
       default: fail(where, "'" + word + "' has an unknown unit");
     }
   }
-  return v * scale;
+  return value * scale;
 }
 
 double parse_number(const std::string& word, const std::string& where) {
   const char* begin = word.c_str();
   char* end = nullptr;
-  double v = std::strtod(begin, &end);
-  if (word.empty() || end == begin || *end != '\0' || !std::isfinite(v)) fail(where, "'" + word + "' is not a number");
-  return v;
+  double value = std::strtod(begin, &end);
+  if (word.empty() || end == begin || *end != '\0' || !std::isfinite(value)) fail(where, "'" + word + "' is not a number");
+  return value;
 }
 
 std::string exact(double v) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.17g", v);
-  // Prefer the short form where it reads back to the same double.
+
+  // Take the shortest form that reads back to the same double
   for (int digits = 6; digits < 17; ++digits) {
     char shorter[40];
     std::snprintf(shorter, sizeof shorter, "%.*g", digits, v);
@@ -132,6 +148,8 @@ std::string expand_env(const std::string& s) {
       out += s[i];
       continue;
     }
+
+    // Read the name, braced or bare
     size_t start = i + 1;
     bool braced = start < s.size() && s[start] == '{';
     if (braced) ++start;
@@ -139,6 +157,8 @@ std::string expand_env(const std::string& s) {
     while (end < s.size() && (std::isalnum(static_cast<unsigned char>(s[end])) || s[end] == '_')) ++end;
     std::string name = s.substr(start, end - start);
     if (name.empty()) fail(s, "a lone '$'");
+
+    // Substitute its value
     const char* value = std::getenv(name.c_str());
     if (!value) fail(s, "$" + name + " is not set");
     out += value;
@@ -148,26 +168,26 @@ std::string expand_env(const std::string& s) {
 }
 
 std::string fnv1a_hex(const std::string& text) {
-  unsigned long long h = 1469598103934665603ULL;
-  for (unsigned char c : text) {
-    h ^= c;
-    h *= 1099511628211ULL;
+  unsigned long long hash = 1469598103934665603ULL;
+  for (unsigned char byte : text) {
+    hash ^= byte;
+    hash *= 1099511628211ULL;
   }
   char buffer[20];
-  std::snprintf(buffer, sizeof buffer, "%016llx", h);
+  std::snprintf(buffer, sizeof buffer, "%016llx", hash);
   return buffer;
 }
 
 std::string g4(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.4g", v);
-  return b;
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g", v);
+  return buffer;
 }
 
 std::string ps(double seconds) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.2f", seconds * 1e12);
-  return b;
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.2f", seconds * 1e12);
+  return buffer;
 }
 
 }  // namespace husk

@@ -1,23 +1,23 @@
-// Small text helpers shared by the readers and writers.
+// Text helpers
 #pragma once
 #include <string>
 #include <vector>
 
 namespace husk {
 
-std::string read_file(const std::string& path);  // whole file; gzip is opened transparently
-// Written to a temporary name and renamed, so a killed run leaves nothing half written.
+std::string read_file(const std::string& path);  // whole file, gzip opened transparently
+// Write to a temporary name and rename it, so a killed run leaves nothing half written.
 void write_file_atomic(const std::string& path, const std::string& text);
-// As above, but leaves the file (and its time stamp) alone when the text is unchanged.
+// As above, but leave the file (and its time stamp) alone when the text is unchanged.
 bool write_file_if_changed(const std::string& path, const std::string& text);
 std::string lower(std::string s);
 std::string trim(const std::string& s);
 std::vector<std::string> split_ws(const std::string& s);
 bool starts_with(const std::string& s, const std::string& prefix);
-// A number as SPICE writes it: 1.5e-12, 1.5p, 650000u; throws with where on garbage.
+// A number as SPICE writes it (1.5e-12, 1.5p, 650000u). Garbage throws, naming where.
 double spice_number(const std::string& word, const std::string& where);
-// A plain number that fills the whole word and is finite ("1.5e-12"); anything else throws,
-// naming where. For the project's own files and logs, which never write nan, inf or units.
+// A plain number that fills the whole word and is finite ("1.5e-12"). Anything else throws,
+// naming where. It serves the project's own files and logs, which never write nan, inf or units.
 double parse_number(const std::string& word, const std::string& where);
 // Shortest round-trip text of a double, for decks and CSV (17 significant digits).
 std::string exact(double v);
@@ -25,7 +25,7 @@ std::string exact(double v);
 std::string g4(double v);
 // Seconds as picoseconds with two decimals, for reports ("12.34").
 std::string ps(double seconds);
-std::string expand_env(const std::string& s);  // $NAME and ${NAME}; an unset name is an error
+std::string expand_env(const std::string& s);  // $NAME and ${NAME}, an unset name is an error
 std::string fnv1a_hex(const std::string& text);
 
 }  // namespace husk
