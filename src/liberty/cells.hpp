@@ -1,6 +1,4 @@
-// What the kit Liberty says of a cell that the characteriser needs: functions, pin directions,
-// max_capacitance and the power and ground pins. No table is read: every number in the
-// project's tables comes from its own ngspice runs.
+// Kit Liberty cells
 #pragma once
 #include <optional>
 #include <string>
@@ -22,9 +20,11 @@ struct Pin {
   std::string related_power_pin, related_ground_pin;
 };
 
+// What the characteriser needs of a kit cell. No table of the kit is read, because every number
+// in the project's tables comes from its own ngspice runs.
 struct Cell {
   std::string name;
-  double area = 0;  // the kit Liberty's; the writer takes the LEF's
+  double area = 0;  // the kit Liberty's, the writer takes the LEF's
   std::string cell_footprint;
   std::vector<PgPin> pg_pins;
   std::vector<Pin> pins;  // in file order
@@ -33,11 +33,11 @@ struct Cell {
   std::vector<std::string> outputs() const;
 };
 
-// Throws if the library has no such cell, or an output has no function or a pin no direction.
+// Read one cell. A missing cell, an output without a function or a pin without a direction throws.
 Cell read_cell(const Group& library, const std::string& cell, const std::string& source);
 
-// The node a supply port of a cell ties to, by its pg_type: primary_power and nwell to power,
-// primary_ground and pwell to "0". A port that is no known pg_pin throws, naming the cell.
+// The node a supply port of a cell ties to, by its pg_type. Types primary_power and nwell tie to
+// power, and primary_ground and pwell to "0". A port that is no known pg_pin throws, naming the cell.
 std::string supply_node(const Cell& cell, const std::string& port, const std::string& power);
 
 }  // namespace husk::liberty

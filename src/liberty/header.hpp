@@ -1,5 +1,4 @@
-// The kit Liberty's header, read and never assumed: units, thresholds, slew derate, driver
-// waveform, operating conditions, voltage_map. The characteriser drives and measures by it.
+// Liberty header
 #pragma once
 #include <optional>
 #include <string>
@@ -21,8 +20,8 @@ struct OperatingConditions {
   std::string tree_type;
 };
 
-// normalized_driver_waveform: for each index slew, the time (in time units) at which the input
-// reaches each normalized voltage.
+// A normalized_driver_waveform gives, for each index slew, the time (in time units) at which the
+// input reaches each normalized voltage.
 struct DriverWaveform {
   std::string name;
   std::vector<double> slews;                // index_1, time units
@@ -30,6 +29,8 @@ struct DriverWaveform {
   std::vector<std::vector<double>> times;   // [slew][voltage], time units
 };
 
+// The kit Liberty's header. The characteriser drives and measures by it and assumes none of its
+// units, thresholds or conditions.
 struct Header {
   std::string source;        // file it was read from, for messages
   std::string library_name;
@@ -41,7 +42,7 @@ struct Header {
   double cap_unit_f = 0;     // farads per capacitance unit
   Thresholds thresholds;
   double slew_derate = 0;    // slew_derate_from_library
-  std::optional<DriverWaveform> driver_waveform;  // absent: Liberty's straight ramp
+  std::optional<DriverWaveform> driver_waveform;  // absent for Liberty's straight ramp
   std::string default_operating_conditions;
   std::vector<OperatingConditions> operating_conditions;
   std::vector<std::pair<std::string, double>> voltage_map;
@@ -49,16 +50,17 @@ struct Header {
   double default_max_transition = 0;  // time units
   std::string delay_model;
 
-  // The input ramp for an index slew (seconds) and edge: points (time from the ramp's start in
-  // seconds, fraction of the swing from 0 to 1). Without a waveform: a straight ramp whose time
-  // between the slew thresholds is slew x derate. With one: its table, interpolated in slew.
+  // The input ramp for an index slew (seconds) and edge, as points of time from the ramp's start
+  // (seconds) and fraction of the swing (0 to 1). Without a driver waveform the ramp is straight,
+  // and its time between the slew thresholds is slew x derate. With one, its table is
+  // interpolated in slew.
   std::vector<std::pair<double, double>> ramp(double slew_s, bool rise) const;
-  // Output slew from the time between the slew thresholds (seconds): divided by the derate.
+  // Output slew from the time between the slew thresholds (seconds), divided by the derate.
   double slew_from_threshold_time(double t_s) const { return t_s / slew_derate; }
   const OperatingConditions& nominal() const;  // the default operating conditions
 };
 
-// Reads the header of a parsed library group. A missing attribute (other than the driver
+// Read the header of a parsed library group. A missing attribute (other than the driver
 // waveform) or a garbled one throws, naming the file and line.
 Header read_header(const Group& library, const std::string& source);
 

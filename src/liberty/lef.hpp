@@ -1,4 +1,4 @@
-// Cell area from the kit LEF: MACRO name ... SIZE w BY h.
+// LEF cell size
 #pragma once
 #include <string>
 
@@ -9,7 +9,7 @@ struct LefSize {
   double area_um2() const { return width_um * height_um; }
 };
 
-// Throws naming the file if the macro or its SIZE is missing or garbled.
+// The SIZE w BY h of a kit LEF macro. A missing or garbled macro or SIZE throws, naming the file.
 LefSize lef_size(const std::string& lef_text, const std::string& macro, const std::string& source);
 
 }  // namespace husk::liberty

@@ -1,5 +1,4 @@
-// The mapping check: Yosys maps a small design of the project's own onto a written Liberty, and
-// the mapped netlist must hold library cells only, none missing, with no error.
+// Mapping check
 #pragma once
 #include <set>
 #include <string>
@@ -11,9 +10,10 @@ struct MappingResult {
   std::set<std::string> used;    // library cells used
 };
 
-// json: Yosys write_json of the mapped design; library: the Liberty's cell names. A cell type
-// that is not in the library (Yosys's own $_AND_ and the like included), a top module with no
-// cell, garbled JSON or a missing top module throws, naming the file.
+// Check a small design that Yosys mapped onto a written Liberty (json_text, from write_json)
+// against the library's cell names. A cell type that is not in the library (Yosys's own $_AND_
+// and the like included), a top module with no cell, garbled JSON or a missing top module throws,
+// naming the file.
 MappingResult check_mapped(const std::string& json_text, const std::string& top, const std::set<std::string>& library,
                            const std::string& source);
 

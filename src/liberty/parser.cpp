@@ -1,3 +1,4 @@
+// Liberty reader
 #include "liberty/parser.hpp"
 
 #include <cctype>
@@ -19,8 +20,9 @@ struct Token {
   int line = 0;
 };
 
-bool is_punct(char c) {
-  return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
+bool is_punct(char character) {
+  return character == '(' || character == ')' || character == '{' || character == '}' || character == ':' ||
+         character == ';' || character == ',';
 }
 
 class Lexer {
@@ -31,58 +33,64 @@ class Lexer {
 
   Token next() {
     skip_blank();
-    Token t;
-    t.line = line_;
-    if (pos_ >= text_.size()) return t;
-    char c = text_[pos_];
-    if (is_punct(c)) {
-      t.kind = Kind::Punct;
-      t.text = std::string(1, c);
+    Token token;
+    token.line = line_;
+    if (pos_ >= text_.size()) return token;
+
+    // Take punctuation or a string whole
+    char first = text_[pos_];
+    if (is_punct(first)) {
+      token.kind = Kind::Punct;
+      token.text = std::string(1, first);
       ++pos_;
-      return t;
+      return token;
     }
-    if (c == '"') return string_token();
-    if (c == '\\') fail(where(line_), "a stray '\\' (a continuation must end its line)");
-    t.kind = Kind::Word;
+    if (first == '"') return string_token();
+    if (first == '\\') fail(where(line_), "a stray '\\' (a continuation must end its line)");
+
+    // Read a word up to a space, punctuation or comment
+    token.kind = Kind::Word;
     while (pos_ < text_.size()) {
-      char d = text_[pos_];
-      if (std::isspace(static_cast<unsigned char>(d)) || is_punct(d) || d == '"' || d == '\\') break;
-      if (d == '/' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '*' || text_[pos_ + 1] == '/')) break;
-      t.text += d;
+      char character = text_[pos_];
+      if (std::isspace(static_cast<unsigned char>(character)) || is_punct(character) || character == '"' ||
+          character == '\\')
+        break;
+      if (character == '/' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '*' || text_[pos_ + 1] == '/')) break;
+      token.text += character;
       ++pos_;
     }
-    return t;
+    return token;
   }
 
  private:
   // Length of a backslash-newline continuation at pos (spaces may sit between), or 0.
   size_t continuation(size_t pos) const {
     if (pos >= text_.size() || text_[pos] != '\\') return 0;
-    size_t p = pos + 1;
-    while (p < text_.size() && (text_[p] == ' ' || text_[p] == '\t' || text_[p] == '\r')) ++p;
-    if (p < text_.size() && text_[p] == '\n') return p + 1 - pos;
+    size_t at = pos + 1;
+    while (at < text_.size() && (text_[at] == ' ' || text_[at] == '\t' || text_[at] == '\r')) ++at;
+    if (at < text_.size() && text_[at] == '\n') return at + 1 - pos;
     return 0;
   }
 
   void skip_blank() {
     while (pos_ < text_.size()) {
-      char c = text_[pos_];
-      if (c == '\n') {
+      char character = text_[pos_];
+      if (character == '\n') {
         ++line_;
         ++pos_;
-      } else if (std::isspace(static_cast<unsigned char>(c))) {
+      } else if (std::isspace(static_cast<unsigned char>(character))) {
         ++pos_;
-      } else if (size_t n = continuation(pos_)) {
-        pos_ += n;
+      } else if (size_t length = continuation(pos_)) {
+        pos_ += length;
         ++line_;
-      } else if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') {
+      } else if (character == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '*') {
         int start = line_;
         size_t end = text_.find("*/", pos_ + 2);
         if (end == std::string::npos) fail(where(start), "unclosed /* comment");
         for (size_t i = pos_; i < end; ++i)
           if (text_[i] == '\n') ++line_;
         pos_ = end + 2;
-      } else if (c == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '/') {
+      } else if (character == '/' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '/') {
         while (pos_ < text_.size() && text_[pos_] != '\n') ++pos_;
       } else {
         return;
@@ -91,29 +99,29 @@ class Lexer {
   }
 
   Token string_token() {
-    Token t;
-    t.kind = Kind::String;
-    t.line = line_;
+    Token token;
+    token.kind = Kind::String;
+    token.line = line_;
     ++pos_;  // opening quote
     while (true) {
-      if (pos_ >= text_.size()) fail(where(t.line), "unclosed quoted string");
-      char c = text_[pos_];
-      if (c == '"') {
+      if (pos_ >= text_.size()) fail(where(token.line), "unclosed quoted string");
+      char character = text_[pos_];
+      if (character == '"') {
         ++pos_;
-        return t;
+        return token;
       }
-      if (size_t n = continuation(pos_)) {  // a long string (statetable) split over lines
-        pos_ += n;
+      if (size_t length = continuation(pos_)) {  // a long string (statetable) split over lines
+        pos_ += length;
         ++line_;
         continue;
       }
-      if (c == '\n') fail(where(t.line), "quoted string runs past the end of its line");
-      if (c == '\\' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '"') {
-        t.text += '"';
+      if (character == '\n') fail(where(token.line), "quoted string runs past the end of its line");
+      if (character == '\\' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '"') {
+        token.text += '"';
         pos_ += 2;
         continue;
       }
-      t.text += c;
+      token.text += character;
       ++pos_;
     }
   }
@@ -129,6 +137,7 @@ class Parser {
   Parser(const std::string& text, const std::string& source) : lex_(text, source) { advance(); }
 
   Group top() {
+    // Read the head of the top group
     if (tok_.kind == Kind::End) fail(lex_.where(tok_.line), "empty file, no library group");
     if (tok_.kind != Kind::Word) fail(lex_.where(tok_.line), "expected a group, found " + describe(tok_));
     Token name = tok_;
@@ -136,29 +145,31 @@ class Parser {
     if (!is_punct("(")) fail(lex_.where(name.line), "expected '(' after '" + name.text + "'");
     std::vector<std::string> names = arguments();
     if (!is_punct("{")) fail(lex_.where(name.line), "the top level must be a group, '" + name.text + "' is not");
-    Group g = group(name, std::move(names));
+
+    // Read its body, and nothing after it
+    Group result = group(name, std::move(names));
     if (tok_.kind != Kind::End) fail(lex_.where(tok_.line), "trailing text after the top group: " + describe(tok_));
-    return g;
+    return result;
   }
 
  private:
-  static std::string describe(const Token& t) {
-    switch (t.kind) {
+  static std::string describe(const Token& token) {
+    switch (token.kind) {
       case Kind::End: return "end of file";
-      case Kind::String: return "\"" + t.text + "\"";
-      default: return "'" + t.text + "'";
+      case Kind::String: return "\"" + token.text + "\"";
+      default: return "'" + token.text + "'";
     }
   }
   void advance() { tok_ = lex_.next(); }
-  bool is_punct(const char* p) const { return tok_.kind == Kind::Punct && tok_.text == p; }
-  // A missing ';' is found on the next line; the message names the statement's own line.
-  void expect(const char* p, const std::string& context, int line) {
-    if (!is_punct(p))
-      fail(lex_.where(line), std::string("expected '") + p + "' " + context + ", found " + describe(tok_));
+  bool is_punct(const char* punct) const { return tok_.kind == Kind::Punct && tok_.text == punct; }
+  // Name the statement's own line, because a missing ';' is found on the next line.
+  void expect(const char* punct, const std::string& context, int line) {
+    if (!is_punct(punct))
+      fail(lex_.where(line), std::string("expected '") + punct + "' " + context + ", found " + describe(tok_));
     advance();
   }
 
-  // At '(': the comma-separated arguments up to ')'. Unquoted words within one argument join
+  // Read the comma-separated arguments from '(' up to ')'. Unquoted words within one argument join
   // with a space, as in "ff (IQ, IQN)" or an expression.
   std::vector<std::string> arguments() {
     int open = tok_.line;
@@ -169,17 +180,20 @@ class Parser {
       return args;
     }
     while (true) {
-      std::string arg;
+      // Join the words of one argument
+      std::string argument;
       bool any = false;
       while (tok_.kind == Kind::Word || tok_.kind == Kind::String) {
-        if (any) arg += ' ';
-        arg += tok_.text;
+        if (any) argument += ' ';
+        argument += tok_.text;
         any = true;
         advance();
       }
       if (tok_.kind == Kind::End) fail(lex_.where(open), "unclosed '(' : end of file before ')'");
       if (!any) fail(lex_.where(tok_.line), "expected a value, found " + describe(tok_));
-      args.push_back(arg);
+      args.push_back(argument);
+
+      // Go on after a comma, stop at ')'
       if (is_punct(",")) {
         advance();
         continue;
@@ -194,15 +208,16 @@ class Parser {
 
   // At '{' of a group whose head has been read.
   Group group(const Token& head, std::vector<std::string> names) {
-    Group g;
-    g.type = head.text;
-    g.names = std::move(names);
-    g.line = head.line;
+    Group result;
+    result.type = head.text;
+    result.names = std::move(names);
+    result.line = head.line;
     advance();  // '{'
     while (true) {
+      // Close the group or read the next name
       if (is_punct("}")) {
         advance();
-        return g;
+        return result;
       }
       if (tok_.kind == Kind::End)
         fail(lex_.where(head.line), "group " + head.text + " is not closed: end of file before its '}'");
@@ -210,11 +225,13 @@ class Parser {
         fail(lex_.where(tok_.line), "expected an attribute or group, found " + describe(tok_));
       Token name = tok_;
       advance();
+
+      // Read the attribute or subgroup
       if (is_punct(":")) {
         advance();
-        Attribute a;
-        a.name = name.text;
-        a.line = name.line;
+        Attribute attribute;
+        attribute.name = name.text;
+        attribute.line = name.line;
         std::string value;
         bool any = false;
         while (tok_.kind == Kind::Word || tok_.kind == Kind::String) {
@@ -225,20 +242,20 @@ class Parser {
         }
         if (!any) fail(lex_.where(name.line), "attribute " + name.text + " has no value");
         expect(";", "after the value of " + name.text, name.line);
-        a.values.push_back(value);
-        g.attributes.push_back(std::move(a));
+        attribute.values.push_back(value);
+        result.attributes.push_back(std::move(attribute));
       } else if (is_punct("(")) {
         std::vector<std::string> args = arguments();
         if (is_punct("{")) {
-          g.groups.push_back(group(name, std::move(args)));
+          result.groups.push_back(group(name, std::move(args)));
         } else {
           expect(";", "after " + name.text + "(...)", name.line);
-          Attribute a;
-          a.name = name.text;
-          a.values = std::move(args);
-          a.complex = true;
-          a.line = name.line;
-          g.attributes.push_back(std::move(a));
+          Attribute attribute;
+          attribute.name = name.text;
+          attribute.values = std::move(args);
+          attribute.complex = true;
+          attribute.line = name.line;
+          result.attributes.push_back(std::move(attribute));
         }
       } else {
         fail(lex_.where(name.line), "expected ':' or '(' after '" + name.text + "', found " + describe(tok_));
@@ -253,21 +270,21 @@ class Parser {
 }  // namespace
 
 const Attribute* Group::attribute(const std::string& name) const {
-  for (const auto& a : attributes)
-    if (a.name == name) return &a;
+  for (const auto& candidate : attributes)
+    if (candidate.name == name) return &candidate;
   return nullptr;
 }
 
 std::vector<const Group*> Group::children(const std::string& type) const {
   std::vector<const Group*> out;
-  for (const auto& g : groups)
-    if (g.type == type) out.push_back(&g);
+  for (const auto& group : groups)
+    if (group.type == type) out.push_back(&group);
   return out;
 }
 
 const Group* Group::child(const std::string& type, const std::string& name) const {
-  for (const auto& g : groups)
-    if (g.type == type && !g.names.empty() && g.names[0] == name) return &g;
+  for (const auto& group : groups)
+    if (group.type == type && !group.names.empty() && group.names[0] == name) return &group;
   return nullptr;
 }
 
@@ -276,15 +293,17 @@ Group parse(const std::string& text, const std::string& source) { return Parser(
 Group read(const std::string& path) { return parse(read_file(path), path); }
 
 double number(const std::string& text, const std::string& where) {
-  std::string t = trim(text);
-  // strtod alone would take "inf", "nan" and hex, none of which a Liberty number is.
-  bool plain = t.find_first_not_of("0123456789+-.eE") == std::string::npos &&
-               t.find_first_of("0123456789") != std::string::npos;
-  if (!plain) fail(where, "'" + t + "' is not a number");
+  std::string word = trim(text);
+
+  // Refuse inf, nan and hex before strtod, which would take them
+  bool plain = word.find_first_not_of("0123456789+-.eE") == std::string::npos &&
+               word.find_first_of("0123456789") != std::string::npos;
+  if (!plain) fail(where, "'" + word + "' is not a number");
+
   char* end = nullptr;
-  double v = std::strtod(t.c_str(), &end);
-  if (end != t.c_str() + t.size() || !std::isfinite(v)) fail(where, "'" + t + "' is not a number");
-  return v;
+  double value = std::strtod(word.c_str(), &end);
+  if (end != word.c_str() + word.size() || !std::isfinite(value)) fail(where, "'" + word + "' is not a number");
+  return value;
 }
 
 std::vector<double> numbers(const std::string& list, const std::string& where) {

@@ -1,5 +1,4 @@
-// A Liberty file as groups and attributes, with the line of each, so every later error names
-// the file and line. No Liberty semantics here: header.hpp and cells.hpp give those.
+// Liberty reader
 #pragma once
 #include <string>
 #include <vector>
@@ -8,11 +7,13 @@ namespace husk::liberty {
 
 struct Attribute {
   std::string name;
-  std::vector<std::string> values;  // simple: one value; complex: each argument, quotes removed
+  std::vector<std::string> values;  // one if simple, each argument if complex, quotes removed
   bool complex = false;             // name(a, b, ...); rather than name : value;
   int line = 0;
 };
 
+// A Liberty group with its attributes and subgroups. Each keeps its line, so a later error can
+// name the file and line.
 struct Group {
   std::string type;                // library, cell, pin, timing, cell_rise, ...
   std::vector<std::string> names;  // the words in type(...), quotes removed
@@ -25,11 +26,11 @@ struct Group {
   const Group* child(const std::string& type, const std::string& name) const;  // or null
 };
 
-// Parses a whole file's text (the top group, normally library(...)); source names the file in errors.
-// A garbled token, an unclosed group or trailing text throws husk::Error "source:line: ...".
+// Parse a whole file's text (the top group, normally library(...)). A garbled token, an unclosed
+// group or trailing text throws husk::Error "source:line: ...".
 Group parse(const std::string& text, const std::string& source);
 
-// Reads and parses a file; a .gz file is opened transparently.
+// Read and parse a file. A .gz file is opened transparently.
 Group read(const std::string& path);
 
 // A numeric attribute value or one element of a comma list ("0.01, 0.02"), as a double.

@@ -21,11 +21,11 @@ std::vector<std::string> table_differences(const std::map<std::string, model::Ta
                                            const std::map<std::string, model::Table>& actual);
 
 // The one timing table of a cell with this pin, related pin and kind (cell_rise, ...), whatever
-// its sense; none, or two that differ in sense or when, throws naming where.
+// its sense. None, or two that differ in sense or when, throws naming where.
 model::Table find_table(const Group& library, const Header& header, const std::string& cell, const std::string& pin,
                         const std::string& related, const std::string& kind, const std::string& where);
 
-// An input pin's rise_capacitance or fall_capacitance (edge rise or fall) in farads; a missing
+// An input pin's rise_capacitance or fall_capacitance (edge rise or fall) in farads. A missing
 // pin or attribute, or a value that is not positive, throws naming the file and line.
 double pin_capacitance(const Group& library, const Header& header, const std::string& cell, const std::string& pin,
                        const std::string& edge, const std::string& where);

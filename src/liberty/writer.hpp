@@ -1,6 +1,4 @@
-// Liberty output in Liberty's own names: the kit's header (units, thresholds, derate, driver
-// waveform, operating conditions, voltage_map), no wire_load groups, and the project's own
-// pin capacitance and tables.
+// Liberty writer
 #pragma once
 #include <Eigen/Dense>
 #include <string>
@@ -24,8 +22,8 @@ struct OutTiming {
 
 struct OutPin {
   std::string name, direction, function;
-  double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;  // inputs; capacitance units
-  double max_capacitance = 0;                                          // outputs; capacitance units
+  double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;  // inputs, in capacitance units
+  double max_capacitance = 0;                                          // outputs, in capacitance units
   std::string related_power_pin, related_ground_pin;
   std::vector<OutTiming> timings;
 };
@@ -45,6 +43,8 @@ struct OutLibrary {
   std::vector<OutCell> cells;
 };
 
+// The library in Liberty's own names. The kit's header is copied, no wire_load group is written,
+// and every pin capacitance and table is the project's own.
 std::string write_liberty(const OutLibrary& library);
 
 }  // namespace husk::liberty
