@@ -1,5 +1,4 @@
-// Fills decks/arc.sp: one ngspice session per (kit, cell) that loads the models once and loops
-// with alter over arc and side state, stress point, slew and load.
+// Arc deck
 #pragma once
 #include <map>
 #include <string>
@@ -7,11 +6,11 @@
 
 namespace husk::spice {
 
-// {name} placeholders filled from values; a placeholder without a value, or a value without a
-// placeholder, throws naming the template: a deck never runs half filled.
+// Fill the {name} placeholders from values. A placeholder without a value, or a value without a
+// placeholder, throws naming the template, so a deck never runs half filled.
 std::string fill(const std::string& text, const std::map<std::string, std::string>& values, const std::string& where);
 
-// The sections of a template: "deck" (before the first "*@" line) and one per "*@name" line.
+// The sections of a template, "deck" (before the first "*@" line) and one per "*@name" line.
 // A section of required that the template lacks throws.
 std::map<std::string, std::string> sections(const std::string& text, const std::string& where,
                                             const std::vector<std::string>& required = {"deck", "arc", "stress", "block", "cap"});
@@ -35,8 +34,8 @@ struct DeckStress {
   std::vector<DeckBlock> blocks;
 };
 
-// Groups a set of (slew, load) points into products: one row of loads per slew, and slews whose
-// rows are equal share a block. A whole grid is one block.
+// Group a set of (slew, load) points into products. Each slew has one row of loads, and slews
+// whose rows are equal share a block, so a whole grid is one block.
 std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points);
 
 struct DeckCap {
@@ -46,7 +45,7 @@ struct DeckCap {
 
 struct DeckPlan {
   std::string cell, kit, corner;
-  std::string models, process, netlist;  // .lib file and section; the cell's netlist with 0 V sources
+  std::string models, process, netlist;  // .lib file and section, and the cell's netlist with 0 V sources
   std::string driver;                    // words for the title
   double temp = 0, vdd = 0, derate = 0;
   double vin_pct_rise = 0, vin_pct_fall = 0, vout_pct_rise = 0, vout_pct_fall = 0;
@@ -56,7 +55,7 @@ struct DeckPlan {
   std::vector<std::string> inputs;       // input pins
   std::string output;
   std::vector<std::string> nbti_sources; // V<dev>_nbti names inside the cell
-  std::string group = "all";             // stress group: uniform alpha, every pMOS in one group
+  std::string group = "all";             // stress group, every pMOS in one at uniform alpha
   double window_base_s = 0, window_per_farad = 0;  // expected output time, fresh
   double t0_s = 10e-12;                  // inputs settle before the ramp
   std::vector<DeckArc> arcs;
@@ -67,6 +66,8 @@ struct DeckPlan {
   size_t expected_points() const;
 };
 
+// Fill the arc deck template (decks/arc.sp) for one ngspice session per (kit, cell). The session
+// loads the models once and loops with alter over arc and side state, stress point, slew and load.
 std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name);
 
 }  // namespace husk::spice

@@ -1,5 +1,4 @@
-// The POINT and CAP lines that an arc session prints, parsed strictly: a missing or failed
-// meas is an error that names the deck and the point; no point ever gets a default.
+// Session results
 #pragma once
 #include <string>
 #include <vector>
@@ -24,12 +23,13 @@ struct Session {
   std::vector<PinCap> caps;
 };
 
-// Parses an ngspice log. A POINT or CAP line with a missing or non-numeric value, a point whose
-// window was doubled 4 times and still missed the output, a repeated point, or counts other
-// than expected throw, naming the deck and the point.
+// Parse the POINT and CAP lines of an ngspice log strictly, so no point ever gets a default. A
+// line with a missing or non-numeric value, a point whose window was doubled 4 times and still
+// missed the output, a repeated point, or counts other than expected throw, naming the deck and
+// the point.
 Session parse_session(const std::string& log, const std::string& deck, size_t expect_points, size_t expect_caps);
 
-// The value of a NAME=VALUE word of a log (an echoed .meas result); a missing or empty value
+// The value of a NAME=VALUE word of a log (an echoed .meas result). A missing or empty value
 // (a failed meas) or a word that is not a number throws, naming where.
 double named_value(const std::string& log, const std::string& name, const std::string& where);
 

@@ -1,3 +1,4 @@
+// Pin capacitance deck
 #include "spice/pin_cap_deck.hpp"
 
 #include <algorithm>
@@ -14,25 +15,25 @@ namespace {
 
 std::string nodes(const std::vector<std::string>& roles, const std::string& tag, const std::string& in,
                   const std::string& out, const std::string& where) {
-  std::string s;
+  std::string text;
   int seen_out = 0;
   for (auto& role : roles) {
-    std::string n = role;
-    if (role == "in") n = in;
+    std::string node = role;
+    if (role == "in") node = in;
     else if (role == "out") {
-      n = out;
+      node = out;
       ++seen_out;
-    } else if (role == "pin") n = tag + "_pin";
-    s += (s.empty() ? "" : " ") + n;
+    } else if (role == "pin") node = tag + "_pin";
+    text += (text.empty() ? "" : " ") + node;
   }
   if (seen_out != 1) fail(where, "stage " + tag + ": a port list without exactly one output");
-  return s;
+  return text;
 }
 
-std::string picoseconds(double s) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.4g", s * 1e12);
-  return b;
+std::string picoseconds(double seconds) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g", seconds * 1e12);
+  return buffer;
 }
 
 std::string percent(double rise, double fall) {
@@ -41,104 +42,109 @@ std::string percent(double rise, double fall) {
 
 }  // namespace
 
-std::string build_pin_cap_deck(const PinCapDeck& d, const std::string& template_text, const std::string& template_name) {
+std::string build_pin_cap_deck(const PinCapDeck& deck, const std::string& template_text, const std::string& template_name) {
   auto parts = sections(template_text, template_name, {"deck", "stage", "capacitor", "measure", "capacitor_measure"});
-  if (d.stages.empty()) fail(template_name, d.kit + ": no stage to run");
-  if (std::find(d.multiples.begin(), d.multiples.end(), 1.0) == d.multiples.end())
+  if (deck.stages.empty()) fail(template_name, deck.kit + ": no stage to run");
+  if (std::find(deck.multiples.begin(), deck.multiples.end(), 1.0) == deck.multiples.end())
     fail(template_name, "the capacitor multiples must hold 1, the written value");
 
+  // Check each stage
   std::string stages, measures;
   std::set<std::string> tags;
-  for (auto& s : d.stages) {
-    std::string where = template_name + " stage " + s.tag;
-    if (!tags.insert(s.tag).second) fail(template_name, "stage " + s.tag + " twice");
-    if (s.edge != "rise" && s.edge != "fall") fail(where, "edge " + s.edge + " is neither rise nor fall");
-    if (std::count(s.dut_ports.begin(), s.dut_ports.end(), "pin") != 1)
-      fail(where, s.cell + " " + s.pin + ": the pin under test is not on exactly one port");
-    bool rise = s.edge == "rise";
+  for (auto& stage : deck.stages) {
+    std::string where = template_name + " stage " + stage.tag;
+    if (!tags.insert(stage.tag).second) fail(template_name, "stage " + stage.tag + " twice");
+    if (stage.edge != "rise" && stage.edge != "fall") fail(where, "edge " + stage.edge + " is neither rise nor fall");
+    if (std::count(stage.dut_ports.begin(), stage.dut_ports.end(), "pin") != 1)
+      fail(where, stage.cell + " " + stage.pin + ": the pin under test is not on exactly one port");
+    bool rise = stage.edge == "rise";
     std::string driver_in = rise ? "in_fall" : "in_rise";
     std::string in_edge = rise ? "fall" : "rise";
-    std::string vin_th = exact(d.vdd * (rise ? d.vin_pct_fall : d.vin_pct_rise) / 100);
-    std::string vout_th = exact(d.vdd * (rise ? d.vout_pct_rise : d.vout_pct_fall) / 100);
+    std::string vin_th = exact(deck.vdd * (rise ? deck.vin_pct_fall : deck.vin_pct_rise) / 100);
+    std::string vout_th = exact(deck.vdd * (rise ? deck.vout_pct_rise : deck.vout_pct_fall) / 100);
 
+    // Fill a driver and measure per capacitor multiple
     std::string capacitors, capacitor_measures, capacitor_values;
-    for (size_t i = 0; i < d.multiples.size(); ++i) {
+    for (size_t i = 0; i < deck.multiples.size(); ++i) {
       std::string index = std::to_string(i);
-      std::string node = s.tag + "_c" + index;
+      std::string node = stage.tag + "_c" + index;
       capacitors += fill(parts.at("capacitor"),
-                         {{"tag", s.tag},
+                         {{"tag", stage.tag},
                           {"index", index},
-                          {"driver_nodes", nodes(d.driver_ports, s.tag, driver_in, node, where)},
-                          {"driver", d.driver},
-                          {"value", exact(s.written_f * d.multiples[i])}},
+                          {"driver_nodes", nodes(deck.driver_ports, stage.tag, driver_in, node, where)},
+                          {"driver", deck.driver},
+                          {"value", exact(stage.written_f * deck.multiples[i])}},
                          template_name + " *@capacitor");
       capacitor_measures += fill(parts.at("capacitor_measure"),
-                                 {{"tag", s.tag},
+                                 {{"tag", stage.tag},
                                   {"index", index},
                                   {"driver_in", driver_in},
                                   {"vin_th", vin_th},
                                   {"in_edge", in_edge},
                                   {"vout_th", vout_th},
-                                  {"edge", s.edge}},
+                                  {"edge", stage.edge}},
                                  template_name + " *@capacitor_measure");
       capacitor_values += (i ? " c" : "c") + index + "=$&d" + node;
     }
 
+    // Fill the stage and its measures
     stages += fill(parts.at("stage"),
-                   {{"tag", s.tag},
-                    {"cell", s.cell},
-                    {"pin", s.pin},
-                    {"edge", s.edge},
-                    {"state", s.state},
-                    {"written", exact(s.written_f)},
-                    {"driver_nodes", nodes(d.driver_ports, s.tag, driver_in, s.tag + "_pin", where)},
-                    {"driver", d.driver},
-                    {"dut_nodes", nodes(s.dut_ports, s.tag, driver_in, s.tag + "_out", where)},
-                    {"load", exact(s.load_f)},
+                   {{"tag", stage.tag},
+                    {"cell", stage.cell},
+                    {"pin", stage.pin},
+                    {"edge", stage.edge},
+                    {"state", stage.state},
+                    {"written", exact(stage.written_f)},
+                    {"driver_nodes", nodes(deck.driver_ports, stage.tag, driver_in, stage.tag + "_pin", where)},
+                    {"driver", deck.driver},
+                    {"dut_nodes", nodes(stage.dut_ports, stage.tag, driver_in, stage.tag + "_out", where)},
+                    {"load", exact(stage.load_f)},
                     {"capacitors", trim(capacitors)}},
                    template_name + " *@stage") +
               "\n";
     measures += fill(parts.at("measure"),
-                     {{"tag", s.tag},
+                     {{"tag", stage.tag},
                       {"driver_in", driver_in},
                       {"vin_th", vin_th},
                       {"in_edge", in_edge},
                       {"vout_th", vout_th},
-                      {"edge", s.edge},
+                      {"edge", stage.edge},
                       {"capacitor_measures", trim(capacitor_measures)},
                       {"capacitor_values", capacitor_values}},
                      template_name + " *@measure");
   }
 
+  // List the netlists and multiples
   std::string includes, multiples;
   std::set<std::string> included;
-  for (auto& n : d.netlists)
-    if (included.insert(n).second) includes += ".include \"" + n + "\"\n";
-  for (double m : d.multiples) multiples += (multiples.empty() ? "" : ", ") + exact(m);
-  double ramp = std::max(d.ramp_rise_s, d.ramp_fall_s);
+  for (auto& netlist : deck.netlists)
+    if (included.insert(netlist).second) includes += ".include \"" + netlist + "\"\n";
+  for (double multiple : deck.multiples) multiples += (multiples.empty() ? "" : ", ") + exact(multiple);
+  double ramp = std::max(deck.ramp_rise_s, deck.ramp_fall_s);
 
+  // Fill the deck
   return fill(parts.at("deck"),
-              {{"kit", d.kit},
-               {"corner", d.corner},
-               {"count", std::to_string(d.stages.size())},
-               {"driver", d.driver},
+              {{"kit", deck.kit},
+               {"corner", deck.corner},
+               {"count", std::to_string(deck.stages.size())},
+               {"driver", deck.driver},
                {"multiples", multiples},
-               {"ramp_rise", picoseconds(d.ramp_rise_s)},
-               {"ramp_fall", picoseconds(d.ramp_fall_s)},
-               {"slew", picoseconds(d.slew_s)},
-               {"vin_pct", percent(d.vin_pct_rise, d.vin_pct_fall)},
-               {"vout_pct", percent(d.vout_pct_rise, d.vout_pct_fall)},
-               {"models", d.models},
-               {"process", d.process},
+               {"ramp_rise", picoseconds(deck.ramp_rise_s)},
+               {"ramp_fall", picoseconds(deck.ramp_fall_s)},
+               {"slew", picoseconds(deck.slew_s)},
+               {"vin_pct", percent(deck.vin_pct_rise, deck.vin_pct_fall)},
+               {"vout_pct", percent(deck.vout_pct_rise, deck.vout_pct_fall)},
+               {"models", deck.models},
+               {"process", deck.process},
                {"includes", trim(includes)},
-               {"temp", exact(d.temp)},
-               {"vdd", exact(d.vdd)},
-               {"t0", exact(d.t0_s)},
-               {"t_fall", exact(d.t0_s + d.ramp_fall_s)},
-               {"t_rise", exact(d.t0_s + d.ramp_rise_s)},
+               {"temp", exact(deck.temp)},
+               {"vdd", exact(deck.vdd)},
+               {"t0", exact(deck.t0_s)},
+               {"t_fall", exact(deck.t0_s + deck.ramp_fall_s)},
+               {"t_rise", exact(deck.t0_s + deck.ramp_rise_s)},
                {"stages", trim(stages)},
-               {"tmax", exact(d.step_s)},
-               {"tstop", exact(d.t0_s + ramp + d.window_s)},
+               {"tmax", exact(deck.step_s)},
+               {"tstop", exact(deck.t0_s + ramp + deck.window_s)},
                {"measures", trim(measures)}},
               template_name);
 }

@@ -66,6 +66,7 @@ size_t count_result_lines(const std::string& log, size_t& offset) {
 
 SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path,
                        const std::function<void(size_t)>& on_lines) {
+  // Start ngspice on a pipe
   int out[2];
   if (pipe(out) != 0) fail(deck_path, "cannot make a pipe");
   auto start = std::chrono::steady_clock::now();
@@ -77,19 +78,21 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
     dup2(out[1], 2);
     close(out[0]);
     close(out[1]);
-    // Line buffering, so the first POINT line marks the end of the set-up as it happens.
+    // Buffer by line, so the first POINT line marks the end of the set-up as it happens.
     execlp("stdbuf", "stdbuf", "-oL", "ngspice", "-b", deck_path.c_str(), static_cast<char*>(nullptr));
     _exit(127);
   }
+
+  // Read its output
   close(out[1]);
   SessionRun run;
   std::string pending;
   char buffer[8192];
   bool first_point = false;
   size_t scanned = 0, lines = 0;
-  ssize_t n;
-  while ((n = read(out[0], buffer, sizeof buffer)) > 0) {
-    run.log.append(buffer, static_cast<size_t>(n));
+  ssize_t length;
+  while ((length = read(out[0], buffer, sizeof buffer)) > 0) {
+    run.log.append(buffer, static_cast<size_t>(length));
 
     // Take the set-up CPU at the first POINT line
     if (!first_point) {
@@ -107,6 +110,8 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
       if (on_lines) on_lines(lines);
     }
   }
+
+  // Collect its CPU and exit
   close(out[0]);
   int status = 0;
   struct rusage usage;
@@ -115,6 +120,8 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   run.cpu_s = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
   run.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   write_file_atomic(log_path, run.log);
+
+  // Report a signal or a failed exit
   if (WIFSIGNALED(status)) {
     int signal = WTERMSIG(status);
     const char* name = strsignal(signal);
@@ -129,7 +136,8 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
 }
 
 void check_log(const std::string& log, const std::string& deck_path) {
-  // ngspice goes on after most errors in a .control block; any error line voids the session.
+  // Void the session on any error line, because ngspice goes on after most errors in a .control
+  // block.
   std::istringstream in(log);
   std::string line;
   while (std::getline(in, line))

@@ -1,6 +1,4 @@
-// The post-stress phase of the two-phase method: every pMOS gate gets its own DC source in
-// series, V<dev>_nbti <gate>_nbti_<dev> <gate> {dvth}, so the device sees Vg + dvth and its
-// |Vth| effectively rises by dvth. It works with any model card; nMOS devices are never touched.
+// NBTI gate sources
 #pragma once
 #include <string>
 #include <vector>
@@ -15,11 +13,13 @@ struct NbtiSource {
   std::string gate;    // the gate net that drives it
 };
 
-// A copy of the cell with every aged device behind its source at dvth_v. Throws if the cell has
-// no pMOS device, since then nothing could age.
+// A copy of the cell for the post-stress phase of the two-phase method. Every aged device gets
+// its own DC source at dvth_v in series with its gate (V<dev>_nbti <gate>_nbti_<dev> <gate>), so
+// it sees Vg + dvth and its |Vth| effectively rises by dvth. This works with any model card, and
+// nMOS devices are never touched. A cell with no pMOS device throws, because nothing could age.
 Subckt with_nbti_sources(const Subckt& cell, double dvth_v, std::vector<NbtiSource>* sources = nullptr);
 
-// The devices that NBTI ages: the pMOS devices, which see a negative gate bias while on.
+// NBTI ages the pMOS devices, which see a negative gate bias while on.
 bool aged_by_nbti(const Element& device);
 
 }  // namespace husk::spice

@@ -1,3 +1,4 @@
+// SPICE subcircuits
 #include "spice/subckt.hpp"
 
 #include <algorithm>
@@ -22,30 +23,30 @@ const std::string& Element::gate() const {
 }
 
 std::string Element::text() const {
-  std::string s = name;
-  for (auto& n : nodes) s += " " + n;
-  if (!model.empty()) s += " " + model;
-  if (!value.empty()) s += " " + value;
-  for (auto& [k, v] : params) s += " " + k + "=" + v;
-  return s;
+  std::string card = name;
+  for (auto& node : nodes) card += " " + node;
+  if (!model.empty()) card += " " + model;
+  if (!value.empty()) card += " " + value;
+  for (auto& [key, word] : params) card += " " + key + "=" + word;
+  return card;
 }
 
 std::vector<const Element*> Subckt::devices() const {
   std::vector<const Element*> out;
-  for (auto& e : elements)
-    if (e.is_mos()) out.push_back(&e);
+  for (auto& element : elements)
+    if (element.is_mos()) out.push_back(&element);
   return out;
 }
 
 std::string Subckt::text() const {
-  std::string s;
-  for (auto& c : comments) s += "* " + c + "\n";
-  s += ".subckt " + name;
-  for (auto& p : ports) s += " " + p;
-  s += "\n";
-  for (auto& e : elements) s += e.text() + "\n";
-  s += ".ends " + name + "\n";
-  return s;
+  std::string out;
+  for (auto& comment : comments) out += "* " + comment + "\n";
+  out += ".subckt " + name;
+  for (auto& port : ports) out += " " + port;
+  out += "\n";
+  for (auto& element : elements) out += element.text() + "\n";
+  out += ".ends " + name + "\n";
+  return out;
 }
 
 namespace {
@@ -59,60 +60,68 @@ std::vector<Card> cards(const std::string& text, const std::string& source) {
   std::vector<Card> out;
   std::istringstream in(text);
   std::string raw;
-  int n = 0;
+  int line_number = 0;
   while (std::getline(in, raw)) {
-    ++n;
+    ++line_number;
     std::string line = trim(raw);
     if (line.empty()) continue;
+
+    // Keep the CDL pin directions, which sit in a comment card, and drop other comments.
     if (line[0] == '*') {
-      // CDL keeps pin directions in a comment card; other comments are dropped.
-      if (starts_with(lower(line), "*.pininfo")) out.push_back({line.substr(1), n});
+      if (starts_with(lower(line), "*.pininfo")) out.push_back({line.substr(1), line_number});
       continue;
     }
+
+    // Join continuation lines
     if (line[0] == '+') {
-      if (out.empty()) fail(source + ":" + std::to_string(n), "a continuation with nothing to continue");
+      if (out.empty()) fail(source + ":" + std::to_string(line_number), "a continuation with nothing to continue");
       out.back().text += " " + trim(line.substr(1));
       continue;
     }
-    auto semicolon = line.find(" ;");  // trailing comments as some writers put them
+
+    // Cut a trailing ' ;' comment
+    auto semicolon = line.find(" ;");
     if (semicolon != std::string::npos) line = trim(line.substr(0, semicolon));
-    out.push_back({line, n});
+    out.push_back({line, line_number});
   }
   return out;
 }
 
 Element element(const std::vector<std::string>& words, int line, const std::string& where) {
-  Element e;
-  e.name = words[0];
-  e.line = line;
+  // Split positional words from parameters
+  Element result;
+  result.name = words[0];
+  result.line = line;
   std::vector<std::string> positional;
   for (size_t i = 1; i < words.size(); ++i) {
-    auto eq = words[i].find('=');
-    if (eq == std::string::npos) {
-      if (!e.params.empty()) fail(where, "a positional word after parameters in " + e.name);
+    auto equals = words[i].find('=');
+    if (equals == std::string::npos) {
+      if (!result.params.empty()) fail(where, "a positional word after parameters in " + result.name);
       positional.push_back(words[i]);
     } else {
-      if (eq == 0 || eq + 1 == words[i].size()) fail(where, "garbled parameter '" + words[i] + "'");
-      e.params.emplace_back(words[i].substr(0, eq), words[i].substr(eq + 1));
+      if (equals == 0 || equals + 1 == words[i].size()) fail(where, "garbled parameter '" + words[i] + "'");
+      result.params.emplace_back(words[i].substr(0, equals), words[i].substr(equals + 1));
     }
   }
-  char k = e.kind();
-  if (k == 'X' || k == 'M') {
-    if (positional.size() < 2) fail(where, e.name + " has no model");
-    e.model = positional.back();
+
+  // Read the nodes, model and value by kind
+  char kind = result.kind();
+  if (kind == 'X' || kind == 'M') {
+    if (positional.size() < 2) fail(where, result.name + " has no model");
+    result.model = positional.back();
     positional.pop_back();
-    e.nodes = positional;
-    if (e.is_mos() && e.nodes.size() != 4) fail(where, e.name + ": a MOS device needs four nodes");
-  } else if (k == 'C' || k == 'R' || k == 'V') {
-    if (positional.size() < 3) fail(where, e.name + " needs two nodes and a value");
-    e.nodes = {positional[0], positional[1]};
-    e.value = positional[2];
-    for (size_t i = 3; i < positional.size(); ++i) e.value += " " + positional[i];
+    result.nodes = positional;
+    if (result.is_mos() && result.nodes.size() != 4) fail(where, result.name + ": a MOS device needs four nodes");
+  } else if (kind == 'C' || kind == 'R' || kind == 'V') {
+    if (positional.size() < 3) fail(where, result.name + " needs two nodes and a value");
+    result.nodes = {positional[0], positional[1]};
+    result.value = positional[2];
+    for (size_t i = 3; i < positional.size(); ++i) result.value += " " + positional[i];
   } else {
-    // Diodes, bipolars and the like: kept word for word; no stage of husk reads their nodes.
-    e.nodes = positional;
+    // Keep diodes, bipolars and the like word for word, because no stage of husk reads their nodes.
+    result.nodes = positional;
   }
-  return e;
+  return result;
 }
 
 }  // namespace
@@ -127,21 +136,22 @@ std::map<std::string, Subckt> read_subckts(const std::string& text, const std::s
     if (head == ".subckt") {
       if (open) fail(where, ".subckt inside .subckt " + open->name);
       if (words.size() < 2) fail(where, ".subckt without a name");
-      Subckt s;
-      s.name = words[1];
-      s.source = source;
+      Subckt subckt;
+      subckt.name = words[1];
+      subckt.source = source;
       for (size_t i = 2; i < words.size(); ++i) {
         if (words[i].find('=') != std::string::npos) break;  // default parameters
-        s.ports.push_back(words[i]);
+        subckt.ports.push_back(words[i]);
       }
-      auto key = lower(s.name);
-      if (out.count(key)) fail(where, "a second .subckt " + s.name);
-      open = &(out[key] = s);
+      auto key = lower(subckt.name);
+      if (out.count(key)) fail(where, "a second .subckt " + subckt.name);
+      open = &(out[key] = subckt);
     } else if (head == ".ends") {
       if (!open) fail(where, ".ends without .subckt");
       open = nullptr;
     } else if (head[0] == '.' || starts_with(head, ".pininfo")) {
-      continue;  // .global, .param and the like lie outside what a cell netlist needs
+      // Skip .global, .param and the like, which lie outside what a cell netlist needs.
+      continue;
     } else if (open) {
       open->elements.push_back(element(words, card.line, where));
     }
@@ -157,51 +167,57 @@ Subckt find_subckt(const std::map<std::string, Subckt>& all, const std::string& 
 }
 
 Subckt from_magic(const Subckt& magic, const std::vector<std::string>& kit_ports, const std::string& header) {
+  // Check the ports against the kit
   std::set<std::string> nets;
-  for (auto& p : magic.ports) nets.insert(p);
-  for (auto& e : magic.elements)
-    for (auto& n : e.nodes) nets.insert(n);
+  for (auto& port : magic.ports) nets.insert(port);
+  for (auto& element : magic.elements)
+    for (auto& net : element.nodes) nets.insert(net);
   std::set<std::string> kit(kit_ports.begin(), kit_ports.end());
-  for (auto& p : magic.ports)
-    if (!kit.count(p)) fail(magic.source, "Magic port " + p + " of " + magic.name + " is not a kit port");
-  for (auto& p : kit_ports)
-    if (!nets.count(p)) fail(magic.source, "kit port " + p + " of " + magic.name + " is not in the extraction");
+  for (auto& port : magic.ports)
+    if (!kit.count(port)) fail(magic.source, "Magic port " + port + " of " + magic.name + " is not a kit port");
+  for (auto& port : kit_ports)
+    if (!nets.count(port)) fail(magic.source, "kit port " + port + " of " + magic.name + " is not in the extraction");
 
-  auto node = [](std::string n) {
-    for (size_t i; (i = n.find('#')) != std::string::npos;) n.replace(i, 1, "_h");
-    return n;
+  // Replace '#', which ngspice would read as a comment
+  auto node = [](std::string name) {
+    for (size_t i; (i = name.find('#')) != std::string::npos;) name.replace(i, 1, "_h");
+    return name;
   };
+
+  // Keep the devices and nonzero capacitors
   Subckt out;
   out.name = magic.name;
   out.ports = kit_ports;
   out.source = magic.source;
   out.comments = {header};
   std::vector<std::tuple<std::string, std::string, double>> caps;
-  for (auto& e : magic.elements) {
-    if (e.kind() == 'C') {
-      double f = spice_number(e.value, magic.source + ":" + std::to_string(e.line));
-      if (f == 0) continue;
-      auto a = node(e.nodes[0]), b = node(e.nodes[1]);
-      if (a == b) continue;
-      if (b < a) std::swap(a, b);
-      caps.emplace_back(a, b, f);
+  for (auto& element : magic.elements) {
+    if (element.kind() == 'C') {
+      double farads = spice_number(element.value, magic.source + ":" + std::to_string(element.line));
+      if (farads == 0) continue;
+      auto first = node(element.nodes[0]), second = node(element.nodes[1]);
+      if (first == second) continue;
+      if (second < first) std::swap(first, second);
+      caps.emplace_back(first, second, farads);
       continue;
     }
-    if (!e.is_mos()) fail(magic.source + ":" + std::to_string(e.line), "unexpected element " + e.name);
-    Element d = e;
-    for (auto& n : d.nodes) n = node(n);
-    out.elements.push_back(d);
+    if (!element.is_mos()) fail(magic.source + ":" + std::to_string(element.line), "unexpected element " + element.name);
+    Element device = element;
+    for (auto& net : device.nodes) net = node(net);
+    out.elements.push_back(device);
   }
+
+  // Sort and number the capacitors
   std::sort(caps.begin(), caps.end());
-  int n = 0;
-  for (auto& [a, b, f] : caps) {
-    Element c;
-    c.name = "C" + std::to_string(n++);
-    c.nodes = {a, b};
+  int index = 0;
+  for (auto& [first, second, farads] : caps) {
+    Element capacitor;
+    capacitor.name = "C" + std::to_string(index++);
+    capacitor.nodes = {first, second};
     char text[32];
-    std::snprintf(text, sizeof text, "%.6g", f);  // Magic writes at most six digits
-    c.value = text;
-    out.elements.push_back(c);
+    std::snprintf(text, sizeof text, "%.6g", farads);  // Magic writes at most six digits
+    capacitor.value = text;
+    out.elements.push_back(capacitor);
   }
   return out;
 }

@@ -1,4 +1,4 @@
-// Subcircuits as the kit's SPICE, the kit's CDL and Magic's ext2spice write them.
+// SPICE subcircuits
 #pragma once
 #include <map>
 #include <string>
@@ -10,8 +10,8 @@ namespace husk::spice {
 struct Element {
   std::string name;                  // as written: X0, MMPA0, C3, VX1_nbti
   std::vector<std::string> nodes;    // MOS: drain gate source bulk
-  std::string model;                 // device or subcircuit model; empty for C, R, V
-  std::string value;                 // C, R, V: the value word
+  std::string model;                 // device or subcircuit model, empty for C, R, V
+  std::string value;                 // the value word of C, R, V
   std::vector<std::pair<std::string, std::string>> params;  // w=1 l=0.15 ...
   int line = 0;
 
@@ -34,16 +34,18 @@ struct Subckt {
   std::string text() const;                     // .subckt ... .ends
 };
 
-// Reads every .subckt of a SPICE or CDL text ('+' continuation lines, '*' comments,
-// case-insensitive cards). Throws naming source:line on a garbled card.
+// Read every .subckt of a text as the kit's SPICE, the kit's CDL or Magic's ext2spice writes it
+// ('+' continuation lines, '*' comments, case-insensitive cards). A garbled card throws, naming
+// source:line.
 std::map<std::string, Subckt> read_subckts(const std::string& text, const std::string& source);
-// The one named (case-insensitive); throws if absent.
+// The subcircuit of that name, in any case. A missing one throws.
 Subckt find_subckt(const std::map<std::string, Subckt>& all, const std::string& name, const std::string& source);
 
-// The project's netlist of a cell from Magic's extraction: the kit's port order; a kit port that
-// Magic left as a plain labelled net becomes a port; '#' in Magic's node names becomes '_h'
-// (ngspice would read it as a comment); zero capacitors are dropped and the rest sorted, since
-// Magic's order varies from run to run. A kit port absent from the extraction throws.
+// The project's netlist of a cell from Magic's extraction. The ports take the kit's order, and a
+// kit port that Magic left as a plain labelled net becomes a port. A '#' in Magic's node names
+// becomes '_h' because ngspice would read it as a comment. Zero capacitors are dropped and the
+// rest sorted, because Magic's order varies from run to run. A kit port absent from the
+// extraction throws.
 Subckt from_magic(const Subckt& magic, const std::vector<std::string>& kit_ports, const std::string& header);
 
 }  // namespace husk::spice
