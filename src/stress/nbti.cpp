@@ -1,3 +1,4 @@
+// NBTI model
 #include "stress/nbti.hpp"
 
 #include <algorithm>
@@ -19,16 +20,16 @@ double Spec::dvth(double alpha, double age_s) const {
 }
 
 double Spec::x(double alpha, double age_s) const {
-  // Same range checks as dvth, so that x and dvth never disagree on what is valid.
-  double v = dvth(alpha, age_s) / dvth_horizon_v();
-  return std::min(v, 1.0);
+  // Go through dvth for its range checks, so x and dvth never disagree on what is valid.
+  double ratio = dvth(alpha, age_s) / dvth_horizon_v();
+  return std::min(ratio, 1.0);
 }
 
 std::string Spec::aged_corner(const std::string& corner, double age_fraction) const {
   long tenths = std::lround(age_fraction * horizon_s / seconds_per_year * 10);
   char buffer[64];
   int alpha = static_cast<int>(std::lround(output_alpha * 100));
-  // Whole years where the age is one; tenths otherwise (y0p5 for half a year).
+  // Name whole years as such and other ages in tenths (y0p5 for half a year).
   if (tenths % 10 == 0)
     std::snprintf(buffer, sizeof buffer, "_a%03d_y%02ld", alpha, tenths / 10);
   else
@@ -41,10 +42,11 @@ double GridPoint::x() const { return alpha * std::pow(age_h, 0.25); }
 std::vector<GridPoint> ageing_grid() { return {{0.4, 0.1296}, {0.4, 1.0}, {1.0, 0.1296}, {1.0, 1.0}}; }
 
 void check_range(const Spec& spec) {
-  double h = spec.dvth_horizon_v();
-  // Above 0.5 V the hvt pMOS barely turns on at 1.8 V and delays grow by tens of times.
-  if (!(h > 0 && h <= 0.5))
-    fail(spec.source, "K = " + exact(spec.k_v_per_s_quarter) + " V/s^(1/4) gives dVth_H = " + exact(h) +
+  double dvth_horizon = spec.dvth_horizon_v();
+  // Refuse more than 0.5 V, because above it the hvt pMOS barely turns on at 1.8 V and delays
+  // grow by tens of times.
+  if (!(dvth_horizon > 0 && dvth_horizon <= 0.5))
+    fail(spec.source, "K = " + exact(spec.k_v_per_s_quarter) + " V/s^(1/4) gives dVth_H = " + exact(dvth_horizon) +
                           " V at the horizon, outside (0, 0.5] V");
 }
 

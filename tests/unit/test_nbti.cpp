@@ -120,8 +120,8 @@ TEST(Nbti, SpecNeedsExactlyOneOfShiftAndK) {
 }
 
 TEST(Nbti, KGivenInSeconds) {
-  // Issue 4, case 4: K in V/s^(1/4) with t in seconds reaches about 50 mV at 10 years; read
-  // with t in years it would be 0.67 mV.
+  // K in V/s^(1/4) with t in seconds reaches about 50 mV at 10 years. Read with t in years, it
+  // would give 0.67 mV.
   auto s = parse_spec(spec_text("k_v_per_s_quarter = 3.75e-4\n"), "nokit.toml");
   EXPECT_EQ(s.k_v_per_s_quarter, 3.75e-4);
   EXPECT_DOUBLE_EQ(s.dvth_horizon_v(), 3.75e-4 * std::pow(horizon_s, 0.25));
