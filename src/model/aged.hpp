@@ -1,8 +1,4 @@
-// The aged arc model (architecture, section 5): for a timing group, side state s, slew S, load C
-// and stress coordinate x,
-//   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ],
-// D measured on the whole grid at the ageing grid's x, kept signed, bilinear in (S, C) and a
-// monotone piecewise cubic in x through D(0) = 0. Uniform alpha: one stress group holds every pMOS.
+// Aged arc model
 #pragma once
 #include <map>
 #include <string>
@@ -14,6 +10,12 @@
 
 namespace husk::model {
 
+// The aged arc model (the architecture, section 5). For a timing group, side state s, slew S,
+// load C and stress coordinate x,
+//   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ].
+// D is measured on the whole grid at the ageing grid's x and kept signed. It is bilinear in
+// (S, C) and a monotone piecewise cubic in x through D(0) = 0. Under uniform alpha, one stress
+// group holds every pMOS.
 struct StateModel {
   std::string state;
   std::map<std::string, bool> side;
@@ -30,8 +32,8 @@ struct ArcEdgeModel {
   bool pmos_driven = false;
   std::vector<StateModel> states;
 
-  // The timing group's table at x, on the full grid: at each point the slowest side state's
-  // delay, and the transition of that same state.
+  // The timing group's tables at x on the full grid. Each point takes the slowest side state's
+  // delay and the transition of that same state.
   void tables(double x, Table& delay, Table& slew) const;
   // Delay of the slowest state at (slew, load, x), and the index of that state.
   double worst_delay(double slew, double load, double x, size_t* state = nullptr) const;
@@ -46,14 +48,14 @@ struct CellModel {
 };
 
 // The point of a session that an arc edge has at a stress point, slew and load, with no measured
-// values: what Point::key() names it by.
+// values, as Point::key() names it.
 spice::Point point_of(const ArcEdge& a, double alpha, double age_s, double slew_s, double load_f);
 
-// The grid of a session's points: every slew and load of its fresh points. A line of the plan's
-// base grid that is missing throws.
+// The grid of a session's points, which is every slew and load of its fresh points. A line of the
+// plan's base grid that is missing throws.
 Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points);
 
-// Builds the model from a session's points, on the grid they hold. A point the plan expects and
+// Build the model from a session's points, on the grid they hold. A point the plan expects and
 // the session lacks, or a point off that grid, throws naming the arc, state and point.
 CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
                       const std::vector<spice::PinCap>& caps, const stress::Spec& spec);

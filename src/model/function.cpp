@@ -1,3 +1,4 @@
+// Liberty functions
 #include "model/function.hpp"
 
 #include <algorithm>
@@ -21,30 +22,34 @@ using NodePtr = std::shared_ptr<const Function::Node>;
 using Kind = Function::Node::Kind;
 
 NodePtr make(Kind kind, NodePtr a = nullptr, NodePtr b = nullptr) {
-  auto n = std::make_shared<Function::Node>();
-  n->kind = kind;
-  n->a = std::move(a);
-  n->b = std::move(b);
-  return n;
+  auto node = std::make_shared<Function::Node>();
+  node->kind = kind;
+  node->a = std::move(a);
+  node->b = std::move(b);
+  return node;
 }
 
-bool name_start(char c) { return std::isalpha(static_cast<unsigned char>(c)) || c == '_'; }
-bool name_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }
+bool name_start(char character) { return std::isalpha(static_cast<unsigned char>(character)) || character == '_'; }
+bool name_char(char character) { return std::isalnum(static_cast<unsigned char>(character)) || character == '_'; }
 
 // Recursive descent over Liberty's function syntax. Precedence, tightest first, as the Liberty
 // reference manual orders it: not (! and postfix ') > xor (^) > and (& * juxtaposition) > or
-// (| +); each binary operator groups left to right.
+// (| +). Each binary operator groups left to right.
 class Parser {
  public:
-  // base: columns of text within the line as written, before quotes and blanks were stripped.
+  // The base is the column of text within the line as written, before quotes and blanks were
+  // stripped.
   Parser(const std::string& text, const std::string& where, const std::string& shown, std::size_t base)
       : s_(text), where_(where), shown_(shown), base_(base) {}
 
   NodePtr parse(std::vector<std::string>& pins) {
+    // Read the expression
     pins_ = &pins;
     skip_ws();
     if (at_end()) bad("nothing to parse");
     NodePtr root = disjunction();
+
+    // Refuse text after it
     skip_ws();
     if (!at_end()) {
       if (s_[i_] == ')') bad("unbalanced ')' at column " + col(i_));
@@ -60,12 +65,12 @@ class Parser {
   void skip_ws() {
     while (!at_end() && std::isspace(static_cast<unsigned char>(s_[i_]))) ++i_;
   }
-  // True when the next character can begin an operand: the test for juxtaposed and.
+  // True when the next character can begin an operand, the test for a juxtaposed and.
   bool operand_next() {
     skip_ws();
     if (at_end()) return false;
-    char c = s_[i_];
-    return name_start(c) || std::isdigit(static_cast<unsigned char>(c)) || c == '(' || c == '!';
+    char next = s_[i_];
+    return name_start(next) || std::isdigit(static_cast<unsigned char>(next)) || next == '(' || next == '!';
   }
 
   NodePtr disjunction() {
@@ -110,20 +115,24 @@ class Parser {
       ++i_;
       return make(Kind::negate, unary());
     }
-    NodePtr n = primary();
+
+    // Apply each postfix not
+    NodePtr operand = primary();
     for (;;) {
       skip_ws();
-      if (at_end() || s_[i_] != '\'') return n;
+      if (at_end() || s_[i_] != '\'') return operand;
       ++i_;
-      n = make(Kind::negate, n);
+      operand = make(Kind::negate, operand);
     }
   }
 
   NodePtr primary() {
     skip_ws();
     const std::size_t at = i_;
-    char c = s_[i_];
-    if (c == '(') {
+    char first = s_[i_];
+
+    // Read a parenthesised expression
+    if (first == '(') {
       ++i_;
       NodePtr inner = disjunction();
       skip_ws();
@@ -131,18 +140,22 @@ class Parser {
       ++i_;
       return inner;
     }
-    if (std::isdigit(static_cast<unsigned char>(c))) {
+
+    // Read a constant
+    if (std::isdigit(static_cast<unsigned char>(first))) {
       while (!at_end() && name_char(s_[i_])) ++i_;
       std::string word = s_.substr(at, i_ - at);
       if (word != "0" && word != "1") bad("bad constant '" + word + "' (only 0 and 1)");
-      auto n = std::make_shared<Function::Node>();
-      n->kind = Kind::constant;
-      n->value = word == "1";
-      return n;
+      auto node = std::make_shared<Function::Node>();
+      node->kind = Kind::constant;
+      node->value = word == "1";
+      return node;
     }
-    if (name_start(c)) {
+
+    // Read a pin, noting its first use
+    if (name_start(first)) {
       while (!at_end() && name_char(s_[i_])) ++i_;
-      if (!at_end() && s_[i_] == '[') {  // bus bit: D[3]
+      if (!at_end() && s_[i_] == '[') {  // bus bit (D[3])
         std::size_t open = i_++;
         std::size_t digits = i_;
         while (!at_end() && std::isdigit(static_cast<unsigned char>(s_[i_]))) ++i_;
@@ -150,14 +163,15 @@ class Parser {
           bad("bad bus bit at column " + col(open));
         ++i_;
       }
-      auto n = std::make_shared<Function::Node>();
-      n->kind = Kind::pin;
-      n->pin = s_.substr(at, i_ - at);
-      if (std::find(pins_->begin(), pins_->end(), n->pin) == pins_->end()) pins_->push_back(n->pin);
-      return n;
+      auto node = std::make_shared<Function::Node>();
+      node->kind = Kind::pin;
+      node->pin = s_.substr(at, i_ - at);
+      if (std::find(pins_->begin(), pins_->end(), node->pin) == pins_->end()) pins_->push_back(node->pin);
+      return node;
     }
-    if (c == ')') bad("operand missing before ')' at column " + col(at));
-    bad("operand missing at column " + col(at) + " ('" + std::string(1, c) + "')");
+
+    if (first == ')') bad("operand missing before ')' at column " + col(at));
+    bad("operand missing at column " + col(at) + " ('" + std::string(1, first) + "')");
   }
 
   const std::string& s_;
@@ -168,18 +182,18 @@ class Parser {
   std::size_t i_ = 0;
 };
 
-bool eval_node(const Function::Node& n, const std::map<std::string, bool>& values, const std::string& text) {
-  switch (n.kind) {
-    case Kind::constant: return n.value;
+bool eval_node(const Function::Node& node, const std::map<std::string, bool>& values, const std::string& text) {
+  switch (node.kind) {
+    case Kind::constant: return node.value;
     case Kind::pin: {
-      auto it = values.find(n.pin);
-      if (it == values.end()) fail("function " + text, "no value for pin " + n.pin);
+      auto it = values.find(node.pin);
+      if (it == values.end()) fail("function " + text, "no value for pin " + node.pin);
       return it->second;
     }
-    case Kind::negate: return !eval_node(*n.a, values, text);
-    case Kind::conj: return eval_node(*n.a, values, text) && eval_node(*n.b, values, text);
-    case Kind::disj: return eval_node(*n.a, values, text) || eval_node(*n.b, values, text);
-    case Kind::exor: return eval_node(*n.a, values, text) != eval_node(*n.b, values, text);
+    case Kind::negate: return !eval_node(*node.a, values, text);
+    case Kind::conj: return eval_node(*node.a, values, text) && eval_node(*node.b, values, text);
+    case Kind::disj: return eval_node(*node.a, values, text) || eval_node(*node.b, values, text);
+    case Kind::exor: return eval_node(*node.a, values, text) != eval_node(*node.b, values, text);
   }
   fail("function " + text, "corrupt expression node");
 }
@@ -189,7 +203,9 @@ bool eval_node(const Function::Node& n, const std::map<std::string, bool>& value
 Function Function::parse(const std::string& text, const std::string& where) {
   const std::string shown = "\"" + text + "\"";
   std::string body = text;
-  // Liberty quotes the whole expression; the quotes are not part of it.
+
+  // Strip the blanks and the quotes Liberty puts around the whole expression, keeping the
+  // column base.
   std::size_t first = body.find_first_not_of(" \t\r\n");
   std::size_t last = body.find_last_not_of(" \t\r\n");
   body = first == std::string::npos ? std::string() : body.substr(first, last - first + 1);
@@ -199,10 +215,12 @@ Function Function::parse(const std::string& text, const std::string& where) {
     body = body.substr(1, body.size() - 2);
     ++base;
   }
-  Function f;
-  f.root_ = Parser(body, where, shown, base).parse(f.pins_);
-  f.text_ = body;
-  return f;
+
+  // Parse the body
+  Function function;
+  function.root_ = Parser(body, where, shown, base).parse(function.pins_);
+  function.text_ = body;
+  return function;
 }
 
 bool Function::eval(const std::map<std::string, bool>& values) const {

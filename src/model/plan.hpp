@@ -1,5 +1,4 @@
-// The arcs of a combinational cell and their side states, from its function: every sensitising
-// side state of each related pin, with the sense it gives.
+// Timing arcs
 #pragma once
 #include <map>
 #include <string>
@@ -15,9 +14,9 @@ const char* sense_name(Sense s);  // "positive_unate", "negative_unate"
 struct SideState {
   std::map<std::string, bool> values;  // every input but the related pin
   // The side pins in the cell's input order, so name() follows Liberty order rather than the
-  // map's; left empty, name() lists them in name order. Must hold exactly the keys of values.
+  // map's. Left empty, name() lists them in name order. It must hold exactly the keys of values.
   std::vector<std::string> order;
-  std::string name() const;            // "A2=0&B1=1"; "-" when there is no side input
+  std::string name() const;            // "A2=0&B1=1", or "-" when there is no side input
 };
 
 struct Arc {
@@ -27,9 +26,10 @@ struct Arc {
   std::string name() const;  // "A1->Y"
 };
 
-// Every (related pin, side state) of output pin under which the output follows the related pin,
-// in the order of inputs and then of side states counted in binary (first input most
-// significant). inputs: the cell's input pins in Liberty order.
+// The arcs of a combinational cell, found from its function. An arc is a (related pin, side
+// state) under which the output pin follows the related pin, with the sense it gives. Arcs come
+// in the order of inputs (the cell's input pins in Liberty order) and then of side states counted
+// in binary, first input most significant.
 std::vector<Arc> sensitising_arcs(const Function& f, const std::vector<std::string>& inputs, const std::string& pin);
 
 }  // namespace husk::model

@@ -19,70 +19,70 @@ using Index = std::map<std::string, const spice::Point*>;
 
 Index index_of(const std::vector<spice::Point>& points) {
   Index out;
-  for (auto& p : points) out[p.key()] = &p;
+  for (auto& point : points) out[point.key()] = &point;
   return out;
 }
 
 const spice::Point& look_up(const Index& index, const spice::Point& want, const std::string& cell, const char* what) {
   auto it = index.find(want.key());
   if (it == index.end()) fail(cell, std::string("no ") + what + " result for " + want.key());
-  const auto& p = *it->second;
-  if (!std::isfinite(p.delay_s) || !std::isfinite(p.slew_out_s) || !(p.slew_out_s > 0))
-    fail(cell, std::string("a garbled ") + what + " result for " + want.key() + ": delay " + exact(p.delay_s) +
-                   " s, slew " + exact(p.slew_out_s) + " s");
-  return p;
+  const auto& point = *it->second;
+  if (!std::isfinite(point.delay_s) || !std::isfinite(point.slew_out_s) || !(point.slew_out_s > 0))
+    fail(cell, std::string("a garbled ") + what + " result for " + want.key() + ": delay " + exact(point.delay_s) +
+                   " s, slew " + exact(point.slew_out_s) + " s");
+  return point;
 }
 
-// The timing groups of a plan: related pin, output edge and sense, with the indices of their
-// side states in plan.arcs.
+// The timing groups of a plan, named by related pin, output edge and sense, with the indices of
+// their side states in plan.arcs.
 std::vector<std::pair<std::string, std::vector<size_t>>> groups_of(const CellPlan& plan) {
   std::vector<std::pair<std::string, std::vector<size_t>>> out;
   for (size_t n = 0; n < plan.arcs.size(); ++n) {
-    const auto& a = plan.arcs[n];
-    std::string name = a.arc.name() + " " + a.out_edge + " " + sense_name(a.arc.sense) + " group";
-    auto it = std::find_if(out.begin(), out.end(), [&](auto& g) { return g.first == name; });
+    const auto& edge = plan.arcs[n];
+    std::string name = edge.arc.name() + " " + edge.out_edge + " " + sense_name(edge.arc.sense) + " group";
+    auto it = std::find_if(out.begin(), out.end(), [&](auto& group) { return group.first == name; });
     if (it == out.end()) out.push_back({name, {n}});
     else it->second.push_back(n);
   }
   return out;
 }
 
-Judged judged(const ArcEdge& a, const std::string& state, const std::string& quantity, double x, double slew,
+Judged judged(const ArcEdge& edge, const std::string& state, const std::string& quantity, double x, double slew,
               double load, double value, double simulated) {
-  Judged j;
-  j.related_pin = a.arc.related_pin;
-  j.pin = a.arc.pin;
-  j.out_edge = a.out_edge;
-  j.sense = sense_name(a.arc.sense);
-  j.state = state;
-  j.quantity = quantity;
-  j.table = a.arc.name() + " " + a.out_edge + " " + (state == "group" ? j.sense + " group" : state) + " " + quantity;
-  j.x = x;
-  j.slew_s = slew;
-  j.load_f = load;
-  j.table_s = value;
-  j.simulated_s = simulated;
-  j.fraction = std::fabs(value - simulated) / between_bound_s(simulated);
-  return j;
+  Judged result;
+  result.related_pin = edge.arc.related_pin;
+  result.pin = edge.arc.pin;
+  result.out_edge = edge.out_edge;
+  result.sense = sense_name(edge.arc.sense);
+  result.state = state;
+  result.quantity = quantity;
+  result.table = edge.arc.name() + " " + edge.out_edge + " " + (state == "group" ? result.sense + " group" : state) + " " + quantity;
+  result.x = x;
+  result.slew_s = slew;
+  result.load_f = load;
+  result.table_s = value;
+  result.simulated_s = simulated;
+  result.fraction = std::fabs(value - simulated) / between_bound_s(simulated);
+  return result;
 }
 
-bool worse(const Judged& a, const Judged& b) { return a.fraction > b.fraction; }
+bool worse(const Judged& left, const Judged& right) { return left.fraction > right.fraction; }
 
 // The cells of a grid, all of them or those next to the given new lines.
-std::vector<std::pair<size_t, size_t>> cells_next_to(const Grid& g, const std::set<double>& slews,
+std::vector<std::pair<size_t, size_t>> cells_next_to(const Grid& grid, const std::set<double>& slews,
                                                      const std::set<double>& loads, bool all) {
   std::vector<std::pair<size_t, size_t>> out;
-  for (size_t i = 0; i + 1 < g.slews_s.size(); ++i)
-    for (size_t j = 0; j + 1 < g.loads_f.size(); ++j) {
-      bool near = slews.count(g.slews_s[i]) || slews.count(g.slews_s[i + 1]) || loads.count(g.loads_f[j]) ||
-                  loads.count(g.loads_f[j + 1]);
+  for (size_t i = 0; i + 1 < grid.slews_s.size(); ++i)
+    for (size_t j = 0; j + 1 < grid.loads_f.size(); ++j) {
+      bool near = slews.count(grid.slews_s[i]) || slews.count(grid.slews_s[i + 1]) || loads.count(grid.loads_f[j]) ||
+                  loads.count(grid.loads_f[j + 1]);
       if (all || near) out.push_back({i, j});
     }
   return out;
 }
 
-size_t position(const std::vector<double>& axis, double v) {
-  return static_cast<size_t>(std::lower_bound(axis.begin(), axis.end(), v) - axis.begin());
+size_t position(const std::vector<double>& axis, double value) {
+  return static_cast<size_t>(std::lower_bound(axis.begin(), axis.end(), value) - axis.begin());
 }
 
 }  // namespace
@@ -97,47 +97,51 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
   const auto off_grid = index_of(probes);
   const size_t n_arcs = plan.arcs.size();
 
-  // tables of every arc edge at this stress point
+  // Build the tables of every arc edge
   std::vector<Table> delay(n_arcs, Table(grid.slews_s, grid.loads_f)), slew(n_arcs, Table(grid.slews_s, grid.loads_f));
   for (size_t n = 0; n < n_arcs; ++n)
     for (size_t i = 0; i < grid.slews_s.size(); ++i)
       for (size_t j = 0; j < grid.loads_f.size(); ++j) {
-        const auto& p = look_up(on_grid, point_of(plan.arcs[n], alpha, age_s, grid.slews_s[i], grid.loads_f[j]),
-                                plan.full_name, "grid");
-        delay[n].values(i, j) = p.delay_s;
-        slew[n].values(i, j) = p.slew_out_s;
+        const auto& point = look_up(on_grid, point_of(plan.arcs[n], alpha, age_s, grid.slews_s[i], grid.loads_f[j]),
+                                    plan.full_name, "grid");
+        delay[n].values(i, j) = point.delay_s;
+        slew[n].values(i, j) = point.slew_out_s;
       }
 
-  // timing groups: the slowest state's delay and that state's slew
+  // Build the timing group tables, which take the slowest state's delay and that state's slew.
   auto groups = groups_of(plan);
   std::vector<Table> group_delay, group_slew;
   for (auto& [name, members] : groups) {
-    Table d(grid.slews_s, grid.loads_f), s(grid.slews_s, grid.loads_f);
+    Table delay_table(grid.slews_s, grid.loads_f), slew_table(grid.slews_s, grid.loads_f);
     for (size_t i = 0; i < grid.slews_s.size(); ++i)
       for (size_t j = 0; j < grid.loads_f.size(); ++j) {
         size_t slowest = members[0];
         for (size_t n : members)
           if (delay[n].values(i, j) > delay[slowest].values(i, j)) slowest = n;
-        d.values(i, j) = delay[slowest].values(i, j);
-        s.values(i, j) = slew[slowest].values(i, j);
+        delay_table.values(i, j) = delay[slowest].values(i, j);
+        slew_table.values(i, j) = slew[slowest].values(i, j);
       }
-    group_delay.push_back(d);
-    group_slew.push_back(s);
+    group_delay.push_back(delay_table);
+    group_slew.push_back(slew_table);
   }
 
-  // probe points of this stress point
+  // Collect this stress point's probes
   std::set<std::pair<double, double>> where;
-  for (auto& p : probes)
-    if (p.alpha == alpha && p.age_s == age_s) where.insert({p.slew_s, p.load_f});
+  for (auto& point : probes)
+    if (point.alpha == alpha && point.age_s == age_s) where.insert({point.slew_s, point.load_f});
 
+
+  // Judge every table at each probe
   std::vector<Judged> out;
-  for (auto& [s, c] : where) {
+  for (auto& [probe_slew, probe_load] : where) {
     std::vector<const spice::Point*> at(n_arcs);
     for (size_t n = 0; n < n_arcs; ++n) {
-      at[n] = &look_up(off_grid, point_of(plan.arcs[n], alpha, age_s, s, c), plan.full_name, "midpoint");
-      const auto& a = plan.arcs[n];
-      out.push_back(judged(a, a.arc.state.name(), "delay", x, s, c, delay[n](s, c), at[n]->delay_s));
-      out.push_back(judged(a, a.arc.state.name(), "slew", x, s, c, slew[n](s, c), at[n]->slew_out_s));
+      at[n] = &look_up(off_grid, point_of(plan.arcs[n], alpha, age_s, probe_slew, probe_load), plan.full_name, "midpoint");
+      const auto& edge = plan.arcs[n];
+      out.push_back(judged(edge, edge.arc.state.name(), "delay", x, probe_slew, probe_load,
+                           delay[n](probe_slew, probe_load), at[n]->delay_s));
+      out.push_back(judged(edge, edge.arc.state.name(), "slew", x, probe_slew, probe_load,
+                           slew[n](probe_slew, probe_load), at[n]->slew_out_s));
     }
     for (size_t g = 0; g < groups.size(); ++g) {
       const auto& members = groups[g].second;
@@ -145,67 +149,76 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
       size_t slowest = members[0];
       for (size_t n : members)
         if (at[n]->delay_s > at[slowest]->delay_s) slowest = n;
-      const auto& a = plan.arcs[members[0]];
-      out.push_back(judged(a, "group", "delay", x, s, c, group_delay[g](s, c), at[slowest]->delay_s));
-      out.push_back(judged(a, "group", "slew", x, s, c, group_slew[g](s, c), at[slowest]->slew_out_s));
+      const auto& edge = plan.arcs[members[0]];
+      out.push_back(judged(edge, "group", "delay", x, probe_slew, probe_load, group_delay[g](probe_slew, probe_load),
+                           at[slowest]->delay_s));
+      out.push_back(judged(edge, "group", "slew", x, probe_slew, probe_load, group_slew[g](probe_slew, probe_load),
+                           at[slowest]->slew_out_s));
     }
   }
   return out;
 }
 
 double midpoint(double low, double high) {
-  double m = round4((low + high) / 2);
-  if (!(m > low && m < high)) fail("grid refinement", "no rounded midpoint between " + exact(low) + " and " + exact(high));
-  return m;
+  double middle = round4((low + high) / 2);
+  if (!(middle > low && middle < high)) fail("grid refinement", "no rounded midpoint between " + exact(low) + " and " + exact(high));
+  return middle;
 }
 
 Axis worse_axis(double slew_edges, double load_edges) { return load_edges > slew_edges ? Axis::load : Axis::slew; }
 
 std::vector<Split> choose_splits(const std::vector<Flagged>& flagged, int lines) {
+  // Merge the requests for each interval
   std::vector<Split> asked;
-  for (auto& f : flagged) {
-    Split s{worse_axis(f.slew_edges, f.load_edges), 0, f.centre};
-    s.interval = s.axis == Axis::slew ? f.i : f.j;
+  for (auto& flag : flagged) {
+    Split split{worse_axis(flag.slew_edges, flag.load_edges), 0, flag.centre};
+    split.interval = split.axis == Axis::slew ? flag.i : flag.j;
     auto it = std::find_if(asked.begin(), asked.end(),
-                           [&](const Split& o) { return o.axis == s.axis && o.interval == s.interval; });
-    if (it == asked.end()) asked.push_back(s);
-    else it->fraction = std::max(it->fraction, s.fraction);
+                           [&](const Split& other) { return other.axis == split.axis && other.interval == split.interval; });
+    if (it == asked.end()) asked.push_back(split);
+    else it->fraction = std::max(it->fraction, split.fraction);
   }
-  std::stable_sort(asked.begin(), asked.end(), [](const Split& a, const Split& b) { return a.fraction > b.fraction; });
+
+  // Keep the worst centres, at most lines
+  std::stable_sort(asked.begin(), asked.end(),
+                   [](const Split& left, const Split& right) { return left.fraction > right.fraction; });
   if (lines < 0) lines = 0;
   if (asked.size() > static_cast<size_t>(lines)) asked.resize(static_cast<size_t>(lines));
   return asked;
 }
 
-spice::DeckBlock centres_block(const Grid& g) {
-  spice::DeckBlock b;
-  for (size_t i = 0; i + 1 < g.slews_s.size(); ++i) b.slews_s.push_back(midpoint(g.slews_s[i], g.slews_s[i + 1]));
-  for (size_t j = 0; j + 1 < g.loads_f.size(); ++j) b.loads_f.push_back(midpoint(g.loads_f[j], g.loads_f[j + 1]));
-  return b;
+spice::DeckBlock centres_block(const Grid& grid) {
+  spice::DeckBlock block;
+  for (size_t i = 0; i + 1 < grid.slews_s.size(); ++i) block.slews_s.push_back(midpoint(grid.slews_s[i], grid.slews_s[i + 1]));
+  for (size_t j = 0; j + 1 < grid.loads_f.size(); ++j) block.loads_f.push_back(midpoint(grid.loads_f[j], grid.loads_f[j + 1]));
+  return block;
 }
 
 RefineResult refine(const CellPlan& plan, const std::vector<spice::DeckStress>& stress,
                     const std::vector<spice::Point>& base, const RefinePolicy& policy, const Simulate& simulate) {
+  // Take the fresh and largest stress points
   if (stress.size() < 2 || stress[0].x != 0) fail(plan.full_name, "refinement needs the fresh point and at least one aged one");
   const auto& top = *std::max_element(stress.begin(), stress.end(),
                                       [](const spice::DeckStress& a, const spice::DeckStress& b) { return a.x < b.x; });
   const std::vector<const spice::DeckStress*> checked_at{&stress[0], &top}, every = [&] {
     std::vector<const spice::DeckStress*> all;
-    for (auto& s : stress) all.push_back(&s);
+    for (auto& stress_point : stress) all.push_back(&stress_point);
     return all;
   }();
 
-  // the base session's points: the grid's, and centres it ran beside them
-  RefineResult r;
-  r.grid = plan.grid;
-  std::set<double> grid_slews(r.grid.slews_s.begin(), r.grid.slews_s.end()), grid_loads(r.grid.loads_f.begin(), r.grid.loads_f.end());
-  for (auto& p : base) (grid_slews.count(p.slew_s) && grid_loads.count(p.load_f) ? r.points : r.probes).push_back(p);
-  r.base_points = r.points.size();
+  // Sort the base points into grid and centres
+  RefineResult result;
+  result.grid = plan.grid;
+  std::set<double> grid_slews(result.grid.slews_s.begin(), result.grid.slews_s.end()),
+      grid_loads(result.grid.loads_f.begin(), result.grid.loads_f.end());
+  for (auto& point : base)
+    (grid_slews.count(point.slew_s) && grid_loads.count(point.load_f) ? result.points : result.probes).push_back(point);
+  result.base_points = result.points.size();
   std::set<std::string> known;
-  for (auto& p : base)
-    if (!known.insert(p.key()).second) fail(plan.full_name, "the base session repeats " + p.key());
+  for (auto& point : base)
+    if (!known.insert(point.key()).second) fail(plan.full_name, "the base session repeats " + point.key());
 
-  // runs, in one session, the requested points not yet known; returns what it ran
+  // Run the requested points not yet known in one session, and return what was run.
   struct Request {
     const std::vector<const spice::DeckStress*>* at;
     std::vector<std::pair<double, double>> where;
@@ -213,209 +226,236 @@ RefineResult refine(const CellPlan& plan, const std::vector<spice::DeckStress>& 
   auto run = [&](const std::string& step, const std::vector<Request>& requests) {
     std::vector<spice::DeckStress> asked;
     std::set<std::string> expect;
-    for (auto& s : stress) {
+    for (auto& stress_point : stress) {
       std::vector<std::pair<double, double>> wanted_here;
-      for (auto& q : requests) {
-        if (std::find(q.at->begin(), q.at->end(), &s) == q.at->end()) continue;
-        for (auto& [slew, load] : q.where) {
+      for (auto& request : requests) {
+        if (std::find(request.at->begin(), request.at->end(), &stress_point) == request.at->end()) continue;
+        for (auto& [slew, load] : request.where) {
           bool all_known = true;
-          for (auto& a : plan.arcs) all_known &= known.count(point_of(a, s.alpha, s.age_s, slew, load).key()) > 0;
+          for (auto& edge : plan.arcs)
+            all_known &= known.count(point_of(edge, stress_point.alpha, stress_point.age_s, slew, load).key()) > 0;
           if (!all_known) wanted_here.push_back({slew, load});
         }
       }
       if (wanted_here.empty()) continue;
-      spice::DeckStress d = s;
-      d.blocks = spice::blocks_of(wanted_here);
-      asked.push_back(d);
+      spice::DeckStress asked_point = stress_point;
+      asked_point.blocks = spice::blocks_of(wanted_here);
+      asked.push_back(asked_point);
       for (auto& [slew, load] : wanted_here)
-        for (auto& a : plan.arcs) expect.insert(point_of(a, s.alpha, s.age_s, slew, load).key());
+        for (auto& edge : plan.arcs) expect.insert(point_of(edge, stress_point.alpha, stress_point.age_s, slew, load).key());
     }
     if (asked.empty()) return std::vector<spice::Point>{};
+
+    // Check the results against the request
     auto got = simulate(step, asked);
     std::set<std::string> seen;
-    for (auto& p : got) {
-      if (!expect.count(p.key())) fail(plan.full_name, step + ": a result that was not asked for, " + p.key());
-      if (!seen.insert(p.key()).second) fail(plan.full_name, step + ": a repeated result, " + p.key());
+    for (auto& point : got) {
+      if (!expect.count(point.key())) fail(plan.full_name, step + ": a result that was not asked for, " + point.key());
+      if (!seen.insert(point.key()).second) fail(plan.full_name, step + ": a repeated result, " + point.key());
     }
     for (auto& key : expect)
       if (!seen.count(key)) fail(plan.full_name, step + ": no result for " + key);
-    for (auto& p : got) known.insert(p.key());
+    for (auto& point : got) known.insert(point.key());
     return got;
   };
 
-  // judges probe points at both checked stress points, against the grid as it stands
+  // Judge probe points at both checked stress points, against the grid as it stands.
   auto judge_all = [&](const std::vector<spice::Point>& probes) {
     std::vector<Judged> out;
-    for (auto* s : checked_at) {
-      auto j = judge(plan, r.grid, r.points, probes, s->alpha, s->age_s, s->x);
-      out.insert(out.end(), j.begin(), j.end());
+    for (auto* stress_point : checked_at) {
+      auto judgements =
+          judge(plan, result.grid, result.points, probes, stress_point->alpha, stress_point->age_s, stress_point->x);
+      out.insert(out.end(), judgements.begin(), judgements.end());
     }
     return out;
   };
   auto centres_of = [&](const std::vector<std::pair<size_t, size_t>>& cells) {
     std::vector<std::pair<double, double>> out;
     for (auto& [i, j] : cells)
-      out.push_back({midpoint(r.grid.slews_s[i], r.grid.slews_s[i + 1]), midpoint(r.grid.loads_f[j], r.grid.loads_f[j + 1])});
+      out.push_back({midpoint(result.grid.slews_s[i], result.grid.slews_s[i + 1]),
+                     midpoint(result.grid.loads_f[j], result.grid.loads_f[j + 1])});
     return out;
   };
 
-  auto cells = cells_next_to(r.grid, {}, {}, true);
+  // Run the first centres
+  auto cells = cells_next_to(result.grid, {}, {}, true);
   auto ran = run("centres-1", {{&checked_at, centres_of(cells)}});
-  r.probes.insert(r.probes.end(), ran.begin(), ran.end());
+  result.probes.insert(result.probes.end(), ran.begin(), ran.end());
   int lines_left = policy.lines;
   for (int pass = 1; pass <= policy.passes; ++pass) {
-    // worst table at each centre, and the tables past the split fraction
+    // Flag the cells past the split fraction
     std::set<std::pair<double, double>> centres;
-    for (auto& c : centres_of(cells)) centres.insert(c);
+    for (auto& centre : centres_of(cells)) centres.insert(centre);
     std::vector<spice::Point> at_centres;
-    for (auto& p : r.probes)
-      if (centres.count({p.slew_s, p.load_f})) at_centres.push_back(p);
+    for (auto& point : result.probes)
+      if (centres.count({point.slew_s, point.load_f})) at_centres.push_back(point);
     PassRecord record;
     record.pass = pass;
-    record.slews = r.grid.slews_s.size();
-    record.loads = r.grid.loads_f.size();
+    record.slews = result.grid.slews_s.size();
+    record.loads = result.grid.loads_f.size();
     record.checked = cells.size();
     std::map<std::pair<size_t, size_t>, Flagged> flagged;
     std::map<std::pair<size_t, size_t>, std::set<std::string>> flagging;
-    for (auto& j : judge_all(at_centres)) {
-      if (worse(j, record.worst) || record.worst.table.empty()) record.worst = j;
-      if (j.fraction <= policy.split_fraction) continue;
-      std::pair<size_t, size_t> cell{position(r.grid.slews_s, j.slew_s) - 1, position(r.grid.loads_f, j.load_f) - 1};
-      auto& f = flagged[cell];
-      f.i = cell.first;
-      f.j = cell.second;
-      f.centre = std::max(f.centre, j.fraction);
-      flagging[cell].insert(std::to_string(j.x) + " " + j.table);
+    for (auto& judgement : judge_all(at_centres)) {
+      if (worse(judgement, record.worst) || record.worst.table.empty()) record.worst = judgement;
+      if (judgement.fraction <= policy.split_fraction) continue;
+      std::pair<size_t, size_t> cell{position(result.grid.slews_s, judgement.slew_s) - 1,
+                                     position(result.grid.loads_f, judgement.load_f) - 1};
+      auto& flag = flagged[cell];
+      flag.i = cell.first;
+      flag.j = cell.second;
+      flag.centre = std::max(flag.centre, judgement.fraction);
+      flagging[cell].insert(std::to_string(judgement.x) + " " + judgement.table);
     }
     record.flagged = flagged.size();
-    if (pass == 1) r.worst_before = record.worst;
+    if (pass == 1) result.worst_before = record.worst;
     if (flagged.empty() || pass == policy.passes || lines_left <= 0) {
-      r.passes.push_back(record);
+      result.passes.push_back(record);
       break;
     }
 
-    // edge midpoints of the flagged cells decide the axis
+    // Choose each axis from the edge midpoints
     std::vector<std::pair<double, double>> edges;
-    for (auto& [cell, f] : flagged) {
-      double ms = midpoint(r.grid.slews_s[f.i], r.grid.slews_s[f.i + 1]);
-      double mc = midpoint(r.grid.loads_f[f.j], r.grid.loads_f[f.j + 1]);
-      edges.push_back({ms, r.grid.loads_f[f.j]});
-      edges.push_back({ms, r.grid.loads_f[f.j + 1]});
-      edges.push_back({r.grid.slews_s[f.i], mc});
-      edges.push_back({r.grid.slews_s[f.i + 1], mc});
+    for (auto& [cell, flag] : flagged) {
+      double slew_middle = midpoint(result.grid.slews_s[flag.i], result.grid.slews_s[flag.i + 1]);
+      double load_middle = midpoint(result.grid.loads_f[flag.j], result.grid.loads_f[flag.j + 1]);
+      edges.push_back({slew_middle, result.grid.loads_f[flag.j]});
+      edges.push_back({slew_middle, result.grid.loads_f[flag.j + 1]});
+      edges.push_back({result.grid.slews_s[flag.i], load_middle});
+      edges.push_back({result.grid.slews_s[flag.i + 1], load_middle});
     }
     ran = run("edges-" + std::to_string(pass), {{&checked_at, edges}});
-    r.probes.insert(r.probes.end(), ran.begin(), ran.end());
+    result.probes.insert(result.probes.end(), ran.begin(), ran.end());
     std::set<std::pair<double, double>> edge_set(edges.begin(), edges.end());
     std::vector<spice::Point> at_edges;
-    for (auto& p : r.probes)
-      if (edge_set.count({p.slew_s, p.load_f})) at_edges.push_back(p);
-    for (auto& j : judge_all(at_edges)) {
-      for (auto& [cell, f] : flagged) {
-        if (!flagging[cell].count(std::to_string(j.x) + " " + j.table)) continue;
-        double ms = midpoint(r.grid.slews_s[f.i], r.grid.slews_s[f.i + 1]);
-        double mc = midpoint(r.grid.loads_f[f.j], r.grid.loads_f[f.j + 1]);
-        bool slew_edge = j.slew_s == ms && (j.load_f == r.grid.loads_f[f.j] || j.load_f == r.grid.loads_f[f.j + 1]);
-        bool load_edge = j.load_f == mc && (j.slew_s == r.grid.slews_s[f.i] || j.slew_s == r.grid.slews_s[f.i + 1]);
-        if (slew_edge) f.slew_edges = std::max(f.slew_edges, j.fraction);
-        if (load_edge) f.load_edges = std::max(f.load_edges, j.fraction);
+    for (auto& point : result.probes)
+      if (edge_set.count({point.slew_s, point.load_f})) at_edges.push_back(point);
+    for (auto& judgement : judge_all(at_edges)) {
+      for (auto& [cell, flag] : flagged) {
+        if (!flagging[cell].count(std::to_string(judgement.x) + " " + judgement.table)) continue;
+        double slew_middle = midpoint(result.grid.slews_s[flag.i], result.grid.slews_s[flag.i + 1]);
+        double load_middle = midpoint(result.grid.loads_f[flag.j], result.grid.loads_f[flag.j + 1]);
+        bool slew_edge = judgement.slew_s == slew_middle && (judgement.load_f == result.grid.loads_f[flag.j] ||
+                                                             judgement.load_f == result.grid.loads_f[flag.j + 1]);
+        bool load_edge = judgement.load_f == load_middle && (judgement.slew_s == result.grid.slews_s[flag.i] ||
+                                                             judgement.slew_s == result.grid.slews_s[flag.i + 1]);
+        if (slew_edge) flag.slew_edges = std::max(flag.slew_edges, judgement.fraction);
+        if (load_edge) flag.load_edges = std::max(flag.load_edges, judgement.fraction);
       }
     }
-    std::vector<Flagged> list;
-    for (auto& [cell, f] : flagged) list.push_back(f);
-    record.splits = choose_splits(list, lines_left);
-    r.passes.push_back(record);
+    std::vector<Flagged> flags;
+    for (auto& [cell, flag] : flagged) flags.push_back(flag);
+    record.splits = choose_splits(flags, lines_left);
+    result.passes.push_back(record);
 
-    // split the grid
+    // Split the grid
     std::set<double> new_slews, new_loads;
-    for (auto& s : record.splits) {
-      if (s.axis == Axis::slew) new_slews.insert(midpoint(r.grid.slews_s[s.interval], r.grid.slews_s[s.interval + 1]));
-      else new_loads.insert(midpoint(r.grid.loads_f[s.interval], r.grid.loads_f[s.interval + 1]));
+    for (auto& split : record.splits) {
+      if (split.axis == Axis::slew)
+        new_slews.insert(midpoint(result.grid.slews_s[split.interval], result.grid.slews_s[split.interval + 1]));
+      else new_loads.insert(midpoint(result.grid.loads_f[split.interval], result.grid.loads_f[split.interval + 1]));
     }
     lines_left -= static_cast<int>(new_slews.size() + new_loads.size());
-    for (double s : new_slews) r.grid.slews_s.insert(std::upper_bound(r.grid.slews_s.begin(), r.grid.slews_s.end(), s), s);
-    for (double c : new_loads) r.grid.loads_f.insert(std::upper_bound(r.grid.loads_f.begin(), r.grid.loads_f.end(), c), c);
+    for (double slew : new_slews)
+      result.grid.slews_s.insert(std::upper_bound(result.grid.slews_s.begin(), result.grid.slews_s.end(), slew), slew);
+    for (double load : new_loads)
+      result.grid.loads_f.insert(std::upper_bound(result.grid.loads_f.begin(), result.grid.loads_f.end(), load), load);
     std::set<std::pair<double, double>> on_line;
-    for (double s : r.grid.slews_s)
-      for (double c : r.grid.loads_f)
-        if (new_slews.count(s) || new_loads.count(c)) on_line.insert({s, c});
+    for (double slew : result.grid.slews_s)
+      for (double load : result.grid.loads_f)
+        if (new_slews.count(slew) || new_loads.count(load)) on_line.insert({slew, load});
 
-    // probes that now lie on a line become grid points
+    // Move probes on new lines to the grid
     std::vector<spice::Point> still;
-    for (auto& p : r.probes) {
-      if (on_line.count({p.slew_s, p.load_f})) {
-        r.points.push_back(p);
-        ++r.line_points;
+    for (auto& point : result.probes) {
+      if (on_line.count({point.slew_s, point.load_f})) {
+        result.points.push_back(point);
+        ++result.line_points;
       } else {
-        still.push_back(p);
+        still.push_back(point);
       }
     }
-    r.probes = still;
+    result.probes = still;
 
-    // the new lines at every stress point, and the new cells' centres, in one session
-    cells = cells_next_to(r.grid, new_slews, new_loads, false);
-    ran = run("lines-" + std::to_string(pass), {{&every, {on_line.begin(), on_line.end()}}, {&checked_at, centres_of(cells)}});
-    for (auto& p : ran) {
-      if (on_line.count({p.slew_s, p.load_f})) {
-        r.points.push_back(p);
-        ++r.line_points;
+    // Run the new lines at every stress point and the new cells' centres in one session.
+    cells = cells_next_to(result.grid, new_slews, new_loads, false);
+    ran = run("lines-" + std::to_string(pass),
+              {{&every, {on_line.begin(), on_line.end()}}, {&checked_at, centres_of(cells)}});
+    for (auto& point : ran) {
+      if (on_line.count({point.slew_s, point.load_f})) {
+        result.points.push_back(point);
+        ++result.line_points;
       } else {
-        r.probes.push_back(p);
+        result.probes.push_back(point);
       }
     }
   }
 
-  // every probe off the final grid, against the final tables
+  // Judge every probe against the final tables
   std::map<std::string, Judged> per_table;
-  for (auto& j : judge_all(r.probes)) {
-    if (worse(j, r.worst_after) || r.worst_after.table.empty()) r.worst_after = j;
-    if (j.fraction <= 1) continue;
-    std::string key = std::to_string(j.x) + " " + j.table;
-    if (!per_table.count(key) || worse(j, per_table[key])) per_table[key] = j;
+  for (auto& judgement : judge_all(result.probes)) {
+    if (worse(judgement, result.worst_after) || result.worst_after.table.empty()) result.worst_after = judgement;
+    if (judgement.fraction <= 1) continue;
+    std::string key = std::to_string(judgement.x) + " " + judgement.table;
+    if (!per_table.count(key) || worse(judgement, per_table[key])) per_table[key] = judgement;
   }
-  for (auto& [key, j] : per_table) r.misses.push_back(j);
-  return r;
+  for (auto& [key, judgement] : per_table) result.misses.push_back(judgement);
+  return result;
 }
 
-std::string judged_json(const Judged& j) {
-  nlohmann::json o = {{"table", j.table},       {"related_pin", j.related_pin}, {"pin", j.pin},
-                      {"out_edge", j.out_edge}, {"sense", j.sense},             {"state", j.state},
-                      {"quantity", j.quantity}, {"x", j.x},                     {"slew_s", j.slew_s},
-                      {"load_f", j.load_f},     {"table_s", j.table_s},         {"simulated_s", j.simulated_s},
-                      {"error_pct", j.error_pct()}, {"of_bound", j.fraction}};
-  return o.dump();
+std::string judged_json(const Judged& judgement) {
+  nlohmann::json record = {{"table", judgement.table},
+                           {"related_pin", judgement.related_pin},
+                           {"pin", judgement.pin},
+                           {"out_edge", judgement.out_edge},
+                           {"sense", judgement.sense},
+                           {"state", judgement.state},
+                           {"quantity", judgement.quantity},
+                           {"x", judgement.x},
+                           {"slew_s", judgement.slew_s},
+                           {"load_f", judgement.load_f},
+                           {"table_s", judgement.table_s},
+                           {"simulated_s", judgement.simulated_s},
+                           {"error_pct", judgement.error_pct()},
+                           {"of_bound", judgement.fraction}};
+  return record.dump();
 }
 
 std::vector<Judged> read_misses(const std::string& text, const std::string& where) {
-  nlohmann::json j;
+  // Parse the session record
+  nlohmann::json document;
   try {
-    j = nlohmann::json::parse(text);
-  } catch (const nlohmann::json::exception& e) {
-    fail(where, std::string("not a session record: ") + e.what());
+    document = nlohmann::json::parse(text);
+  } catch (const nlohmann::json::exception& error) {
+    fail(where, std::string("not a session record: ") + error.what());
   }
-  if (!j.is_object() || !j.contains("misses") || !j["misses"].is_array()) fail(where, "no list of misses between points");
+  if (!document.is_object() || !document.contains("misses") || !document["misses"].is_array())
+    fail(where, "no list of misses between points");
+
+  // Read each miss
   std::vector<Judged> out;
-  for (auto& m : j["misses"]) {
-    Judged d;
+  for (auto& entry : document["misses"]) {
+    Judged miss;
     try {
-      d.table = m.at("table").get<std::string>();
-      d.related_pin = m.at("related_pin").get<std::string>();
-      d.pin = m.at("pin").get<std::string>();
-      d.out_edge = m.at("out_edge").get<std::string>();
-      d.sense = m.at("sense").get<std::string>();
-      d.state = m.at("state").get<std::string>();
-      d.quantity = m.at("quantity").get<std::string>();
-      d.x = m.at("x").get<double>();
-      d.slew_s = m.at("slew_s").get<double>();
-      d.load_f = m.at("load_f").get<double>();
-      d.table_s = m.at("table_s").get<double>();
-      d.simulated_s = m.at("simulated_s").get<double>();
-      d.fraction = m.at("of_bound").get<double>();
-    } catch (const nlohmann::json::exception& e) {
-      fail(where, std::string("a garbled miss: ") + e.what());
+      miss.table = entry.at("table").get<std::string>();
+      miss.related_pin = entry.at("related_pin").get<std::string>();
+      miss.pin = entry.at("pin").get<std::string>();
+      miss.out_edge = entry.at("out_edge").get<std::string>();
+      miss.sense = entry.at("sense").get<std::string>();
+      miss.state = entry.at("state").get<std::string>();
+      miss.quantity = entry.at("quantity").get<std::string>();
+      miss.x = entry.at("x").get<double>();
+      miss.slew_s = entry.at("slew_s").get<double>();
+      miss.load_f = entry.at("load_f").get<double>();
+      miss.table_s = entry.at("table_s").get<double>();
+      miss.simulated_s = entry.at("simulated_s").get<double>();
+      miss.fraction = entry.at("of_bound").get<double>();
+    } catch (const nlohmann::json::exception& error) {
+      fail(where, std::string("a garbled miss: ") + error.what());
     }
-    if (d.related_pin.empty() || d.pin.empty() || d.sense.empty()) fail(where, "a miss that names no timing group");
-    out.push_back(d);
+    if (miss.related_pin.empty() || miss.pin.empty() || miss.sense.empty())
+      fail(where, "a miss that names no timing group");
+    out.push_back(miss);
   }
   return out;
 }

@@ -11,7 +11,7 @@
 
 namespace husk::model {
 
-// The bound between points against a direct run: max(5%, 2 ps) of the simulated value.
+// The bound between points against a direct run, max(5%, 2 ps) of the simulated value.
 double between_bound_s(double simulated_s);
 
 struct RefinePolicy {
@@ -20,7 +20,7 @@ struct RefinePolicy {
   int lines = 8;                // slew rows and load columns added to a cell's grid, at most
 };
 
-// One table judged at one point off the grid: the table's bilinear value against the simulation.
+// One table judged at one point off the grid, its bilinear value against the simulation.
 struct Judged {
   std::string table;  // "A1->Y rise A2=0&B1=1 delay", or "B1->Y rise negative_unate group slew" for a timing group
   std::string related_pin, pin, out_edge, sense, state;  // state "group" for a timing group's table
@@ -31,19 +31,19 @@ struct Judged {
   double error_pct() const;
 };
 
-// Every table of the cell at stress x judged at every probe point of that x: the delay and slew
-// of each (arc, side state, edge), and of each timing group of two or more side states (the
-// slowest state's delay, and that state's slew). A probe point that lacks an arc, or a value that
-// is not finite, throws naming the point.
+// Judge every table of the cell at stress x at every probe point of that x. The tables are the
+// delay and slew of each (arc, side state, edge), and of each timing group of two or more side
+// states (the slowest state's delay, and that state's slew). A probe point that lacks an arc, or a
+// value that is not finite, throws naming the point.
 std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vector<spice::Point>& grid_points,
                           const std::vector<spice::Point>& probes, double alpha, double age_s, double x);
 
-// The midpoint of an interval, rounded as the grid is; an interval too narrow to hold a rounded
+// The midpoint of an interval, rounded as the grid is. An interval too narrow to hold a rounded
 // midpoint throws.
 double midpoint(double low, double high);
 
 enum class Axis { slew, load };
-// The axis whose edge midpoints miss more; a tie splits the slew axis.
+// The axis whose edge midpoints miss more. A tie splits the slew axis.
 Axis worse_axis(double slew_edges, double load_edges);
 
 // A grid cell (slew interval i, load interval j) whose centre missed by more than the split fraction.
@@ -59,8 +59,8 @@ struct Split {
   double fraction = 0;  // the worst centre among the cells that asked for it
 };
 
-// The intervals to split: each flagged cell asks for its worse axis; the requests with the worst
-// centres come first, at most `lines`.
+// The intervals to split. Each flagged cell asks for its worse axis, and the requests with the
+// worst centres come first, at most `lines`.
 std::vector<Split> choose_splits(const std::vector<Flagged>& flagged, int lines);
 
 struct PassRecord {
@@ -82,18 +82,18 @@ struct RefineResult {
 };
 
 // Runs a set of stress points (each with its blocks of slews and loads) for every arc of the
-// plan and returns their points; step names the run ("centres-1", "edges-1", "lines-1").
+// plan and returns their points. The step names the run ("centres-1", "edges-1", "lines-1").
 using Simulate = std::function<std::vector<spice::Point>(const std::string& step,
                                                          const std::vector<spice::DeckStress>& stress)>;
 
 // The centres of every grid cell, as one block.
 spice::DeckBlock centres_block(const Grid& grid);
 
-// Checks the centre of every grid cell fresh and at the largest x, splits where a centre misses
-// by more than the split fraction (in the axis whose edge midpoints miss more), runs the new grid
-// lines at every stress point and checks the new cells, until nothing is flagged or the policy's
-// passes or lines run out. base: the plan's grid at every stress point, and any centres that the
-// base session ran beside it (those are not run again).
+// Check the centre of every grid cell fresh and at the largest x, split where a centre misses by
+// more than the split fraction (in the axis whose edge midpoints miss more), run the new grid
+// lines at every stress point and check the new cells, until nothing is flagged or the policy's
+// passes or lines run out. The base holds the plan's grid at every stress point and any centres
+// that the base session ran beside it, which are not run again.
 RefineResult refine(const CellPlan& plan, const std::vector<spice::DeckStress>& stress,
                     const std::vector<spice::Point>& base, const RefinePolicy& policy, const Simulate& simulate);
 

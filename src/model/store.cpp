@@ -1,3 +1,4 @@
+// Model store
 #include "model/store.hpp"
 
 #include <cmath>
@@ -15,75 +16,79 @@ const char* caps_head = "kit,cell,pin,in_edge,state,cap_f";
 
 std::vector<std::string> fields(const std::string& line) {
   std::vector<std::string> out;
-  std::string f;
+  std::string field;
   std::istringstream in(line);
-  while (std::getline(in, f, ',')) out.push_back(f);
+  while (std::getline(in, field, ',')) out.push_back(field);
   if (!line.empty() && line.back() == ',') out.push_back("");
   return out;
 }
 
-// The writer never writes nan or inf, so either is a garbled store.
-double num(const std::string& s, const std::string& where) { return parse_number(s, where); }
+// Refuse nan and inf, which the writer never writes, as a garbled store.
+double num(const std::string& text, const std::string& where) { return parse_number(text, where); }
 
 template <typename Row>
 std::vector<Row> read_rows(const std::string& path, const char* head, size_t width, const std::string& kit,
                            const std::string& cell, Row (*make)(const std::vector<std::string>&, const std::string&)) {
+  // Check the header
   std::istringstream in(read_file(path));
   std::string line;
   if (!std::getline(in, line) || trim(line) != head) fail(path + ":1", std::string("the header is not '") + head + "'");
+
+  // Read each row of the cell
   std::vector<Row> rows;
-  int n = 1;
+  int line_number = 1;
   while (std::getline(in, line)) {
-    ++n;
+    ++line_number;
     if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(n);
-    auto f = fields(trim(line));
-    if (f.size() != width) fail(where, std::to_string(f.size()) + " fields, expected " + std::to_string(width));
-    if (f[0] != kit || f[1] != cell) fail(where, "a row of " + f[0] + " " + f[1] + " in the file of " + kit + " " + cell);
-    rows.push_back(make(f, where));
+    std::string where = path + ":" + std::to_string(line_number);
+    auto columns = fields(trim(line));
+    if (columns.size() != width) fail(where, std::to_string(columns.size()) + " fields, expected " + std::to_string(width));
+    if (columns[0] != kit || columns[1] != cell)
+      fail(where, "a row of " + columns[0] + " " + columns[1] + " in the file of " + kit + " " + cell);
+    rows.push_back(make(columns, where));
   }
   if (rows.empty()) fail(path, "no rows");
   return rows;
 }
 
-spice::Point make_point(const std::vector<std::string>& f, const std::string& where) {
-  spice::Point p;
-  p.arc = f[2];
-  p.out_edge = f[3];
-  p.sense = f[4];
-  p.state = f[5];
-  p.group = f[6];
-  p.alpha = num(f[7], where);
-  p.age_s = num(f[8], where);
-  p.slew_s = num(f[9], where);
-  p.load_f = num(f[10], where);
-  double tries = num(f[11], where);
-  if (tries != std::floor(tries) || tries < 0) fail(where, "tries '" + f[11] + "' is not a whole number");
-  p.tries = static_cast<int>(tries);
-  p.delay_s = num(f[12], where);
-  p.slew_out_s = num(f[13], where);
-  return p;
+spice::Point make_point(const std::vector<std::string>& columns, const std::string& where) {
+  spice::Point point;
+  point.arc = columns[2];
+  point.out_edge = columns[3];
+  point.sense = columns[4];
+  point.state = columns[5];
+  point.group = columns[6];
+  point.alpha = num(columns[7], where);
+  point.age_s = num(columns[8], where);
+  point.slew_s = num(columns[9], where);
+  point.load_f = num(columns[10], where);
+  double tries = num(columns[11], where);
+  if (tries != std::floor(tries) || tries < 0) fail(where, "tries '" + columns[11] + "' is not a whole number");
+  point.tries = static_cast<int>(tries);
+  point.delay_s = num(columns[12], where);
+  point.slew_out_s = num(columns[13], where);
+  return point;
 }
 
-spice::PinCap make_cap(const std::vector<std::string>& f, const std::string& where) {
-  return {f[2], f[3], f[4], num(f[5], where)};
+spice::PinCap make_cap(const std::vector<std::string>& columns, const std::string& where) {
+  return {columns[2], columns[3], columns[4], num(columns[5], where)};
 }
 
 }  // namespace
 
 std::string points_csv(const std::string& kit, const std::string& cell, const std::vector<spice::Point>& points) {
-  std::string s = std::string(points_head) + "\n";
-  for (auto& p : points)
-    s += kit + "," + cell + "," + p.arc + "," + p.out_edge + "," + p.sense + "," + p.state + "," + p.group + "," +
-         exact(p.alpha) + "," + exact(p.age_s) + "," + exact(p.slew_s) + "," + exact(p.load_f) + "," +
-         std::to_string(p.tries) + "," + exact(p.delay_s) + "," + exact(p.slew_out_s) + "\n";
-  return s;
+  std::string text = std::string(points_head) + "\n";
+  for (auto& point : points)
+    text += kit + "," + cell + "," + point.arc + "," + point.out_edge + "," + point.sense + "," + point.state + "," + point.group + "," +
+         exact(point.alpha) + "," + exact(point.age_s) + "," + exact(point.slew_s) + "," + exact(point.load_f) + "," +
+         std::to_string(point.tries) + "," + exact(point.delay_s) + "," + exact(point.slew_out_s) + "\n";
+  return text;
 }
 
 std::string caps_csv(const std::string& kit, const std::string& cell, const std::vector<spice::PinCap>& caps) {
-  std::string s = std::string(caps_head) + "\n";
-  for (auto& c : caps) s += kit + "," + cell + "," + c.pin + "," + c.in_edge + "," + c.state + "," + exact(c.cap_f) + "\n";
-  return s;
+  std::string text = std::string(caps_head) + "\n";
+  for (auto& cap : caps) text += kit + "," + cell + "," + cap.pin + "," + cap.in_edge + "," + cap.state + "," + exact(cap.cap_f) + "\n";
+  return text;
 }
 
 std::vector<spice::Point> read_points_csv(const std::string& path, const std::string& kit, const std::string& cell) {

@@ -1,5 +1,4 @@
-// The measured points of a cell's session, as CSV: the model store that neither OpenSTA nor
-// Yosys reads (build/SPEC/model/KIT/CELL.csv).
+// Model store
 #pragma once
 #include <string>
 #include <vector>
@@ -8,9 +7,11 @@
 
 namespace husk::model {
 
+// The measured points of a cell's session as CSV, the model store (build/SPEC/model/KIT/CELL.csv)
+// that neither OpenSTA nor Yosys reads.
 std::string points_csv(const std::string& kit, const std::string& cell, const std::vector<spice::Point>& points);
 std::string caps_csv(const std::string& kit, const std::string& cell, const std::vector<spice::PinCap>& caps);
-// Read back; a missing column, a garbled number or another cell's row throws, naming file and line.
+// Read back. A missing column, a garbled number or another cell's row throws, naming file and line.
 std::vector<spice::Point> read_points_csv(const std::string& path, const std::string& kit, const std::string& cell);
 std::vector<spice::PinCap> read_caps_csv(const std::string& path, const std::string& kit, const std::string& cell);
 

@@ -1,3 +1,4 @@
+// NLDM table
 #include "model/table.hpp"
 
 #include <algorithm>
@@ -10,8 +11,8 @@ namespace husk::model {
 
 namespace {
 
-// The left end of the interval used for x: the bracketing one inside the grid, the first below
-// it and the last above it, so that outside the grid the end interval's line extends.
+// The left end of the interval used for x. This is the bracketing one inside the grid, the first
+// below it and the last above it, so that outside the grid the end interval's line extends.
 std::size_t interval(const std::vector<double>& axis, double x) {
   if (x <= axis.front()) return 0;
   if (x >= axis[axis.size() - 2]) return axis.size() - 2;
@@ -28,12 +29,12 @@ void check_axis(const std::vector<double>& axis, const char* name, const std::st
   }
 }
 
-void check_shape(const Table& t, const std::string& where) {
-  if (static_cast<std::size_t>(t.values.rows()) != t.index_1.size() ||
-      static_cast<std::size_t>(t.values.cols()) != t.index_2.size())
-    fail(where, "values are " + std::to_string(t.values.rows()) + "x" + std::to_string(t.values.cols()) +
-                    " but index_1 x index_2 is " + std::to_string(t.index_1.size()) + "x" +
-                    std::to_string(t.index_2.size()));
+void check_shape(const Table& table, const std::string& where) {
+  if (static_cast<std::size_t>(table.values.rows()) != table.index_1.size() ||
+      static_cast<std::size_t>(table.values.cols()) != table.index_2.size())
+    fail(where, "values are " + std::to_string(table.values.rows()) + "x" + std::to_string(table.values.cols()) +
+                    " but index_1 x index_2 is " + std::to_string(table.index_1.size()) + "x" +
+                    std::to_string(table.index_2.size()));
 }
 
 }  // namespace
@@ -44,8 +45,8 @@ Table::Table(std::vector<double> slews, std::vector<double> loads)
 }
 
 double Table::operator()(double slew, double load) const {
-  // Shape and order are checked on every lookup: a bad table must not index out of range or
-  // bracket the wrong interval. Values are checked by check(), where the table is read.
+  // Check the shape and order on every lookup, because a bad table must not index out of range
+  // or bracket the wrong interval. Values are checked by check(), where the table is read.
   const std::string where = "table lookup";
   check_axis(index_1, "index_1", where);
   check_axis(index_2, "index_2", where);
@@ -53,8 +54,9 @@ double Table::operator()(double slew, double load) const {
   if (!std::isfinite(slew) || !std::isfinite(load))
     fail(where, "slew " + exact(slew) + ", load " + exact(load) + " is not a finite point");
 
+  // Find the interval on each axis, holding the table constant along a one-point axis, which
+  // carries no slope.
   const std::size_t n1 = index_1.size(), n2 = index_2.size();
-  // A one-point axis carries no slope: the table is constant along it.
   std::size_t i = 0, j = 0;
   double t1 = 0.0, t2 = 0.0;
   if (n1 > 1) {
@@ -65,6 +67,8 @@ double Table::operator()(double slew, double load) const {
     j = interval(index_2, load);
     t2 = (load - index_2[j]) / (index_2[j + 1] - index_2[j]);
   }
+
+  // Blend the four corners
   const Eigen::Index r0 = static_cast<Eigen::Index>(i), c0 = static_cast<Eigen::Index>(j);
   const Eigen::Index r1 = n1 > 1 ? r0 + 1 : r0, c1 = n2 > 1 ? c0 + 1 : c0;
   return (1 - t1) * (1 - t2) * values(r0, c0) + t1 * (1 - t2) * values(r1, c0) + (1 - t1) * t2 * values(r0, c1) +

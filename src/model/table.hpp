@@ -1,4 +1,4 @@
-// An NLDM table as Liberty holds it: index_1 (input slew), index_2 (load), values[i][j].
+// NLDM table
 #pragma once
 #include <Eigen/Dense>
 #include <string>
@@ -6,6 +6,7 @@
 
 namespace husk::model {
 
+// An NLDM table as Liberty holds it, with index_1 (input slew), index_2 (load) and values[i][j].
 struct Table {
   std::vector<double> index_1;  // slew, strictly rising
   std::vector<double> index_2;  // load, strictly rising
@@ -13,9 +14,9 @@ struct Table {
 
   Table() = default;
   Table(std::vector<double> slews, std::vector<double> loads);  // values zero
-  // Bilinear in slew and load, as OpenSTA looks up; linear extrapolation outside the grid.
+  // Look up bilinearly in slew and load, as OpenSTA does, and extrapolate linearly outside the grid.
   double operator()(double slew, double load) const;
-  void check(const std::string& where) const;  // sizes agree, indices rise; else throws
+  void check(const std::string& where) const;  // throws unless the sizes agree and the indices rise
 };
 
 }  // namespace husk::model
