@@ -1,6 +1,4 @@
-// The decisions of the project's own checks, kept apart from the runs that feed them so that
-// each is tested on its own: the stress case, the threshold check, the ramp check, signoff's
-// aged-corner points and the pending list.
+// Check decisions
 #pragma once
 #include <map>
 #include <optional>
@@ -10,28 +8,28 @@
 namespace husk::report {
 
 // The pending key of an output fall through nMOS alone (arc A-Y), for both checks that it
-// cannot meet: delay never falls, and the stress case.
+// cannot meet (delay never falls, and the stress case).
 std::string nmos_fall_key(const std::string& kit, const std::string& cell, const std::string& arc);
 
-// The stress case: aged minus fresh delay at least twice the bound, max(5%, 2 ps).
+// The stress case needs aged minus fresh delay of at least twice the bound, max(5%, 2 ps).
 double stress_need_s(double fresh_s);
 bool meets_stress(double fresh_s, double aged_s);
 
-// A delay item of signoff's arcs check: CELL/CORNER/delay/RELATED-PIN/EDGE[/SUFFIX], with the
-// point in its text ("... at slew 130.2 ps ..., load 2.693 fF; ..."). Other items give nothing;
-// a delay item whose text has no slew or load throws, naming where.
+// A delay item of signoff's arcs check, named CELL/CORNER/delay/RELATED-PIN/EDGE[/SUFFIX], with
+// the point in its text ("... at slew 130.2 ps ..., load 2.693 fF; ..."). Other items give
+// nothing, and a delay item whose text has no slew or load throws, naming where.
 struct DelayItem {
   std::string cell, corner, related, pin, edge, suffix;
   double slew_s = 0, load_f = 0;
 };
 std::optional<DelayItem> parse_delay_item(const std::string& name, const std::string& text, const std::string& where);
 
-// The threshold check: the measured shift within tolerance of K alpha t^(1/4).
+// The threshold check passes a measured shift within tolerance of K alpha t^(1/4).
 bool vth_within(double shift_v, double expected_v, double tolerance_v);
 
-// The ramp check: the Liberty entry within tolerance of the hand deck's right ramp, and the
-// wrong derates (left out, applied twice) more than three tolerances away from it, so that the
-// check can tell them apart.
+// The ramp check passes a Liberty entry within tolerance of the hand deck's right ramp. The
+// wrong derates (left out, applied twice) must lie more than three tolerances away from it, so
+// that the check can tell them apart.
 struct RampVerdict {
   double error = 0, power = 0;
   bool pass = false;
@@ -39,11 +37,11 @@ struct RampVerdict {
 };
 RampVerdict ramp_verdict(double listed_s, double right_s, double none_s, double twice_s, double tolerance);
 
-// signoff/pending: key and reason of each row. A row whose reason has fewer than three words, or
-// a key given twice, throws naming source and line.
+// The key and reason of each row of signoff/pending. A row whose reason has fewer than three
+// words, or a key given twice, throws naming source and line.
 std::map<std::string, std::string> parse_pending(const std::string& text, const std::string& source);
 // Rows keyed under an accuracy check (NAME:CHECK with CHECK arcs, reference, held-out or paths),
-// which would waive it; plan rows (plan:gate:held_out) waive nothing.
+// which would waive it. Plan rows (plan:gate:held_out) waive nothing.
 std::vector<std::string> waived_accuracy_rows(const std::map<std::string, std::string>& rows);
 
 }  // namespace husk::report

@@ -8,7 +8,7 @@ namespace husk::report {
 // A factor of 2 either way is an error of +100% or -50%, both far outside this bound.
 constexpr double pin_cap_bound = 0.25;
 
-// Capacitors of each stage as multiples of the written value. 1 must be among them: the
+// Capacitors of each stage as multiples of the written value. 1 must be among them, because the
 // report gives the delay into the written value.
 const std::vector<double>& pin_cap_multiples();
 
@@ -19,11 +19,11 @@ struct CapDelay {
 
 // The capacitance whose delay equals delay_s, by linear interpolation between the two capacitor
 // points that bracket it, in any order of points. Fewer than two points, a value that is not
-// finite, or a delay that does not rise with the capacitance throws; so does a delay outside the
+// finite, or a delay that does not rise with the capacitance throws. So does a delay outside the
 // points' range, which is never extrapolated.
 double equivalent_cap(std::vector<CapDelay> points, double delay_s, const std::string& where);
 
-// The written value against the equivalent capacitance: error = written / equivalent - 1.
+// The written value against the equivalent capacitance, with error = written / equivalent - 1.
 // A delay outside the capacitor range fails with a reason rather than throwing, so the check
 // can report every pin before it exits.
 struct PinCapVerdict {
@@ -39,9 +39,10 @@ PinCapVerdict pin_cap_verdict(double written_f, const std::vector<CapDelay>& poi
 // empty list throws.
 size_t worst_pin_cap(const std::vector<PinCapVerdict>& verdicts, const std::string& where);
 
-// The delays of one stage from the session log: the line
-// "PINCAP TAG pin=<s> c0=<s> c1=<s> ...", exactly once, every value a number. A missing line
-// or value (a meas that failed) or a garbled one throws, naming the stage and the value.
+// The delays of one stage from the session log, read from the line
+// "PINCAP TAG pin=<s> c0=<s> c1=<s> ...", which must appear exactly once with every value a
+// number. A missing line or value (a meas that failed) or a garbled one throws, naming the stage
+// and the value.
 struct StageDelays {
   double pin_s = 0;
   std::vector<double> caps_s;
