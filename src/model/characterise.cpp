@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <algorithm>
 #include <cstdio>
 #include <set>
 #include <toml++/toml.hpp>

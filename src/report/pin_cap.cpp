@@ -14,13 +14,13 @@ namespace husk::report {
 
 namespace {
 
-std::string fF(double farads) {
+std::string femtofarads_text(double farads) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.4g fF", farads * 1e15);
   return buffer;
 }
 
-std::string ps(double seconds) {
+std::string picoseconds_text(double seconds) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
   return buffer;
@@ -37,8 +37,8 @@ std::vector<CapDelay> ordered(std::vector<CapDelay> points, const std::string& w
   std::sort(points.begin(), points.end(), [](const CapDelay& left, const CapDelay& right) { return left.cap_f < right.cap_f; });
   for (size_t i = 1; i < points.size(); ++i)
     if (!(points[i].cap_f > points[i - 1].cap_f) || !(points[i].delay_s > points[i - 1].delay_s))
-      fail(where, "the delay does not rise with the capacitance between " + fF(points[i - 1].cap_f) + " (" +
-                      ps(points[i - 1].delay_s) + ") and " + fF(points[i].cap_f) + " (" + ps(points[i].delay_s) + ")");
+      fail(where, "the delay does not rise with the capacitance between " + femtofarads_text(points[i - 1].cap_f) + " (" +
+                      picoseconds_text(points[i - 1].delay_s) + ") and " + femtofarads_text(points[i].cap_f) + " (" + picoseconds_text(points[i].delay_s) + ")");
   return points;
 }
 
@@ -54,9 +54,9 @@ double equivalent_cap(std::vector<CapDelay> points, double delay_s, const std::s
   auto sorted = ordered(std::move(points), where);
   if (!std::isfinite(delay_s)) fail(where, "the delay into the pin is not a number");
   if (delay_s < sorted.front().delay_s || delay_s > sorted.back().delay_s)
-    fail(where, "the delay into the pin, " + ps(delay_s) + ", lies outside the capacitor range (" +
-                    ps(sorted.front().delay_s) + " at " + fF(sorted.front().cap_f) + " to " +
-                    ps(sorted.back().delay_s) + " at " + fF(sorted.back().cap_f) + ")");
+    fail(where, "the delay into the pin, " + picoseconds_text(delay_s) + ", lies outside the capacitor range (" +
+                    picoseconds_text(sorted.front().delay_s) + " at " + femtofarads_text(sorted.front().cap_f) + " to " +
+                    picoseconds_text(sorted.back().delay_s) + " at " + femtofarads_text(sorted.back().cap_f) + ")");
 
   // Interpolate in the bracketing interval
   size_t i = 1;
@@ -77,8 +77,8 @@ PinCapVerdict pin_cap_verdict(double written_f, const std::vector<CapDelay>& poi
   if (pin_delay_s < sorted.front().delay_s || pin_delay_s > sorted.back().delay_s) {
     verdict.equivalent_f = std::nan("");
     verdict.error = std::nan("");
-    verdict.why = "the delay into the pin, " + ps(pin_delay_s) + ", lies outside the capacitor range (" +
-                  fF(sorted.front().cap_f) + " to " + fF(sorted.back().cap_f) + ")";
+    verdict.why = "the delay into the pin, " + picoseconds_text(pin_delay_s) + ", lies outside the capacitor range (" +
+                  femtofarads_text(sorted.front().cap_f) + " to " + femtofarads_text(sorted.back().cap_f) + ")";
     return verdict;
   }
 
@@ -87,7 +87,7 @@ PinCapVerdict pin_cap_verdict(double written_f, const std::vector<CapDelay>& poi
   verdict.error = written_f / verdict.equivalent_f - 1;
   verdict.pass = std::fabs(verdict.error) <= bound;
   if (!verdict.pass)
-    verdict.why = "the written " + fF(written_f) + " misses the equivalent " + fF(verdict.equivalent_f) +
+    verdict.why = "the written " + femtofarads_text(written_f) + " misses the equivalent " + femtofarads_text(verdict.equivalent_f) +
                   " by more than " + std::to_string(static_cast<int>(std::lround(bound * 100))) + "%";
   return verdict;
 }

@@ -86,7 +86,6 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   // Read its output
   close(out[1]);
   SessionRun run;
-  std::string pending;
   char buffer[8192];
   bool first_point = false;
   size_t scanned = 0, lines = 0;

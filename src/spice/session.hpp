@@ -21,7 +21,8 @@ struct SessionRun {
 // ngspice stopped by a signal, and how many POINT and CAP lines it had printed by then.
 class Killed : public Error {
  public:
-  Killed(const std::string& what, int signal, size_t lines) : Error(what), signal(signal), lines(lines) {}
+  Killed(const std::string& what, int signal_number, size_t result_lines)
+      : Error(what), signal(signal_number), lines(result_lines) {}
   int signal;
   size_t lines;
 };
