@@ -190,4 +190,10 @@ std::string ps(double seconds) {
   return buffer;
 }
 
+std::string last_lines(const std::string& text, int count) {
+  size_t at = text.size();
+  for (int n = 0; n <= count && at != std::string::npos && at > 0; ++n) at = text.rfind('\n', at - 1);
+  return at == std::string::npos ? text : text.substr(at + 1);
+}
+
 }  // namespace husk

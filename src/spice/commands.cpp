@@ -31,13 +31,6 @@ void need_liberty_cell(const model::CellsConfig& config, const std::string& kit,
   if (!liberty::read(path).child("cell", cell)) fail(path, "the kit Liberty has no cell " + cell);
 }
 
-// The last lines of a log, for a message that outlives the log.
-std::string last_lines(const std::string& text, int count) {
-  size_t at = text.size();
-  for (int n = 0; n <= count && at != std::string::npos && at > 0; ++n) at = text.rfind('\n', at - 1);
-  return at == std::string::npos ? text : text.substr(at + 1);
-}
-
 }  // namespace
 
 int extract(const ExtractOptions& options) {

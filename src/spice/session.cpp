@@ -19,16 +19,6 @@
 
 namespace husk::spice {
 
-namespace {
-
-std::string tail(const std::string& log, int lines) {
-  size_t at = log.size();
-  for (int n = 0; n <= lines && at != std::string::npos && at > 0; ++n) at = log.rfind('\n', at - 1);
-  return at == std::string::npos ? log : log.substr(at + 1);
-}
-
-}  // namespace
-
 std::optional<double> stat_cpu_s(const std::string& stat_text, double ticks_per_s) {
   // Count fields after the command name, which may itself hold spaces and parentheses
   auto close = stat_text.rfind(')');
@@ -130,7 +120,7 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   }
   int code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   if (code == 127) fail(deck_path, "ngspice (or stdbuf) is not installed or not on PATH");
-  if (code != 0) fail(deck_path, "ngspice exited with " + std::to_string(code) + ":\n" + tail(run.log, 10));
+  if (code != 0) fail(deck_path, "ngspice exited with " + std::to_string(code) + ":\n" + last_lines(run.log, 10));
   return run;
 }
 

@@ -54,3 +54,9 @@ TEST(Session, StatFileIsRead) {
   ASSERT_TRUE(cpu.has_value());
   EXPECT_DOUBLE_EQ(*cpu, 662.0 / static_cast<double>(sysconf(_SC_CLK_TCK)));
 }
+
+TEST(Session, LastLinesOfALog) {
+  EXPECT_EQ(husk::last_lines("a\nb\nc\n", 2), "b\nc\n");
+  EXPECT_EQ(husk::last_lines("a\nb\n", 5), "a\nb\n");
+  EXPECT_EQ(husk::last_lines("", 3), "");
+}
