@@ -191,9 +191,17 @@ std::string ps(double seconds) {
 }
 
 std::string last_lines(const std::string& text, int count) {
-  size_t at = text.size();
-  for (int n = 0; n <= count && at != std::string::npos && at > 0; ++n) at = text.rfind('\n', at - 1);
-  return at == std::string::npos ? text : text.substr(at + 1);
+  if (count <= 0) return "";
+
+  // Step back over count line ends, the final newline aside
+  size_t start = text.size();
+  if (start > 0 && text[start - 1] == '\n') --start;
+  for (int n = 0; n < count; ++n) {
+    size_t at = start == 0 ? std::string::npos : text.rfind('\n', start - 1);
+    if (at == std::string::npos) return text;
+    start = at;
+  }
+  return text.substr(start + 1);
 }
 
 }  // namespace husk

@@ -28,7 +28,7 @@ std::string ps(double seconds);
 std::string expand_env(const std::string& s);  // $NAME and ${NAME}, an unset name is an error
 std::string fnv1a_hex(const std::string& text);
 
-// The last count lines of a text that ends in a newline, or all of it when it holds fewer.
+// The last count lines of a text, or all of it when it holds fewer.
 std::string last_lines(const std::string& text, int count);
 
 }  // namespace husk

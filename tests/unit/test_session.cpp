@@ -58,5 +58,7 @@ TEST(Session, StatFileIsRead) {
 TEST(Session, LastLinesOfALog) {
   EXPECT_EQ(husk::last_lines("a\nb\nc\n", 2), "b\nc\n");
   EXPECT_EQ(husk::last_lines("a\nb\n", 5), "a\nb\n");
+  EXPECT_EQ(husk::last_lines("a\nb\nc", 2), "b\nc");
   EXPECT_EQ(husk::last_lines("", 3), "");
+  EXPECT_EQ(husk::last_lines("a\n", 0), "");
 }
