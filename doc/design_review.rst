@@ -154,7 +154,7 @@ budget
        clock differs by at most 5e-5).
      - wrong result
      - Hand VCD cases that can see an inner node, and the own fault inner_node that they catch.
-     - Not built: plan:part:switch_level_alpha
+     - Not built: plan:part:switch_level_alpha, plan:fault:inner_node
    * - S1. STA ranks by slack and SPICE by delay. P (2000 + 200 s ps, setup 110 ps) leads STA at
        age 0 while Q (2040 + 326 s ps, setup 50 ps) has the larger arrival, with
        s = (t/H)^(1/4). STA's lifetime comes out at 4.0 years and SPICE's at 7.8 years.
