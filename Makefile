@@ -19,7 +19,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -105,6 +105,12 @@ check-nbti-shift: build/cells/sky130hd/inv_1.stressed.spice | $(HUSK)
 	$(HUSK) stress-sample --kit sky130hd --cell inv_1 --spec config/ci-stress.toml --netlist build/cells/sky130hd/inv_1.extracted.spice \
 	  --work build/checks/nbti-shift/sample --related A --edge rise --slew-index 3 --load-index 2 || ok=1; \
 	exit $$ok
+
+# Check the VCD reader's alpha on its hand-written case in seconds. signoff's fault
+# one_probability runs this in a patched copy and must see the failure.
+check-vcd-alpha: $(HUSK)
+	@$(COMPILE) --target husk_tests > /dev/null
+	build/cmake/husk_tests --gtest_brief=1 --gtest_filter='HandVcd.*'
 
 status:
 	@tools/build-outputs.py status $(addprefix --spec ,$(STATUS_SPECS)) --kits "$(KITS)" --cells "$(CELLS)"

@@ -3,6 +3,7 @@
 #include <iostream>
 #include <vector>
 
+#include "activity/commands.hpp"
 #include "common/command.hpp"
 #include "common/error.hpp"
 #include "model/commands.hpp"
@@ -28,6 +29,8 @@ int main(int argc, char** argv) {
       husk::report::add_map_check(husk),       husk::report::add_invariants(husk),
       husk::report::add_ramp_check(husk),      husk::report::add_pin_cap_check(husk),
       husk::report::add_alpha_zero_check(husk), husk::report::add_pending_check(husk),
+      husk::activity::add_mapped_check(husk),  husk::activity::add_activity(husk),
+      husk::activity::add_saif_check(husk),
   };
 
   try {

@@ -1,0 +1,51 @@
+// VCD reader
+#pragma once
+#include <cstdint>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+namespace husk::activity {
+
+enum class Level : std::uint8_t { zero, one, x, z };
+
+// Time a net spends at each level over the window, in ticks of the VCD's timescale, and its
+// toggles (changes between 0 and 1 after the window opens).
+struct Activity {
+  std::int64_t t0 = 0, t1 = 0, tx = 0, tz = 0;
+  std::int64_t toggles = 0;
+
+  std::int64_t known() const { return t0 + t1; }
+  // Alpha is the time at 0 over the known time, the pMOS stress probability of a gate at this net
+  double alpha() const { return static_cast<double>(t0) / static_cast<double>(known()); }
+};
+
+// One bit of the top scope, named as the netlist names it ("x[3]", "_042_")
+struct VcdNet {
+  std::string name;
+  int line = 0;  // of its $var
+  Activity activity;
+};
+
+struct VcdOptions {
+  std::string scope;  // dotted path of the top scope, "fir_tb.dut"
+  std::string reset;  // active-low net of that scope; the window opens where it rises
+};
+
+struct VcdResult {
+  std::string timescale;        // as written, "1 ps"
+  double tick_s = 0;            // one tick in seconds
+  std::int64_t start = 0, end = 0;  // window in ticks
+  std::vector<VcdNet> nets;     // in declaration order
+  std::int64_t changes = 0;     // value changes read in the whole file
+  int lines = 0;
+
+  std::int64_t duration() const { return end - start; }
+  const VcdNet* find(const std::string& name) const;  // or null
+};
+
+// Read a VCD as a stream, keeping one record per net. Bad input throws "source:line: what".
+VcdResult read_vcd(std::FILE* in, const std::string& source, const VcdOptions& options);
+VcdResult read_vcd(const std::string& path, const VcdOptions& options);
+
+}  // namespace husk::activity

@@ -1,0 +1,410 @@
+// VCD reader, netlist reader, SAIF and pin activity
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "activity/commands.hpp"
+#include "activity/pins.hpp"
+#include "activity/saif.hpp"
+#include "activity/vcd.hpp"
+#include "activity/verilog.hpp"
+#include "common/text.hpp"
+#include "liberty/cells.hpp"
+#include "liberty/header.hpp"
+#include "liberty/tables.hpp"
+#include "support.hpp"
+
+namespace fs = std::filesystem;
+using namespace husk::activity;
+using husk_test::error_of;
+
+namespace {
+
+const std::string kCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/vcd/";
+const std::string kHdLib = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+VcdResult hand() { return read_vcd(kCases + "hand.vcd", {"top.dut", "rst_n"}); }
+
+const Activity& net(const VcdResult& vcd, const std::string& name) {
+  auto* found = vcd.find(name);
+  if (!found) throw std::runtime_error("no net " + name);
+  return found->activity;
+}
+
+std::string scratch(const std::string& name) {
+  auto path = fs::temp_directory_path() / ("husk_activity_" + std::to_string(::getpid()) + "_" + name);
+  fs::remove_all(path);
+  fs::create_directories(path);
+  return path.string();
+}
+
+VcdResult from_text(const std::string& text, const VcdOptions& options) {
+  std::FILE* in = fmemopen(const_cast<char*>(text.data()), text.size(), "r");
+  auto result = read_vcd(in, "text.vcd", options);
+  std::fclose(in);
+  return result;
+}
+
+}  // namespace
+
+// The fault one_probability swaps the time at 0 for the time at 1; this net then reads 0.9
+TEST(HandVcd, TenthNetIsAlphaPointOne) {
+  auto vcd = hand();
+  const auto& tenth = net(vcd, "tenth");
+  EXPECT_EQ(tenth.t0, 100);
+  EXPECT_EQ(tenth.known(), 1000);
+  EXPECT_EQ(tenth.alpha(), 0.1) << "alpha of net tenth, at 0 for 100 of the 1000 ns window";
+}
+
+TEST(HandVcd, WindowAndNetsOfTheTopScopeOnly) {
+  auto vcd = hand();
+  EXPECT_EQ(vcd.start, 100);
+  EXPECT_EQ(vcd.end, 1100);
+  EXPECT_EQ(vcd.timescale, "1 ns");
+  EXPECT_DOUBLE_EQ(vcd.tick_s, 1e-9);
+  std::vector<std::string> names;
+  for (auto& n : vcd.nets) names.push_back(n.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"rst_n", "tenth", "ntenth", "xz", "bus[2]", "bus[1]", "bus[0]", "esc[0]"}));
+}
+
+TEST(HandVcd, OtherNetsHaveHandValues) {
+  auto vcd = hand();
+  struct Expect {
+    std::string name;
+    std::int64_t t0, t1, tx, tz, toggles;
+  };
+  // The reset rises at the window's first instant, which is no toggle inside it
+  std::vector<Expect> expected = {
+      {"rst_n", 0, 1000, 0, 0, 0},   {"ntenth", 900, 100, 0, 0, 2}, {"xz", 400, 450, 100, 50, 0},
+      {"bus[2]", 900, 100, 0, 0, 2}, {"bus[1]", 900, 100, 0, 0, 2}, {"bus[0]", 800, 100, 100, 0, 1},
+      {"esc[0]", 0, 400, 0, 600, 0},
+  };
+  for (auto& e : expected) {
+    const auto& a = net(vcd, e.name);
+    EXPECT_EQ(a.t0, e.t0) << e.name;
+    EXPECT_EQ(a.t1, e.t1) << e.name;
+    EXPECT_EQ(a.tx, e.tx) << e.name;
+    EXPECT_EQ(a.tz, e.tz) << e.name;
+    EXPECT_EQ(a.toggles, e.toggles) << e.name;
+  }
+  EXPECT_DOUBLE_EQ(net(vcd, "xz").alpha(), 400.0 / 850.0);
+  EXPECT_DOUBLE_EQ(net(vcd, "bus[0]").alpha(), 800.0 / 900.0);
+  EXPECT_EQ(net(vcd, "esc[0]").alpha(), 0.0);
+}
+
+TEST(HandVcd, DumpoffSpanInTheWindowIsUnknown) {
+  auto vcd = read_vcd(kCases + "dumpoff.vcd", {"top", "rst_n"});
+  const auto& a = net(vcd, "a");
+  EXPECT_EQ(vcd.start, 10);
+  EXPECT_EQ(vcd.end, 110);
+  EXPECT_EQ(a.t0, 60);
+  EXPECT_EQ(a.t1, 20);
+  EXPECT_EQ(a.tx, 20);
+  EXPECT_EQ(a.toggles, 2);
+  EXPECT_EQ(a.alpha(), 0.75);
+  EXPECT_EQ(net(vcd, "rst_n").tx, 20);
+}
+
+TEST(VcdBadInput, EachFailsWithFileAndLine) {
+  struct Case {
+    std::string file, line, says;
+  };
+  std::vector<Case> cases = {
+      {"truncated.vcd", ":14:", "mid-line"},
+      {"truncated_header.vcd", ":4:", "no $end"},
+      {"unknown_code.vcd", ":13:", "unknown identifier code ?"},
+      {"backwards.vcd", ":12:", "time goes backwards from 20 to 10"},
+      {"before_definitions.vcd", ":4:", "before $enddefinitions"},
+      {"no_known_time.vcd", ":4:", "net a has no known time"},
+      {"never_released.vcd", ":3:", "reset rst_n is never released"},
+  };
+  for (auto& c : cases) {
+    std::string path = kCases + "bad/" + c.file;
+    auto message = error_of([&] { read_vcd(path, {"top", "rst_n"}); });
+    EXPECT_NE(message.find(path + c.line), std::string::npos) << message;
+    EXPECT_NE(message.find(c.says), std::string::npos) << message;
+  }
+}
+
+TEST(VcdBadInput, ScopeOrResetNotThere) {
+  auto path = kCases + "hand.vcd";
+  EXPECT_NE(error_of([&] { read_vcd(path, {"top.missing", "rst_n"}); }).find("scope top.missing is not in the file"), std::string::npos);
+  EXPECT_NE(error_of([&] { read_vcd(path, {"top.dut.inner", "rst_n"}); }).find("reset rst_n is not a net of scope top.dut.inner"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { read_vcd(kCases + "absent.vcd", {"top", "rst_n"}); }).find("cannot open"), std::string::npos);
+}
+
+TEST(VcdBadInput, ReleasedAtTheLastTimeStamp) {
+  std::string text = "$timescale 1 ns $end\n$scope module top $end\n$var wire 1 ! rst_n $end\n$upscope $end\n$enddefinitions $end\n#0\n0!\n#10\n1!\n";
+  EXPECT_NE(error_of([&] { from_text(text, {"top", "rst_n"}); }).find("text.vcd:10: reset rst_n is released at the last time stamp"), std::string::npos);
+}
+
+TEST(Vcd, AscendingRangeAndShortVectorsPadAsTheStandardSays) {
+  std::string text =
+      "$timescale 10 ps $end\n$scope module top $end\n$var wire 1 ! rst_n $end\n$var wire 3 \" v [0:2] $end\n$upscope $end\n"
+      "$enddefinitions $end\n#0\n0!\nbx \"\n#10\n1!\nb1 \"\n#20\nbz1 \"\n#30\n";
+  auto vcd = from_text(text, {"top", "rst_n"});
+  EXPECT_EQ(vcd.timescale, "10 ps");
+  EXPECT_DOUBLE_EQ(vcd.tick_s, 1e-11);
+  // v[0] is the most significant bit: b1 is 001, bz1 is zz1
+  EXPECT_EQ(net(vcd, "v[0]").t0, 10);
+  EXPECT_EQ(net(vcd, "v[0]").tz, 10);
+  EXPECT_EQ(net(vcd, "v[2]").t1, 20);
+}
+
+TEST(Vcd, TokensAcrossTheReadBlockAndManyChanges) {
+  // Enough changes that the 1 MiB read block ends inside tokens
+  std::ostringstream text;
+  text << "$timescale 1 ps $end\n$scope module top $end\n$var wire 1 ! rst_n $end\n$var wire 1 longcode a $end\n$upscope $end\n"
+       << "$enddefinitions $end\n#0\n0!\n0longcode\n#1\n1!\n";
+  const int cycles = 200000;
+  for (int k = 0; k < cycles; ++k) text << "#" << 10 * k + 2 << "\n1longcode\n#" << 10 * k + 5 << "\n0longcode\n";
+  text << "#" << 10 * cycles + 1 << "\n";
+  auto vcd = from_text(text.str(), {"top", "rst_n"});
+  const auto& a = net(vcd, "a");
+  EXPECT_EQ(a.t1, 3LL * cycles);
+  EXPECT_EQ(a.t0, 10LL * cycles - 3LL * cycles);
+  EXPECT_EQ(a.toggles, 2LL * cycles);
+  EXPECT_EQ(vcd.changes, 3 + 2LL * cycles);
+}
+
+TEST(Netlist, ReadsPortsWiresInstancesAndAssigns) {
+  std::string text =
+      "/* written by hand */\nmodule m(a, y, z);\n  input [1:0] a;\n  wire [1:0] a;\n  output y;\n  output z;\n  wire \\n[0] ;\n"
+      "  sky130_fd_sc_hd__nand2_1 \\u[0]$x  (\n    .A(a[1]),\n    .B(1'b1),\n    .Y(\\n[0] )\n  );\n"
+      "  sky130_fd_sc_hd__inv_1 u2 (.A(\\n[0] ), .Y(y));\n  assign z = a[0];\n  assign {y2, y3} = 2'b10;\nendmodule\n";
+  auto message = error_of([&] { read_netlist(text, "m.v"); });
+  EXPECT_NE(message.find("m.v:15: net y2 is not declared"), std::string::npos) << message;
+
+  text.replace(text.find("  assign {y2"), std::string("  assign {y2, y3} = 2'b10;\n").size(), "");
+  auto netlist = read_netlist(text, "m.v");
+  EXPECT_EQ(netlist.module, "m");
+  ASSERT_EQ(netlist.ports.size(), 4u);
+  EXPECT_EQ(netlist.ports[0].name, "a[1]");
+  EXPECT_EQ(netlist.ports[3].name, "z");
+  EXPECT_EQ(netlist.ports[3].direction, "output");
+  ASSERT_EQ(netlist.instances.size(), 2u);
+  EXPECT_EQ(netlist.instances[0].name, "u[0]$x");
+  EXPECT_EQ(netlist.instances[0].line, 8);
+  EXPECT_EQ(netlist.instances[0].pins[1].net, "1'b1");
+  EXPECT_EQ(netlist.instances[0].pins[2].net, "n[0]");
+  ASSERT_EQ(netlist.assigns.size(), 1u);
+  EXPECT_EQ(netlist.assigns[0].net, "z");
+  EXPECT_EQ(netlist.assigns[0].from, "a[0]");
+}
+
+TEST(Netlist, GarbledInputFails) {
+  EXPECT_NE(error_of([] { read_netlist("module m(a);\n input [1:0] a;\n inv u (.A(a), .Y());\nendmodule\n", "m.v"); }).find("m.v:3: pin u/A connects 2 bits"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { read_netlist("module m(a);\n input a;\n inv u (.A(a)", "m.v"); }).find("truncated"), std::string::npos);
+  EXPECT_NE(error_of([] { read_netlist("module m(a);\n input a;\n inv u (.A(b));\nendmodule\n", "m.v"); }).find("m.v:3: net b is not declared"),
+            std::string::npos);
+  EXPECT_NE(error_of([] { read_netlist("", "m.v"); }).find("no module"), std::string::npos);
+  EXPECT_NE(error_of([] { read_netlist("module m(a);\n input a;\n always @(a) ;\nendmodule\n", "m.v"); }).find("m.v:3:"), std::string::npos);
+}
+
+TEST(PinActivity, HandCaseGivesTheInverterBothAlphas) {
+  auto netlist = read_netlist(husk::read_file(kCases + "hand.v"), "hand.v");
+  Directions dirs = {{"sky130_fd_sc_hd__inv_1", {{"A", "input"}, {"Y", "output"}}}};
+  auto pins = pin_activity(netlist, dirs, hand(), "hand.v");
+  ASSERT_EQ(pins.drivers.size(), 7u);  // six input port bits and u1/Y
+  EXPECT_EQ(pins.drivers.back().sta_name(), "u1/Y");
+  EXPECT_EQ(pins.drivers.back().activity.alpha(), 0.9);
+  auto& a = pins.rows[pins.rows.size() - 2];
+  EXPECT_EQ(a.instance + "/" + a.pin, "u1/A");
+  EXPECT_EQ(a.activity.alpha(), 0.1);
+}
+
+TEST(PinActivity, MissingNetTwoDriversAndOpenInputFail) {
+  auto vcd = hand();
+  Directions dirs = {{"inv", {{"A", "input"}, {"Y", "output"}}}};
+  auto build = [&](const std::string& body) {
+    return read_netlist("module dut(tenth, ntenth);\n input tenth;\n output ntenth;\n wire other;\n" + body + "endmodule\n", "n.v");
+  };
+  EXPECT_NE(error_of([&] { pin_activity(build(" inv u (.A(other), .Y(ntenth));\n"), dirs, vcd, "n.v"); }).find("n.v:5: net other of u/A is not in the VCD"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { pin_activity(build(" inv u (.A(tenth), .Y(tenth));\n"), dirs, vcd, "n.v"); }).find("net tenth is driven by both port tenth and u/Y"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { pin_activity(build(" inv u (.Y(ntenth));\n"), dirs, vcd, "n.v"); }).find("input u/A is not connected"), std::string::npos);
+  EXPECT_NE(error_of([&] { pin_activity(build(" inv u (.A(), .Y(ntenth));\n"), dirs, vcd, "n.v"); }).find("input u/A is left open"), std::string::npos);
+  auto tied = pin_activity(build(" inv u (.A(1'b0), .Y(ntenth));\n"), dirs, vcd, "n.v");
+  EXPECT_EQ(tied.rows[2].activity.t0, 1000);
+  EXPECT_EQ(tied.rows[2].activity.alpha(), 1.0);
+}
+
+TEST(PinActivity, CsvRoundTripAndGarbledRows) {
+  auto netlist = read_netlist(husk::read_file(kCases + "hand.v"), "hand.v");
+  Directions dirs = {{"sky130_fd_sc_hd__inv_1", {{"A", "input"}, {"Y", "output"}}}};
+  auto pins = pin_activity(netlist, dirs, hand(), "hand.v");
+  auto text = pins_csv(pins);
+  auto back = read_pins_csv(text, "pins.csv");
+  EXPECT_EQ(back.duration, 1000);
+  ASSERT_EQ(back.drivers.size(), pins.drivers.size());
+  EXPECT_EQ(back.drivers.back().activity.t1, pins.drivers.back().activity.t1);
+
+  auto garbled = text;
+  garbled.replace(garbled.find(",900,"), 5, ",9x0,");
+  EXPECT_NE(error_of([&] { read_pins_csv(garbled, "pins.csv"); }).find("pins.csv:"), std::string::npos);
+  EXPECT_NE(error_of([&] { read_pins_csv("a,b\n", "pins.csv"); }).find("pins.csv:1: not a pin activity file"), std::string::npos);
+  auto uneven = text;
+  uneven.replace(uneven.rfind(",900,"), 5, ",901,");
+  EXPECT_NE(error_of([&] { read_pins_csv(uneven, "pins.csv"); }).find("add up to 1001"), std::string::npos);
+}
+
+TEST(AlphaSpread, PicksLeastAndGreatestInEitherOrder) {
+  auto make = [](std::int64_t t0, const std::string& name) {
+    VcdNet n;
+    n.name = name;
+    n.activity.t0 = t0;
+    n.activity.t1 = 100 - t0;
+    return n;
+  };
+  std::vector<VcdNet> up = {make(10, "a"), make(30, "b"), make(60, "c"), make(90, "d")};
+  std::vector<VcdNet> down(up.rbegin(), up.rend());
+  for (auto* nets : {&up, &down}) {
+    auto s = alpha_spread(*nets, 0.2);
+    EXPECT_EQ(s.least_net, "a");
+    EXPECT_EQ(s.greatest_net, "d");
+    EXPECT_DOUBLE_EQ(s.median, 0.45);
+    EXPECT_EQ(s.below, 1);
+  }
+  // Just past the bound, and an odd count
+  std::vector<VcdNet> odd = {make(20, "e"), make(19, "f"), make(50, "g")};
+  auto s = alpha_spread(odd, 0.2);
+  EXPECT_EQ(s.below, 1);
+  EXPECT_DOUBLE_EQ(s.median, 0.2);
+}
+
+namespace {
+
+std::vector<Driver> two_drivers() {
+  Activity a, b;
+  a.t0 = 600;
+  a.t1 = 400;
+  b.t0 = 250;
+  b.t1 = 700;
+  b.tx = 50;
+  return {{"", "a", a}, {"u1", "Y", b}};
+}
+
+std::string sta_log(const std::string& u1) {
+  return "Annotated 2 pin activities.\nactivity pin u1/A 1.0e+07 0.400 propagated\nactivity pin u1/Y " + u1 +
+         "\nactivity port a 1.0e+07 0.400 saif\nreadback done\n";
+}
+
+}  // namespace
+
+TEST(SaifText, DriversUnderTheirInstances) {
+  auto text = saif_text({"dut", {"tb", "dut"}, "1 ns", 1000}, two_drivers());
+  EXPECT_NE(text.find("(DURATION 1000)"), std::string::npos);
+  EXPECT_NE(text.find("(TIMESCALE 1 ns)"), std::string::npos);
+  EXPECT_NE(text.find("(INSTANCE tb\n  (INSTANCE dut\n    (NET\n      (a (T0 600) (T1 400) (TX 0) (TZ 0) (TC 0))\n    )\n    (INSTANCE u1\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("(Y (T0 250) (T1 700) (TX 50) (TZ 0) (TC 0))"), std::string::npos);
+}
+
+TEST(Readback, DutyWithinHalfTheLastDigit) {
+  // The reader's duty of u1/Y is 0.7: 0.7004 passes and 0.7006 fails
+  auto result = check_readback(sta_log("1.0e+07 0.7004 saif"), "sta.log", two_drivers(), 1000);
+  EXPECT_EQ(result.annotated, 2);
+  EXPECT_EQ(result.worst_pin, "u1/Y");
+  EXPECT_NEAR(result.worst_duty_difference, 0.0004, 1e-12);
+  EXPECT_NE(error_of([] { check_readback(sta_log("1.0e+07 0.7006 saif"), "sta.log", two_drivers(), 1000); }).find("sta.log:3: duty of u1/Y"),
+            std::string::npos);
+  // The swapped duty, T0 over DURATION, fails
+  EXPECT_NE(error_of([] { check_readback(sta_log("1.0e+07 0.250 saif"), "sta.log", two_drivers(), 1000); }).find("duty of u1/Y"), std::string::npos);
+}
+
+TEST(Readback, WorstDifferenceInEitherOrder) {
+  auto drivers = two_drivers();
+  std::string log = "Annotated 2 pin activities.\nactivity pin u1/Y 1 0.7002 saif\nactivity port a 1 0.4001 saif\nreadback done\n";
+  EXPECT_EQ(check_readback(log, "sta.log", drivers, 1000).worst_pin, "u1/Y");
+  log = "Annotated 2 pin activities.\nactivity pin u1/Y 1 0.7001 saif\nactivity port a 1 0.4002 saif\nreadback done\n";
+  EXPECT_EQ(check_readback(log, "sta.log", drivers, 1000).worst_pin, "a");
+  std::reverse(drivers.begin(), drivers.end());
+  EXPECT_EQ(check_readback(log, "sta.log", drivers, 1000).worst_pin, "a");
+}
+
+TEST(Readback, UnannotatedMissingWarningsAndGarbleFail) {
+  auto drivers = two_drivers();
+  auto fails_with = [&](const std::string& log, const std::string& says) {
+    auto message = error_of([&] { check_readback(log, "sta.log", drivers, 1000); });
+    EXPECT_NE(message.find(says), std::string::npos) << message;
+  };
+  fails_with(sta_log("1.0e+07 0.700 propagated"), "driven pin u1/Y is not annotated (propagated)");
+  fails_with("Annotated 2 pin activities.\nactivity port a 1.0e+07 0.400 saif\nreadback done\n", "driven pin u1/Y is missing");
+  fails_with("Warning: t.saif line 3, unknown instance\n" + sta_log("1.0e+07 0.700 saif"), "sta.log:1: OpenSTA: Warning");
+  fails_with(sta_log("1.0e+07 0.700 saif") + "garbage here\n", "unparsed line 'garbage here'");
+  fails_with("activity pin u1/Y 1 0.700 saif\nreadback done\n", "outside the read-back");
+  fails_with("readback done\n", "read_saif did not run");
+  fails_with("Annotated 2 pin activities.\nactivity port a 1.0e+07 0.400 saif\n", "did not finish");
+  fails_with("Annotated 3 pin activities.\nactivity pin u1/Y 1 0.700 saif\nactivity port a 1 0.400 saif\nreadback done\n",
+             "annotated 3 pins, the SAIF holds 2");
+  fails_with("Annotated 2 pin activities.\nactivity pin u1/Y 1 0.7x saif\nreadback done\n", "sta.log:2:");
+}
+
+TEST(ActivityCommand, HandCaseWritesBothFilesAndBadInputWritesNone) {
+  auto folder = scratch("hand");
+  ActivityOptions options{kCases + "hand.vcd", "top.dut", "rst_n", kCases + "hand.v", husk_test::kit_path(kHdLib), folder + "/hand.saif",
+                          folder + "/pins.csv"};
+  EXPECT_EQ(activity(options), 0);
+  auto pins = read_pins_csv(husk::read_file(options.pins), options.pins);
+  EXPECT_EQ(pins.drivers.size(), 7u);
+  EXPECT_NE(husk::read_file(options.saif).find("(INSTANCE u1"), std::string::npos);
+
+  // A bad VCD leaves neither file, not even the last run's
+  options.vcd = kCases + "bad/truncated.vcd";
+  options.scope = "top";
+  EXPECT_NE(error_of([&] { activity(options); }).find("truncated.vcd:14"), std::string::npos);
+  EXPECT_FALSE(fs::exists(options.saif));
+  EXPECT_FALSE(fs::exists(options.pins));
+}
+
+namespace {
+
+// A netlist of count flops on one clock buffer
+std::string flops_on_one_buffer(int count, const std::string& extra = "") {
+  std::ostringstream text;
+  text << "module f(clk, rst_n, d);\n input clk;\n input rst_n;\n input d;\n wire ck;\n wire [" << count - 1 << ":0] q;\n"
+       << " sky130_fd_sc_hd__clkbuf_8 b (.A(clk), .X(ck));\n" << extra;
+  for (int k = 0; k < count; ++k)
+    text << " sky130_fd_sc_hd__dfrtp_1 r" << k << " (.CLK(ck), .D(d), .RESET_B(rst_n), .Q(q[" << k << "]));\n";
+  text << "endmodule\n";
+  return text.str();
+}
+
+int mapped(const std::string& text, const std::string& folder) {
+  std::string path = folder + "/f.v";
+  husk::write_file_atomic(path, text);
+  return mapped_check({path, husk_test::kit_path(kHdLib), "sky130_fd_sc_hd__", "inv_1 nand2_1 clkbuf_8 dfrtp_1", "clk", "clkbuf_8", ""});
+}
+
+}  // namespace
+
+TEST(MappedCheck, ClockLoadJustUnderAndJustOverTheBuffersLimit) {
+  auto folder = scratch("mapped");
+  const auto& library = husk_test::kit_library(kHdLib);
+  auto header = husk::liberty::read_header(library, "hd");
+  double pin = std::max(husk::liberty::pin_capacitance(library, header, "sky130_fd_sc_hd__dfrtp_1", "CLK", "rise", "hd"),
+                        husk::liberty::pin_capacitance(library, header, "sky130_fd_sc_hd__dfrtp_1", "CLK", "fall", "hd"));
+  double limit = *husk::liberty::read_cell(library, "sky130_fd_sc_hd__clkbuf_8", "hd").pin("X").max_capacitance * header.cap_unit_f;
+  int fits = static_cast<int>(std::floor(limit / pin));
+  EXPECT_EQ(mapped(flops_on_one_buffer(fits), folder), 0);
+  EXPECT_NE(error_of([&] { mapped(flops_on_one_buffer(fits + 1), folder); }).find("over its max_capacitance"), std::string::npos);
+}
+
+TEST(MappedCheck, OtherCellsAndAClockPortOnAFlopFail) {
+  auto folder = scratch("mapped_cells");
+  EXPECT_NE(error_of([&] { mapped(flops_on_one_buffer(2, " sky130_fd_sc_hd__xor2_1 x (.A(d), .B(d), .X());\n"), folder); })
+                .find("x is a sky130_fd_sc_hd__xor2_1, not one of the allowed cells"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { mapped(flops_on_one_buffer(2, " \\$_AND_  g (.A(d), .B(d), .Y());\n"), folder); }).find("g is a $_AND_"), std::string::npos);
+  EXPECT_NE(error_of([&] { mapped(flops_on_one_buffer(2, " sky130_fd_sc_hd__dfrtp_1 s (.CLK(clk), .D(d), .RESET_B(rst_n), .Q());\n"), folder); })
+                .find("s/CLK takes the clock port"),
+            std::string::npos);
+}
