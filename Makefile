@@ -19,7 +19,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift fir FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -105,6 +105,31 @@ check-nbti-shift: build/cells/sky130hd/inv_1.stressed.spice | $(HUSK)
 	$(HUSK) stress-sample --kit sky130hd --cell inv_1 --spec config/ci-stress.toml --netlist build/cells/sky130hd/inv_1.extracted.spice \
 	  --work build/checks/nbti-shift/sample --related A --edge rise --slew-index 3 --load-index 2 || ok=1; \
 	exit $$ok
+
+# Name the kit models that Icarus runs the mapped FIR with, and the bench's length
+FIR_MODELS_sky130hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+FIR_MODELS_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/verilog/primitives.v \
+  $(PDK_ROOT)/sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v
+FIR_CYCLES ?= 20000
+
+# Map and simulate the FIR on every kit
+fir: $(foreach k,$(KITS),build/fir/$(k)/fir.vcd)
+
+# Map the FIR onto the kit's eight cells
+build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.toml
+	@echo "$*: mapping the FIR"
+	@yosys/map.py --kit $* --out build/fir/$*
+
+# Run the bench on the mapped netlist with the kit models; the log keeps what the terminal shows,
+# and the simulator's exit status is the rule's
+build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v
+	@echo "$*: simulating $(FIR_CYCLES) cycles"
+	@test -n "$(FIR_MODELS_$*)" || { echo "$*: no kit models for Icarus"; exit 1; }
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fir_tb -Pfir_tb.CYCLES=$(FIR_CYCLES) \
+	  -o build/fir/$*/fir_tb.vvp tb/fir_tb.v $< $(FIR_MODELS_$*)
+	@{ vvp -n build/fir/$*/fir_tb.vvp +vcd=$@ 2>&1; echo $$? > build/fir/$*/sim.status; } | tee build/fir/$*/sim.log
+	@exit $$(cat build/fir/$*/sim.status)
 
 status:
 	@tools/build-outputs.py status $(addprefix --spec ,$(STATUS_SPECS)) --kits "$(KITS)" --cells "$(CELLS)"
