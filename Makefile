@@ -19,7 +19,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha fir print-fir-lib FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -111,6 +111,48 @@ check-nbti-shift: build/cells/sky130hd/inv_1.stressed.spice | $(HUSK)
 check-vcd-alpha: $(HUSK)
 	@$(COMPILE) --target husk_tests > /dev/null
 	build/cmake/husk_tests --gtest_brief=1 --gtest_filter='HandVcd.*'
+
+# Name the FIR's cells, the kit models and Liberty of each kit, and the bench's length
+FIR_CELLS := inv_1 nand2_1 o21ai_2 mux2i_1 xnor2_1 nor4_1 clkbuf_8 dfrtp_1
+FIR_MODELS_sky130hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+FIR_MODELS_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/verilog/primitives.v \
+  $(PDK_ROOT)/sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v
+FIR_LIB_sky130hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+FIR_LIB_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__$(CORNER).lib.gz
+FIR_CYCLES ?= 20000
+
+# Map, simulate and read the FIR on every kit
+fir: $(foreach k,$(KITS),build/fir/$(k)/fir.saif)
+
+# Map the FIR onto the kit's eight cells and check the netlist and its clock buffer
+build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.toml | $(HUSK)
+	@echo "$*: mapping the FIR"
+	@yosys/map.py --kit $* --out build/fir/$*
+	$(HUSK) mapped-check --netlist $@ --lib $(FIR_LIB_$*) --prefix $(subst sky130,sky130_fd_sc_,$*)__ \
+	  --allowed "$(FIR_CELLS)" --report build/fir/$*/cells.md
+
+# Run the bench on the mapped netlist with the kit models; the log keeps what the terminal shows,
+# and the simulator's exit status is the rule's
+build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v
+	@echo "$*: simulating $(FIR_CYCLES) cycles"
+	@test -n "$(FIR_MODELS_$*)" || { echo "$*: no kit models for Icarus"; exit 1; }
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fir_tb -Pfir_tb.CYCLES=$(FIR_CYCLES) \
+	  -o build/fir/$*/fir_tb.vvp tb/fir_tb.v $< $(FIR_MODELS_$*)
+	@{ vvp -n build/fir/$*/fir_tb.vvp +vcd=$@ 2>&1; echo $$? > build/fir/$*/sim.status; } | tee build/fir/$*/sim.log
+	@exit $$(cat build/fir/$*/sim.status)
+
+# Read the VCD into SAIF and each pin's alpha, then have OpenSTA read the SAIF back
+build/fir/%/fir.saif: build/fir/%/fir.vcd | $(HUSK)
+	@echo "$*: reading the VCD"
+	$(HUSK) activity --vcd $< --scope fir_tb.dut --reset rst_n --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) \
+	  --saif $@ --pins build/fir/$*/pins.csv
+	$(HUSK) saif-check --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) --saif $@ --scope fir_tb.dut \
+	  --pins build/fir/$*/pins.csv --work build/fir/$*/readback
+
+# Print a kit's Liberty for the FIR, for tools that read it
+print-fir-lib:
+	@echo $(FIR_LIB_$(KIT))
 
 status:
 	@tools/build-outputs.py status $(addprefix --spec ,$(STATUS_SPECS)) --kits "$(KITS)" --cells "$(CELLS)"

@@ -108,30 +108,36 @@ Level level_of(char c) {
 
 bool is_level(char c) { return static_cast<int>(level_of(c)) != 255; }
 
-// Identifier codes of up to eight characters packed in one word, longer ones kept as text
+// Identifier codes of up to three printable characters indexed directly, the rest kept in a map
 class Codes {
  public:
+  Codes() : dense_(94 + 94 * 94 + 94 * 94 * 94, -1) {}
+
   int* find(std::string_view code) {
-    if (code.size() <= 8) {
-      auto it = short_.find(pack(code));
-      return it == short_.end() ? nullptr : &it->second;
-    }
-    auto it = long_.find(std::string(code));
-    return it == long_.end() ? nullptr : &it->second;
+    long slot = dense_slot(code);
+    if (slot >= 0) return dense_[slot] < 0 ? nullptr : &dense_[slot];
+    auto it = sparse_.find(std::string(code));
+    return it == sparse_.end() ? nullptr : &it->second;
   }
   int& operator[](std::string_view code) {
-    if (code.size() <= 8) return short_.emplace(pack(code), -1).first->second;
-    return long_.emplace(std::string(code), -1).first->second;
+    long slot = dense_slot(code);
+    if (slot >= 0) return dense_[slot];
+    return sparse_.emplace(std::string(code), -1).first->second;
   }
 
  private:
-  static std::uint64_t pack(std::string_view code) {
-    std::uint64_t word = 0;
-    for (char c : code) word = (word << 8) | static_cast<unsigned char>(c);
-    return word;
+  static long dense_slot(std::string_view code) {
+    if (code.empty() || code.size() > 3) return -1;
+    long value = 0;
+    for (char c : code) {
+      if (c < '!' || c > '~') return -1;
+      value = 94 * value + (c - '!');
+    }
+    static const long offset[] = {0, 0, 94, 94 + 94 * 94};
+    return offset[code.size()] + value;
   }
-  std::unordered_map<std::uint64_t, int> short_;
-  std::unordered_map<std::string, int> long_;
+  std::vector<int> dense_;
+  std::unordered_map<std::string, int> sparse_;
 };
 
 // "1 ps", "10ns" as seconds; anything else throws
@@ -359,6 +365,13 @@ class Reader {
     int* head = codes_.find(code);
     if (!head) fail(scan_.where(), "unknown identifier code " + std::string(code));
     ++result_.changes;
+
+    // Take the common case, one bit to one var, straight
+    const Signal& first = signals_[*head];
+    if (value.size() == 1 && first.next < 0 && first.bits.size() == 1) {
+      if (first.bits[0] >= 0) apply(first.bits[0], level_of(value[0]));
+      return;
+    }
     for (int s = *head; s >= 0; s = signals_[s].next) {
       const auto& bits = signals_[s].bits;
       if (value.size() > bits.size()) fail(scan_.where(), "value " + std::string(value) + " is wider than its var");
