@@ -47,10 +47,10 @@ $(HUSK): FORCE
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(LAUNCHER) > /dev/null
 	@$(COMPILE) --target husk
 
-# Characterise at the default spec and list what was written
+# Characterise at the default spec, map, simulate and read the FIR, and list what was written
 run:
-	$(MAKE) -j$(JOBS) lib SPEC=default
-	@tools/build-outputs.py list --spec default --kits "$(KITS)" --cells "$(CELLS)"
+	$(MAKE) -j$(JOBS) lib fir SPEC=default
+	@tools/build-outputs.py list --spec default --kits "$(KITS)" --cells "$(CELLS)" --fir build/fir
 
 lib: $(LIBS)
 

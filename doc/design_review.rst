@@ -143,13 +143,18 @@ budget
      - gate-breaking
      - The bench changes its ports on the falling edge. Outputs are compared at the end of each
        time stamp, Q after the unit delay.
-     - Not built: plan:part:fir_workload, plan:part:switch_level_alpha
+     - tb/fir_tb.v drives its ports on the falling edge only (CI stages fir-simulate-KIT, with the
+       golden compare on every cycle). The reader takes every change of a time stamp before the
+       next one (unit tests HandVcd.*). The self-check against the switch model is not built:
+       plan:part:switch_level_alpha
    * - P3. OpenSTA drops SAIF entries of inner nets without a word, so the read-back cannot fail
        on them.
      - wrong result
      - Each net is written on its driving instance's output pin with TC. The read-back fails on an
        unannotated driven pin or a duty that differs from the reader's.
-     - Not built: plan:part:vcd_reader, plan:gate:sdf_saif_readback
+     - ``husk saif-check`` in CI stages fir-activity-KIT (all 695 driven pins of hd and 686 of
+       hdll annotated); unit tests Readback.*, with an unannotated pin, a missing pin, a duty just
+       past the bound and the swapped duty. The SDF half: plan:gate:sdf_saif_readback
    * - P4. The hand checks cannot see an error on an inner node (clkbuf_8's inner node on the FIR
        clock differs by at most 5e-5).
      - wrong result

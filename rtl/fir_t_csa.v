@@ -1,11 +1,4 @@
 // FIR-T-R2-CSA, 4 taps, 4 bits
-//
-// The transposed FIR with carry-save taps of "Power and Aging Characterization of Digital FIR
-// Filters Architectures" (section 3.2, Fig. 3): each tap forms its product as an AND-2 array,
-// reduces it to ps + pc and adds the incoming ys + yc with a 4:2 carry-save adder, all of full
-// adders, into its own ys and yc registers. One carry-propagate adder at the output gives
-// y = ys0 + yc0. Unsigned x and coefficients; the words are 10 bits, and since the sum of four
-// products is at most 4 x 15 x 15 = 900 < 1024, the carry-save words modulo 1024 are exact.
 
 // Add three bits
 module fa (
@@ -38,7 +31,8 @@ module csa32 (
   assign cy = {co[8:0], 1'b0};
 endmodule
 
-// Add one tap's product a * x to the incoming ys_in + yc_in, kept in carry-save form
+// Add one tap's product a * x to the incoming ys_in + yc_in, kept in carry-save form (Fig. 3 of
+// "Power and Aging Characterization of Digital FIR Filters Architectures")
 module fir_tap (
     input            clk,
     input            rst_n,
@@ -97,7 +91,8 @@ module fir_t_csa (
     if (!rst_n) x_q <= 4'd0;
     else x_q <= x;
 
-  // Chain the taps in transposed form: tap 3 starts from zero, tap 0 feeds the output
+  // Chain the taps in transposed form: tap 3 starts from zero, tap 0 feeds the output. The sum of
+  // four products is at most 4 x 15 x 15 = 900, so 10-bit carry-save words modulo 1024 are exact.
   wire [9:0] ys0, yc0, ys1, yc1, ys2, yc2, ys3, yc3;
   fir_tap tap3 (.clk(clk), .rst_n(rst_n), .a(coef_q[15:12]), .x(x_q), .ys_in(10'd0), .yc_in(10'd0), .ys(ys3), .yc(yc3));
   fir_tap tap2 (.clk(clk), .rst_n(rst_n), .a(coef_q[11:8]), .x(x_q), .ys_in(ys3), .yc_in(yc3), .ys(ys2), .yc(yc2));

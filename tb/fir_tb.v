@@ -1,13 +1,4 @@
 // FIR workload bench
-//
-// Drives the mapped fir_t_csa with white noise on x and checks y against the integer convolution
-// on every cycle once the pipeline is full, stopping at the first mismatch. The bench changes its
-// own ports (rst_n, load, coef, x) on the falling clock edge only, so no port change shares a
-// time stamp with the rising edge that samples it; register outputs change one time unit after
-// the rising edge (the kit models' UNIT_DELAY). It dumps the netlist's own nets, one level of
-// fir_tb.dut, into the VCD named by +vcd=PATH.
-//
-// Plusargs: +vcd=PATH (required), +seed=N (the noise seed; SEED by default).
 `timescale 1ns / 1ps
 
 module fir_tb;
@@ -81,7 +72,9 @@ module fir_tb;
     load = 1'b0;
     $display("fir_tb: coefficients loaded at %0t", $time);
 
-    // Drive random x on each falling edge; before driving, check y from the last rising edge
+    // Drive random x on each falling edge; before driving, check y from the last rising edge.
+    // A port driven at the rising edge would share a time stamp with the edge that samples it,
+    // and the VCD would list the new value where the models sampled the old one.
     compared = 0;
     for (cycle = 0; cycle <= CYCLES; cycle = cycle + 1) begin
       if (cycle >= 1 && cycle - LATENCY - (TAPS - 1) >= 1) begin

@@ -156,6 +156,12 @@ map_all() {
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
 stage script-tests python3 -m unittest discover -s tests/tools -p "test_*.py"
+# Map the FIR, simulate it against the convolution, read its VCD and read the SAIF back, per kit
+for kit in $KITS; do
+  stage "fir-map-$kit" make "build/fir/$kit/fir_t_csa.v"
+  stage "fir-simulate-$kit" make "build/fir/$kit/fir.vcd"
+  stage "fir-activity-$kit" make "build/fir/$kit/fir.saif"
+done
 stage characterise characterise_both
 stage tampered-points tampered_points
 for kit in $KITS; do

@@ -87,7 +87,24 @@ def status(build):
     return 0
 
 
-def listing(build):
+# What `make fir` writes for each kit
+FIR_OUTPUTS = [("netlist", "fir_t_csa.v"), ("cells", "cells.md"), ("vcd", "fir.vcd"), ("saif", "fir.saif"), ("pins", "pins.csv")]
+
+
+def fir_listing(kits, folder):
+    missing = 0
+    for kit in kits:
+        for kind, name in FIR_OUTPUTS:
+            path = f"{folder}/{kit}/{name}"
+            if os.path.isfile(path):
+                print(f"{kind:<7} {path}")
+            else:
+                print(f"MISSING {path}")
+                missing += 1
+    return missing
+
+
+def listing(build, fir=None):
     missing = 0
     for kit in build.kits:
         for corner in build.corners:
@@ -109,8 +126,9 @@ def listing(build):
             else:
                 print(f"MISSING {path}")
                 missing += 1
+    missing += fir_listing(build.kits, fir) if fir else 0
     if missing:
-        print(f"{missing} expected outputs missing under {build.folder}")
+        print(f"{missing} expected outputs missing under {build.folder}" + (f" and {fir}" if fir else ""))
         return 1
     return 0
 
@@ -122,6 +140,7 @@ def main():
     parser.add_argument("--kits", required=True, help="kits, separated by spaces")
     parser.add_argument("--cells", required=True, help="cells, separated by spaces")
     parser.add_argument("--build", help="build folder (build/SPEC unless given)")
+    parser.add_argument("--fir", help="folder of the FIR flow's outputs, to list them too")
     args = parser.parse_args()
     if args.build and len(args.spec) > 1:
         parser.error("--build takes one --spec")
@@ -131,7 +150,7 @@ def main():
         rc = 0
         for name in args.spec:
             build = Build(name, args.kits.split(), args.cells.split(), args.build)
-            rc |= (status if args.action == "status" else listing)(build)
+            rc |= status(build) if args.action == "status" else listing(build, args.fir)
         return rc
     except OutputError as e:
         print(f"build-outputs: {e}", file=sys.stderr)

@@ -48,14 +48,14 @@ class MakeRun(unittest.TestCase):
         cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
         first = result.stdout.splitlines()[0]
         print(f"    {first}")
-        self.assertRegex(first, rf"^make\b.* -j{cores} lib SPEC=default$")
+        self.assertRegex(first, rf"^make\b.* -j{cores} lib fir SPEC=default$")
 
     def test_jobs_overrides_the_core_count(self):
         result = make("-n", "run", "JOBS=3")
         self.assertEqual(result.returncode, 0, result.stderr)
         first = result.stdout.splitlines()[0]
         print(f"    {first}")
-        self.assertRegex(first, r"^make\b.* -j3 lib SPEC=default$")
+        self.assertRegex(first, r"^make\b.* -j3 lib fir SPEC=default$")
 
     def test_run_ends_with_the_listing(self):
         result = make("-n", "run")
@@ -171,6 +171,23 @@ class Outputs(unittest.TestCase):
         self.assertEqual(len(lines), len(KITS) * (len(DEFAULT_CORNERS) + 2))
         self.assertIn(f"library {self.build}/lib/sky130hd/tt_025C_1v80_a050_y10.lib (inv_1 nand2_1 o21ai_2)", lines)
         self.assertIn(f"report  {self.build}/reports/sky130hdll-ageing.md", lines)
+
+    def test_fir_outputs_are_listed_and_a_missing_one_fails(self):
+        self.fill(CELLS)
+        fir = f"{self.build}/fir"
+        for kit in KITS:
+            for name in ["fir_t_csa.v", "cells.md", "fir.vcd", "fir.saif", "pins.csv"]:
+                write(f"{fir}/{kit}/{name}")
+        result = script("list", "--spec", "default", "--kits", " ".join(KITS), "--cells", " ".join(CELLS),
+                        "--build", self.build, "--fir", fir)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn(f"saif    {fir}/sky130hdll/fir.saif", result.stdout.splitlines())
+        os.remove(f"{fir}/sky130hd/pins.csv")
+        result = script("list", "--spec", "default", "--kits", " ".join(KITS), "--cells", " ".join(CELLS),
+                        "--build", self.build, "--fir", fir)
+        self.assertEqual(result.returncode, 1)
+        missing = [line for line in result.stdout.splitlines() if line.startswith("MISSING")]
+        self.assertEqual(missing, [f"MISSING {fir}/sky130hd/pins.csv"])
 
     def test_subset_of_cells(self):
         self.fill(["o21ai_2"])

@@ -10,6 +10,8 @@ K is a parameter of the study.
 
 This first slice characterises inv_1, nand2_1 and o21ai_2 of sky130_fd_sc_hd and
 sky130_fd_sc_hdll at tt_025C_1v80, with uniform alpha, from Magic-extracted netlists (C only).
+It also builds the workload whose stress the aged tables will serve: a 4-tap, 4-bit transposed
+FIR mapped onto each kit, simulated under random stimulus, and read into the alpha of each net.
 Each part of the architecture ("husk-drift: architecture", section 12) that is not built yet has
 a row in `signoff/pending`.
 
@@ -31,7 +33,8 @@ You run the main job with one command:
     make run
 
 It characterises the cells of both kits at the default stress spec (`config/default.toml`) and
-writes their fresh and aged libraries. The run uses all cores of the machine, because it calls
+writes their fresh and aged libraries. Beside that it maps, simulates and reads the FIR on both
+kits (`make fir`, described below). The run uses all cores of the machine, because it calls
 `make -j` with JOBS, which defaults to `nproc`. Set `JOBS=N` to use fewer. Each (kit, cell) gets
 one ngspice session in its own run folder, and each session prints its progress as the number
 of points done out of the total. The run checks what it writes as CI does, with the invariants
@@ -85,6 +88,39 @@ entries have D below zero. D is the aged minus the fresh delay of the timing gro
 state. x is the stress coordinate, x = dVth / dVth_H = alpha * (t/H)^(1/4), so x = 1 means
 alpha = 1 at the horizon.
 
+### The FIR workload
+
+`make fir` builds the workload on each kit, printing a line for each step:
+
+1. Yosys maps `rtl/fir_t_csa.v` with `yosys/map.ys` onto inv_1, nand2_1, o21ai_2, mux2i_1,
+   xnor2_1, nor4_1, clkbuf_8 and dfrtp_1, reading the kit's own tt Liberty with every other cell
+   given as `-dont_use`. One clkbuf_8 drives the register clocks. `husk mapped-check` fails the
+   step if the netlist holds any other cell, or if the clock load is over clkbuf_8's
+   max_capacitance.
+2. Icarus runs `tb/fir_tb.v` on the mapped netlist with the kit's functional Verilog models, for
+   20,000 cycles of white noise on x from a fixed seed. The bench compares y with the integer
+   convolution on every cycle and stops at the first mismatch. It changes its own ports on the
+   falling clock edge only.
+3. `husk activity` reads the VCD as a stream. For each net of `fir_tb.dut` it takes the time at
+   0, 1, X and Z from the release of rst_n to the end, and alpha is the time at 0 over the known
+   time. It writes the activity as SAIF, each net on the output pin of the instance that drives
+   it, and each instance pin's alpha as CSV.
+4. `husk saif-check` has OpenSTA read the SAIF back (`tcl/saif_readback.tcl`). The step fails if
+   a driven pin is left unannotated or if OpenSTA's duty (T1 over DURATION) differs from the
+   reader's.
+
+The outputs are under `build/fir/KIT`:
+
+| file | contains |
+|---|---|
+| `fir_t_csa.v` | the mapped netlist |
+| `cells.md` | its cells by kind and the clock buffer's load |
+| `fir.vcd` | the bench's VCD of every net of the netlist (about 21 MB) |
+| `fir.saif` | the activity of every driven pin |
+| `pins.csv` | each instance pin's net, time at each level (in ticks of the VCD) and alpha |
+
+`tools/bench-vcd.sh` times the reader against OpenSTA's own `read_vcd` on the same VCD.
+
 ### Table grids
 
 Each cell's tables start on a 9 x 8 grid, with input slews from 5 ps to 1.5 ns and loads from
@@ -121,7 +157,8 @@ tests run with `python3 -m unittest tests/tools/test_between_points_review.py`.
 
 ## Tools the project needs
 
-Besides the Debian packages, you need ngspice 45, Magic, Yosys, the sky130 kits in `$PDK_ROOT`
+Besides the Debian packages, you need ngspice 45, Magic, Yosys, Icarus Verilog, OpenSTA (`sta`),
+the sky130 kits in `$PDK_ROOT`
 (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll) and `signoff`, the machine's sign-off
 command. signoff judges the Liberty files (`signoff run signoff/sky130hd.toml`, and the same for
 sky130hdll). The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
@@ -137,7 +174,9 @@ judges the default spec's sample (o21ai_2, fresh and at the horizon corner
 | `config/*.toml` | the stress specs (default and ci-stress) |
 | `decks/` | SPICE templates for the session (`arc.sp`), the threshold check (`pmos_vth.sp`) and the pin capacitance against inv_1's delay (`pin_cap.sp`) |
 | `tcl/extract.tcl` | Magic extraction of a kit cell from the kit GDS |
-| `src/` | one folder per domain (common, liberty, spice, stress, model, report), each holding its readers, models and writers beside the `husk` subcommands of its stage |
+| `tcl/saif_readback.tcl`, `tcl/read_vcd_bench.tcl` | OpenSTA reading the FIR's SAIF back, and OpenSTA's own VCD reader for the benchmark |
+| `rtl/`, `yosys/`, `tb/` | the FIR, its mapping script and its testbench |
+| `src/` | one folder per domain (common, liberty, spice, stress, model, report, activity), each holding its readers, models and writers beside the `husk` subcommands of its stage |
 | `tests/` | unit tests (GoogleTest), script tests (`tests/tools`), own cases, fault patches and `ci.sh` |
 | `tools/` | the set-up script, the listing behind `make status`, and the review and report scripts |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
