@@ -143,6 +143,15 @@ TEST(VcdBadInput, ReleasedAtTheLastTimeStamp) {
   EXPECT_NE(error_of([&] { from_text(text, {"top", "rst_n"}); }).find("text.vcd:10: reset rst_n is released at the last time stamp"), std::string::npos);
 }
 
+TEST(VcdBadInput, GarbledOrMissingTimescale) {
+  std::string body = "$scope module top $end\n$var wire 1 ! rst_n $end\n$upscope $end\n$enddefinitions $end\n#0\n0!\n#10\n1!\n#20\n";
+  EXPECT_NE(error_of([&] { from_text(body, {"top", "rst_n"}); }).find("text.vcd: no $timescale"), std::string::npos);
+  EXPECT_NE(error_of([&] { from_text("$timescale 3 ns $end\n" + body, {"top", "rst_n"}); }).find("text.vcd:1: timescale '3 ns' is not 1, 10 or 100"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { from_text("$timescale 1 ks $end\n" + body, {"top", "rst_n"}); }).find("timescale '1 ks'"), std::string::npos);
+  EXPECT_DOUBLE_EQ(from_text("$timescale 100 fs $end\n" + body, {"top", "rst_n"}).tick_s, 1e-13);
+}
+
 TEST(Vcd, AscendingRangeAndShortVectorsPadAsTheStandardSays) {
   std::string text =
       "$timescale 10 ps $end\n$scope module top $end\n$var wire 1 ! rst_n $end\n$var wire 3 \" v [0:2] $end\n$upscope $end\n"
