@@ -205,11 +205,9 @@ budget
        every cell's error between points on every run. A timing group that still misses is left
        out of every library and must stand in signoff/pending as
        husk:between_points:KIT/CELL/PIN-OUT/SENSE.
-     - Unit tests Refine.*. reports/characterisation.md gives every cell's worst centre before
-       and after (at most 0.63 of the bound after, make test at 3f09676), and
-       reports/grid-choice.md the comparison with fixed grids on hd o21ai_2.
-       tools/between-points-review.py drew 1,152 fresh points, reaching 0.97 of the bound on
-       1347b25 and 0.56 on 3f09676 (reports/between-points-1347b25.md and
-       reports/between-points-3f09676.md). It did not reproduce the first draw's misses (its
-       ngspice gives 0.1241 ns where that draw gave 0.1302 ns), and its worst points on 1347b25
-       were optimistic cell_fall delays of the kind the refinement's first check found.
+     - Unit tests Refine.*. Each session records its centre checks in refine.csv and its worst
+       centre before and after in session.json (build/SPEC/runs/KIT/CELL/), and signoff's arcs
+       check simulates one point between grid lines of every table on every corner.
+       reports/characterisation.md gives every cell's worst centre before and after (at most
+       0.63 of the bound after, make test at 3f09676), and reports/grid-choice.md the comparison
+       with fixed grids on hd o21ai_2.
