@@ -10,6 +10,14 @@ CORNER := tt_025C_1v80
 
 LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
 
+# Stop at once on a stress spec that does not exist, for every goal that reads one
+SPEC_FREE_GOALS := build clean fir run unit test check-vcd-alpha check-nbti-shift print-fir-lib build/fir/% build/cells/%
+ifneq ($(filter-out $(SPEC_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifeq ($(wildcard config/$(SPEC).toml),)
+    $(error SPEC=$(SPEC) names no stress spec: config/$(SPEC).toml is missing (the specs are $(basename $(notdir $(wildcard config/*.toml)))))
+  endif
+endif
+
 # Show the spec given, or both specs when SPEC is left to its default
 STATUS_SPECS := $(if $(filter file,$(origin SPEC)),default ci-stress,$(SPEC))
 
@@ -122,8 +130,16 @@ FIR_LIB_sky130hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_s
 FIR_LIB_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__$(CORNER).lib.gz
 FIR_CYCLES ?= 20000
 
-# Map, simulate and read the FIR on every kit
+# Map, simulate and read the FIR on every kit, and say which kits were already up to date
+FIR_START := $(shell date +%s.%N)
 fir: $(foreach k,$(KITS),build/fir/$(k)/fir.saif)
+	@for kit in $(KITS); do \
+	  if awk -v made="$$(stat -c %.9Y build/fir/$$kit/fir.saif)" -v start=$(FIR_START) 'BEGIN { exit !(made < start) }'; then \
+	    echo "$$kit: the FIR is up to date in build/fir/$$kit"; \
+	  else \
+	    echo "$$kit: the FIR was built in build/fir/$$kit"; \
+	  fi; \
+	done
 
 # Map the FIR onto the kit's eight cells and check the netlist and its clock buffer
 build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.toml | $(HUSK)
@@ -132,15 +148,14 @@ build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.t
 	$(HUSK) mapped-check --netlist $@ --lib $(FIR_LIB_$*) --prefix $(subst sky130,sky130_fd_sc_,$*)__ \
 	  --allowed "$(FIR_CELLS)" --report build/fir/$*/cells.md
 
-# Run the bench on the mapped netlist with the kit models; the log keeps what the terminal shows,
-# and the simulator's exit status is the rule's
-build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v
+# Run the bench on the mapped netlist with the kit models. The VCD is kept only when the bench
+# printed its PASS line with every cycle compared, because vvp exits 0 when it is killed.
+build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v tools/fir-simulate.sh
 	@echo "$*: simulating $(FIR_CYCLES) cycles"
 	@test -n "$(FIR_MODELS_$*)" || { echo "$*: no kit models for Icarus"; exit 1; }
 	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fir_tb -Pfir_tb.CYCLES=$(FIR_CYCLES) \
 	  -o build/fir/$*/fir_tb.vvp tb/fir_tb.v $< $(FIR_MODELS_$*)
-	@{ vvp -n build/fir/$*/fir_tb.vvp +vcd=$@ 2>&1; echo $$? > build/fir/$*/sim.status; } | tee build/fir/$*/sim.log
-	@exit $$(cat build/fir/$*/sim.status)
+	@tools/fir-simulate.sh build/fir/$*/fir_tb.vvp $@ $(FIR_CYCLES) build/fir/$*/sim.log
 
 # Read the VCD into SAIF and each pin's alpha, then have OpenSTA read the SAIF back
 build/fir/%/fir.saif: build/fir/%/fir.vcd | $(HUSK)

@@ -145,6 +145,42 @@ PY
   echo "the edited copy fails on $cell"
 }
 
+# Kill the hd bench with SIGTERM part way: the rule must fail and leave no VCD, a re-run must
+# simulate again, and a third make must say the FIR is up to date.
+fir_killed() {
+  local kit=sky130hd log=$B/ci/fir-killed-make.log vvp_pid="" make_pid tries=0
+  rm -f "build/fir/$kit/fir.vcd"
+
+  echo "-- simulate and kill vvp once it has run 1.5 s"
+  make "build/fir/$kit/fir.vcd" > "$log" 2>&1 &
+  make_pid=$!
+  while [ -z "$vvp_pid" ] && [ $tries -lt 600 ]; do
+    vvp_pid=$(pgrep -f "vvp -n build/fir/$kit/fir_tb.vvp" | head -n 1)
+    tries=$((tries + 1))
+    sleep 0.1
+  done
+  [ -n "$vvp_pid" ] || { cat "$log"; echo "vvp never started"; return 1; }
+  sleep 1.5
+  kill -TERM "$vvp_pid"
+  if wait "$make_pid"; then
+    cat "$log"
+    echo "make accepted the killed simulation"
+    return 1
+  fi
+  grep "fir-simulate:" "$log"
+  [ ! -e "build/fir/$kit/fir.vcd" ] || { echo "a VCD was left behind"; return 1; }
+
+  echo "-- run again"
+  make fir KITS=$kit > "$log" 2>&1 || { cat "$log"; return 1; }
+  grep -q "$kit: simulating" "$log" || { cat "$log"; echo "the re-run did not simulate"; return 1; }
+  grep "fir-simulate:" "$log"
+
+  echo "-- run a third time"
+  make fir KITS=$kit > "$log" 2>&1 || { cat "$log"; return 1; }
+  grep -q "$kit: the FIR is up to date" "$log" || { cat "$log"; echo "no up-to-date line"; return 1; }
+  grep "$kit: the FIR" "$log"
+}
+
 map_all() {
   local rc=0
   for lib in $B/lib/*/*.lib; do
@@ -162,6 +198,7 @@ for kit in $KITS; do
   stage "fir-simulate-$kit" make "build/fir/$kit/fir.vcd"
   stage "fir-activity-$kit" make "build/fir/$kit/fir.saif"
 done
+stage fir-killed fir_killed
 stage characterise characterise_both
 stage tampered-points tampered_points
 for kit in $KITS; do

@@ -73,6 +73,25 @@ class MakeRun(unittest.TestCase):
             if line.split()[1] in steps:
                 self.assertTrue(line.endswith("--cells-only o21ai_2"), line)
 
+    def test_unknown_spec_names_its_file(self):
+        for goal in ("lib", "status", "invariants-sky130hd"):
+            result = make("-n", goal, "SPEC=nospec")
+            print(f"    {goal}: {result.stderr.strip()}")
+            self.assertEqual(result.returncode, 2, result.stdout)
+            self.assertIn("config/nospec.toml is missing (the specs are ci-stress default)", result.stderr)
+
+    def test_goals_without_a_spec_ignore_it(self):
+        for goal in ("fir", "build/fir/sky130hd/fir.vcd", "run"):
+            result = make("-n", goal, "SPEC=nospec")
+            self.assertEqual(result.returncode, 0, f"{goal}: {result.stderr}")
+
+    def test_simulation_keeps_the_vcd_only_after_the_pass_line(self):
+        result = make("-n", "build/fir/sky130hd/fir.vcd", "FIR_CYCLES=300")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        runs = [line for line in result.stdout.splitlines() if line.startswith("tools/fir-simulate.sh ")]
+        self.assertEqual(runs, ["tools/fir-simulate.sh build/fir/sky130hd/fir_tb.vvp build/fir/sky130hd/fir.vcd 300"
+                                " build/fir/sky130hd/sim.log"])
+
 
 class MakeStatus(unittest.TestCase):
     def setUp(self):
