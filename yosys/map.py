@@ -22,11 +22,14 @@ def kit_entry(cells_toml, kit):
     # Read the kit's prefix and Liberty from cells.toml, with $PDK_ROOT and {corner} filled
     with open(cells_toml, "rb") as f:
         table = tomllib.load(f)
+    kits = table.get("kit", {})
+    if kit not in kits:
+        raise MapError(f"{cells_toml}: no kit {kit}; the kits are {', '.join(sorted(kits)) or 'none'}")
     try:
-        entry = table["kit"][kit]
+        entry = kits[kit]
         prefix, liberty, corner = entry["prefix"], entry["liberty"], table["corner"]
     except KeyError as e:
-        raise MapError(f"{cells_toml}: no {e.args[0]} for kit {kit}")
+        raise MapError(f"{cells_toml}: kit {kit} has no key {e.args[0]}")
     if "$PDK_ROOT" in liberty and not os.environ.get("PDK_ROOT"):
         raise MapError("PDK_ROOT is not set")
     liberty = os.path.expandvars(liberty.replace("{corner}", corner))
@@ -56,9 +59,10 @@ def main():
     parser.add_argument("--cells", default="cells/cells.toml")
     args = parser.parse_args()
     kit = args.kit
-    os.makedirs(args.out, exist_ok=True)
 
+    # Check the kit before anything is made
     prefix, kit_liberty = kit_entry(args.cells, kit)
+    os.makedirs(args.out, exist_ok=True)
     liberty = plain_liberty(kit_liberty, args.out)
     text = open(liberty).read()
 
