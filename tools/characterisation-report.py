@@ -4,6 +4,7 @@ corner from signoff's report.json, and the measured CPU of each ngspice session.
 `make test`: python3 tools/characterisation-report.py"""
 import glob
 import json
+import math
 import os
 import re
 import subprocess
@@ -51,16 +52,20 @@ def arc_items(report, where):
     return arcs["items"]
 
 
+# A figure is a finite number. json.load reads NaN and Infinity, and every comparison with NaN is
+# false, so a NaN table value would print as 0.00% error.
 def number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 # Signoff gives one table figure and, in ngspice_ps, the lowest and highest value over the side
 # states it ran (its text reads "ngspice A to B ps"). Which state gave which value is not recorded.
 def figures(item):
     table, ngspice = item.get("table_ps"), item.get("ngspice_ps")
-    if not number(table):
+    if table is None:
         fail(f"{item['name']}: no table_ps")
+    if not number(table):
+        fail(f"{item['name']}: table_ps is not a finite number: {table!r}")
     if not isinstance(ngspice, list) or len(ngspice) != 2 or not all(number(v) for v in ngspice) \
             or ngspice[0] > ngspice[1]:
         fail(f"{item['name']}: ngspice_ps is not signoff's [lowest, highest] pair: {ngspice!r}")
@@ -154,6 +159,8 @@ def median_text(report, corner, where):
     median = report.get("figures", {}).get(f"kit_median_error_{corner}_extracted_pct")
     if number(median):
         return f"{median:.2f}"
+    if median is not None:
+        fail(f"{where}: kit median error of corner {corner} is not a finite number: {median!r}")
     notes = report.get("checks", {}).get("reference", {}).get("notes", [])
     if any(n.startswith(f"corner {corner} was not compared") for n in notes):
         return "not compared (aged)"
@@ -214,6 +221,14 @@ def session_records(paths):
                     "worst_after", "misses", "passes"):
             if key not in session:
                 fail(f"{path}: no {key}")
+        for key in ("cpu_s", "base_cpu_s", "probe_cpu_s", "line_cpu_s", "setup_cpu_s", "cpu_per_point_s"):
+            if session[key] is not None and not number(session[key]):
+                fail(f"{path}: {key} is not a finite number: {session[key]!r}")
+        for key in ("worst_before", "worst_after"):
+            for figure in ("of_bound", "error_pct", "x", "slew_s", "load_f"):
+                value = session[key].get(figure) if isinstance(session[key], dict) else None
+                if not number(value):
+                    fail(f"{path}: {key}.{figure} is not a finite number: {value!r}")
         kit, cell = path.split("/")[-3:-1]
         records.append((kit, cell, session))
     return records

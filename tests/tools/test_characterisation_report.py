@@ -142,6 +142,28 @@ class Arcs(InProject):
         del item(report, f"{AGED}/slew/A1-Y/rise")["table_ps"]
         self.fails(report, "slew/A1-Y/rise: no table_ps")
 
+    def test_nan_table_values_fail_naming_the_item(self):
+        # Every table_ps of the fresh corner NaN once printed the corner as 0.00% worst error
+        report = fixture()
+        for i in report["checks"]["arcs"]["items"]:
+            if f"/{FRESH}/" in i["name"]:
+                i["table_ps"] = float("nan")
+        message = self.fails(report, f"{FRESH}/delay/B1-Y/fall:", "not a finite number")
+        self.assertNotIn("0.00", message)
+
+    def test_infinite_figures_fail(self):
+        report = fixture()
+        item(report, f"{AGED}/delay/A1-Y/rise")["table_ps"] = float("inf")
+        self.fails(report, f"{AGED}/delay/A1-Y/rise: table_ps is not a finite number: inf")
+        report = fixture()
+        item(report, f"{FRESH}/slew/B1-Y/fall")["ngspice_ps"] = [float("-inf"), 20.0]
+        self.fails(report, f"{FRESH}/slew/B1-Y/fall:", "[lowest, highest]")
+
+    def test_nan_median_fails(self):
+        report = fixture()
+        report["figures"][f"kit_median_error_{FRESH}_extracted_pct"] = float("nan")
+        self.fails(report, f"median error of corner {FRESH} is not a finite number")
+
     def test_missing_median_fails(self):
         report = fixture()
         report["figures"] = {}
@@ -190,6 +212,18 @@ class Sessions(InProject):
         with self.assertRaises(ReportError) as caught:
             report_tool.session_records([path])
         self.assertIn("no setup_cpu_s", str(caught.exception))
+
+    def test_non_finite_session_figures_fail(self):
+        path = self.write_session("inv_1", session_record(base_cpu_s=float("nan")))
+        with self.assertRaises(ReportError) as caught:
+            report_tool.session_records([path])
+        self.assertIn("base_cpu_s is not a finite number", str(caught.exception))
+        record = session_record()
+        record["worst_after"]["of_bound"] = float("inf")
+        path = self.write_session("o21ai_2", record)
+        with self.assertRaises(ReportError) as caught:
+            report_tool.session_records([path])
+        self.assertIn("worst_after.of_bound is not a finite number", str(caught.exception))
 
     def test_no_session_fails(self):
         with self.assertRaises(ReportError):
