@@ -15,11 +15,20 @@
 
 namespace husk {
 
+std::string cannot_open(const std::string& path) {
+  std::error_code error;
+  if (std::filesystem::path(path).is_relative() && !std::filesystem::exists(path, error)) {
+    auto here = std::filesystem::current_path(error);
+    return "cannot open: no such file under " + (error ? std::string("the current folder") : here.string());
+  }
+  return "cannot open";
+}
+
 std::string read_file(const std::string& path) {
   // Open every file through zlib, because gzopen reads a plain file as it is and so one path
   // serves hd's .lib and hdll's .lib.gz.
   gzFile in = gzopen(path.c_str(), "rb");
-  if (!in) fail(path, "cannot open");
+  if (!in) fail(path, cannot_open(path));
 
   // Read the whole file
   std::string text;

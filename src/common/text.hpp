@@ -6,6 +6,8 @@
 namespace husk {
 
 std::string read_file(const std::string& path);  // whole file, gzip opened transparently
+// "cannot open", naming the folder that a missing relative path was looked for in
+std::string cannot_open(const std::string& path);
 // Write to a temporary name and rename it, so a killed run leaves nothing half written.
 void write_file_atomic(const std::string& path, const std::string& text);
 // As above, but leave the file (and its time stamp) alone when the text is unchanged.

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <set>
 #include <toml++/toml.hpp>
 
@@ -56,6 +57,11 @@ std::vector<std::string> CellsConfig::chosen(const std::vector<std::string>& nam
 }
 
 CellsConfig read_cells_config(const std::string& path) {
+  // Say where a relative cell list was looked for, because husk's defaults are relative to the
+  // project root
+  if (!std::filesystem::exists(path))
+    fail(path, cannot_open(path) + "; run husk from the project root or give --cells");
+
   // Parse the TOML
   toml::table document;
   try {

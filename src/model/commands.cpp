@@ -3,6 +3,7 @@
 
 #include <filesystem>
 #include <iostream>
+#include <limits>
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
@@ -190,9 +191,11 @@ Command add_session(CLI::App& husk) {
   app->add_option("--template", options->deck_template)->capture_default_str();
   app->add_option("--grid-slews", options->grid_slews, "as given to husk deck")->capture_default_str();
   app->add_option("--grid-loads", options->grid_loads, "as given to husk deck")->capture_default_str();
-  app->add_option("--split-fraction", options->split_fraction, "share of the bound past which a grid cell is split")->capture_default_str();
-  app->add_option("--passes", options->passes, "checks of grid-cell centres, at most")->capture_default_str();
-  app->add_option("--lines", options->lines, "grid lines added per cell, at most")->capture_default_str();
+  app->add_option("--split-fraction", options->split_fraction, "share of the bound past which a grid cell is split")
+      ->capture_default_str()
+      ->check(CLI::Range(std::numeric_limits<double>::min(), 1.0, "in (0, 1]"));
+  app->add_option("--passes", options->passes, "checks of grid-cell centres, at most")->capture_default_str()->check(CLI::Range(1, std::numeric_limits<int>::max(), "at least 1"));
+  app->add_option("--lines", options->lines, "grid lines added per cell, at most")->capture_default_str()->check(CLI::Range(0, std::numeric_limits<int>::max(), "at least 0"));
   return bind(app, options, session);
 }
 

@@ -43,6 +43,7 @@ int extract(const ExtractOptions& options) {
   need_kit_file(kit.gds, "GDS", name);
   std::string rc = expand_env("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc");
   need_kit_file(rc, "Magic start-up file", name);
+  if (!fs::exists(options.tcl)) fail(options.tcl, cannot_open(options.tcl) + "; run husk from the project root or give --tcl");
 
   // Run Magic in a scratch folder, noting the first folder made for it
   std::string work = options.out + "/" + options.cell + ".magic";
