@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <regex>
 #include <sstream>
 
@@ -13,6 +14,18 @@ namespace husk::report {
 
 std::string nmos_fall_key(const std::string& kit, const std::string& cell, const std::string& arc) {
   return "husk:nmos_fall:" + kit + "/" + cell + "/" + arc;
+}
+
+std::string of_fresh_text(double delta_s, double fresh_s) {
+  if (!(fresh_s > 0) || !std::isfinite(delta_s)) return "-";
+  char text[32];
+  std::snprintf(text, sizeof text, "%.1f%%", delta_s / fresh_s * 100);
+  return text;
+}
+
+std::string listing_title(const std::string& title, int failures) {
+  if (failures <= 0) return "# " + title;
+  return "# FAILED CHECK (" + std::to_string(failures) + (failures == 1 ? " failure" : " failures") + "): " + title;
 }
 
 double stress_need_s(double fresh_s) { return 2 * std::max(0.05 * std::fabs(fresh_s), 2e-12); }

@@ -11,6 +11,15 @@ namespace husk::report {
 // cannot meet (delay never falls, and the stress case).
 std::string nmos_fall_key(const std::string& kit, const std::string& cell, const std::string& arc);
 
+// D over the fresh delay, as a percentage with one decimal ("-7.0%"), or "-" where the fresh delay
+// is not positive: a share of a negative delay (a slow input's fall that ends before the input
+// crosses) reads as nonsense.
+std::string of_fresh_text(double delta_s, double fresh_s);
+
+// The title line of a listing that a check writes beside its verdict. A check that failed marks
+// its listing as such, so a listing left behind is never read as a passed check.
+std::string listing_title(const std::string& title, int failures);
+
 // The stress case needs aged minus fresh delay of at least twice the bound, max(5%, 2 ps).
 double stress_need_s(double fresh_s);
 bool meets_stress(double fresh_s, double aged_s);

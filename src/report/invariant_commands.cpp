@@ -23,12 +23,6 @@ namespace husk::report {
 
 namespace {
 
-std::string percent(double fraction) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.1f%%", fraction * 100);
-  return text;
-}
-
 // Count the grid points where x = 0 is not the slowest state's fresh delay and its slew.
 int fresh_mismatches(const std::string& where, const model::ArcEdgeModel& arc) {
   int broken = 0;
@@ -54,12 +48,15 @@ int fresh_mismatches(const std::string& where, const model::ArcEdgeModel& arc) {
 }  // namespace
 
 int invariants(const InvariantsOptions& options) {
+  // Remove an old listing first, so a run that stops early leaves none behind
+  fs::remove(options.listed);
+
   auto kit = model::open_kit(options.cells, options.kit);
   auto spec = stress::read_spec(options.spec);
   auto rows = parse_pending(read_file(options.pending), options.pending);
   int broken = 0;
   std::string listed =
-      "| kit | cell | arc | edge | least D (ps) | of fresh | at slew (ps) | load (fF) | x |\n|---|---|---|---|---|---|---|---|---|\n";
+      "| kit | cell | arc | edge | least D (ps) | of fresh delay | at slew (ps) | load (fF) | x |\n|---|---|---|---|---|---|---|---|---|\n";
   std::set<std::string> listed_keys;
   std::vector<double> xs;
   for (int i = 0; i <= 128; ++i) xs.push_back(i / 128.0);
@@ -107,7 +104,7 @@ int invariants(const InvariantsOptions& options) {
       std::string key = nmos_fall_key(options.kit, cell, arc_name);
       listed_keys.insert(key);
       listed += "| " + options.kit + " | " + cell + " | " + arc_name + " | " + arc.out_edge + " | " + ps(least) + " | " +
-                percent(least / std::fabs(least_fresh)) + " | " + ps(least_slew) + " | " + g4(least_load * 1e15) + " | " +
+                of_fresh_text(least, least_fresh) + " | " + ps(least_slew) + " | " + g4(least_load * 1e15) + " | " +
                 exact(least_x) + " |\n";
       if (!rows.count(key)) {
         std::cout << "FAIL " << key << ": an output fall through nMOS alone ages faster (least D " << ps(least)
@@ -117,9 +114,9 @@ int invariants(const InvariantsOptions& options) {
     }
   }
 
-  write_file_atomic(options.listed, "# Output falls through nMOS alone that age faster, " + options.kit + ", " + spec.name +
+  write_file_atomic(options.listed, listing_title("Output falls through nMOS alone that age faster, " + options.kit + ", " + spec.name, broken) +
                                         "\n\nWritten by `husk invariants --kit " + options.kit + " --spec " + options.spec +
-                                        "`; D is aged minus fresh delay, least over the grid and x in [0, 1].\n\n" + listed);
+                                        "`; D is aged minus fresh delay, least over the grid and x in [0, 1]; of fresh delay is \"-\" where the fresh delay is not positive.\n\n" + listed);
   std::cout << options.kit << ": invariants " << (broken ? "broken in " + std::to_string(broken) + " places" : "hold")
             << "; " << listed_keys.size() << " output falls listed in " << options.listed << "\n";
   return broken ? 1 : 0;

@@ -211,6 +211,9 @@ Command add_stress_sample(CLI::App& husk) {
 }
 
 int stress_check(const StressCheckOptions& options) {
+  // Remove an old listing first, so a run that stops early leaves none behind
+  fs::remove(options.listed);
+
   auto kit = model::open_kit(options.cells, options.kit);
   auto spec = stress::read_spec(options.spec);
   auto rows = parse_pending(read_file(options.pending), options.pending);
@@ -303,7 +306,7 @@ int stress_check(const StressCheckOptions& options) {
       fail(options.report, "signoff's report has no delay item of the aged corner " + aged_corner);
   if (tested == 0) fail(options.report, "no aged-corner delay item to test");
 
-  write_file_atomic(options.listed, "# Stress case, " + options.kit + ", " + spec.name + "\n\nWritten by `husk stress-check --kit " +
+  write_file_atomic(options.listed, listing_title("Stress case, " + options.kit + ", " + spec.name, missed) + "\n\nWritten by `husk stress-check --kit " +
                                         options.kit + " --report " + options.report +
                                         "`: at each delay point that signoff's aged-corner items "
                                         "report, aged minus fresh delay of the model against twice max(5%, 2 ps).\n\n" +

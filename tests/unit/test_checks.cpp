@@ -334,3 +334,28 @@ TEST(Checks, WaivedAccuracyRowsNoneForPlanRowsAlone) {
   };
   EXPECT_TRUE(waived_accuracy_rows(rows).empty());
 }
+
+// --- listings beside a verdict ---
+
+// inv_1 A->Y fall at a 1.125 ns input: -32.6 ps fresh; a share of it read -193.6%
+TEST(Checks, OfFreshIsLeftOutWhereTheFreshDelayIsNotPositive) {
+  using husk::report::of_fresh_text;
+  EXPECT_EQ(of_fresh_text(-63.1 * ps, -32.6 * ps), "-");
+  EXPECT_EQ(of_fresh_text(-1 * ps, 0.0), "-");
+  EXPECT_EQ(of_fresh_text(-1 * ps, std::numeric_limits<double>::quiet_NaN()), "-");
+  EXPECT_EQ(of_fresh_text(std::numeric_limits<double>::quiet_NaN(), 10 * ps), "-");
+}
+
+TEST(Checks, OfFreshIsTheShareOfAPositiveFreshDelay) {
+  using husk::report::of_fresh_text;
+  EXPECT_EQ(of_fresh_text(-5 * ps, 71.8 * ps), "-7.0%");
+  EXPECT_EQ(of_fresh_text(-13.3 * ps, 71.8 * ps), "-18.5%");
+  EXPECT_EQ(of_fresh_text(2 * ps, 40 * ps), "5.0%");
+}
+
+TEST(Checks, ListingOfAFailedCheckSaysSoInItsFirstLine) {
+  using husk::report::listing_title;
+  EXPECT_EQ(listing_title("Stress case, nokit, ci-stress", 0), "# Stress case, nokit, ci-stress");
+  EXPECT_EQ(listing_title("Stress case, nokit, ci-stress", 1), "# FAILED CHECK (1 failure): Stress case, nokit, ci-stress");
+  EXPECT_EQ(listing_title("Stress case, nokit, ci-stress", 3), "# FAILED CHECK (3 failures): Stress case, nokit, ci-stress");
+}
