@@ -152,6 +152,7 @@ build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.t
 # printed its PASS line with every cycle compared, because vvp exits 0 when it is killed.
 build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v tools/fir-simulate.sh
 	@echo "$*: simulating $(FIR_CYCLES) cycles"
+	@rm -f build/fir/$*/fir.saif build/fir/$*/pins.csv
 	@test -n "$(FIR_MODELS_$*)" || { echo "$*: no kit models for Icarus"; exit 1; }
 	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fir_tb -Pfir_tb.CYCLES=$(FIR_CYCLES) \
 	  -o build/fir/$*/fir_tb.vvp tb/fir_tb.v $< $(FIR_MODELS_$*)
