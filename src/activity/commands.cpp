@@ -9,6 +9,9 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <utility>
+
+#include <sys/wait.h>
 
 #include "activity/pins.hpp"
 #include "activity/saif.hpp"
@@ -45,10 +48,63 @@ double seconds_since(std::chrono::steady_clock::time_point start) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
+// Compare as files where both exist, so a link or another spelling of the path still matches
+bool same_file(const std::string& a, const std::string& b) {
+  std::error_code error;
+  if (fs::exists(a, error) && fs::exists(b, error)) {
+    bool same = fs::equivalent(a, b, error);
+    if (!error) return same;
+  }
+
+  // Make both absolute first, because weakly_canonical leaves a relative path with no existing
+  // part as it is. A path it cannot resolve is compared as written, made normal.
+  auto resolved = [](const std::string& path) {
+    std::error_code failed;
+    fs::path absolute = fs::absolute(path, failed);
+    fs::path canonical = fs::weakly_canonical(absolute, failed);
+    return failed ? absolute.lexically_normal() : canonical;
+  };
+  return resolved(a) == resolved(b);
+}
+
+// Refuse an output that names an input or an earlier output. This runs before any old output is
+// removed, because removing it would delete the input.
+using Paths = std::vector<std::pair<std::string, std::string>>;  // option and path
+void refuse_overlap(const Paths& inputs, const Paths& outputs) {
+  for (size_t k = 0; k < outputs.size(); ++k) {
+    auto& [option, path] = outputs[k];
+    if (path.empty()) continue;
+    for (auto& [other_option, other] : inputs)
+      if (!other.empty() && same_file(path, other))
+        fail(path, option + " names the same file as " + other_option + " " + other + ", so it is refused and nothing is removed");
+    for (size_t j = 0; j < k; ++j)
+      if (!outputs[j].second.empty() && same_file(path, outputs[j].second))
+        fail(path, option + " names the same file as " + outputs[j].first + " " + outputs[j].second + ", so it is refused and nothing is removed");
+  }
+}
+
+// What a wait status from std::system means
+std::string exit_text(int status, const std::string& program) {
+  if (status == -1) return "it could not be started";
+  if (WIFSIGNALED(status)) return "killed by signal " + std::to_string(WTERMSIG(status));
+  if (!WIFEXITED(status)) return "wait status " + std::to_string(status);
+  int code = WEXITSTATUS(status);
+  std::string text = "exit code " + std::to_string(code);
+  if (code == 127) text += ", the shell found no " + program;
+  else if (code > 128) text += ", the shell's report of signal " + std::to_string(code - 128);
+  return text;
+}
+
 }  // namespace
 
 int activity(const ActivityOptions& options) {
   auto start = std::chrono::steady_clock::now();
+
+  // Check the paths and the expected window before anything is removed
+  refuse_overlap({{"--vcd", options.vcd}, {"--netlist", options.netlist}, {"--lib", options.lib}}, {{"--saif", options.saif}, {"--pins", options.pins}});
+  if (!options.window.empty() && options.window.size() != 2) fail("--window", "needs a start and an end, found " + std::to_string(options.window.size()) + " times");
+  std::vector<Time> window;
+  for (auto& text : options.window) window.push_back(parse_time(text, "--window"));
   for (auto* path : {&options.saif, &options.pins}) fs::remove(*path);
 
   // Read the netlist and its cells' pin directions
@@ -64,6 +120,16 @@ int activity(const ActivityOptions& options) {
   double read_s = seconds_since(start);
   std::cout << options.vcd << ": " << vcd.lines << " lines, " << vcd.changes << " changes, " << vcd.nets.size() << " nets; window "
             << vcd.start << " to " << vcd.end << " ticks of " << vcd.timescale << " (" << g4(vcd.duration() * vcd.tick_s * 1e6) << " us)\n";
+
+  // Hold the window and the scope's nets to what the caller expects
+  if (!window.empty()) {
+    check_window(vcd, options.vcd, window[0], window[1]);
+    std::cout << options.vcd << ": window is the expected " << window[0].text << " to " << window[1].text << "\n";
+  }
+  match_scope(netlist, vcd, options.not_in_netlist, options.netlist, options.vcd, options.scope);
+  std::cout << options.vcd << ": every net of scope " << options.scope << " is in the netlist";
+  if (!options.not_in_netlist.empty()) std::cout << ", but for the " << options.not_in_netlist.size() << " listed as not in it";
+  std::cout << "\n";
 
   // Give each pin its net's activity and write both files whole
   auto pins = pin_activity(netlist, pin_directions, vcd, options.netlist);
@@ -92,29 +158,39 @@ Command add_activity(CLI::App& husk) {
   app->add_option("--lib", options->lib, "Liberty of the netlist's cells (pin directions)")->required();
   app->add_option("--saif", options->saif)->required();
   app->add_option("--pins", options->pins, "CSV of each pin's activity and alpha")->required();
+  app->add_option("--window", options->window, "expected window, start and end with units (20ns 200043ns)")->expected(2);
+  app->add_option("--not-in-netlist", options->not_in_netlist, "nets of the VCD scope known to be absent from the netlist");
   return bind(app, options, activity);
 }
 
 int saif_check(const SaifCheckOptions& options) {
+  std::string script = options.work + "/readback.tcl", log = options.work + "/sta.log";
+  refuse_overlap({{"--netlist", options.netlist}, {"--lib", options.lib}, {"--saif", options.saif}, {"--pins", options.pins}, {"--tcl", options.tcl}},
+                 {{"--work (its readback.tcl)", script}, {"--work (its sta.log)", log}});
+
+  // Hold the SAIF to the pin file before OpenSTA reads it
   auto pins = read_pins_csv(read_file(options.pins), options.pins);
   auto netlist = read_netlist(read_file(options.netlist), options.netlist);
+  auto saif = read_saif(read_file(options.saif), options.saif, split_scope(options.scope));
+  if (saif.design != netlist.module) fail(options.saif, "DESIGN is " + saif.design + ", the module of " + options.netlist + " is " + netlist.module);
+  match_pins(saif, pins.drivers, pins.duration, options.saif, options.pins);
+  std::cout << options.saif << ": " << saif.drivers.size() << " driven pins, the same pins and times as " << options.pins << "\n" << std::flush;
 
   // Run OpenSTA on the read-back script
   fs::create_directories(options.work);
-  std::string script = options.work + "/readback.tcl", log = options.work + "/sta.log";
   std::string scope = options.scope;
   for (auto& c : scope)
     if (c == '.') c = '/';
   write_file_atomic(script, "set lib {" + options.lib + "}\nset netlist {" + options.netlist + "}\nset saif {" + options.saif + "}\nset scope {" +
                                 scope + "}\nset top {" + netlist.module + "}\nsource {" + options.tcl + "}\n");
   fs::remove(log);
-  std::string command = "sta -no_splash -no_init -exit '" + script + "' > '" + log + "' 2>&1 < /dev/null";
+  std::string command = "'" + options.sta + "' -no_splash -no_init -exit '" + script + "' > '" + log + "' 2>&1 < /dev/null";
   int status = std::system(command.c_str());
   std::string text = fs::exists(log) ? read_file(log) : "";
-  if (status != 0) fail(log, "OpenSTA failed (status " + std::to_string(status) + "): " + last_lines(text, 5));
+  if (status != 0) fail(log, "OpenSTA failed (" + exit_text(status, options.sta) + "): " + last_lines(text, 5));
 
-  // Check every driven pin
-  auto result = check_readback(text, log, pins.drivers, pins.duration);
+  // Check every driven pin of the SAIF
+  auto result = check_readback(text, log, saif.drivers, saif.duration);
   std::cout << options.saif << ": OpenSTA annotated " << result.annotated << " of " << result.drivers
             << " driven pins from the SAIF; greatest duty difference " << g4(result.worst_duty_difference) << " (" << result.worst_pin
             << "), within the 0.0005 of its three printed decimals\n";
@@ -131,10 +207,12 @@ Command add_saif_check(CLI::App& husk) {
   app->add_option("--pins", options->pins, "the reader's CSV")->required();
   app->add_option("--tcl", options->tcl, "read-back script")->default_val("tcl/saif_readback.tcl");
   app->add_option("--work", options->work, "run folder")->required();
+  app->add_option("--sta", options->sta, "OpenSTA program")->capture_default_str();
   return bind(app, options, saif_check);
 }
 
 int mapped_check(const MappedOptions& options) {
+  refuse_overlap({{"--netlist", options.netlist}, {"--lib", options.lib}}, {{"--report", options.report}});
   auto netlist = read_netlist(read_file(options.netlist), options.netlist);
   auto library = liberty::read(options.lib);
   auto header = liberty::read_header(library, options.lib);

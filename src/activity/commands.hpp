@@ -1,6 +1,7 @@
 // Activity subcommands
 #pragma once
 #include <string>
+#include <vector>
 
 #include "common/command.hpp"
 
@@ -8,10 +9,13 @@ namespace husk::activity {
 
 struct ActivityOptions {
   std::string vcd, scope, reset, netlist, lib, saif, pins;
+  std::vector<std::string> window;          // expected start and end ("20ns", "200043ns"), or empty
+  std::vector<std::string> not_in_netlist;  // nets of the VCD scope known to be absent from the netlist
 };
 
 struct SaifCheckOptions {
   std::string netlist, lib, saif, scope, pins, tcl, work;
+  std::string sta = "sta";
 };
 
 struct MappedOptions {

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <sstream>
 #include <unordered_map>
+#include <unordered_set>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -110,6 +111,33 @@ PinActivity pin_activity(const Netlist& netlist, const Directions& directions, c
   return out;
 }
 
+void match_scope(const Netlist& netlist, const VcdResult& vcd, const std::vector<std::string>& not_in_netlist, const std::string& netlist_source,
+                 const std::string& vcd_source, const std::string& scope) {
+  std::unordered_set<std::string> declared(netlist.wires.begin(), netlist.wires.end());
+  std::unordered_set<std::string> listed(not_in_netlist.begin(), not_in_netlist.end());
+
+  // Check the list against both files
+  for (auto& name : not_in_netlist) {
+    if (!vcd.find(name)) fail("--not-in-netlist", "net " + name + " is not in scope " + scope + " of " + vcd_source);
+    if (declared.count(name)) fail("--not-in-netlist", "net " + name + " is declared in " + netlist_source);
+  }
+
+  // Collect the scope's nets that the netlist lacks
+  std::vector<const VcdNet*> extra;
+  for (auto& net : vcd.nets)
+    if (!declared.count(net.name) && !listed.count(net.name)) extra.push_back(&net);
+  if (extra.empty()) return;
+
+  // Name the first few, with the line of the first
+  std::vector<std::string> names;
+  for (auto* net : extra) names.push_back(net->name);
+  std::string where = vcd_source + ":" + std::to_string(extra[0]->line);
+  if (extra.size() == 1)
+    fail(where, "net " + names[0] + " of scope " + scope + " is not in " + netlist_source + " (list it with --not-in-netlist if it is known to be absent)");
+  fail(where, std::to_string(extra.size()) + " nets of scope " + scope + " are not in " + netlist_source + ": " + name_list(names) +
+                  " (list them with --not-in-netlist if they are known to be absent)");
+}
+
 std::string pins_csv(const PinActivity& pins) {
   std::ostringstream out;
   out << kColumns << "\n";
@@ -142,7 +170,9 @@ PinsFile read_pins_csv(const std::string& text, const std::string& source) {
     a.tz = ticks(fields[8], where);
     a.toggles = ticks(fields[9], where);
     parse_number(fields[10], where);
-    std::int64_t duration = a.t0 + a.t1 + a.tx + a.tz;
+    std::int64_t duration = 0;
+    for (auto time : {a.t0, a.t1, a.tx, a.tz})
+      if (__builtin_add_overflow(duration, time, &duration)) fail(where, "times add up to more than 2^63 ticks");
     if (out.duration == 0) out.duration = duration;
     if (duration != out.duration || duration <= 0)
       fail(where, "times add up to " + std::to_string(duration) + " ticks, other rows to " + std::to_string(out.duration));

@@ -33,6 +33,11 @@ struct PinActivity {
 // left open, an inout, or a net with two drivers throws, naming the netlist line.
 PinActivity pin_activity(const Netlist& netlist, const Directions& directions, const VcdResult& vcd, const std::string& source);
 
+// Every net of the VCD scope must be a net of the netlist, except those listed as not in it. A
+// listed net that the VCD lacks or that the netlist declares throws too, so a stale list fails.
+void match_scope(const Netlist& netlist, const VcdResult& vcd, const std::vector<std::string>& not_in_netlist, const std::string& netlist_source,
+                 const std::string& vcd_source, const std::string& scope);
+
 // CSV of the rows, times in ticks; and the drivers read back from it
 std::string pins_csv(const PinActivity& pins);
 struct PinsFile {

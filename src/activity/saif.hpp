@@ -26,6 +26,27 @@ struct SaifHeader {
 // inner nets under the top scope without a word.
 std::string saif_text(const SaifHeader& header, const std::vector<Driver>& drivers);
 
+// The first few names and a count of the rest ("a, b, c and 4 more")
+std::string name_list(const std::vector<std::string>& names, size_t shown = 5);
+
+// A SAIF as saif_text writes it, read back
+struct SaifFile {
+  std::string design, timescale;
+  std::int64_t duration = 0;
+  std::vector<Driver> drivers;  // in file order
+  std::vector<int> lines;       // of each driver's entry
+};
+
+// Read a SAIF whose instances open the scope given, outermost first, down to the design. A
+// construct that saif_text does not write, or times that do not add up to DURATION, throw
+// "source:line: what".
+SaifFile read_saif(const std::string& text, const std::string& source, const std::vector<std::string>& scope);
+
+// The SAIF must hold exactly the driven pins of the pin file, with the same times. Pins missing
+// from either side are named with both counts.
+void match_pins(const SaifFile& saif, const std::vector<Driver>& drivers, std::int64_t duration, const std::string& saif_source,
+                const std::string& pins_source);
+
 // What OpenSTA read back, from tcl/saif_readback.tcl's log
 struct Readback {
   int drivers = 0;
@@ -34,8 +55,8 @@ struct Readback {
   std::string worst_pin;
 };
 
-// Check the log: no warning or error, every driver annotated from the SAIF, and OpenSTA's duty
-// (T1 over DURATION, printed to three decimals) within half a unit of its last digit of the
+// Check the log: no warning or error, every driver of the SAIF annotated from it, and OpenSTA's
+// duty (T1 over DURATION, printed to three decimals) within half a unit of its last digit of the
 // reader's. Any failure throws naming the log and the pin.
 Readback check_readback(const std::string& log, const std::string& source, const std::vector<Driver>& drivers, std::int64_t duration);
 

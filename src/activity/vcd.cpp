@@ -1,7 +1,9 @@
 // VCD reader
 #include "activity/vcd.hpp"
 
+#include <cmath>
 #include <cstring>
+#include <limits>
 #include <memory>
 #include <string_view>
 #include <unordered_map>
@@ -140,21 +142,25 @@ class Codes {
   std::unordered_map<std::string, int> sparse_;
 };
 
-// "1 ps", "10ns" as seconds; anything else throws
-double timescale_seconds(const std::string& text, const std::string& where) {
+// Power of ten of a time unit, or 1 for a word that is none
+int unit_power(const std::string& unit) {
+  static const std::pair<const char*, int> units[] = {{"s", 0}, {"ms", -3}, {"us", -6}, {"ns", -9}, {"ps", -12}, {"fs", -15}};
+  for (auto& [name, power] : units)
+    if (unit == name) return power;
+  return 1;
+}
+
+// "1 ps", "10ns" as a multiple and a power of ten; anything else throws
+void read_timescale(const std::string& text, const std::string& where, VcdResult& result) {
   size_t digits = 0;
   while (digits < text.size() && text[digits] >= '0' && text[digits] <= '9') ++digits;
   std::string count = text.substr(0, digits), unit = text.substr(digits);
   while (!unit.empty() && unit.front() == ' ') unit.erase(0, 1);
-  double scale = 0;
-  if (unit == "s") scale = 1;
-  else if (unit == "ms") scale = 1e-3;
-  else if (unit == "us") scale = 1e-6;
-  else if (unit == "ns") scale = 1e-9;
-  else if (unit == "ps") scale = 1e-12;
-  else if (unit == "fs") scale = 1e-15;
-  if ((count != "1" && count != "10" && count != "100") || scale == 0) fail(where, "timescale '" + text + "' is not 1, 10 or 100 of s, ms, us, ns, ps or fs");
-  return std::stod(count) * scale;
+  int power = unit_power(unit);
+  if ((count != "1" && count != "10" && count != "100") || power > 0) fail(where, "timescale '" + text + "' is not 1, 10 or 100 of s, ms, us, ns, ps or fs");
+  result.tick_multiple = std::stoi(count);
+  result.tick_power = power;
+  result.tick_s = result.tick_multiple * std::pow(10.0, power);
 }
 
 std::int64_t time_of(std::string_view token, const std::string& where) {
@@ -212,7 +218,7 @@ class Reader {
         auto words = until_end("$timescale");
         std::string text;
         for (auto& word : words) text += (text.empty() ? "" : " ") + word;
-        result_.tick_s = timescale_seconds(text, source_ + ":" + std::to_string(line));
+        read_timescale(text, source_ + ":" + std::to_string(line), result_);
         result_.timescale = text;
         if (text.find(' ') == std::string::npos) {
           size_t digits = text.find_first_not_of("0123456789");
@@ -456,6 +462,67 @@ VcdResult read_vcd(const std::string& path, const VcdOptions& options) {
   std::unique_ptr<std::FILE, int (*)(std::FILE*)> in(std::fopen(path.c_str(), "rb"), std::fclose);
   if (!in) fail(path, "cannot open");
   return read_vcd(in.get(), path, options);
+}
+
+Time parse_time(const std::string& text, const std::string& where) {
+  Time time;
+  time.text = text;
+  auto bad = [&] { fail(where, "time '" + text + "' is not a number and a unit of s, ms, us, ns, ps or fs (\"20ns\")"); };
+
+  // Take the digits, with a decimal point at most once
+  size_t position = 0;
+  int decimals = 0, count = 0;
+  bool point = false;
+  for (; position < text.size(); ++position) {
+    char c = text[position];
+    if (c == '.' && !point) {
+      point = true;
+    } else if (c >= '0' && c <= '9') {
+      if (++count > 18) fail(where, "time '" + text + "' has more than 18 digits");
+      time.digits = 10 * time.digits + (c - '0');
+      decimals += point;
+    } else {
+      break;
+    }
+  }
+  if (count == 0 || (point && (decimals == 0 || decimals == count))) bad();
+
+  // Take the unit, after one space at most
+  std::string unit = text.substr(position);
+  if (!unit.empty() && unit.front() == ' ') unit.erase(0, 1);
+  int power = unit_power(unit);
+  if (power > 0) bad();
+  time.power = power - decimals;
+  return time;
+}
+
+std::int64_t to_ticks(const Time& time, const VcdResult& vcd, const std::string& where) {
+  const std::int64_t most = std::numeric_limits<std::int64_t>::max();
+  std::string what = "time " + time.text;
+
+  // Scale to units of 10^tick_power s
+  std::int64_t value = time.digits;
+  for (int shift = time.power - vcd.tick_power; shift > 0; --shift) {
+    if (value > most / 10) fail(where, what + " overflows in ticks of " + vcd.timescale);
+    value *= 10;
+  }
+  for (int shift = vcd.tick_power - time.power; shift > 0; --shift) {
+    if (value % 10 != 0) fail(where, what + " is not a whole number of ticks of " + vcd.timescale);
+    value /= 10;
+  }
+
+  // Divide by the tick's multiple
+  if (value % vcd.tick_multiple != 0) fail(where, what + " is not a whole number of ticks of " + vcd.timescale);
+  return value / vcd.tick_multiple;
+}
+
+void check_window(const VcdResult& vcd, const std::string& source, const Time& start, const Time& end) {
+  std::int64_t first = to_ticks(start, vcd, source + ", window start"), last = to_ticks(end, vcd, source + ", window end");
+  bool start_differs = first != vcd.start, end_differs = last != vcd.end;
+  if (!start_differs && !end_differs) return;
+  const char* which = start_differs && end_differs ? "both ends differ" : start_differs ? "the start differs" : "the end differs";
+  fail(source, "window read is " + std::to_string(vcd.start) + " to " + std::to_string(vcd.end) + " ticks of " + vcd.timescale + ", expected " +
+                   std::to_string(first) + " to " + std::to_string(last) + " (" + start.text + " to " + end.text + "): " + which);
 }
 
 }  // namespace husk::activity

@@ -35,6 +35,8 @@ struct VcdOptions {
 struct VcdResult {
   std::string timescale;        // as written, "1 ps"
   double tick_s = 0;            // one tick in seconds
+  int tick_multiple = 1;        // one tick is tick_multiple * 10^tick_power s exactly
+  int tick_power = 0;
   std::int64_t start = 0, end = 0;  // window in ticks
   std::vector<VcdNet> nets;     // in declaration order
   std::int64_t changes = 0;     // value changes read in the whole file
@@ -47,5 +49,22 @@ struct VcdResult {
 // Read a VCD as a stream, keeping one record per net. Bad input throws "source:line: what".
 VcdResult read_vcd(std::FILE* in, const std::string& source, const VcdOptions& options);
 VcdResult read_vcd(const std::string& path, const VcdOptions& options);
+
+// A time as the user gives it ("20ns", "1.5 us"): digits * 10^power seconds, kept exactly
+struct Time {
+  std::int64_t digits = 0;
+  int power = 0;
+  std::string text;
+};
+
+// Read a time with its unit (s, ms, us, ns, ps or fs). Anything else throws naming where.
+Time parse_time(const std::string& text, const std::string& where);
+
+// The time in ticks of the VCD's timescale. A time that falls between ticks throws.
+std::int64_t to_ticks(const Time& time, const VcdResult& vcd, const std::string& where);
+
+// The window read must be exactly the expected one. A difference throws naming the VCD, both
+// windows and the end that differs.
+void check_window(const VcdResult& vcd, const std::string& source, const Time& start, const Time& end);
 
 }  // namespace husk::activity

@@ -15,6 +15,7 @@ struct Token {
   std::string text;
   int line = 0;
   bool name = false;  // an identifier, escaped or not
+  bool escaped = false;
 };
 
 // Split into identifiers, sized constants, numbers and single punctuation marks
@@ -43,7 +44,7 @@ std::vector<Token> tokens(const std::string& text, const std::string& source) {
       size_t end = i + 1;
       while (end < n && !std::isspace(static_cast<unsigned char>(text[end]))) ++end;
       if (end == i + 1) fail(where(), "empty escaped name");
-      out.push_back({text.substr(i + 1, end - i - 1), line, true});
+      out.push_back({text.substr(i + 1, end - i - 1), line, true, true});
       i = end;
     } else if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
       size_t end = i + 1;
@@ -162,7 +163,13 @@ class Parser {
 
     // Skip the port list; the declarations give each port its direction and range
     if (at("(")) {
-      while (!at(")")) take();
+      while (!at(")")) {
+        const Token& token = take();
+        bool direction = token.text == "input" || token.text == "output" || token.text == "inout";
+        if (direction && !token.escaped)
+          fail(source_ + ":" + std::to_string(token.line), "module " + netlist.module + " declares its ports in the header (ANSI style, '" + token.text +
+                                                               "'), which is not read; declare them in the body as Yosys write_verilog does");
+      }
       take();
     }
     expect(";");
