@@ -129,6 +129,9 @@ FIR_MODELS_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/verilog/primitives.v \
 FIR_LIB_sky130hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 FIR_LIB_sky130hdll := $(PDK_ROOT)/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__$(CORNER).lib.gz
 FIR_CYCLES ?= 20000
+# The bench releases reset at 20 ns and ends 3 ns after the last of its CYCLES falling edges,
+# which start at 40 ns and are 10 ns apart
+FIR_WINDOW = 20ns $(shell echo $$((10 * $(FIR_CYCLES) + 43)))ns
 
 # Map, simulate and read the FIR on every kit, and say which kits were already up to date
 FIR_START := $(shell date +%s.%N)
@@ -161,8 +164,8 @@ build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v tools/fir-simulate.sh
 # Read the VCD into SAIF and each pin's alpha, then have OpenSTA read the SAIF back
 build/fir/%/fir.saif: build/fir/%/fir.vcd | $(HUSK)
 	@echo "$*: reading the VCD"
-	$(HUSK) activity --vcd $< --scope fir_tb.dut --reset rst_n --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) \
-	  --saif $@ --pins build/fir/$*/pins.csv
+	$(HUSK) activity --vcd $< --scope fir_tb.dut --reset rst_n --window $(FIR_WINDOW) --netlist build/fir/$*/fir_t_csa.v \
+	  --lib $(FIR_LIB_$*) --saif $@ --pins build/fir/$*/pins.csv
 	$(HUSK) saif-check --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) --saif $@ --scope fir_tb.dut \
 	  --pins build/fir/$*/pins.csv --work build/fir/$*/readback
 

@@ -86,11 +86,18 @@ class MakeRun(unittest.TestCase):
             self.assertEqual(result.returncode, 0, f"{goal}: {result.stderr}")
 
     def test_simulation_keeps_the_vcd_only_after_the_pass_line(self):
-        result = make("-n", "build/fir/sky130hd/fir.vcd", "FIR_CYCLES=300")
+        result = make("-n", "-B", "build/fir/sky130hd/fir.vcd", "FIR_CYCLES=300")
         self.assertEqual(result.returncode, 0, result.stderr)
         runs = [line for line in result.stdout.splitlines() if line.startswith("tools/fir-simulate.sh ")]
         self.assertEqual(runs, ["tools/fir-simulate.sh build/fir/sky130hd/fir_tb.vvp build/fir/sky130hd/fir.vcd 300"
                                 " build/fir/sky130hd/sim.log"])
+
+    def test_activity_checks_the_bench_window(self):
+        result = make("-n", "-B", "build/fir/sky130hd/fir.saif", "FIR_CYCLES=300")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        reads = [line for line in result.stdout.splitlines() if line.startswith("build/cmake/husk activity ")]
+        self.assertEqual(len(reads), 1, result.stdout)
+        self.assertIn(" --window 20ns 3043ns ", reads[0])
 
 
 class MakeStatus(unittest.TestCase):
