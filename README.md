@@ -65,6 +65,10 @@ sky130hdll. `make test` writes the same under `build/ci-stress`.
 | `reports/KIT-ageing.md` | the ageing report |
 | `netlists/KIT/CORNER/CELL.spice` | the netlist of each corner, which signoff simulates |
 | `model/KIT/CELL.csv` | the model store |
+
+The netlists are named with the full kit cell name (`sky130_fd_sc_hd__o21ai_2.spice`), because
+signoff and OpenSTA link them by that name. The model store and the run folders use the short name
+(`o21ai_2`).
 | `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
 
 An aged library is named after its corner. The name is the fresh corner followed by `_a` and
@@ -100,14 +104,25 @@ alpha = 1 at the horizon.
 2. Icarus runs `tb/fir_tb.v` on the mapped netlist with the kit's functional Verilog models, for
    20,000 cycles of white noise on x from a fixed seed. The bench compares y with the integer
    convolution on every cycle and stops at the first mismatch. It changes its own ports on the
-   falling clock edge only.
+   falling clock edge only. `tools/fir-simulate.sh` runs it and keeps the VCD only when the bench
+   ended with its PASS line, having run the cycles it was asked for and compared every one after
+   the pipeline filled. vvp writes out its VCD and exits 0 when it is killed, so a killed or
+   interrupted simulation fails the step, leaves no VCD and stops vvp, and the next `make fir`
+   simulates again.
 3. `husk activity` reads the VCD as a stream. For each net of `fir_tb.dut` it takes the time at
    0, 1, X and Z from the release of rst_n to the end, and alpha is the time at 0 over the known
-   time. It writes the activity as SAIF, each net on the output pin of the instance that drives
-   it, and each instance pin's alpha as CSV.
+   time. The window must be the bench's own, 20 ns to 10 x cycles + 43 ns (`--window`), so a
+   VCD cut short fails. Every net of the scope must be a net of the netlist, so the VCD of one
+   kit cannot be read with the netlist of the other. A net that is known to be missing can be
+   named with `--not-in-netlist`. It writes the activity as SAIF, each net on the output pin of
+   the instance that drives it, and each instance pin's alpha as CSV. An output path that names
+   an input is refused before anything is removed.
 4. `husk saif-check` has OpenSTA read the SAIF back (`tcl/saif_readback.tcl`). The step fails if
-   a driven pin is left unannotated or if OpenSTA's duty (T1 over DURATION) differs from the
-   reader's.
+   the SAIF and the pin file hold different pins or times, if a driven pin is left unannotated,
+   or if OpenSTA's duty (T1 over DURATION) differs from the reader's.
+
+`make fir` ends with a line per kit that says whether the FIR was built or was already up to
+date.
 
 The outputs are under `build/fir/KIT`:
 
@@ -135,25 +150,13 @@ added lines per cell.
 A timing group that still misses the bound is left out of the libraries. It must stand in
 `signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`, or `husk library` fails.
 
-### Reviewing between grid points
-
-You can review a built library between its grid points with the review tool. It is a review and
-not a gate, and `--help` lists its options.
-
-    tools/between-points-review.py --build build/ci-stress --build-commit COMMIT \
-        --report reports/between-points-COMMIT.md --work /tmp/between-points
-
-It draws random points inside each timing table, simulates each with its own ngspice deck on the
-build's netlists, and reports the error of the bilinear table value against max(5%, 2 ps).
-
 ## Tests
 
 You pass the tests with one command:
 
     make test
 
-This is what CI runs (`.ci/run`), and its last line reads 'N passed, N failed'. The review tool's
-tests run with `python3 -m unittest tests/tools/test_between_points_review.py`.
+This is what CI runs (`.ci/run`), and its last line reads 'N passed, N failed'.
 
 ## Tools the project needs
 
@@ -178,7 +181,7 @@ judges the default spec's sample (o21ai_2, fresh and at the horizon corner
 | `rtl/`, `yosys/`, `tb/` | the FIR, its mapping script and its testbench |
 | `src/` | one folder per domain (common, liberty, spice, stress, model, report, activity), each holding its readers, models and writers beside the `husk` subcommands of its stage |
 | `tests/` | unit tests (GoogleTest), script tests (`tests/tools`), own cases, fault patches and `ci.sh` |
-| `tools/` | the set-up script, the listing behind `make status`, and the review and report scripts |
+| `tools/` | the set-up script, the FIR simulation run, the listing behind `make status`, and the report scripts |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `lib/KIT/` | committed fresh Liberty samples, which signoff's `[[rebuilt]]` compares |
 | `reports/` | short committed reports, each naming the run that made it |
