@@ -15,6 +15,7 @@
 #include "report/ramp_command.hpp"
 #include "report/stress_commands.hpp"
 #include "spice/commands.hpp"
+#include "spice/session.hpp"
 
 int main(int argc, char** argv) {
   CLI::App husk{"husk: aged static timing against aged transistor-level runs, on sky130"};
@@ -43,6 +44,9 @@ int main(int argc, char** argv) {
   try {
     for (auto& command : commands)
       if (command.app->parsed()) return command.run();
+  } catch (const husk::spice::Stopped& e) {
+    std::cerr << "husk: " << e.what() << "\n";
+    return e.exit_code();
   } catch (const husk::Error& e) {
     std::cerr << "husk: " << e.what() << "\n";
     return 1;

@@ -90,7 +90,8 @@ int session(const SessionOptions& options) {
   std::string base_text = read_file(options.deck);
   if (base_text != spice::build_arc_deck(c.deck, template_text, options.deck_template))
     fail(options.deck, "the deck is not the one that husk deck writes for this cell, spec and netlist; run husk deck again");
-  auto base = run_step(folder, fs::path(options.deck).stem().string(), base_text, options.kit, options.cell, name);
+  auto base = run_step(folder, fs::path(options.deck).stem().string(), {c.deck, template_text, options.deck_template},
+                       options.kit, options.cell, name);
   std::cout << name << ": base grid " << c.plan.grid.slews_s.size() << " x " << c.plan.grid.loads_f.size() << ", "
             << base.points.size() << " points" << (base.reused ? " (kept from an earlier run)" : "") << std::endl;
 
@@ -104,8 +105,7 @@ int session(const SessionOptions& options) {
     spice::DeckPlan plan = c.deck;
     plan.stress = stress;
     plan.caps.clear();
-    auto run = run_step(folder, step, spice::build_arc_deck(plan, template_text, options.deck_template), options.kit,
-                        options.cell, name);
+    auto run = run_step(folder, step, {plan, template_text, options.deck_template}, options.kit, options.cell, name);
     (starts_with(step, "lines") ? line_cpu : probe_cpu) += run.cpu_s;
     std::cout << name << ": " << step << ", " << run.points.size() << " points" << (run.reused ? " (kept)" : "") << std::endl;
     return run.points;

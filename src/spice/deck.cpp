@@ -117,114 +117,109 @@ std::string list(const std::vector<double>& values) {
   return text;
 }
 
-}  // namespace
+// The arc section of one arc over the given stress points.
+std::string arc_section(const DeckPlan& plan, const DeckArc& arc, const std::vector<DeckStress>& stress_points,
+                        const std::map<std::string, std::string>& parts, const std::string& template_name) {
+  bool out_rise = arc.out_edge == "rise", in_rise = arc.in_edge == "rise";
+  double v_lo = plan.vdd * (out_rise ? plan.slew_lo_pct_rise : plan.slew_lo_pct_fall) / 100;
+  double v_hi = plan.vdd * (out_rise ? plan.slew_hi_pct_rise : plan.slew_hi_pct_fall) / 100;
+  std::string stress;
+  for (auto& point : stress_points) {
+    if (point.blocks.empty()) fail(template_name, plan.cell + ": a stress point with no slew and load to run");
 
-std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name) {
-  auto parts = sections(template_text, template_name);
-  if (plan.arcs.empty()) fail(template_name, plan.cell + ": no arc to run");
-  if (plan.nbti_sources.empty()) fail(template_name, plan.cell + ": no V<dev>_nbti source to alter");
+    // Alter the gate sources
+    std::string alters;
+    for (auto& source : plan.nbti_sources) alters += "alter @v.xdut." + lower(source) + "[dc] = " + short_text(point.dvth) + "\n";
 
-  // Fill the arc sections
-  std::string arcs;
-  for (auto& arc : plan.arcs) {
-    bool out_rise = arc.out_edge == "rise", in_rise = arc.in_edge == "rise";
-    double v_lo = plan.vdd * (out_rise ? plan.slew_lo_pct_rise : plan.slew_lo_pct_fall) / 100;
-    double v_hi = plan.vdd * (out_rise ? plan.slew_hi_pct_rise : plan.slew_hi_pct_fall) / 100;
-    std::string stress;
-    for (auto& point : plan.stress) {
-      if (point.blocks.empty()) fail(template_name, plan.cell + ": a stress point with no slew and load to run");
-
-      // Alter the gate sources
-      std::string alters;
-      for (auto& source : plan.nbti_sources) alters += "alter @v.xdut." + lower(source) + "[dc] = " + short_text(point.dvth) + "\n";
-
-      // Stretch the windows from the expected delay for ageing, because a weaker pMOS is slower.
-      double aged = 1 + 4 * point.dvth / plan.vdd;
-      std::string blocks;
-      for (auto& block : point.blocks) {
-        if (block.slews_s.empty() || block.loads_f.empty()) fail(template_name, plan.cell + ": an empty block of slews and loads");
-        std::map<std::string, std::string> values = {
-            {"alpha", exact(point.alpha)},
-            {"age_s", exact(point.age_s)},
-            {"slews", list(block.slews_s)},
-            {"loads", list(block.loads_f)},
-            {"ramp_per_slew", exact(in_rise ? plan.ramp_per_slew_rise : plan.ramp_per_slew_fall)},
-            {"t0", exact(plan.t0_s)},
-            {"related", lower(arc.related)},
-            {"v_from", exact(in_rise ? 0.0 : plan.vdd)},
-            {"v_to", exact(in_rise ? plan.vdd : 0.0)},
-            {"w0", exact(plan.window_base_s * aged)},
-            {"w_per_farad", exact(plan.window_per_farad * aged)},
-            {"output", lower(plan.output)},
-            {"past", out_rise ? ">" : "<"},
-            {"v_far", exact(out_rise ? v_hi : v_lo)},
-            {"vin_th", exact(plan.vdd * (in_rise ? plan.vin_pct_rise : plan.vin_pct_fall) / 100)},
-            {"in_edge", arc.in_edge},
-            {"vout_th", exact(plan.vdd * (out_rise ? plan.vout_pct_rise : plan.vout_pct_fall) / 100)},
-            {"out_edge", arc.out_edge},
-            {"v_slew_from", exact(out_rise ? v_lo : v_hi)},
-            {"v_slew_to", exact(out_rise ? v_hi : v_lo)},
-            {"derate", exact(plan.derate)},
-            {"arc", arc.arc},
-            {"sense", arc.sense},
-            {"state", arc.state},
-            {"group", plan.group},
-        };
-        blocks += fill(parts.at("block"), values, template_name + " *@block") + "\n";
-      }
-
-      // Fill the stress section
-      stress += fill(parts.at("stress"),
-                     {{"alpha", exact(point.alpha)},
-                      {"age_s", exact(point.age_s)},
-                      {"x", short_text(point.x)},
-                      {"dvth", short_text(point.dvth)},
-                      {"dvth_alters", trim(alters)},
-                      {"blocks", trim(blocks)}},
-                     template_name + " *@stress") +
-                "\n";
+    // Stretch the windows from the expected delay for ageing, because a weaker pMOS is slower.
+    double aged = 1 + 4 * point.dvth / plan.vdd;
+    std::string blocks;
+    for (auto& block : point.blocks) {
+      if (block.slews_s.empty() || block.loads_f.empty()) fail(template_name, plan.cell + ": an empty block of slews and loads");
+      std::map<std::string, std::string> values = {
+          {"alpha", exact(point.alpha)},
+          {"age_s", exact(point.age_s)},
+          {"slews", list(block.slews_s)},
+          {"loads", list(block.loads_f)},
+          {"ramp_per_slew", exact(in_rise ? plan.ramp_per_slew_rise : plan.ramp_per_slew_fall)},
+          {"t0", exact(plan.t0_s)},
+          {"related", lower(arc.related)},
+          {"v_from", exact(in_rise ? 0.0 : plan.vdd)},
+          {"v_to", exact(in_rise ? plan.vdd : 0.0)},
+          {"w0", exact(plan.window_base_s * aged)},
+          {"w_per_farad", exact(plan.window_per_farad * aged)},
+          {"output", lower(plan.output)},
+          {"past", out_rise ? ">" : "<"},
+          {"v_far", exact(out_rise ? v_hi : v_lo)},
+          {"vin_th", exact(plan.vdd * (in_rise ? plan.vin_pct_rise : plan.vin_pct_fall) / 100)},
+          {"in_edge", arc.in_edge},
+          {"vout_th", exact(plan.vdd * (out_rise ? plan.vout_pct_rise : plan.vout_pct_fall) / 100)},
+          {"out_edge", arc.out_edge},
+          {"v_slew_from", exact(out_rise ? v_lo : v_hi)},
+          {"v_slew_to", exact(out_rise ? v_hi : v_lo)},
+          {"derate", exact(plan.derate)},
+          {"arc", arc.arc},
+          {"sense", arc.sense},
+          {"state", arc.state},
+          {"group", plan.group},
+      };
+      blocks += fill(parts.at("block"), values, template_name + " *@block") + "\n";
     }
 
-    // Fill the arc section
-    arcs += fill(parts.at("arc"),
-                 {{"arc", arc.arc},
-                  {"out_edge", arc.out_edge},
-                  {"related", arc.related},
-                  {"in_edge", arc.in_edge},
-                  {"sense", arc.sense},
-                  {"state", arc.state},
-                  {"side_state", trim(side_state(arc.side, plan.vdd, plan.t0_s))},
-                  {"stress", trim(stress)}},
-                 template_name + " *@arc") +
-            "\n";
+    // Fill the stress section
+    stress += fill(parts.at("stress"),
+                   {{"alpha", exact(point.alpha)},
+                    {"age_s", exact(point.age_s)},
+                    {"x", short_text(point.x)},
+                    {"dvth", short_text(point.dvth)},
+                    {"dvth_alters", trim(alters)},
+                    {"blocks", trim(blocks)}},
+                   template_name + " *@stress") +
+              "\n";
   }
 
-  // Fill the pin capacitance sections
-  std::string caps;
-  for (auto& cap : plan.caps) {
-    bool in_rise = cap.in_edge == "rise";
-    double ramp = plan.cap_slew_s * (in_rise ? plan.ramp_per_slew_rise : plan.ramp_per_slew_fall);
-    double t1 = plan.t0_s + ramp;
-    double tstop = t1 + 4 * (plan.window_base_s + plan.window_per_farad * plan.cap_load_f);
-    caps += fill(parts.at("cap"),
-                 {{"pin", lower(cap.pin)},
-                  {"pin_name", cap.pin},
-                  {"in_edge", cap.in_edge},
-                  {"state", cap.state},
-                  {"slew", exact(plan.cap_slew_s)},
-                  {"load", exact(plan.cap_load_f)},
-                  {"side_state", trim(side_state(cap.side, plan.vdd, plan.t0_s))},
-                  {"v_from", exact(in_rise ? 0.0 : plan.vdd)},
-                  {"v_to", exact(in_rise ? plan.vdd : 0.0)},
-                  {"t0", exact(plan.t0_s)},
-                  {"t1", exact(t1)},
-                  {"tmax", exact(std::min(ramp, tstop - t1) / 50)},
-                  {"tstop", exact(tstop)},
-                  {"vdd", exact(plan.vdd)}},
-                 template_name + " *@cap") +
-            "\n";
-  }
+  // Fill the arc section
+  return fill(parts.at("arc"),
+              {{"arc", arc.arc},
+               {"out_edge", arc.out_edge},
+               {"related", arc.related},
+               {"in_edge", arc.in_edge},
+               {"sense", arc.sense},
+               {"state", arc.state},
+               {"side_state", trim(side_state(arc.side, plan.vdd, plan.t0_s))},
+               {"stress", trim(stress)}},
+              template_name + " *@arc") +
+         "\n";
+}
 
+std::string cap_section(const DeckPlan& plan, const DeckCap& cap, const std::map<std::string, std::string>& parts,
+                        const std::string& template_name) {
+  bool in_rise = cap.in_edge == "rise";
+  double ramp = plan.cap_slew_s * (in_rise ? plan.ramp_per_slew_rise : plan.ramp_per_slew_fall);
+  double t1 = plan.t0_s + ramp;
+  double tstop = t1 + 4 * (plan.window_base_s + plan.window_per_farad * plan.cap_load_f);
+  return fill(parts.at("cap"),
+              {{"pin", lower(cap.pin)},
+               {"pin_name", cap.pin},
+               {"in_edge", cap.in_edge},
+               {"state", cap.state},
+               {"slew", exact(plan.cap_slew_s)},
+               {"load", exact(plan.cap_load_f)},
+               {"side_state", trim(side_state(cap.side, plan.vdd, plan.t0_s))},
+               {"v_from", exact(in_rise ? 0.0 : plan.vdd)},
+               {"v_to", exact(in_rise ? plan.vdd : 0.0)},
+               {"t0", exact(plan.t0_s)},
+               {"t1", exact(t1)},
+               {"tmax", exact(std::min(ramp, tstop - t1) / 50)},
+               {"tstop", exact(tstop)},
+               {"vdd", exact(plan.vdd)}},
+              template_name + " *@cap") +
+         "\n";
+}
+
+// The whole deck around its arc and pin capacitance sections.
+std::string deck_section(const DeckPlan& plan, const std::string& arcs, const std::string& caps, size_t points,
+                         size_t cap_count, const std::map<std::string, std::string>& parts, const std::string& template_name) {
   // List the inputs and nodes
   std::string inputs;
   for (auto& pin : plan.inputs) inputs += "v" + lower(pin) + " " + lower(pin) + " 0 pwl(0 0 1 0 2 0)\n";
@@ -236,8 +231,8 @@ std::string build_arc_deck(const DeckPlan& plan, const std::string& template_tex
               {{"cell", plan.cell},
                {"kit", plan.kit},
                {"corner", plan.corner},
-               {"points", std::to_string(plan.expected_points())},
-               {"caps", std::to_string(plan.caps.size())},
+               {"points", std::to_string(points)},
+               {"caps", std::to_string(cap_count)},
                {"driver", plan.driver},
                {"vin_pct", pct(plan.vin_pct_rise)},
                {"vout_pct", pct(plan.vout_pct_rise)},
@@ -255,6 +250,90 @@ std::string build_arc_deck(const DeckPlan& plan, const std::string& template_tex
                {"arcs", trim(arcs)},
                {"pin_caps", trim(caps)}},
               template_name);
+}
+
+Point planned_point(const DeckPlan& plan, const DeckArc& arc, const DeckStress& stress, double slew, double load) {
+  Point point;
+  point.arc = arc.arc;
+  point.out_edge = arc.out_edge;
+  point.sense = arc.sense;
+  point.state = arc.state;
+  point.group = plan.group;
+  point.alpha = stress.alpha;
+  point.age_s = stress.age_s;
+  point.slew_s = slew;
+  point.load_f = load;
+  return point;
+}
+
+}  // namespace
+
+std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name) {
+  auto parts = sections(template_text, template_name);
+  if (plan.arcs.empty()) fail(template_name, plan.cell + ": no arc to run");
+  if (plan.nbti_sources.empty()) fail(template_name, plan.cell + ": no V<dev>_nbti source to alter");
+
+  // Fill the arc and pin capacitance sections
+  std::string arcs, caps;
+  for (auto& arc : plan.arcs) arcs += arc_section(plan, arc, plan.stress, parts, template_name);
+  for (auto& cap : plan.caps) caps += cap_section(plan, cap, parts, template_name);
+  return deck_section(plan, arcs, caps, plan.expected_points(), plan.caps.size(), parts, template_name);
+}
+
+std::vector<Point> planned_points(const DeckPlan& plan) {
+  std::vector<Point> points;
+  for (auto& arc : plan.arcs)
+    for (auto& stress : plan.stress)
+      for (auto& block : stress.blocks)
+        for (double slew : block.slews_s)
+          for (double load : block.loads_f) points.push_back(planned_point(plan, arc, stress, slew, load));
+  return points;
+}
+
+std::vector<PinCap> planned_caps(const DeckPlan& plan) {
+  std::vector<PinCap> caps;
+  for (auto& cap : plan.caps) caps.push_back({cap.pin, cap.in_edge, cap.state, 0});
+  return caps;
+}
+
+std::string cap_key(const PinCap& cap) { return cap.pin + " " + cap.in_edge + " " + cap.state; }
+
+std::string build_rest_deck(const DeckPlan& plan, const std::set<std::string>& done_points,
+                            const std::set<std::string>& done_caps, const std::string& template_text,
+                            const std::string& template_name) {
+  auto parts = sections(template_text, template_name);
+  if (plan.nbti_sources.empty()) fail(template_name, plan.cell + ": no V<dev>_nbti source to alter");
+
+  // Regroup the missing points of each arc and stress point
+  std::string arcs;
+  size_t points = 0;
+  for (auto& arc : plan.arcs) {
+    std::vector<DeckStress> rest;
+    for (auto& stress : plan.stress) {
+      std::vector<std::pair<double, double>> missing;
+      for (auto& block : stress.blocks)
+        for (double slew : block.slews_s)
+          for (double load : block.loads_f)
+            if (!done_points.count(planned_point(plan, arc, stress, slew, load).key())) missing.push_back({slew, load});
+      if (missing.empty()) continue;
+      points += missing.size();
+      DeckStress part = stress;
+      part.blocks = blocks_of(missing);
+      rest.push_back(part);
+    }
+    if (!rest.empty()) arcs += arc_section(plan, arc, rest, parts, template_name);
+  }
+
+  // Keep the missing pin capacitances
+  std::string caps;
+  size_t cap_count = 0;
+  for (auto& cap : plan.caps) {
+    if (done_caps.count(cap_key({cap.pin, cap.in_edge, cap.state, 0}))) continue;
+    caps += cap_section(plan, cap, parts, template_name);
+    ++cap_count;
+  }
+  if (points == 0 && cap_count == 0) fail(template_name, plan.cell + ": every point and pin capacitance is done, nothing to run");
+  return deck_section(plan, arcs, caps, points, cap_count, parts, template_name);
 }
 
 }  // namespace husk::spice

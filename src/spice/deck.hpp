@@ -1,8 +1,11 @@
 // Arc deck
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
+
+#include "spice/measure.hpp"
 
 namespace husk::spice {
 
@@ -69,5 +72,18 @@ struct DeckPlan {
 // Fill the arc deck template (decks/arc.sp) for one ngspice session per (kit, cell). The session
 // loads the models once and loops with alter over arc and side state, stress point, slew and load.
 std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name);
+
+// Every point and pin capacitance that a plan's deck prints, in the deck's order, with the
+// measured values left at zero.
+std::vector<Point> planned_points(const DeckPlan& plan);
+std::vector<PinCap> planned_caps(const DeckPlan& plan);
+std::string cap_key(const PinCap& cap);
+
+// Fill the template for the points and pin capacitances of a plan that are not done (keys as
+// Point::key and cap_key give them). Each arc runs only its stress points with a point missing,
+// on the blocks of the missing slews and loads. A plan with nothing missing throws.
+std::string build_rest_deck(const DeckPlan& plan, const std::set<std::string>& done_points,
+                            const std::set<std::string>& done_caps, const std::string& template_text,
+                            const std::string& template_name);
 
 }  // namespace husk::spice

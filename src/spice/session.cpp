@@ -1,10 +1,12 @@
 // One ngspice session
 #include "spice/session.hpp"
 
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <chrono>
 #include <csignal>
 #include <cstdio>
@@ -18,6 +20,85 @@
 #include "common/text.hpp"
 
 namespace husk::spice {
+
+namespace {
+
+const int stop_signals[] = {SIGINT, SIGTERM};
+volatile std::sig_atomic_t stop_signal = 0;
+volatile std::sig_atomic_t running_child = 0;
+
+void on_stop(int signal) {
+  int saved = errno;
+  stop_signal = signal;
+  pid_t child = running_child;
+  if (child > 0) kill(child, signal);
+  errno = saved;
+}
+
+// Catch SIGINT and SIGTERM for the life of the object. A signal that husk was started with
+// ignored stays ignored, as a shell leaves SIGINT to a background job.
+class StopHandlers {
+ public:
+  StopHandlers() {
+    stop_signal = 0;
+    running_child = 0;
+    for (size_t index = 0; index < 2; ++index) {
+      sigaction(stop_signals[index], nullptr, &old_[index]);
+      ignored_[index] = !(old_[index].sa_flags & SA_SIGINFO) && old_[index].sa_handler == SIG_IGN;
+      if (ignored_[index]) continue;
+      struct sigaction action;
+      std::memset(&action, 0, sizeof action);
+      action.sa_handler = on_stop;
+      sigemptyset(&action.sa_mask);
+      action.sa_flags = SA_RESTART;
+      sigaction(stop_signals[index], &action, nullptr);
+    }
+  }
+  ~StopHandlers() {
+    running_child = 0;
+    for (size_t index = 0; index < 2; ++index)
+      if (!ignored_[index]) sigaction(stop_signals[index], &old_[index], nullptr);
+  }
+  StopHandlers(const StopHandlers&) = delete;
+  StopHandlers& operator=(const StopHandlers&) = delete;
+
+  // Reset the caught signals in a forked child, before exec
+  void reset_in_child() const {
+    for (size_t index = 0; index < 2; ++index)
+      if (!ignored_[index]) signal(stop_signals[index], SIG_DFL);
+  }
+
+ private:
+  struct sigaction old_[2];
+  bool ignored_[2] = {false, false};
+};
+
+// End and reap a child that an exception would otherwise leave running
+struct ChildGuard {
+  pid_t pid = 0;
+  ~ChildGuard() {
+    if (pid <= 0) return;
+    kill(pid, SIGTERM);
+    while (waitpid(pid, nullptr, 0) < 0 && errno == EINTR) {
+    }
+  }
+};
+
+std::string signal_text(int signal) {
+  const char* name = strsignal(signal);
+  return std::to_string(signal) + " (" + (name ? name : "unknown") + ")";
+}
+
+}  // namespace
+
+HeldStopSignals::HeldStopSignals() {
+  sigset_t set;
+  sigemptyset(&set);
+  for (int number : stop_signals) sigaddset(&set, number);
+  sigprocmask(SIG_BLOCK, &set, &old_);
+}
+
+HeldStopSignals::~HeldStopSignals() { sigprocmask(SIG_SETMASK, &old_, nullptr); }
 
 std::optional<double> stat_cpu_s(const std::string& stat_text, double ticks_per_s) {
   // Count fields after the command name, which may itself hold spaces and parentheses
@@ -56,22 +137,38 @@ size_t count_result_lines(const std::string& log, size_t& offset) {
 
 SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, const std::string& log_path,
                        const std::function<void(size_t)>& on_lines) {
-  // Start ngspice on a pipe
+  StopHandlers handlers;
+
+  // Start ngspice on a pipe. The stop signals are held across the fork, so that one arriving
+  // before the child's pid is known is still passed on.
   int out[2];
   if (pipe(out) != 0) fail(deck_path, "cannot make a pipe");
   auto start = std::chrono::steady_clock::now();
-  pid_t pid = fork();
-  if (pid < 0) fail(deck_path, "cannot fork");
-  if (pid == 0) {
-    if (chdir(folder.c_str()) != 0) _exit(126);
-    dup2(out[1], 1);
-    dup2(out[1], 2);
-    close(out[0]);
-    close(out[1]);
-    // Buffer by line, so the first POINT line marks the end of the set-up as it happens.
-    execlp("stdbuf", "stdbuf", "-oL", "ngspice", "-b", deck_path.c_str(), static_cast<char*>(nullptr));
-    _exit(127);
+  pid_t parent = getpid();
+  pid_t pid;
+  {
+    HeldStopSignals held;
+    pid = fork();
+    if (pid < 0) fail(deck_path, "cannot fork");
+    if (pid == 0) {
+      // Have the kernel send SIGTERM if husk dies without passing a signal on (SIGKILL).
+      prctl(PR_SET_PDEATHSIG, SIGTERM);
+      if (getppid() != parent) _exit(125);
+      handlers.reset_in_child();
+      sigprocmask(SIG_SETMASK, &held.old_mask(), nullptr);
+      if (chdir(folder.c_str()) != 0) _exit(126);
+      dup2(out[1], 1);
+      dup2(out[1], 2);
+      close(out[0]);
+      close(out[1]);
+      // Buffer by line, so the first POINT line marks the end of the set-up as it happens.
+      execlp("stdbuf", "stdbuf", "-oL", "ngspice", "-b", deck_path.c_str(), static_cast<char*>(nullptr));
+      _exit(127);
+    }
+    running_child = pid;
   }
+  ChildGuard guard{pid};
+  if (stop_signal) kill(pid, stop_signal);
 
   // Read its output
   close(out[1]);
@@ -79,8 +176,10 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   char buffer[8192];
   bool first_point = false;
   size_t scanned = 0, lines = 0;
-  ssize_t length;
-  while ((length = read(out[0], buffer, sizeof buffer)) > 0) {
+  while (true) {
+    ssize_t length = read(out[0], buffer, sizeof buffer);
+    if (length < 0 && errno == EINTR) continue;
+    if (length <= 0) break;
     run.log.append(buffer, static_cast<size_t>(length));
 
     // Take the set-up CPU at the first POINT line
@@ -105,18 +204,28 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
   int status = 0;
   struct rusage usage;
   std::memset(&usage, 0, sizeof usage);
-  if (wait4(pid, &status, 0, &usage) < 0) fail(deck_path, "lost the ngspice process");
+  pid_t waited;
+  do waited = wait4(pid, &status, 0, &usage);
+  while (waited < 0 && errno == EINTR);
+  running_child = 0;
+  guard.pid = 0;
+  if (waited < 0) fail(deck_path, "lost the ngspice process");
   run.cpu_s = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
   run.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   write_file_atomic(log_path, run.log);
 
-  // Report a signal or a failed exit
+  // Report a stop of husk, a signal or a failed exit
+  if (stop_signal) {
+    int signal = stop_signal;
+    throw Stopped(deck_path + ": husk was stopped by signal " + signal_text(signal) + " after ngspice had printed " +
+                      std::to_string(lines) + " results; its output is in " + log_path,
+                  signal, lines, run);
+  }
   if (WIFSIGNALED(status)) {
     int signal = WTERMSIG(status);
-    const char* name = strsignal(signal);
-    throw Killed(deck_path + ": ngspice was killed by signal " + std::to_string(signal) + " (" + (name ? name : "unknown") +
-                     ") after " + std::to_string(lines) + " results; its output is in " + log_path,
-                 signal, lines);
+    throw Killed(deck_path + ": ngspice was killed by signal " + signal_text(signal) + " after " + std::to_string(lines) +
+                     " results; its output is in " + log_path,
+                 signal, lines, run);
   }
   int code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   if (code == 127) fail(deck_path, "ngspice (or stdbuf) is not installed or not on PATH");

@@ -1,7 +1,10 @@
 // Session deck tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <map>
+#include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -207,5 +210,120 @@ TEST(Deck, StressPointWithoutBlockFails) {
     ADD_FAILURE() << "a stress point with nothing to run was accepted";
   } catch (const husk::Error& e) {
     EXPECT_TRUE(has(e.what(), "no slew and load")) << e.what();
+  }
+}
+
+namespace {
+
+// The points a deck prints, as "arc out_edge sense state group alpha age_s slew load", found the
+// way ngspice runs it: each POINT echo inside its foreach slew and foreach load.
+std::vector<std::string> deck_point_keys(const std::string& deck) {
+  std::vector<std::string> keys, slews, loads;
+  std::istringstream in(deck);
+  std::string line;
+  while (std::getline(in, line)) {
+    auto words = husk::split_ws(line);
+    if (words.size() > 2 && words[0] == "foreach" && words[1] == "slew") slews.assign(words.begin() + 2, words.end());
+    if (words.size() > 2 && words[0] == "foreach" && words[1] == "load") loads.assign(words.begin() + 2, words.end());
+    auto at = line.find("echo \"POINT ");
+    if (at == std::string::npos) continue;
+    std::string head = line.substr(at + 12, line.find(" $slew") - at - 12);
+    for (auto& slew : slews)
+      for (auto& load : loads) keys.push_back(head + " " + slew + " " + load);
+  }
+  return keys;
+}
+
+std::vector<std::string> keys_of(const std::vector<husk::spice::Point>& points) {
+  std::vector<std::string> keys;
+  for (auto& point : points) keys.push_back(point.key());
+  return keys;
+}
+
+}  // namespace
+
+TEST(Deck, PlannedPointsAreTheDecksInItsOrder) {
+  auto p = small_plan();
+  auto planned = husk::spice::planned_points(p);
+  ASSERT_EQ(planned.size(), 10u);
+  EXPECT_EQ(keys_of(planned), deck_point_keys(build_arc_deck(p, arc_template(), "decks/arc.sp")));
+  EXPECT_EQ(planned[0].key(), "A->Y rise negative_unate - all 0 0 1e-11 1e-15");
+  EXPECT_EQ(planned[9].key(), "A->Y rise negative_unate - all 1 3.15576e+08 1e-09 5e-15");
+  auto caps = husk::spice::planned_caps(p);
+  ASSERT_EQ(caps.size(), 1u);
+  EXPECT_EQ(husk::spice::cap_key(caps[0]), "A rise -");
+}
+
+// Four of the ten points done: the rest deck holds the other six and the pin capacitance, and
+// the fresh point runs only its missing slews and loads.
+TEST(Deck, RestDeckHoldsOnlyTheMissingPoints) {
+  auto p = small_plan();
+  auto planned = husk::spice::planned_points(p);
+  std::set<std::string> done;
+  for (size_t index = 0; index < 4; ++index) done.insert(planned[index].key());
+  auto deck = husk::spice::build_rest_deck(p, done, {}, arc_template(), "decks/arc.sp");
+  auto keys = deck_point_keys(deck);
+  EXPECT_EQ(keys.size(), 6u) << deck;
+  EXPECT_EQ(std::set<std::string>(keys.begin(), keys.end()).size(), 6u) << deck;
+  for (size_t index = 0; index < planned.size(); ++index)
+    EXPECT_EQ(std::count(keys.begin(), keys.end(), planned[index].key()), index < 4 ? 0 : 1) << planned[index].key();
+  EXPECT_TRUE(has(deck, "One session: 6 POINT lines, 1 CAP lines.")) << deck;
+  EXPECT_TRUE(has(deck, "foreach slew 1e-09\n  foreach load 1e-15 5e-15\n")) << deck;
+  EXPECT_EQ(count(deck, "echo \"CAP A rise - cap=$&cpin\""), 1u) << deck;
+  EXPECT_EQ(deck.find('{'), std::string::npos) << deck;
+}
+
+// A stress point with nothing missing is left out, and so is a pin capacitance that is done.
+TEST(Deck, RestDeckLeavesOutWhatIsDone) {
+  auto p = small_plan();
+  auto planned = husk::spice::planned_points(p);
+  std::set<std::string> fresh_done, caps_done = {"A rise -"};
+  for (size_t index = 0; index < 6; ++index) fresh_done.insert(planned[index].key());
+  auto deck = husk::spice::build_rest_deck(p, fresh_done, caps_done, arc_template(), "decks/arc.sp");
+  EXPECT_EQ(deck_point_keys(deck).size(), 4u) << deck;
+  EXPECT_FALSE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0\n")) << deck;
+  EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0.0321\n")) << deck;
+  EXPECT_FALSE(has(deck, "echo \"CAP")) << deck;
+  EXPECT_TRUE(has(deck, "One session: 4 POINT lines, 0 CAP lines.")) << deck;
+
+  // Only the pin capacitance left
+  std::set<std::string> all_done;
+  for (auto& point : planned) all_done.insert(point.key());
+  deck = husk::spice::build_rest_deck(p, all_done, {}, arc_template(), "decks/arc.sp");
+  EXPECT_TRUE(deck_point_keys(deck).empty()) << deck;
+  EXPECT_FALSE(has(deck, "foreach")) << deck;
+  EXPECT_TRUE(has(deck, "One session: 0 POINT lines, 1 CAP lines.")) << deck;
+}
+
+// An arc with every point done is left out; the other arc runs whole.
+TEST(Deck, RestDeckLeavesOutAFinishedArc) {
+  auto p = small_plan();
+  auto fall = p.arcs[0];
+  fall.out_edge = "fall";
+  fall.in_edge = "rise";
+  p.arcs.push_back(fall);
+  auto planned = husk::spice::planned_points(p);
+  ASSERT_EQ(planned.size(), 20u);
+  std::set<std::string> done;
+  for (size_t index = 0; index < 10; ++index) done.insert(planned[index].key());
+  auto deck = husk::spice::build_rest_deck(p, done, {}, arc_template(), "decks/arc.sp");
+  EXPECT_FALSE(has(deck, "* A->Y rise:")) << deck;
+  EXPECT_TRUE(has(deck, "* A->Y fall:")) << deck;
+  auto keys = deck_point_keys(deck);
+  std::vector<std::string> expected;
+  for (size_t index = 10; index < 20; ++index) expected.push_back(planned[index].key());
+  EXPECT_EQ(keys, expected);
+}
+
+TEST(Deck, RestDeckWithNothingMissingFails) {
+  auto p = small_plan();
+  std::set<std::string> done;
+  for (auto& point : husk::spice::planned_points(p)) done.insert(point.key());
+  try {
+    husk::spice::build_rest_deck(p, done, {"A rise -"}, arc_template(), "decks/arc.sp");
+    ADD_FAILURE() << "a rest deck with nothing to run was written";
+  } catch (const husk::Error& e) {
+    EXPECT_TRUE(has(e.what(), "decks/arc.sp")) << e.what();
+    EXPECT_TRUE(has(e.what(), "nothing to run")) << e.what();
   }
 }

@@ -3,7 +3,13 @@
 
 #include <unistd.h>
 
+#include <chrono>
+#include <csignal>
+#include <cstdlib>
+#include <cstring>
 #include <filesystem>
+#include <fstream>
+#include <iostream>
 #include <string>
 
 #include "common/text.hpp"
@@ -21,6 +27,37 @@ const std::string good_stat =
 std::string temp_path(const std::string& name) {
   return (std::filesystem::temp_directory_path() / ("husk_test_" + std::to_string(::getpid()) + "_" + name)).string();
 }
+
+// Put a stand-in ngspice first on PATH in folder for the life of the object.
+struct StandIn {
+  std::string folder, old_path;
+  StandIn(const std::string& name, const std::string& script) : folder(temp_path(name)) {
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    std::ofstream(folder + "/ngspice") << "#!/bin/sh\n" << script;
+    std::filesystem::permissions(folder + "/ngspice", std::filesystem::perms::owner_all);
+    std::ofstream(folder + "/deck.sp") << "* stand-in deck\n.end\n";
+    old_path = std::getenv("PATH");
+    setenv("PATH", (folder + ":" + old_path).c_str(), 1);
+  }
+  ~StandIn() {
+    setenv("PATH", old_path.c_str(), 1);
+    std::filesystem::remove_all(folder);
+  }
+};
+
+// Set a signal's action for the life of the object
+struct SignalAction {
+  int number;
+  struct sigaction before;
+  SignalAction(int signal_number, void (*handler)(int)) : number(signal_number) {
+    struct sigaction action;
+    std::memset(&action, 0, sizeof action);
+    action.sa_handler = handler;
+    sigaction(number, &action, &before);
+  }
+  ~SignalAction() { sigaction(number, &before, nullptr); }
+};
 
 }  // namespace
 
@@ -61,4 +98,52 @@ TEST(Session, LastLinesOfALog) {
   EXPECT_EQ(husk::last_lines("a\nb\nc", 2), "b\nc");
   EXPECT_EQ(husk::last_lines("", 3), "");
   EXPECT_EQ(husk::last_lines("a\n", 0), "");
+}
+
+// SIGTERM to husk is passed on to ngspice, which ends at once, and the run throws Stopped with
+// the two lines printed before it.
+TEST(Session, StopSignalIsPassedOnToNgspice) {
+  SignalAction plain(SIGTERM, SIG_DFL);
+  StandIn fake("stop_passed_on", "echo 'POINT a'\necho 'CAP b'\nkill -TERM $PPID\nexec sleep 20\n");
+  auto start = std::chrono::steady_clock::now();
+  try {
+    husk::spice::run_ngspice(fake.folder + "/deck.sp", fake.folder, fake.folder + "/deck.log");
+    ADD_FAILURE() << "the run was not stopped";
+  } catch (const husk::spice::Stopped& stopped) {
+    EXPECT_EQ(stopped.signal, SIGTERM);
+    EXPECT_EQ(stopped.exit_code(), 143);
+    EXPECT_EQ(stopped.lines, 2u);
+    EXPECT_EQ(stopped.run.log, "POINT a\nCAP b\n");
+    EXPECT_NE(std::string(stopped.what()).find("husk was stopped by signal 15"), std::string::npos) << stopped.what();
+  }
+  double waited = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  EXPECT_LT(waited, 10) << "ngspice was not ended by the signal";
+  EXPECT_EQ(husk::read_file(fake.folder + "/deck.log"), "POINT a\nCAP b\n");
+}
+
+// ngspice killed by a signal of its own throws Killed, not Stopped, and keeps its output.
+TEST(Session, KilledNgspiceKeepsItsOutput) {
+  StandIn fake("killed_alone", "echo 'POINT a'\nkill -KILL $$\n");
+  try {
+    husk::spice::run_ngspice(fake.folder + "/deck.sp", fake.folder, fake.folder + "/deck.log");
+    ADD_FAILURE() << "a killed run passed";
+  } catch (const husk::spice::Stopped& stopped) {
+    ADD_FAILURE() << "husk took the kill for its own stop: " << stopped.what();
+  } catch (const husk::spice::Killed& killed) {
+    EXPECT_EQ(killed.signal, SIGKILL);
+    EXPECT_EQ(killed.lines, 1u);
+    EXPECT_EQ(killed.run.log, "POINT a\n");
+  }
+}
+
+// A husk started with SIGINT ignored (a background job of a script) leaves it ignored, for
+// itself and for ngspice, which runs to its end.
+TEST(Session, IgnoredStopSignalStaysIgnored) {
+  SignalAction ignored(SIGINT, SIG_IGN);
+  StandIn fake("stop_ignored", "kill -INT $PPID\nkill -INT $$\necho 'POINT a'\n");
+  auto run = husk::spice::run_ngspice(fake.folder + "/deck.sp", fake.folder, fake.folder + "/deck.log");
+  EXPECT_EQ(run.log, "POINT a\n");
+  struct sigaction after;
+  sigaction(SIGINT, nullptr, &after);
+  EXPECT_EQ(after.sa_handler, SIG_IGN);
 }
