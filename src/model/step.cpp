@@ -7,6 +7,7 @@
 #include <nlohmann/json.hpp>
 #include <set>
 #include <sstream>
+#include <type_traits>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -306,7 +307,7 @@ Step run_step(const std::string& folder, const std::string& name, const StepDeck
       std::string where = "no point was done";
       if (kept.count()) {
         write_kept(files, deck_hash, kept, kit, cell);
-        where = "the " + std::to_string(kept.count()) + " done are kept in " +
+        where = "the " + std::to_string(kept.count()) + " points done are kept in " +
                 (kept.session.points.empty() ? files.kept_caps : files.kept_points) +
                 (kept.session.points.empty() || kept.session.caps.empty() ? "" : " and " + files.kept_caps);
       }
