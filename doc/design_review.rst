@@ -123,9 +123,12 @@ budget
      - Not built: plan:part:next_release
    * - B5. Long targets run against a 10-minute command with no resume.
      - budget
-     - One run folder and CSV per (kit, cell) session, so make resumes cell by cell.
-       ``make status`` lists what is done.
-     - tests/ci.sh runs the characterisation and signoff of both kits in the background.
+     - One run folder and CSV per (kit, cell) session, so make resumes cell by cell. Within a
+       session, a step stopped by SIGINT or SIGTERM keeps its finished points, and a re-run
+       simulates only the missing ones. ``make status`` lists what is done.
+     - tests/ci.sh runs the characterisation and signoff of both kits in the background. Unit
+       tests Step.KilledStepKeepsItsPointsAndRerunsOnlyTheRest,
+       Step.ResumedStepMatchesAnUninterruptedRun and Step.StopSignalToHuskKeepsThePointsAndStops.
    * - D1. The SDF round trip loses the sense of non-unate arcs (one xnor2_1 stage goes from
        0.229 ns to 0.258 ns).
      - accuracy

@@ -41,9 +41,18 @@ of points done out of the total. The run checks what it writes as CI does, with 
 and the alpha-0 check on each kit, and ends by printing the libraries and reports it wrote.
 
 `make status` shows the run folders of the spec that was run, which is `SPEC=default` after
-`make run` and `SPEC=ci-stress` after `make test`. Without SPEC it shows both. If you kill a run,
-or ngspice is killed, the run reports how many points were done. When you run `make run`
-again, each cell resumes where it stopped.
+`make run` and `SPEC=ci-stress` after `make test`. Without SPEC it shows both.
+
+If you stop a run with Ctrl-C or SIGTERM, or ngspice is killed, each session keeps the points it
+finished and reports how many of the total were done, where they are kept and the point a re-run
+resumes from. When you run `make run` again, each cell resumes at that point. The finished points
+of a stopped step are kept in its run folder as `STEP.partial.csv`, beside `STEP.partial.json`,
+which holds the hash of the step's deck. A re-run simulates only the missing points, from
+`STEP.rest.sp`, and loads the models once more to do so. Points kept for a deck that has since
+changed are discarded with a message. If husk itself is killed with SIGKILL, ngspice is ended
+too, but the points of the run in progress are lost, and the re-run resumes from the points kept
+before it. A signal that arrives between two ngspice runs of a session stops husk without a
+message, and the re-run resumes at the first step that had not finished.
 
 `make lib` runs the same flow at `SPEC=ci-stress` unless you give another SPEC. CELLS picks the
 cells, and the libraries then hold exactly those. For example, `make lib SPEC=default
