@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
 # FIR bench run
-#   tools/fir-simulate.sh VVP_FILE VCD CYCLES LOG
 set -u
 if [ $# -ne 4 ]; then
   echo "usage: tools/fir-simulate.sh VVP_FILE VCD CYCLES LOG" >&2
