@@ -11,7 +11,7 @@ CORNER := tt_025C_1v80
 LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
 
 # Stop at once on a stress spec that does not exist, for every goal that reads one
-SPEC_FREE_GOALS := build clean fir run unit test check-vcd-alpha check-nbti-shift print-fir-lib build/fir/% build/cells/%
+SPEC_FREE_GOALS := build clean fir run unit test check-vcd-alpha check-nbti-shift check-switch stress-report print-fir-lib build/fir/% build/cells/%
 ifneq ($(filter-out $(SPEC_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
   ifeq ($(wildcard config/$(SPEC).toml),)
     $(error SPEC=$(SPEC) names no stress spec: config/$(SPEC).toml is missing (the specs are $(basename $(notdir $(wildcard config/*.toml)))))
@@ -27,7 +27,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha fir print-fir-lib FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha check-switch stress-report fir print-fir-lib FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -135,9 +135,10 @@ FIR_WINDOW = 20ns $(shell echo $$((10 * $(FIR_CYCLES) + 43)))ns
 
 # Map, simulate and read the FIR on every kit, and say which kits were already up to date
 FIR_START := $(shell date +%s.%N)
-fir: $(foreach k,$(KITS),build/fir/$(k)/fir.saif)
+fir: $(foreach k,$(KITS),build/fir/$(k)/fir.saif build/fir/$(k)/pmos-alpha.csv)
 	@for kit in $(KITS); do \
-	  if awk -v made="$$(stat -c %.9Y build/fir/$$kit/fir.saif)" -v start=$(FIR_START) 'BEGIN { exit !(made < start) }'; then \
+	  made=$$(stat -c %.9Y build/fir/$$kit/fir.saif build/fir/$$kit/pmos-alpha.csv | sort -g | tail -n 1); \
+	  if awk -v made="$$made" -v start=$(FIR_START) 'BEGIN { exit !(made < start) }'; then \
 	    echo "$$kit: the FIR is up to date in build/fir/$$kit"; \
 	  else \
 	    echo "$$kit: the FIR was built in build/fir/$$kit"; \
@@ -155,7 +156,7 @@ build/fir/%/fir_t_csa.v: rtl/fir_t_csa.v yosys/map.ys yosys/map.py cells/cells.t
 # printed its PASS line with every cycle compared, because vvp exits 0 when it is killed.
 build/fir/%/fir.vcd: build/fir/%/fir_t_csa.v tb/fir_tb.v tools/fir-simulate.sh
 	@echo "$*: simulating $(FIR_CYCLES) cycles"
-	@rm -f build/fir/$*/fir.saif build/fir/$*/pins.csv
+	@rm -f build/fir/$*/fir.saif build/fir/$*/pins.csv build/fir/$*/pmos-alpha.csv build/fir/$*/pmos-alpha.json
 	@test -n "$(FIR_MODELS_$*)" || { echo "$*: no kit models for Icarus"; exit 1; }
 	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s fir_tb -Pfir_tb.CYCLES=$(FIR_CYCLES) \
 	  -o build/fir/$*/fir_tb.vvp tb/fir_tb.v $< $(FIR_MODELS_$*)
@@ -168,6 +169,31 @@ build/fir/%/fir.saif: build/fir/%/fir.vcd | $(HUSK)
 	  --lib $(FIR_LIB_$*) --saif $@ --pins build/fir/$*/pins.csv
 	$(HUSK) saif-check --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) --saif $@ --scope fir_tb.dut \
 	  --pins build/fir/$*/pins.csv --work build/fir/$*/readback
+
+# Drive each instance's own transistors, as switches, with its pins from the VCD, and take every
+# pMOS gate net's alpha. Registers change Q one unit delay after the clock in the kit models.
+FIR_UNIT_DELAY := 1ns
+build/fir/%/pmos-alpha.csv: build/fir/%/fir.vcd $(foreach c,$(FIR_CELLS),build/cells/%/$(c).stressed.spice) | $(HUSK)
+	@echo "$*: switch-level alpha of every pMOS gate net"
+	$(HUSK) pmos-alpha --kit $* --netlist build/fir/$*/fir_t_csa.v --lib $(FIR_LIB_$*) --netlists build/cells/$* \
+	  --vcd $< --scope fir_tb.dut --reset rst_n --window $(FIR_WINDOW) --unit-delay $(FIR_UNIT_DELAY) \
+	  --alpha $@ --summary build/fir/$*/pmos-alpha.json
+
+# Write reports/stress.md from both kits' switch-level runs
+stress-report: build/fir/sky130hd/pmos-alpha.csv build/fir/sky130hdll/pmos-alpha.csv | $(HUSK)
+	$(HUSK) stress-report --in build/fir/sky130hd --in build/fir/sky130hdll --out reports/stress.md \
+	  --run "make stress-report at commit $$(git rev-parse --short HEAD), $(FIR_CYCLES) FIR cycles, on $$(nproc) cores of this machine"
+
+# Check the switch-level model on its hand-written cases of both kits in seconds. signoff's fault
+# inner_node runs this in a patched copy and must see the failure.
+SWITCH_CASES := clkbuf_8 xnor2_1 mux2i_1 dfrtp_1
+check-switch: $(foreach k,sky130hd sky130hdll,$(foreach c,$(SWITCH_CASES),build/cells/$(k)/$(c).stressed.spice)) | $(HUSK)
+	@ok=0; \
+	for kit in sky130hd sky130hdll; do \
+	  $(HUSK) switch-case --kit $$kit --netlists build/cells/$$kit --lib $$($(MAKE) -s print-fir-lib KIT=$$kit) \
+	    $(foreach c,$(SWITCH_CASES),--case tests/cases/switch/$(c).toml) || ok=1; \
+	done; \
+	exit $$ok
 
 # Print a kit's Liberty for the FIR, for tools that read it
 print-fir-lib:

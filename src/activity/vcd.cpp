@@ -198,9 +198,16 @@ class Reader {
         until_end("$enddefinitions");
         if (!scope_seen) fail(source_, "scope " + options_.scope + " is not in the file");
         if (result_.timescale.empty()) fail(source_, "no $timescale before $enddefinitions");
-        reset_ = net_index(options_.reset);
-        if (reset_ < 0) fail(source_, "reset " + options_.reset + " is not a net of scope " + options_.scope);
+        if (!options_.reset.empty()) {
+          reset_ = net_index(options_.reset);
+          if (reset_ < 0) fail(source_, "reset " + options_.reset + " is not a net of scope " + options_.scope);
+        }
         states_.resize(result_.nets.size());
+        if (options_.listener) {
+          stamp_before_.assign(result_.nets.size(), Level::x);
+          touched_.assign(result_.nets.size(), false);
+          options_.listener->declared(result_);
+        }
         return;
       } else if (token == "$scope") {
         auto words = until_end("$scope");
@@ -325,7 +332,9 @@ class Reader {
       if (c == '#') {
         std::int64_t t = time_of(token, scan_.where());
         if (timed && t < now_) fail(scan_.where(), "time goes backwards from " + std::to_string(now_) + " to " + std::to_string(t));
+        if (timed && t != now_) flush();
         now_ = t;
+        if (!timed && reset_ < 0) open(t);
         timed = true;
       } else if (c == '$') {
         if (token == "$dumpvars" || token == "$dumpall" || token == "$dumpon" || token == "$dumpoff") {
@@ -363,6 +372,28 @@ class Reader {
     }
     if (section_) fail(source_ + ":" + std::to_string(scan_.lines()), "file ends inside a dump section (truncated)");
     if (!timed) fail(source_, "no time stamp after $enddefinitions");
+    flush();
+  }
+
+  // Tell the listener of the stamp just over
+  void flush() {
+    if (!options_.listener) return;
+    stamp_changes_.clear();
+    for (int net : stamp_nets_) {
+      touched_[net] = false;
+      if (states_[net].level != stamp_before_[net]) stamp_changes_.emplace_back(net, states_[net].level);
+    }
+    stamp_nets_.clear();
+    options_.listener->stamp(now_, stamp_changes_, opens_now_);
+    opens_now_ = false;
+  }
+
+  // Open the window here
+  void open(std::int64_t time) {
+    open_ = true;
+    opens_now_ = true;
+    result_.start = time;
+    for (auto& other : states_) other.since = time;
   }
 
   // Apply one change to every var of a code. A vector value shorter than the var is extended
@@ -393,6 +424,11 @@ class Reader {
   void apply(int net, Level level) {
     auto& state = states_[net];
     if (level == state.level) return;
+    if (options_.listener && !touched_[net]) {
+      touched_[net] = true;
+      stamp_before_[net] = state.level;
+      stamp_nets_.push_back(net);
+    }
     if (open_) {
       add(result_.nets[net].activity, state.level, now_ - state.since);
       bool edge = (state.level == Level::zero && level == Level::one) || (state.level == Level::one && level == Level::zero);
@@ -400,11 +436,7 @@ class Reader {
     }
 
     // Open the window where the reset is released
-    if (!open_ && net == reset_ && state.level == Level::zero && level == Level::one) {
-      open_ = true;
-      result_.start = now_;
-      for (auto& other : states_) other.since = now_;
-    }
+    if (!open_ && net == reset_ && state.level == Level::zero && level == Level::one) open(now_);
     state.level = level;
     state.since = now_;
   }
@@ -421,11 +453,13 @@ class Reader {
   // Close the window at the last time stamp and check each net
   void finish() {
     result_.lines = scan_.lines();
+    if (!open_ && reset_ < 0) fail(source_, "no time stamp after $enddefinitions");
     if (!open_) {
       const char* at = states_[reset_].level == Level::zero ? "0" : states_[reset_].level == Level::one ? "1, never 0 first" : "x or z";
       fail(source_ + ":" + std::to_string(result_.nets[reset_].line), "reset " + options_.reset + " is never released (it ends at " + at + ")");
     }
     result_.end = now_;
+    if (result_.duration() <= 0 && reset_ < 0) fail(source_ + ":" + std::to_string(scan_.lines()), "the file holds one time stamp, " + std::to_string(now_));
     if (result_.duration() <= 0) fail(source_ + ":" + std::to_string(scan_.lines()), "reset " + options_.reset + " is released at the last time stamp, " + std::to_string(now_));
     for (size_t n = 0; n < states_.size(); ++n) add(result_.nets[n].activity, states_[n].level, now_ - states_[n].since);
     for (auto& net : result_.nets)
@@ -446,6 +480,13 @@ class Reader {
   int reset_ = -1;
   std::int64_t now_ = 0;
   bool section_ = false, open_ = false;
+
+  // Nets changed in the present stamp, for the listener
+  std::vector<Level> stamp_before_;
+  std::vector<bool> touched_;
+  std::vector<int> stamp_nets_;
+  std::vector<std::pair<int, Level>> stamp_changes_;
+  bool opens_now_ = false;
 };
 
 }  // namespace

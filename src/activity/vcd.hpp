@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace husk::activity {
@@ -27,9 +28,25 @@ struct VcdNet {
   Activity activity;
 };
 
+struct VcdResult;
+
+// Told of every time stamp while the reader streams the file
+class StampListener {
+ public:
+  virtual ~StampListener() = default;
+
+  // Once, after $enddefinitions, with the nets and the timescale
+  virtual void declared(const VcdResult& vcd) = 0;
+
+  // Once per time stamp when it is over: each net whose level differs from the end of the stamp
+  // before, with its new level. opens is set at the stamp where the window opens.
+  virtual void stamp(std::int64_t time, const std::vector<std::pair<int, Level>>& changes, bool opens) = 0;
+};
+
 struct VcdOptions {
   std::string scope;  // dotted path of the top scope, "fir_tb.dut"
-  std::string reset;  // active-low net of that scope; the window opens where it rises
+  std::string reset;  // active-low net of that scope; the window opens where it rises, or at the first time stamp when empty
+  StampListener* listener = nullptr;
 };
 
 struct VcdResult {

@@ -2,6 +2,7 @@
 #pragma once
 #include <cstdint>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 #include "spice/subckt.hpp"
@@ -74,6 +75,22 @@ class Cell {
   std::vector<int> group_;
   std::vector<StressGroup> stress_;
   std::vector<std::vector<int>> gated_by_, touched_by_;
+
+  // Events already settled, by the packed values before the event and after its inputs. Only a
+  // cell of at most 32 nodes is packed.
+  friend class State;
+  struct Outcome {
+    std::uint64_t values;
+    int kind, node, passes;
+  };
+  struct Key {
+    std::uint64_t before, after;
+    bool operator==(const Key& other) const { return before == other.before && after == other.after; }
+  };
+  struct KeyHash {
+    size_t operator()(const Key& key) const { return std::hash<std::uint64_t>()(key.before * 0x9e3779b97f4a7c15ULL ^ key.after); }
+  };
+  mutable std::unordered_map<Key, Outcome, KeyHash> settled_;
 };
 
 // How one event ended
@@ -84,7 +101,8 @@ struct Settled {
   std::vector<int> changed;  // nodes whose value differs from before the event, inputs included
 };
 
-// One instance's node values. Every node but the rails starts at x.
+// One instance's node values. Every node but the rails starts at x, and the first event
+// evaluates every group.
 class State {
  public:
   explicit State(const Cell& cell);
@@ -100,8 +118,11 @@ class State {
   Settled apply(const std::vector<std::pair<int, Value>>& inputs, int passes);
 
  private:
+  Settled settle(const std::vector<Value>& before, std::vector<char>& now, int passes);
+
   const Cell* cell_;
   std::vector<Value> values_;
+  bool fresh_ = true;  // the first event evaluates every group
 };
 
 }  // namespace husk::switch_level
