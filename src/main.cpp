@@ -16,6 +16,7 @@
 #include "report/stress_commands.hpp"
 #include "spice/commands.hpp"
 #include "spice/session.hpp"
+#include "switch/report_command.hpp"
 
 int main(int argc, char** argv) {
   CLI::App husk{"husk: aged static timing against aged transistor-level runs, on sky130"};
@@ -31,7 +32,7 @@ int main(int argc, char** argv) {
       husk::report::add_ramp_check(husk),      husk::report::add_pin_cap_check(husk),
       husk::report::add_alpha_zero_check(husk), husk::report::add_pending_check(husk),
       husk::activity::add_mapped_check(husk),  husk::activity::add_activity(husk),
-      husk::activity::add_saif_check(husk),
+      husk::activity::add_saif_check(husk),    husk::switch_level::add_stress_report(husk),
   };
 
   try {
