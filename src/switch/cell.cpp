@@ -346,7 +346,7 @@ Settled State::apply(const std::vector<std::pair<int, Value>>& inputs, int passe
       key.after |= static_cast<std::uint64_t>(values_[node]) << (2 * node);
     }
     auto it = cell.settled_.find(key);
-    if (it != cell.settled_.end()) {
+    if (it != cell.settled_.end() && it->second.limit == passes) {
       const auto& outcome = it->second;
       Settled result;
       result.outcome = static_cast<Settled::Outcome>(outcome.kind);
@@ -362,9 +362,9 @@ Settled State::apply(const std::vector<std::pair<int, Value>>& inputs, int passe
 
   Settled result = settle(before, now, passes);
   if (packed) {
-    Cell::Outcome outcome{0, static_cast<int>(result.outcome), result.node, result.passes};
+    Cell::Outcome outcome{0, static_cast<int>(result.outcome), result.node, result.passes, passes};
     for (size_t node = 0; node < values_.size(); ++node) outcome.values |= static_cast<std::uint64_t>(values_[node]) << (2 * node);
-    cell.settled_.emplace(key, outcome);
+    cell.settled_[key] = outcome;
   }
   return result;
 }

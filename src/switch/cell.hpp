@@ -76,12 +76,12 @@ class Cell {
   std::vector<StressGroup> stress_;
   std::vector<std::vector<int>> gated_by_, touched_by_;
 
-  // Events already settled, by the packed values before the event and after its inputs. Only a
-  // cell of at most 32 nodes is packed.
+  // Events already settled, by the packed values before the event and after its inputs, each
+  // with the pass limit it was settled under. Only a cell of at most 32 nodes is packed.
   friend class State;
   struct Outcome {
     std::uint64_t values;
-    int kind, node, passes;
+    int kind, node, passes, limit;
   };
   struct Key {
     std::uint64_t before, after;

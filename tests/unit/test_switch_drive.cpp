@@ -215,6 +215,7 @@ TEST(SwitchDrive, InputGroupAgainstTheReader) {
 // The run's command fails on a missing cell netlist, naming the file
 TEST(SwitchDrive, MissingCellNetlistFails) {
   std::string empty = (fs::path(testing::TempDir()) / "switch_drive" / "no_netlists").string();
+  fs::remove_all(empty);
   fs::create_directories(empty);
   PmosAlphaOptions options;
   options.cells = std::string(HUSK_SOURCE_DIR) + "/cells/cells.toml";

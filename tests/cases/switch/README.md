@@ -26,15 +26,15 @@ role of each dfrtp_1 node and the stamp of each edge case are listed in dfrtp_1.
 The outputs in the VCD follow the kit's Verilog model. A combinational output changes in the
 stamp of the input that changes it. Q of dfrtp_1 changes 1 ns after the clock edge or the fall of
 RESET_B that changes it (the model's unit delay), and its TOML file sets `unit_delay = "1ns"`.
-Q is given as 0 from the first stamp, because RESET_B starts at 0, so that every net is known
-there. Note that the model itself leaves Q unknown for that first nanosecond.
+As in the model, Q is unknown for the first nanosecond and 0 from 1 ns, because RESET_B starts
+at 0. Q drives no gate inside the cell, so its unknown nanosecond changes no hand value.
 
-## Running a case
+## Running the cases
 
-Extract the cells, then run a case on one kit:
+`make check-switch` extracts the four cells of both kits and runs every case on each kit. To run
+one case on one kit:
 
 ```
-make netlists CELLS="clkbuf_8 xnor2_1 mux2i_1 dfrtp_1"
 build/cmake/husk switch-case --kit sky130hd --case tests/cases/switch/dfrtp_1.toml \
   --netlists build/cells/sky130hd --lib "$(make -s print-fir-lib KIT=sky130hd)"
 ```
