@@ -140,7 +140,10 @@ budget
      - gate-breaking
      - All changes of one time stamp form one event, settled in the order of cause. A fight fails
        only if it remains at the settled point.
-     - Not built: plan:part:switch_level_alpha
+     - Unit tests SwitchCell.* on dfrtp_1 of both kits (the eight edge, Q and D cases and reset at
+       either clock level settle with no fight, and the clock phases rank below the latches), and
+       SwitchDrive.FightFails. CI stages fir-switch-KIT settle every event of the FIR (9,465,867
+       on hd and 9,426,260 on hdll in the run of reports/stress.md) with no fight.
    * - P2. The self-check and the VCD's time stamps disagree on the unit delay, on file order and
        on inputs that change together.
      - gate-breaking
@@ -148,8 +151,10 @@ budget
        time stamp, Q after the unit delay.
      - tb/fir_tb.v drives its ports on the falling edge only (CI stages fir-simulate-KIT, with the
        golden compare on every cycle). The reader takes every change of a time stamp before the
-       next one (unit tests HandVcd.*). The self-check against the switch model is not built:
-       plan:part:switch_level_alpha
+       next one (unit tests HandVcd.*). The self-check compares every output of every instance
+       with the VCD in CI stages fir-switch-KIT, Q one unit delay after its event; unit tests
+       SwitchDrive.RegisterQAfterTheUnitDelay (a Q that moves at the edge fails),
+       SwitchDrive.OneEventPerTimeStamp and SwitchDrive.SelfCheckMismatchFails.
    * - P3. OpenSTA drops SAIF entries of inner nets without a word, so the read-back cannot fail
        on them.
      - wrong result
@@ -162,7 +167,10 @@ budget
        clock differs by at most 5e-5).
      - wrong result
      - Hand VCD cases that can see an inner node, and the own fault inner_node that they catch.
-     - Not built: plan:part:switch_level_alpha, plan:fault:inner_node
+     - ``make check-switch`` in CI stage switch-cases runs tests/cases/switch/ (clkbuf_8, xnor2_1,
+       mux2i_1, dfrtp_1) on both kits against hand values. signoff's fault inner_node plants
+       tests/faults/inner_node.patch in a copy, and the clkbuf_8, mux2i_1 and dfrtp_1 cases fail
+       with it (xnor2_1's inner node is at 0 half the time, so it cannot see that fault).
    * - S1. STA ranks by slack and SPICE by delay. P (2000 + 200 s ps, setup 110 ps) leads STA at
        age 0 while Q (2040 + 326 s ps, setup 50 ps) has the larger arrival, with
        s = (t/H)^(1/4). STA's lifetime comes out at 4.0 years and SPICE's at 7.8 years.

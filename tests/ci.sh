@@ -192,12 +192,15 @@ map_all() {
 stage build build_all
 stage unit build/cmake/husk_tests --gtest_brief=1
 stage script-tests python3 -m unittest discover -s tests/tools -p "test_*.py"
-# Map the FIR, simulate it against the convolution, read its VCD and read the SAIF back, per kit
+# Map the FIR, simulate it against the convolution, read its VCD and read the SAIF back, then run
+# every instance's transistors at switch level with the self-check, per kit
 for kit in $KITS; do
   stage "fir-map-$kit" make "build/fir/$kit/fir_t_csa.v"
   stage "fir-simulate-$kit" make "build/fir/$kit/fir.vcd"
   stage "fir-activity-$kit" make "build/fir/$kit/fir.saif"
+  stage "fir-switch-$kit" make "build/fir/$kit/pmos-alpha.csv"
 done
+stage switch-cases make check-switch
 stage fir-killed fir_killed
 stage characterise characterise_both
 stage tampered-points tampered_points

@@ -15,6 +15,7 @@ bool write_file_if_changed(const std::string& path, const std::string& text);
 std::string lower(std::string s);
 std::string trim(const std::string& s);
 std::vector<std::string> split_ws(const std::string& s);
+std::vector<std::string> csv_fields(const std::string& line);  // a trailing comma gives an empty last field
 bool starts_with(const std::string& s, const std::string& prefix);
 // A number as SPICE writes it (1.5e-12, 1.5p, 650000u). Garbage throws, naming where.
 double spice_number(const std::string& word, const std::string& where);

@@ -14,15 +14,6 @@ namespace {
 const char* points_head = "kit,cell,arc,out_edge,sense,state,group,alpha,age_s,slew_s,load_f,tries,delay_s,slew_out_s";
 const char* caps_head = "kit,cell,pin,in_edge,state,cap_f";
 
-std::vector<std::string> fields(const std::string& line) {
-  std::vector<std::string> out;
-  std::string field;
-  std::istringstream in(line);
-  while (std::getline(in, field, ',')) out.push_back(field);
-  if (!line.empty() && line.back() == ',') out.push_back("");
-  return out;
-}
-
 // Refuse nan and inf, which the writer never writes, as a garbled store.
 double num(const std::string& text, const std::string& where) { return parse_number(text, where); }
 
@@ -41,7 +32,7 @@ std::vector<Row> read_rows(const std::string& path, const char* head, size_t wid
     ++line_number;
     if (trim(line).empty()) continue;
     std::string where = path + ":" + std::to_string(line_number);
-    auto columns = fields(trim(line));
+    auto columns = csv_fields(trim(line));
     if (columns.size() != width) fail(where, std::to_string(columns.size()) + " fields, expected " + std::to_string(width));
     if (columns[0] != kit || columns[1] != cell)
       fail(where, "a row of " + columns[0] + " " + columns[1] + " in the file of " + kit + " " + cell);

@@ -19,15 +19,6 @@ namespace {
 const char* alpha_head = "instance,cell,group,devices,alpha,t0,t1,tx";
 constexpr double alpha_tolerance = 1e-6;
 
-std::vector<std::string> fields(const std::string& line) {
-  std::vector<std::string> out;
-  std::string field;
-  std::istringstream in(line);
-  while (std::getline(in, field, ',')) out.push_back(field);
-  if (!line.empty() && line.back() == ',') out.push_back("");
-  return out;
-}
-
 long long ticks(const std::string& word, const std::string& name, const std::string& where) {
   bool digits = !word.empty() && std::all_of(word.begin(), word.end(), [](char c) { return c >= '0' && c <= '9'; });
   bool negative = word.size() > 1 && word[0] == '-' &&
@@ -226,7 +217,7 @@ std::vector<AlphaRow> parse_alpha_csv(const std::string& text, const std::string
     ++line_number;
     if (trim(line).empty()) continue;
     std::string where = path + ":" + std::to_string(line_number);
-    auto columns = fields(trim(line));
+    auto columns = csv_fields(trim(line));
     if (columns.size() != 8) fail(where, std::to_string(columns.size()) + " fields, expected 8");
     rows.push_back(make_row(columns, where));
 

@@ -11,7 +11,8 @@ K is a parameter of the study.
 This first slice characterises inv_1, nand2_1 and o21ai_2 of sky130_fd_sc_hd and
 sky130_fd_sc_hdll at tt_025C_1v80, with uniform alpha, from Magic-extracted netlists (C only).
 It also builds the workload whose stress the aged tables will serve: a 4-tap, 4-bit transposed
-FIR mapped onto each kit, simulated under random stimulus, and read into the alpha of each net.
+FIR mapped onto each kit, simulated under random stimulus, and read into the alpha of each net
+and of each pMOS gate inside every instance.
 Each part of the architecture ("husk-drift: architecture", section 12) that is not built yet has
 a row in `signoff/pending`.
 
@@ -129,6 +130,8 @@ alpha = 1 at the horizon.
 4. `husk saif-check` has OpenSTA read the SAIF back (`tcl/saif_readback.tcl`). The step fails if
    the SAIF and the pin file hold different pins or times, if a driven pin is left unannotated,
    or if OpenSTA's duty (T1 over DURATION) differs from the reader's.
+5. `husk pmos-alpha` gives every pMOS gate net inside every instance its own alpha, described in
+   the next section.
 
 `make fir` ends with a line per kit that says whether the FIR was built or was already up to
 date.
@@ -142,8 +145,51 @@ The outputs are under `build/fir/KIT`:
 | `fir.vcd` | the bench's VCD of every net of the netlist (about 21 MB) |
 | `fir.saif` | the activity of every driven pin |
 | `pins.csv` | each instance pin's net, time at each level (in ticks of the VCD) and alpha |
+| `pmos-alpha.csv` | each instance's stress groups: gate net, pMOS devices, alpha, time at 0, 1 and X (ticks) |
+| `pmos-alpha.json` | the switch-level run's counts, wall time and peak memory |
 
 `tools/bench-vcd.sh` times the reader against OpenSTA's own `read_vcd` on the same VCD.
+
+### Stress of every pMOS
+
+The alpha of a pin tells you little about a pMOS inside the cell, because inputs of one cell are
+rarely independent. `husk pmos-alpha` therefore builds a switch-level model of each cell from the
+same extracted netlist that the characterisation runs, and drives each instance of the mapped FIR
+with its own pin waveforms from the VCD. A pMOS conducts at 0 and an nMOS at 1. Nodes joined by
+conducting devices are 1 when tied to VPWR, 0 when tied to VGND, and keep their charge when tied
+to neither. Latch nodes are X until reset or a clock edge sets them, and X time is left out of
+alpha.
+
+All changes of one VCD time stamp form one event. The event settles in the order of cause, from
+the state before it: the nodes joined through channels form a group, and a group is evaluated
+after the groups that drive its gates, so the clock phases inside dfrtp_1 settle before the
+latches they clock. The groups of one feedback loop share a rank and are evaluated again while
+the loop changes, for at most 16 passes (`--passes`). A group that is still tied to both rails at
+the settled point is a fight. A fight or an event that does not settle fails the run, naming the
+cell, instance, node and time.
+
+The pMOS devices that share a gate net form one stress group, named as the netlist names the net.
+Magic's `#` in node names is written `_h` (a_47_47# is `a_47_47_h`), because ngspice would read it
+as a comment. Each group's alpha is its time at 0 over its known time in the same window as
+`husk activity`. These are the stress vectors that the SDF ager will read.
+
+Two checks run with every FIR run, and a third on demand:
+
+| check | what fails it |
+|---|---|
+| self-check | an instance output that differs from the VCD at the end of a time stamp; a register's Q is compared one unit delay (1 ns) after the switch-level event, as the kit models change it |
+| input groups | a group on an input pin whose time at 0, 1 and X differs in any tick from the VCD reader's time for that net |
+| `make check-switch` | a hand-written case in `tests/cases/switch/` whose stress groups differ from the hand values, on either kit |
+
+The hand cases can see an inner node, which the FIR's clock at 0.5 cannot: clkbuf_8 with A at 0
+for a tenth of the window (inner node 0.9), xnor2_1 with A = B (inner NAND 0.5, where independent
+inputs would give 0.25), mux2i_1 (inner S-bar at the time at 1 of S), and dfrtp_1 with all nine
+gate nets through the eight clock-edge cases and reset. A missing cell netlist, an instance pin
+absent from the VCD, or a garbled netlist fails the run, naming the file.
+
+`make stress-report` writes `reports/stress.md` from both kits: per cell kind, the spread of pMOS
+alpha, how many pMOS lie above the 0.5 of the aged Liberty, the worst instance and the run's
+speed.
 
 ### Table grids
 
@@ -188,7 +234,7 @@ judges the default spec's sample (o21ai_2, fresh and at the horizon corner
 | `tcl/extract.tcl` | Magic extraction of a kit cell from the kit GDS |
 | `tcl/saif_readback.tcl`, `tcl/read_vcd_bench.tcl` | OpenSTA reading the FIR's SAIF back, and OpenSTA's own VCD reader for the benchmark |
 | `rtl/`, `yosys/`, `tb/` | the FIR, its mapping script and its testbench |
-| `src/` | one folder per domain (common, liberty, spice, stress, model, report, activity), each holding its readers, models and writers beside the `husk` subcommands of its stage |
+| `src/` | one folder per domain (common, liberty, spice, stress, model, report, activity, switch), each holding its readers, models and writers beside the `husk` subcommands of its stage |
 | `tests/` | unit tests (GoogleTest), script tests (`tests/tools`), own cases, fault patches and `ci.sh` |
 | `tools/` | the set-up script, the FIR simulation run, the listing behind `make status`, and the report scripts |
 | `signoff/` | the signoff configurations, the locked limits and the pending list |
