@@ -88,7 +88,8 @@ def status(build):
 
 
 # What `make fir` writes for each kit
-FIR_OUTPUTS = [("netlist", "fir_t_csa.v"), ("cells", "cells.md"), ("vcd", "fir.vcd"), ("saif", "fir.saif"), ("pins", "pins.csv")]
+FIR_OUTPUTS = [("netlist", "fir_t_csa.v"), ("cells", "cells.md"), ("vcd", "fir.vcd"), ("saif", "fir.saif"), ("pins", "pins.csv"),
+               ("alpha", "pmos-alpha.csv")]
 
 
 def fir_listing(kits, folder):

@@ -202,12 +202,13 @@ class Outputs(unittest.TestCase):
         self.fill(CELLS)
         fir = f"{self.build}/fir"
         for kit in KITS:
-            for name in ["fir_t_csa.v", "cells.md", "fir.vcd", "fir.saif", "pins.csv"]:
+            for name in ["fir_t_csa.v", "cells.md", "fir.vcd", "fir.saif", "pins.csv", "pmos-alpha.csv"]:
                 write(f"{fir}/{kit}/{name}")
         result = script("list", "--spec", "default", "--kits", " ".join(KITS), "--cells", " ".join(CELLS),
                         "--build", self.build, "--fir", fir)
         self.assertEqual(result.returncode, 0, result.stdout)
         self.assertIn(f"saif    {fir}/sky130hdll/fir.saif", result.stdout.splitlines())
+        self.assertIn(f"alpha   {fir}/sky130hdll/pmos-alpha.csv", result.stdout.splitlines())
         os.remove(f"{fir}/sky130hd/pins.csv")
         result = script("list", "--spec", "default", "--kits", " ".join(KITS), "--cells", " ".join(CELLS),
                         "--build", self.build, "--fir", fir)

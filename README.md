@@ -75,11 +75,11 @@ sky130hdll. `make test` writes the same under `build/ci-stress`.
 | `reports/KIT-ageing.md` | the ageing report |
 | `netlists/KIT/CORNER/CELL.spice` | the netlist of each corner, which signoff simulates |
 | `model/KIT/CELL.csv` | the model store |
+| `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
 
 The netlists are named with the full kit cell name (`sky130_fd_sc_hd__o21ai_2.spice`), because
 signoff and OpenSTA link them by that name. The model store and the run folders use the short name
 (`o21ai_2`).
-| `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
 
 An aged library is named after its corner. The name is the fresh corner followed by `_a` and
 alpha in hundredths (three digits), then `_y` and the age in whole years (two digits). An age
