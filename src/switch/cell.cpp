@@ -247,11 +247,14 @@ namespace {
 
 // Levels of one group's nodes from the present values, or the first node tied to both rails
 struct Evaluation {
-  std::vector<Value> values;  // one per node of the group, in its order
+  std::vector<Value> values;    // one per node of the group, in its order
+  std::vector<char> fighting;   // tied to both rails, per node
   int fight = -1;
 };
 
-Evaluation evaluate(const Cell& cell, const ChannelGroup& group, const std::vector<Value>& values) {
+// Each x gate or x source is taken as possibly either level, independently of the others, so
+// this is exact only where none is x
+Evaluation evaluate_bounded(const Cell& cell, const ChannelGroup& group, const std::vector<Value>& values) {
   const auto& devices = cell.devices();
   size_t count = group.nodes.size();
   auto local = [&](int node) -> int {
@@ -304,10 +307,12 @@ Evaluation evaluate(const Cell& cell, const ChannelGroup& group, const std::vect
 
   Evaluation out;
   out.values.resize(count);
+  out.fighting.assign(count, 0);
   for (size_t k = 0; k < count; ++k) {
     Levels levels;
     if (sure[k] == kEither) {
       if (out.fight < 0) out.fight = group.nodes[k];
+      out.fighting[k] = 1;
       levels = kEither;
     } else if (sure[k] != 0) {
       levels = possible[k];
@@ -315,6 +320,70 @@ Evaluation evaluate(const Cell& cell, const ChannelGroup& group, const std::vect
       levels = possible[k] | charge[shared.find(static_cast<int>(k))];
     }
     out.values[k] = value_of(levels);
+  }
+  return out;
+}
+
+// Most x gates and sources of one group whose levels are tried in every combination
+constexpr size_t kMostTried = 8;
+
+// Levels of one group's nodes. A gate net or input source at x is tried at 0 and at 1, every
+// combination, because the devices it drives switch together: a pass gate and its complement
+// never conduct at once. A combination that gives a gate net of this group another level than
+// the one tried cannot be a settled point and is dropped, and so is one with a fight while
+// another has none. A node takes every level it reaches in the combinations kept, and is a fight
+// only if it is tied to both rails in all of them.
+Evaluation evaluate(const Cell& cell, const ChannelGroup& group, const std::vector<Value>& values) {
+  std::vector<int> unknown;
+  auto note = [&](int node) {
+    if (values[node] == Value::x && std::find(unknown.begin(), unknown.end(), node) == unknown.end()) unknown.push_back(node);
+  };
+  for (int d : group.devices) {
+    const Device& device = cell.devices()[d];
+    note(device.gate);
+    for (int end : {device.drain, device.source})
+      if (cell.group_of(end) < 0) note(end);
+  }
+  if (unknown.empty() || unknown.size() > kMostTried) return evaluate_bounded(cell, group, values);
+
+  // Find the place of each tried net in this group, if it is one of its nodes
+  size_t count = group.nodes.size();
+  std::vector<int> place(unknown.size(), -1);
+  for (size_t u = 0; u < unknown.size(); ++u) {
+    auto it = std::find(group.nodes.begin(), group.nodes.end(), unknown[u]);
+    if (it != group.nodes.end()) place[u] = static_cast<int>(it - group.nodes.begin());
+  }
+
+  // Try every combination and merge those that hold, fight-free ones first
+  std::vector<Value> trial = values;
+  std::vector<Levels> levels(count, 0), fought_levels(count, 0);
+  std::vector<char> always(count, 1);
+  bool calm = false, kept = false;
+  for (unsigned combination = 0; combination < (1u << unknown.size()); ++combination) {
+    for (size_t u = 0; u < unknown.size(); ++u) trial[unknown[u]] = (combination >> u) & 1 ? Value::one : Value::zero;
+    Evaluation one = evaluate_bounded(cell, group, trial);
+    bool holds = true;
+    for (size_t u = 0; u < unknown.size(); ++u)
+      if (place[u] >= 0 && one.values[place[u]] != Value::x && one.values[place[u]] != trial[unknown[u]]) holds = false;
+    if (!holds) continue;
+    kept = true;
+    if (one.fight < 0) calm = true;
+    for (size_t k = 0; k < count; ++k) {
+      (one.fight < 0 ? levels : fought_levels)[k] |= levels_of(one.values[k]);
+      always[k] &= one.fighting[k];
+    }
+  }
+
+  Evaluation out;
+  out.values.assign(count, Value::x);
+  out.fighting.assign(count, 0);
+  if (!kept) return out;
+  if (!calm) levels = fought_levels;
+  else std::fill(always.begin(), always.end(), 0);
+  for (size_t k = 0; k < count; ++k) {
+    out.values[k] = value_of(levels[k]);
+    out.fighting[k] = always[k];
+    if (always[k] && out.fight < 0) out.fight = group.nodes[k];
   }
   return out;
 }

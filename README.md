@@ -158,7 +158,9 @@ same extracted netlist that the characterisation runs, and drives each instance 
 with its own pin waveforms from the VCD. A pMOS conducts at 0 and an nMOS at 1. Nodes joined by
 conducting devices are 1 when tied to VPWR, 0 when tied to VGND, and keep their charge when tied
 to neither. Latch nodes are X until reset or a clock edge sets them, and X time is left out of
-alpha.
+alpha. A gate at X is tried at 0 and at 1, so that a pass gate and its complement are never taken
+as both on, and only the tries that hold without a fight are kept. Without this, the full adder
+fah_1 of hd stays X for ever after power-up, because its two pass-gate groups switch each other.
 
 All changes of one VCD time stamp form one event. The event settles in the order of cause, from
 the state before it: the nodes joined through channels form a group, and a group is evaluated
@@ -185,7 +187,11 @@ The hand cases can see an inner node, which the FIR's clock at 0.5 cannot: clkbu
 for a tenth of the window (inner node 0.9), xnor2_1 with A = B (inner NAND 0.5, where independent
 inputs would give 0.25), mux2i_1 (inner S-bar at the time at 1 of S), and dfrtp_1 with all nine
 gate nets through the eight clock-edge cases and reset. A missing cell netlist, an instance pin
-absent from the VCD, or a garbled netlist fails the run, naming the file.
+absent from the VCD, or a garbled netlist fails the run, naming the file. Unit tests drive every
+combinational cell of both kits' shipped netlists through all its input vectors against its
+Liberty function, and dfrtp_1 through 60,000 random events (tests/unit/test_switch_probe.cpp).
+The cells that tie an output through a resistor (conb_1, and the probe cells of hdll) or that are
+built from other cells (macro_sparecell) have no switch model and are listed there.
 
 `make stress-report` writes `reports/stress.md` from both kits: per cell kind, the spread of pMOS
 alpha, how many pMOS lie above the 0.5 of the aged Liberty, the worst instance and the run's
