@@ -198,7 +198,7 @@ for kit in $KITS; do
   stage "fir-map-$kit" make "build/fir/$kit/fir_t_csa.v"
   stage "fir-simulate-$kit" make "build/fir/$kit/fir.vcd"
   stage "fir-activity-$kit" make "build/fir/$kit/fir.saif"
-  stage "fir-switch-$kit" make "build/fir/$kit/pmos-alpha.csv"
+  stage "fir-switch-$kit" make -j"$JOBS" "build/fir/$kit/pmos-alpha.csv"
 done
 stage switch-cases make check-switch
 stage fir-killed fir_killed
