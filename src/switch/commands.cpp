@@ -225,6 +225,7 @@ int run_case(const SwitchCaseOptions& options, const std::string& case_path, con
       ++misses;
     }
   if (misses == 0) std::cout << case_path << ": all " << result.groups.size() << " stress groups of " << name << " equal the hand values\n";
+  else std::cout << case_path << ": " << misses << " of the stress groups of " << name << " differ from the hand values\n";
   return misses;
 }
 
