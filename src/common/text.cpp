@@ -100,6 +100,25 @@ std::vector<std::string> csv_fields(const std::string& line) {
   return out;
 }
 
+int for_each_csv_row(const std::string& text, const std::string& path, const std::string& head, size_t width,
+                     const std::function<void(const std::vector<std::string>&, const std::string&)>& row) {
+  std::istringstream in(text);
+  std::string line;
+  if (!std::getline(in, line)) fail(path + ":1", "empty file, expected the header '" + head + "'");
+  if (trim(line) != head) fail(path + ":1", "the header is not '" + head + "'");
+
+  int line_number = 1;
+  while (std::getline(in, line)) {
+    ++line_number;
+    if (trim(line).empty()) continue;
+    std::string where = path + ":" + std::to_string(line_number);
+    auto columns = csv_fields(trim(line));
+    if (columns.size() != width) fail(where, std::to_string(columns.size()) + " fields, expected " + std::to_string(width));
+    row(columns, where);
+  }
+  return line_number;
+}
+
 std::vector<std::string> split_ws(const std::string& s) {
   std::istringstream in(s);
   std::vector<std::string> words;

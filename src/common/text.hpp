@@ -1,5 +1,6 @@
 // Text helpers
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,11 @@ std::string lower(std::string s);
 std::string trim(const std::string& s);
 std::vector<std::string> split_ws(const std::string& s);
 std::vector<std::string> csv_fields(const std::string& line);  // a trailing comma gives an empty last field
+// Each row of a CSV text under its header, as fields with "path:line" for messages; blank lines
+// are skipped. An empty text, another header or a row of another width throws. Returns the last
+// line read.
+int for_each_csv_row(const std::string& text, const std::string& path, const std::string& head, size_t width,
+                     const std::function<void(const std::vector<std::string>&, const std::string&)>& row);
 bool starts_with(const std::string& s, const std::string& prefix);
 // A number as SPICE writes it (1.5e-12, 1.5p, 650000u). Garbage throws, naming where.
 double spice_number(const std::string& word, const std::string& where);

@@ -20,24 +20,13 @@ double num(const std::string& text, const std::string& where) { return parse_num
 template <typename Row>
 std::vector<Row> read_rows(const std::string& path, const char* head, size_t width, const std::string& kit,
                            const std::string& cell, Row (*make)(const std::vector<std::string>&, const std::string&)) {
-  // Check the header
-  std::istringstream in(read_file(path));
-  std::string line;
-  if (!std::getline(in, line) || trim(line) != head) fail(path + ":1", std::string("the header is not '") + head + "'");
-
   // Read each row of the cell
   std::vector<Row> rows;
-  int line_number = 1;
-  while (std::getline(in, line)) {
-    ++line_number;
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(line_number);
-    auto columns = csv_fields(trim(line));
-    if (columns.size() != width) fail(where, std::to_string(columns.size()) + " fields, expected " + std::to_string(width));
+  for_each_csv_row(read_file(path), path, head, width, [&](const std::vector<std::string>& columns, const std::string& where) {
     if (columns[0] != kit || columns[1] != cell)
       fail(where, "a row of " + columns[0] + " " + columns[1] + " in the file of " + kit + " " + cell);
     rows.push_back(make(columns, where));
-  }
+  });
   if (rows.empty()) fail(path, "no rows");
   return rows;
 }

@@ -202,30 +202,16 @@ const char* summary_rule = "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---
 }  // namespace
 
 std::vector<AlphaRow> parse_alpha_csv(const std::string& text, const std::string& path) {
-  // Check the header
-  std::istringstream in(text);
-  std::string line;
-  if (!std::getline(in, line)) fail(path + ":1", std::string("empty file, expected the header '") + alpha_head + "'");
-  if (trim(line) != alpha_head) fail(path + ":1", std::string("the header is not '") + alpha_head + "'");
-
-  // Read the rows
+  // Read the rows, refusing a repeated group
   std::vector<AlphaRow> rows;
   std::map<std::pair<std::string, std::string>, std::string> seen;
   std::map<std::string, const AlphaRow*> cell_of;
-  int line_number = 1;
-  while (std::getline(in, line)) {
-    ++line_number;
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(line_number);
-    auto columns = csv_fields(trim(line));
-    if (columns.size() != 8) fail(where, std::to_string(columns.size()) + " fields, expected 8");
+  int line_number = for_each_csv_row(text, path, alpha_head, 8, [&](const std::vector<std::string>& columns, const std::string& where) {
     rows.push_back(make_row(columns, where));
-
-    // Refuse a repeated group, and an instance of two cells
     const auto& row = rows.back();
     auto [at, fresh] = seen.emplace(std::make_pair(row.instance, row.group), where);
     if (!fresh) fail(where, "instance " + row.instance + " group " + row.group + " repeats " + at->second);
-  }
+  });
   if (rows.empty()) fail(path + ":" + std::to_string(line_number), "no rows after the header");
 
   for (auto& row : rows) {
