@@ -42,6 +42,15 @@ struct Sets {
 
 char letter(Value value) { return value == Value::zero ? '0' : value == Value::one ? '1' : 'x'; }
 
+const char* Settled::outcome_name() const {
+  switch (outcome) {
+    case Outcome::settled: return "settled";
+    case Outcome::fight: return "fight";
+    case Outcome::unsettled: return "unsettled";
+  }
+  return "unknown";
+}
+
 Cell::Cell(const spice::Subckt& subckt, const std::vector<std::string>& inputs) : name_(subckt.name), source_(subckt.source) {
   std::string where = source_ + ": " + name_;
   std::map<std::string, int> index;

@@ -99,6 +99,8 @@ struct Settled {
   int node = -1;    // a node tied to both rails (fight), or one still changing (unsettled)
   int passes = 0;   // passes taken
   std::vector<int> changed;  // nodes whose value differs from before the event, inputs included
+
+  const char* outcome_name() const;  // "settled", "fight" or "unsettled"
 };
 
 // One instance's node values. Every node but the rails starts at x, and the first event

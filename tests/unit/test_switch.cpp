@@ -117,14 +117,7 @@ Subckt dfrtp(const std::string& kit) {
   return find_subckt(read_subckts(husk::read_file(path), path), "sky130_fd_sc_" + kit.substr(6) + "__dfrtp_1", path);
 }
 
-std::string outcome(const Settled& settled) {
-  switch (settled.outcome) {
-    case Settled::Outcome::settled: return "settled";
-    case Settled::Outcome::fight: return "fight";
-    case Settled::Outcome::unsettled: return "unsettled";
-  }
-  return "?";
-}
+std::string outcome(const Settled& settled) { return settled.outcome_name(); }
 
 // One instance, driven and read by port name
 class Bench {

@@ -45,14 +45,7 @@ double seconds_since(std::chrono::steady_clock::time_point start) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-std::string outcome(const Settled& settled) {
-  switch (settled.outcome) {
-    case Settled::Outcome::settled: return "settled";
-    case Settled::Outcome::fight: return "fight";
-    case Settled::Outcome::unsettled: return "unsettled";
-  }
-  return "?";
-}
+std::string outcome(const Settled& settled) { return settled.outcome_name(); }
 
 std::string node_name(const Cell& cell, int node) { return node < 0 ? "(none)" : cell.nodes().at(node); }
 
