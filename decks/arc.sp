@@ -25,7 +25,7 @@ quit
 {stress}
 
 *@stress: one per stress point, with the blocks of slews and loads it runs
-* stress: alpha {alpha}, age {age_s} s (x = {x}): dvth {dvth} V on every pMOS gate
+* stress: alpha {alpha}, age {age_s} s (x = {x}): {shifts}
 {dvth_alters}
 {blocks}
 

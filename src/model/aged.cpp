@@ -30,6 +30,8 @@ double aged_value(const Table& fresh, const std::vector<double>& xs, const std::
 
 }  // namespace
 
+const char* form_name(Form form) { return form == Form::anchored ? "anchored" : "equivalent"; }
+
 double StateModel::delay(double input_slew, double load, double x) const {
   return aged_value(fresh_delay, xs, aged_delay, input_slew, load, x, "delay of state " + state);
 }
@@ -38,11 +40,90 @@ double StateModel::slew(double input_slew, double load, double x) const {
   return aged_value(fresh_slew, xs, aged_slew, input_slew, load, x, "slew of state " + state);
 }
 
+double StateModel::x_active(const StressVector& x) const {
+  if (active.empty()) fail("state " + state, "no active stress group");
+  double sum = 0;
+  for (auto& group : active) {
+    auto it = x.find(group);
+    if (it == x.end()) fail("state " + state, "the stress vector has no x for group " + group);
+    sum += it->second;
+  }
+  return sum / static_cast<double>(active.size());
+}
+
+namespace {
+
+// The model at a stress vector, for the delay or the slew tables
+double at_vector(const StateModel& model, const Table& fresh, const std::vector<Table>& all,
+                 const std::vector<Table> GroupDelta::*tables, double slew, double load, const StressVector& x, Form form,
+                 const std::string& what) {
+  std::string where = what + " of state " + model.state;
+  double mean = model.x_active(x);
+
+  // Keep the uniform value bit for bit where the active groups agree
+  double first = x.at(model.active.front());
+  bool uniform = true;
+  for (auto& group : model.active) uniform &= x.at(group) == first;
+  if (uniform) return aged_value(fresh, model.xs, all, slew, load, first, where);
+  if (model.groups.size() != model.active.size())
+    fail(where, "no single-group deltas for " + std::to_string(model.active.size()) + " active groups");
+
+  // Run each group's cubic through D_g(0) = 0
+  auto cubic = [&](const GroupDelta& group, double at) {
+    std::vector<double> knots{0.0}, values{0.0};
+    for (size_t k = 0; k < model.xs.size(); ++k) {
+      knots.push_back(model.xs[k]);
+      values.push_back((group.*tables)[k](slew, load));
+    }
+    return Pchip(knots, values, where + " group " + group.group)(at);
+  };
+
+  if (form == Form::equivalent) {
+    double weighted = 0, weights = 0;
+    for (auto& group : model.groups) {
+      double weight = std::fabs((group.*tables).back()(slew, load));
+      weighted += weight * x.at(group.group);
+      weights += weight;
+    }
+    double equivalent = weights > 0 ? weighted / weights : mean;
+    return aged_value(fresh, model.xs, all, slew, load, equivalent, where);
+  }
+
+  // Anchor at the mean and add each group's own departure from it
+  double value = aged_value(fresh, model.xs, all, slew, load, mean, where);
+  for (auto& group : model.groups) value += cubic(group, x.at(group.group)) - cubic(group, mean);
+  return value;
+}
+
+}  // namespace
+
+double StateModel::delay(double input_slew, double load, const StressVector& x, Form form) const {
+  return at_vector(*this, fresh_delay, aged_delay, &GroupDelta::delay, input_slew, load, x, form, "delay");
+}
+
+double StateModel::slew(double input_slew, double load, const StressVector& x, Form form) const {
+  return at_vector(*this, fresh_slew, aged_slew, &GroupDelta::slew, input_slew, load, x, form, "slew");
+}
+
 double ArcEdgeModel::worst_delay(double input_slew, double load, double x, size_t* which) const {
   size_t best = 0;
   double worst = 0;
   for (size_t i = 0; i < states.size(); ++i) {
     double delay = states[i].delay(input_slew, load, x);
+    if (i == 0 || delay > worst) {
+      worst = delay;
+      best = i;
+    }
+  }
+  if (which) *which = best;
+  return worst;
+}
+
+double ArcEdgeModel::worst_delay(double input_slew, double load, const StressVector& x, size_t* which, Form form) const {
+  size_t best = 0;
+  double worst = 0;
+  for (size_t i = 0; i < states.size(); ++i) {
+    double delay = states[i].delay(input_slew, load, x, form);
     if (i == 0 || delay > worst) {
       worst = delay;
       best = i;
@@ -64,19 +145,31 @@ void ArcEdgeModel::tables(double x, Table& delay, Table& slew) const {
     }
 }
 
+void ArcEdgeModel::tables(const StressVector& x, Table& delay, Table& slew, Form form) const {
+  const auto& fresh = states.at(0).fresh_delay;
+  delay = Table(fresh.index_1, fresh.index_2);
+  slew = Table(fresh.index_1, fresh.index_2);
+  for (size_t i = 0; i < fresh.index_1.size(); ++i)
+    for (size_t j = 0; j < fresh.index_2.size(); ++j) {
+      size_t slowest = 0;
+      delay.values(i, j) = worst_delay(fresh.index_1[i], fresh.index_2[j], x, &slowest, form);
+      slew.values(i, j) = states[slowest].slew(fresh.index_1[i], fresh.index_2[j], x, form);
+    }
+}
+
 const ArcEdgeModel& CellModel::arc(const std::string& related, const std::string& out_edge, const std::string& sense) const {
   for (auto& edge : arcs)
     if (edge.related_pin == related && edge.out_edge == out_edge && edge.sense == sense) return edge;
   fail(full_name, "no arc " + related + "->" + output + " " + out_edge + " " + sense);
 }
 
-spice::Point point_of(const ArcEdge& edge, double alpha, double age_s, double slew_s, double load_f) {
+spice::Point point_of(const ArcEdge& edge, double alpha, double age_s, double slew_s, double load_f, const std::string& group) {
   spice::Point point;
   point.arc = edge.arc.name();
   point.out_edge = edge.out_edge;
   point.sense = sense_name(edge.arc.sense);
   point.state = edge.arc.state.name();
-  point.group = "all";
+  point.group = group;
   point.alpha = alpha;
   point.age_s = age_s;
   point.slew_s = slew_s;
@@ -119,13 +212,37 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
   std::map<std::string, const spice::Point*> by_key;
   for (auto& point : points) by_key[point.key()] = &point;
   size_t used = 0;
-  auto find = [&](const ArcEdge& arc, const spice::DeckStress& stress_point, double slew,
-                  double load) -> const spice::Point& {
-    auto want = point_of(arc, stress_point.alpha, stress_point.age_s, slew, load);
+  auto find = [&](const ArcEdge& arc, const spice::DeckStress& stress_point, double slew, double load,
+                  const std::string& group = "all") -> const spice::Point& {
+    auto want = point_of(arc, stress_point.alpha, stress_point.age_s, slew, load, group);
     auto it = by_key.find(want.key());
     if (it == by_key.end()) fail(plan.full_name, "the session has no point " + want.key());
     ++used;
     return *it->second;
+  };
+
+  // Find the grid of a group's own points, which must be a product of slews and loads on the grid
+  auto group_grid_of = [&](const ArcEdge& arc, const std::string& group) {
+    std::set<double> slews, loads;
+    size_t count = 0;
+    for (auto& point : points)
+      if (point.group == group && point.arc == arc.arc.name() && point.out_edge == arc.out_edge &&
+          point.state == arc.arc.state.name() && point.alpha == stress.back().alpha && point.age_s == stress.back().age_s) {
+        slews.insert(point.slew_s);
+        loads.insert(point.load_f);
+        ++count;
+      }
+    if (count == 0 || count != slews.size() * loads.size())
+      fail(plan.full_name, arc.arc.name() + " " + arc.out_edge + " " + arc.arc.state.name() + ": the points of group " + group +
+                               " are not a product of slews and loads");
+    Grid out{{slews.begin(), slews.end()}, {loads.begin(), loads.end()}};
+    for (double slew : out.slews_s)
+      if (!std::count(grid.slews_s.begin(), grid.slews_s.end(), slew))
+        fail(plan.full_name, "group " + group + " has slew " + exact(slew) + " s off the grid");
+    for (double load : out.loads_f)
+      if (!std::count(grid.loads_f.begin(), grid.loads_f.end(), load))
+        fail(plan.full_name, "group " + group + " has load " + exact(load) + " F off the grid");
+    return out;
   };
 
   for (auto& arc_edge : plan.arcs) {
@@ -166,6 +283,29 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
       state_model.xs.push_back(stress[k].x);
       state_model.aged_delay.push_back(delay_delta);
       state_model.aged_slew.push_back(slew_delta);
+    }
+
+    // Take each active group's own delta on its grid, where two or more are active
+    state_model.active = arc_edge.active_groups;
+    state_model.skipped = arc_edge.skipped_groups;
+    if (state_model.active.size() >= 2) {
+      auto group_grid = group_grid_of(arc_edge, state_model.active.front());
+      for (auto& group : state_model.active) {
+        GroupDelta delta{group, {}, {}};
+        for (size_t k = 1; k < stress.size(); ++k) {
+          Table delay_delta(group_grid.slews_s, group_grid.loads_f), slew_delta(group_grid.slews_s, group_grid.loads_f);
+          for (size_t i = 0; i < group_grid.slews_s.size(); ++i)
+            for (size_t j = 0; j < group_grid.loads_f.size(); ++j) {
+              double slew = group_grid.slews_s[i], load = group_grid.loads_f[j];
+              auto& point = find(arc_edge, stress[k], slew, load, group);
+              delay_delta.values(i, j) = point.delay_s - state_model.fresh_delay(slew, load);
+              slew_delta.values(i, j) = point.slew_out_s - state_model.fresh_slew(slew, load);
+            }
+          delta.delay.push_back(delay_delta);
+          delta.slew.push_back(slew_delta);
+        }
+        state_model.groups.push_back(delta);
+      }
     }
     edge->states.push_back(state_model);
   }

@@ -10,21 +10,43 @@
 
 namespace husk::model {
 
-// The aged arc model (the architecture, section 5). For a timing group, side state s, slew S,
-// load C and stress coordinate x,
+// x per stress group (pMOS gate net)
+using StressVector = std::map<std::string, double>;
+
+// How the per-group deltas combine away from uniform stress. Anchored adds to D_all at the mean x
+// of the active groups each group's own D_g(x_g) - D_g(x_mean). Equivalent takes D_all at the
+// mean x of the active groups weighted by |D_g| at the top knot at that slew and load.
+enum class Form { anchored, equivalent };
+const char* form_name(Form form);
+
+// One active group's own delta, measured with that group alone shifted and every other pMOS fresh
+struct GroupDelta {
+  std::string group;
+  std::vector<Table> delay, slew;  // one per x of the state's xs, on the group grid
+};
+
+// The aged arc model. For a timing group, side state s, slew S, load C and stress coordinate x,
 //   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ].
-// D is measured on the whole grid at the ageing grid's x and kept signed. It is bilinear in
-// (S, C) and a monotone piecewise cubic in x through D(0) = 0. Under uniform alpha, one stress
-// group holds every pMOS.
+// D is measured on the whole grid at the stress grid's x and kept signed. It is bilinear in
+// (S, C) and a monotone piecewise cubic in x through D(0) = 0. At uniform stress D is D_all,
+// measured with every pMOS shifted together; away from it the per-group deltas enter by Form.
 struct StateModel {
   std::string state;
   std::map<std::string, bool> side;
   Table fresh_delay, fresh_slew;            // full grid
-  std::vector<double> xs;                   // the ageing grid's x, rising
-  std::vector<Table> aged_delay, aged_slew; // D on the grid, one table per x
+  std::vector<double> xs;                   // the stress grid's x, rising
+  std::vector<Table> aged_delay, aged_slew; // D_all on the grid, one table per x
+  std::vector<std::string> active, skipped; // stress groups by the skip rule
+  std::vector<GroupDelta> groups;           // one per active group where two or more are active
 
   double delay(double slew, double load, double x) const;
   double slew(double slew, double load, double x) const;
+
+  // At a stress vector. A vector that lacks an active group throws; skipped groups are ignored.
+  // Where every active group has one x, the value is the uniform one bit for bit.
+  double delay(double slew, double load, const StressVector& x, Form form = Form::anchored) const;
+  double slew(double slew, double load, const StressVector& x, Form form = Form::anchored) const;
+  double x_active(const StressVector& x) const;  // mean over the active groups
 };
 
 struct ArcEdgeModel {
@@ -37,6 +59,11 @@ struct ArcEdgeModel {
   void tables(double x, Table& delay, Table& slew) const;
   // Delay of the slowest state at (slew, load, x), and the index of that state.
   double worst_delay(double slew, double load, double x, size_t* state = nullptr) const;
+
+  // The same at a stress vector
+  void tables(const StressVector& x, Table& delay, Table& slew, Form form = Form::anchored) const;
+  double worst_delay(double slew, double load, const StressVector& x, size_t* state = nullptr,
+                     Form form = Form::anchored) const;
 };
 
 struct CellModel {
@@ -49,14 +76,16 @@ struct CellModel {
 
 // The point of a session that an arc edge has at a stress point, slew and load, with no measured
 // values, as Point::key() names it.
-spice::Point point_of(const ArcEdge& a, double alpha, double age_s, double slew_s, double load_f);
+spice::Point point_of(const ArcEdge& a, double alpha, double age_s, double slew_s, double load_f,
+                      const std::string& group = "all");
 
 // The grid of a session's points, which is every slew and load of its fresh points. A line of the
 // plan's base grid that is missing throws.
 Grid grid_of_points(const CellPlan& plan, const std::vector<spice::Point>& points);
 
-// Build the model from a session's points, on the grid they hold. A point the plan expects and
-// the session lacks, or a point off that grid, throws naming the arc, state and point.
+// Build the model from a session's points, on the grid they hold, with the plan's active and
+// skipped groups (assign_groups). A point the plan expects and the session lacks, or a point off
+// that grid, throws naming the arc, state and point.
 CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& points,
                       const std::vector<spice::PinCap>& caps, const stress::Spec& spec);
 

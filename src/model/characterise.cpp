@@ -163,10 +163,10 @@ CellPlan plan_cell(const CellsConfig& config, const std::string& kit, const std:
 std::vector<spice::DeckStress> stress_points(const stress::Spec& spec) {
   // Put the fresh point first, then the ageing grid by x
   std::vector<spice::DeckStress> points;
-  points.push_back({0, 0, 0, 0, {}});
+  points.push_back({0, 0, 0, 0, {}, "all", {}});
   for (auto& point : stress::ageing_grid()) {
     double age_s = spec.age_s(point.age_h);
-    points.push_back({point.alpha, age_s, spec.x(point.alpha, age_s), spec.dvth(point.alpha, age_s), {}});
+    points.push_back({point.alpha, age_s, spec.x(point.alpha, age_s), spec.dvth(point.alpha, age_s), {}, "all", {}});
   }
   std::stable_sort(points.begin() + 1, points.end(),
                    [](const spice::DeckStress& left, const spice::DeckStress& right) { return left.x < right.x; });
@@ -193,7 +193,8 @@ CapPlan cap_plan(const CellPlan& plan) {
 
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
                           const std::string& models, const std::string& process, const std::string& netlist,
-                          const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources) {
+                          const std::vector<std::string>& ports, const std::vector<spice::NbtiSource>& sources,
+                          const Grid& group_grid) {
   // Copy the corner and thresholds
   spice::DeckPlan deck;
   const auto& nominal = header.nominal();
@@ -249,7 +250,10 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   }
   deck.inputs = plan.kit_cell.inputs();
   deck.output = plan.output;
-  deck.nbti_sources = nbti_sources;
+  for (auto& source : sources) {
+    deck.nbti_sources.push_back(source.source);
+    deck.source_group[source.source] = source.gate;
+  }
 
   // Size the window from the expected output time. The kit's max_capacitance is where the output
   // slew reaches default_max_transition, so the slew scales about as load / max_capacitance.
@@ -271,6 +275,19 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   }
   deck.stress = stress_points(spec);
   for (auto& point : deck.stress) point.blocks = {{plan.grid.slews_s, plan.grid.loads_f}};
+
+  // Add each active group alone where the arc has two or more; with one, D_all is its delta
+  for (size_t k = 0; k < plan.arcs.size(); ++k) {
+    const auto& active = plan.arcs[k].active_groups;
+    if (active.size() < 2) continue;
+    for (auto& group : active)
+      for (size_t s = 1; s < deck.stress.size(); ++s) {
+        spice::DeckStress point = deck.stress[s];
+        point.group = group;
+        point.blocks = {{group_grid.slews_s, group_grid.loads_f}};
+        deck.arcs[k].group_stress.push_back(point);
+      }
+  }
 
   // Add the grid cells' centres, fresh and at the largest x, as the refinement's first check.
   deck.stress.front().blocks.push_back(centres_block(plan.grid));

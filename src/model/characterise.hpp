@@ -8,6 +8,7 @@
 #include "liberty/header.hpp"
 #include "model/plan.hpp"
 #include "spice/deck.hpp"
+#include "spice/stress.hpp"
 #include "stress/nbti.hpp"
 
 namespace husk::model {
@@ -51,6 +52,8 @@ struct ArcEdge {
   // True when the output edge ends a pMOS pull-up, whose delay never falls as alpha or age
   // rises. In a single-stage cell that is every output rise.
   bool pmos_driven = false;
+  // Stress groups by the skip rule (model/groups.hpp): skipped ones have D_g = 0
+  std::vector<std::string> active_groups, skipped_groups;
 };
 
 // The characterisation plan of a cell, which says what arcs, side states, slews, loads and
@@ -62,6 +65,7 @@ struct CellPlan {
   std::vector<ArcEdge> arcs;
   Grid grid;
   double max_capacitance_f = 0;
+  std::vector<std::string> groups;  // stress groups (pMOS gate nets), netlist order; empty until assign_groups
 };
 
 // Plan a combinational single-output cell of the kit Liberty. Any other cell throws, naming it.
@@ -80,8 +84,11 @@ struct CapPlan {
 };
 CapPlan cap_plan(const CellPlan& plan);
 
+// The session deck of a cell. Every arc edge with two or more active groups also runs each active
+// group alone at every knot of the stress grid, on group_grid, for the per-group model.
 spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, const stress::Spec& spec,
                           const std::string& models, const std::string& process, const std::string& netlist,
-                          const std::vector<std::string>& ports, const std::vector<std::string>& nbti_sources);
+                          const std::vector<std::string>& ports, const std::vector<spice::NbtiSource>& sources,
+                          const Grid& group_grid);
 
 }  // namespace husk::model

@@ -9,11 +9,13 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "model/characterise.hpp"
+#include "model/groups.hpp"
 #include "model/kit.hpp"
 #include "model/refine.hpp"
 #include "model/step.hpp"
 #include "model/store.hpp"
 #include "spice/deck.hpp"
+#include "spice/stress.hpp"
 #include "stress/spec.hpp"
 
 namespace fs = std::filesystem;
@@ -21,14 +23,6 @@ namespace fs = std::filesystem;
 namespace husk::model {
 
 namespace {
-
-std::vector<std::string> nbti_sources_of(const spice::Subckt& cell) {
-  std::vector<std::string> sources;
-  for (auto& element : cell.elements)
-    if (element.kind() == 'V' && element.name.size() > 5 && element.name.substr(element.name.size() - 5) == "_nbti")
-      sources.push_back(element.name);
-  return sources;
-}
 
 // The plan and base deck of a cell as `husk deck` and `husk session` both see them.
 struct CellDeck {
@@ -39,15 +33,17 @@ struct CellDeck {
 };
 
 CellDeck cell_deck(const std::string& cells, const std::string& kit, const std::string& cell, const std::string& spec,
-                   const std::string& netlist_path, int grid_slews, int grid_loads) {
+                   const std::string& netlist_path, int grid_slews, int grid_loads, const std::string& group_grid_name) {
   CellDeck c;
   c.kit = open_kit(cells, kit);
   c.spec = stress::read_spec(spec);
   c.plan = plan_cell(c.kit.config, kit, cell, c.kit.library, c.kit.header);
   c.plan.grid = fresh_grid(c.plan.max_capacitance_f, grid_slews, grid_loads);
   auto netlist = read_netlist(netlist_path, c.plan.full_name);
+  assign_groups(c.plan, spice::without_nbti_sources(netlist));
   c.deck = deck_plan(c.plan, c.kit.header, c.spec, c.kit.config.models, c.kit.config.process,
-                     fs::absolute(netlist_path).string(), netlist.ports, nbti_sources_of(netlist));
+                     fs::absolute(netlist_path).string(), netlist.ports, spice::nbti_sources_of(netlist),
+                     group_grid(c.plan.grid, group_grid_kind(group_grid_name)));
   return c;
 }
 
@@ -59,7 +55,7 @@ std::string grid_text(const Grid& grid) {
 
 int deck(const DeckOptions& options) {
   auto c = cell_deck(options.cells, options.kit, options.cell, options.spec, options.netlist, options.grid_slews,
-                     options.grid_loads);
+                     options.grid_loads, options.group_grid);
   std::string text = spice::build_arc_deck(c.deck, read_file(options.deck_template), options.deck_template);
   write_file_if_changed(options.out, text);
   return 0;
@@ -77,12 +73,13 @@ Command add_deck(CLI::App& husk) {
   app->add_option("--out", options->out)->required();
   app->add_option("--grid-slews", options->grid_slews, "geometric slews of the base grid, before the extra top row")->capture_default_str();
   app->add_option("--grid-loads", options->grid_loads, "geometric loads of the base grid")->capture_default_str();
+  app->add_option("--group-grid", options->group_grid, "grid of single-group deltas: sub (4 x 4) or whole")->capture_default_str();
   return bind(app, options, deck);
 }
 
 int session(const SessionOptions& options) {
   auto c = cell_deck(options.cells, options.kit, options.cell, options.spec, options.netlist, options.grid_slews,
-                     options.grid_loads);
+                     options.grid_loads, options.group_grid);
   const std::string& name = c.plan.full_name;
   std::string folder = folder_of(options.deck);
   std::string template_text = read_file(options.deck_template);
@@ -106,12 +103,17 @@ int session(const SessionOptions& options) {
     spice::DeckPlan plan = c.deck;
     plan.stress = stress;
     plan.caps.clear();
+    for (auto& arc : plan.arcs) arc.group_stress.clear();
     auto run = run_step(folder, step, {plan, template_text, options.deck_template}, options.kit, options.cell, name);
     (starts_with(step, "lines") ? line_cpu : probe_cpu) += run.cpu_s;
     std::cout << name << ": " << step << ", " << run.points.size() << " points" << (run.reused ? " (kept)" : "") << std::endl;
     return run.points;
   };
-  auto refined = refine(c.plan, c.deck.stress, base.points, policy, simulate);
+  // Refine on the uniform points; single-group deltas stay on their own grid
+  std::vector<spice::Point> uniform, single;
+  for (auto& point : base.points) (point.group == "all" ? uniform : single).push_back(point);
+  auto refined = refine(c.plan, c.deck.stress, uniform, policy, simulate);
+  refined.points.insert(refined.points.end(), single.begin(), single.end());
 
   // Record the passes
   std::string passes = "pass,slews,loads,checked,flagged,worst_of_bound,worst_table,worst_x,worst_slew_s,worst_load_f,splits\n";
@@ -149,6 +151,7 @@ int session(const SessionOptions& options) {
                            {"base_grid", grid_text(c.plan.grid)},
                            {"grid", grid_text(refined.grid)},
                            {"line_points", refined.line_points},
+                           {"group_points", single.size()},
                            {"probe_points", refined.probes.size()},
                            {"cpu_s", base_cpu + probe_cpu + line_cpu},
                            {"base_cpu_s", base_cpu},
@@ -168,6 +171,7 @@ int session(const SessionOptions& options) {
   write_file_atomic(folder + "/refine.csv", passes);
   write_file_atomic(folder + "/probes.csv", points_csv(options.kit, options.cell, refined.probes));
   write_file_atomic(folder + "/caps.csv", caps_csv(options.kit, options.cell, base.caps));
+  write_file_atomic(folder + "/groups.csv", groups_csv(c.plan));
   write_file_atomic(folder + "/points.csv", points_csv(options.kit, options.cell, refined.points));
   std::cout << name << ": grid " << refined.grid.slews_s.size() << " x " << refined.grid.loads_f.size() << ", "
             << refined.points.size() << " points (" << refined.line_points << " on added lines), " << refined.probes.size()
@@ -191,6 +195,7 @@ Command add_session(CLI::App& husk) {
   app->add_option("--template", options->deck_template)->capture_default_str();
   app->add_option("--grid-slews", options->grid_slews, "as given to husk deck")->capture_default_str();
   app->add_option("--grid-loads", options->grid_loads, "as given to husk deck")->capture_default_str();
+  app->add_option("--group-grid", options->group_grid, "as given to husk deck")->capture_default_str();
   app->add_option("--split-fraction", options->split_fraction, "share of the bound past which a grid cell is split")
       ->capture_default_str()
       ->check(CLI::Range(std::numeric_limits<double>::min(), 1.0, "in (0, 1]"));

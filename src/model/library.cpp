@@ -6,6 +6,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/lef.hpp"
+#include "model/groups.hpp"
 #include "model/refine.hpp"
 #include "model/store.hpp"
 #include "report/ageing.hpp"
@@ -89,6 +90,7 @@ BuiltCell build_cell(const Kit& kit, const std::string& kit_name, const std::str
   std::string folder = runs + "/" + cell;
   auto points = read_points_csv(folder + "/points.csv", kit_name, cell);
   auto caps = read_caps_csv(folder + "/caps.csv", kit_name, cell);
+  read_groups_csv(built.plan, folder + "/groups.csv");
   built.model = build_model(built.plan, points, caps, spec);
 
   // Take the area from the kit LEF
@@ -179,6 +181,8 @@ int library(const LibraryOptions& options) {
     // Keep the model store
     write_file_if_changed(options.out + "/model/" + options.kit + "/" + cell + ".csv",
                           read_file(options.runs + "/" + cell + "/points.csv"));
+    write_file_if_changed(options.out + "/model/" + options.kit + "/" + cell + ".groups.csv",
+                          read_file(options.runs + "/" + cell + "/groups.csv"));
     ageing_rows += report::ageing_rows(cell, built.back().model);
   }
 

@@ -10,6 +10,7 @@
 #include "common/text.hpp"
 #include "liberty/tables.hpp"
 #include "liberty/writer.hpp"
+#include "model/groups.hpp"
 #include "model/aged.hpp"
 #include "model/kit.hpp"
 #include "model/library.hpp"
@@ -65,6 +66,7 @@ int invariants(const InvariantsOptions& options) {
     auto plan = model::plan_cell(kit.config, options.kit, cell, kit.library, kit.header);
     std::string folder = options.runs + "/" + cell;
     auto points = model::read_points_csv(folder + "/points.csv", options.kit, cell);
+    model::read_groups_csv(plan, folder + "/groups.csv");
     auto model = model::build_model(plan, points, model::read_caps_csv(folder + "/caps.csv", options.kit, cell), spec);
     for (auto& arc : model.arcs) {
       std::string arc_name = arc.related_pin + "-" + arc.pin;

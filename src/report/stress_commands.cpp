@@ -10,6 +10,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/cells.hpp"
+#include "model/groups.hpp"
 #include "model/aged.hpp"
 #include "model/kit.hpp"
 #include "model/store.hpp"
@@ -150,11 +151,10 @@ int stress_sample(const SampleOptions& options) {
   auto stressed = spice::with_nbti_sources(fresh, 0.0, &sources);
   std::string netlist_path = fs::absolute(options.work + "/" + options.cell + ".stressed.spice").string();
   write_file_atomic(netlist_path, stressed.text());
-  std::vector<std::string> names;
-  for (auto& source : sources) names.push_back(source.source);
 
   // Plan one arc at one grid point, fresh and at x = 1
-  auto deck = model::deck_plan(plan, kit.header, spec, kit.config.models, kit.config.process, netlist_path, stressed.ports, names);
+  auto deck = model::deck_plan(plan, kit.header, spec, kit.config.models, kit.config.process, netlist_path, stressed.ports, sources,
+                               plan.grid);
   std::vector<spice::DeckArc> arcs;
   for (auto& arc : deck.arcs)
     if (arc.related == options.related && arc.out_edge == options.edge) arcs.push_back(arc);
@@ -166,7 +166,7 @@ int stress_sample(const SampleOptions& options) {
     fail(plan.full_name, "slew or load index outside the grid");
   spice::DeckBlock one{{grid.slews_s[options.slew_index]}, {grid.loads_f[options.load_index]}};
   double age_s = spec.horizon_s;
-  deck.stress = {{0, 0, 0, 0, {one}}, {1.0, age_s, spec.x(1.0, age_s), spec.dvth(1.0, age_s), {one}}};
+  deck.stress = {{0, 0, 0, 0, {one}, "all", {}}, {1.0, age_s, spec.x(1.0, age_s), spec.dvth(1.0, age_s), {one}, "all", {}}};
   deck.caps.clear();
 
   // Run it
@@ -255,6 +255,7 @@ int stress_check(const StressCheckOptions& options) {
       auto plan = model::plan_cell(kit.config, options.kit, cell, kit.library, kit.header);
       std::string folder = options.model + "/runs/" + options.kit + "/" + cell;
       auto points = model::read_points_csv(folder + "/points.csv", options.kit, cell);
+      model::read_groups_csv(plan, folder + "/groups.csv");
       models.emplace(cell, model::build_model(plan, points, model::read_caps_csv(folder + "/caps.csv", options.kit, cell), spec));
     }
     const model::ArcEdgeModel* arc = nullptr;

@@ -1,6 +1,7 @@
 // Arc deck
 #include "spice/deck.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <set>
 #include <sstream>
@@ -62,11 +63,25 @@ std::map<std::string, std::string> sections(const std::string& text, const std::
   return out;
 }
 
+double DeckStress::dvth_for(const std::string& stress_group) const {
+  if (dvth_of.empty()) return group == "all" || group == stress_group ? dvth : 0.0;
+  auto it = dvth_of.find(stress_group);
+  if (it == dvth_of.end()) fail("stress point " + group, "no shift for stress group " + stress_group);
+  return it->second;
+}
+
+std::vector<DeckStress> stress_of(const DeckPlan& plan, const DeckArc& arc) {
+  auto all = plan.stress;
+  all.insert(all.end(), arc.group_stress.begin(), arc.group_stress.end());
+  return all;
+}
+
 size_t DeckPlan::expected_points() const {
   size_t count = 0;
-  for (auto& point : stress)
-    for (auto& block : point.blocks) count += block.slews_s.size() * block.loads_f.size();
-  return count * arcs.size();
+  for (auto& arc : arcs)
+    for (auto& point : stress_of(*this, arc))
+      for (auto& block : point.blocks) count += block.slews_s.size() * block.loads_f.size();
+  return count;
 }
 
 std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points) {
@@ -111,6 +126,16 @@ std::string side_state(const std::map<std::string, bool>& side, double vdd, doub
   return text.empty() ? "* no side input\n" : text;
 }
 
+std::string shifts_text(const DeckStress& point) {
+  if (!point.dvth_of.empty()) {
+    std::string text;
+    for (auto& [group, dvth] : point.dvth_of) text += (text.empty() ? "" : ", ") + group + " " + short_text(dvth);
+    return "dvth " + text + " V by stress group";
+  }
+  if (point.group == "all") return "dvth " + short_text(point.dvth) + " V on every pMOS gate";
+  return "dvth " + short_text(point.dvth) + " V on stress group " + point.group + " alone, every other pMOS fresh";
+}
+
 std::string list(const std::vector<double>& values) {
   std::string text;
   for (double value : values) text += (text.empty() ? "" : " ") + exact(value);
@@ -127,12 +152,19 @@ std::string arc_section(const DeckPlan& plan, const DeckArc& arc, const std::vec
   for (auto& point : stress_points) {
     if (point.blocks.empty()) fail(template_name, plan.cell + ": a stress point with no slew and load to run");
 
-    // Alter the gate sources
+    // Alter the gate sources of every group, because an alter holds until the next one
     std::string alters;
-    for (auto& source : plan.nbti_sources) alters += "alter @v.xdut." + lower(source) + "[dc] = " + short_text(point.dvth) + "\n";
+    double largest = 0;
+    for (auto& source : plan.nbti_sources) {
+      auto group = plan.source_group.find(source);
+      if (group == plan.source_group.end()) fail(template_name, plan.cell + ": source " + source + " has no stress group");
+      double dvth = point.dvth_for(group->second);
+      largest = std::max(largest, dvth);
+      alters += "alter @v.xdut." + lower(source) + "[dc] = " + short_text(dvth) + "\n";
+    }
 
     // Stretch the windows from the expected delay for ageing, because a weaker pMOS is slower.
-    double aged = 1 + 4 * point.dvth / plan.vdd;
+    double aged = 1 + 4 * largest / plan.vdd;
     std::string blocks;
     for (auto& block : point.blocks) {
       if (block.slews_s.empty() || block.loads_f.empty()) fail(template_name, plan.cell + ": an empty block of slews and loads");
@@ -161,7 +193,7 @@ std::string arc_section(const DeckPlan& plan, const DeckArc& arc, const std::vec
           {"arc", arc.arc},
           {"sense", arc.sense},
           {"state", arc.state},
-          {"group", plan.group},
+          {"group", point.group},
       };
       blocks += fill(parts.at("block"), values, template_name + " *@block") + "\n";
     }
@@ -171,7 +203,7 @@ std::string arc_section(const DeckPlan& plan, const DeckArc& arc, const std::vec
                    {{"alpha", exact(point.alpha)},
                     {"age_s", exact(point.age_s)},
                     {"x", short_text(point.x)},
-                    {"dvth", short_text(point.dvth)},
+                    {"shifts", shifts_text(point)},
                     {"dvth_alters", trim(alters)},
                     {"blocks", trim(blocks)}},
                    template_name + " *@stress") +
@@ -252,13 +284,13 @@ std::string deck_section(const DeckPlan& plan, const std::string& arcs, const st
               template_name);
 }
 
-Point planned_point(const DeckPlan& plan, const DeckArc& arc, const DeckStress& stress, double slew, double load) {
+Point planned_point(const DeckArc& arc, const DeckStress& stress, double slew, double load) {
   Point point;
   point.arc = arc.arc;
   point.out_edge = arc.out_edge;
   point.sense = arc.sense;
   point.state = arc.state;
-  point.group = plan.group;
+  point.group = stress.group;
   point.alpha = stress.alpha;
   point.age_s = stress.age_s;
   point.slew_s = slew;
@@ -275,7 +307,7 @@ std::string build_arc_deck(const DeckPlan& plan, const std::string& template_tex
 
   // Fill the arc and pin capacitance sections
   std::string arcs, caps;
-  for (auto& arc : plan.arcs) arcs += arc_section(plan, arc, plan.stress, parts, template_name);
+  for (auto& arc : plan.arcs) arcs += arc_section(plan, arc, stress_of(plan, arc), parts, template_name);
   for (auto& cap : plan.caps) caps += cap_section(plan, cap, parts, template_name);
   return deck_section(plan, arcs, caps, plan.expected_points(), plan.caps.size(), parts, template_name);
 }
@@ -283,10 +315,10 @@ std::string build_arc_deck(const DeckPlan& plan, const std::string& template_tex
 std::vector<Point> planned_points(const DeckPlan& plan) {
   std::vector<Point> points;
   for (auto& arc : plan.arcs)
-    for (auto& stress : plan.stress)
+    for (auto& stress : stress_of(plan, arc))
       for (auto& block : stress.blocks)
         for (double slew : block.slews_s)
-          for (double load : block.loads_f) points.push_back(planned_point(plan, arc, stress, slew, load));
+          for (double load : block.loads_f) points.push_back(planned_point(arc, stress, slew, load));
   return points;
 }
 
@@ -309,12 +341,12 @@ std::string build_rest_deck(const DeckPlan& plan, const std::set<std::string>& d
   size_t points = 0;
   for (auto& arc : plan.arcs) {
     std::vector<DeckStress> rest;
-    for (auto& stress : plan.stress) {
+    for (auto& stress : stress_of(plan, arc)) {
       std::vector<std::pair<double, double>> missing;
       for (auto& block : stress.blocks)
         for (double slew : block.slews_s)
           for (double load : block.loads_f)
-            if (!done_points.count(planned_point(plan, arc, stress, slew, load).key())) missing.push_back({slew, load});
+            if (!done_points.count(planned_point(arc, stress, slew, load).key())) missing.push_back({slew, load});
       if (missing.empty()) continue;
       points += missing.size();
       DeckStress part = stress;

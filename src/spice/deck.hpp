@@ -18,6 +18,28 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
 std::map<std::string, std::string> sections(const std::string& text, const std::string& where,
                                             const std::vector<std::string>& required = {"deck", "arc", "stress", "block", "cap"});
 
+// A product of slews and loads that one pair of foreach loops runs.
+struct DeckBlock {
+  std::vector<double> slews_s, loads_f;
+};
+
+// A stress point. Group "all" shifts every pMOS of the cell by dvth; any other group name shifts
+// that stress group alone and leaves the rest fresh. A direct run at non-uniform stress gives each
+// group its own shift in dvth_of, and then group only labels its points.
+struct DeckStress {
+  double alpha = 0, age_s = 0, x = 0, dvth = 0;
+  std::vector<DeckBlock> blocks;
+  std::string group = "all";
+  std::map<std::string, double> dvth_of;
+
+  // The shift of a stress group's sources at this point. A group that dvth_of lacks throws.
+  double dvth_for(const std::string& stress_group) const;
+};
+
+// Group a set of (slew, load) points into products. Each slew has one row of loads, and slews
+// whose rows are equal share a block, so a whole grid is one block.
+std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points);
+
 struct DeckArc {
   std::string arc;                 // A1->Y
   std::string related, output;     // pin names as the kit writes them
@@ -25,21 +47,9 @@ struct DeckArc {
   std::string sense;               // positive_unate / negative_unate
   std::string state;               // side state name, "-" for none
   std::map<std::string, bool> side;  // side input values
+  // Stress points of single groups that this arc alone runs, after the plan's own
+  std::vector<DeckStress> group_stress;
 };
-
-// A product of slews and loads that one pair of foreach loops runs.
-struct DeckBlock {
-  std::vector<double> slews_s, loads_f;
-};
-
-struct DeckStress {
-  double alpha = 0, age_s = 0, x = 0, dvth = 0;
-  std::vector<DeckBlock> blocks;
-};
-
-// Group a set of (slew, load) points into products. Each slew has one row of loads, and slews
-// whose rows are equal share a block, so a whole grid is one block.
-std::vector<DeckBlock> blocks_of(const std::vector<std::pair<double, double>>& points);
 
 struct DeckCap {
   std::string pin, in_edge, state;
@@ -58,7 +68,7 @@ struct DeckPlan {
   std::vector<std::string> inputs;       // input pins
   std::string output;
   std::vector<std::string> nbti_sources; // V<dev>_nbti names inside the cell
-  std::string group = "all";             // stress group, every pMOS in one at uniform alpha
+  std::map<std::string, std::string> source_group;  // V<dev>_nbti: its stress group (the gate net)
   double window_base_s = 0, window_per_farad = 0;  // expected output time, fresh
   double t0_s = 10e-12;                  // inputs settle before the ramp
   std::vector<DeckArc> arcs;
@@ -72,6 +82,9 @@ struct DeckPlan {
 // Fill the arc deck template (decks/arc.sp) for one ngspice session per (kit, cell). The session
 // loads the models once and loops with alter over arc and side state, stress point, slew and load.
 std::string build_arc_deck(const DeckPlan& plan, const std::string& template_text, const std::string& template_name);
+
+// The stress points that an arc runs: the plan's, then the arc's own single-group points.
+std::vector<DeckStress> stress_of(const DeckPlan& plan, const DeckArc& arc);
 
 // Every point and pin capacitance that a plan's deck prints, in the deck's order, with the
 // measured values left at zero.

@@ -39,7 +39,9 @@ std::string Spec::aged_corner(const std::string& corner, double age_fraction) co
 
 double GridPoint::x() const { return alpha * std::pow(age_h, 0.25); }
 
-std::vector<GridPoint> ageing_grid() { return {{0.4, 0.1296}, {0.4, 1.0}, {1.0, 0.1296}, {1.0, 1.0}}; }
+// The knot at x = 0.8 (alpha 0.8 at H) is there because the cubic between 0.6 and 1.0 missed a
+// direct run of o21ai_2 A1->Y rise by 2.7% at x = 0.85.
+std::vector<GridPoint> ageing_grid() { return {{0.4, 0.1296}, {0.4, 1.0}, {1.0, 0.1296}, {0.8, 1.0}, {1.0, 1.0}}; }
 
 void check_range(const Spec& spec) {
   double dvth_horizon = spec.dvth_horizon_v();

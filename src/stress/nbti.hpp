@@ -27,8 +27,8 @@ struct Spec {
   std::string aged_corner(const std::string& corner, double age_fraction) const;
 };
 
-// The stress coordinate grid of the characterisation (the architecture, section 4) is alpha
-// {0.4, 1.0} by t/H {0.1296, 1.0}, so x is one of 0.24, 0.4, 0.6 and 1.0. The fresh table is x = 0.
+// The stress coordinate grid of the characterisation: alpha {0.4, 1.0} by t/H {0.1296, 1.0}, and
+// alpha 0.8 at H, so x is one of 0.24, 0.4, 0.6, 0.8 and 1.0. The fresh table is x = 0.
 struct GridPoint {
   double alpha, age_h;  // age as a fraction of H
   double x() const;

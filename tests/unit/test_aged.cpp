@@ -100,9 +100,9 @@ double fresh_slew(size_t n, size_t i, size_t j) {
   return s * ps;
 }
 
-// D grows with x on every entry: 1.5, 2.5, 4, 7 ps at the four stress points; a fall shrinks a little.
+// D grows with x on every entry: 1.5, 2.5, 4, 5.5, 7 ps at the five stress points; a fall shrinks a little.
 double delta(size_t n, size_t k, size_t i, size_t j) {
-  const double g[] = {0, 1.5, 2.5, 4, 7};
+  const double g[] = {0, 1.5, 2.5, 4, 5.5, 7};
   double d = g[k] * (1 + 0.4 * i + 0.3 * j + 0.1 * i * j) * (1 + 0.2 * state_of(n));
   return (rise_of(n) ? d : -0.2 * d) * ps;
 }
@@ -159,7 +159,7 @@ double bilinear(double v00, double v10, double v01, double v11, double t, double
 
 TEST(Aged, ModelShape) {
   Built b;
-  ASSERT_EQ(b.stress.size(), 5u);
+  ASSERT_EQ(b.stress.size(), 6u);
   ASSERT_EQ(b.model.arcs.size(), 4u);
   const auto& a1_rise = b.model.arc("A1", "rise", "negative_unate");
   EXPECT_TRUE(a1_rise.pmos_driven);
@@ -169,7 +169,7 @@ TEST(Aged, ModelShape) {
   ASSERT_EQ(b1_rise.states.size(), 2u);
   EXPECT_EQ(b1_rise.states[0].state, "A1=0&A2=1");
   EXPECT_EQ(b1_rise.states[1].state, "A1=1&A2=0");
-  EXPECT_EQ(b1_rise.states[0].xs.size(), 4u);
+  EXPECT_EQ(b1_rise.states[0].xs.size(), 5u);
   EXPECT_EQ(b.model.pin_cap_f.at("B1"), std::make_pair(1.9e-15, 1.8e-15));
 }
 

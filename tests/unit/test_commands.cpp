@@ -121,6 +121,7 @@ husk::model::StepDeck step_deck() {
   plan.inputs = {"A"};
   plan.output = "Y";
   plan.nbti_sources = {"VX1_nbti"};
+  plan.source_group = {{"VX1_nbti", "A"}};
   plan.window_base_s = 80e-12;
   plan.window_per_farad = 1e3;
   husk::spice::DeckArc rise{"A->Y", "A", "Y", "rise", "fall", "negative_unate", "-", {}};

@@ -53,6 +53,7 @@ DeckPlan small_plan() {
   p.inputs = {"A"};
   p.output = "Y";
   p.nbti_sources = {"VX1_nbti"};
+  p.source_group = {{"VX1_nbti", "A"}};
   p.window_base_s = 80e-12;
   p.window_per_farad = 1e3;
   husk::spice::DeckArc a;

@@ -144,8 +144,8 @@ TEST(Nbti, AgedCornerName) {
 
 TEST(Nbti, AgeingGrid) {
   auto g = husk::stress::ageing_grid();
-  const double want[] = {0.24, 0.4, 0.6, 1.0};
-  ASSERT_EQ(g.size(), 4u);
+  const double want[] = {0.24, 0.4, 0.6, 0.8, 1.0};
+  ASSERT_EQ(g.size(), 5u);
   for (size_t k = 0; k < g.size(); ++k) EXPECT_NEAR(g[k].x(), want[k], 1e-12) << k;
   EXPECT_EQ(seconds_per_year, 365.25 * 86400);
 }

@@ -1,0 +1,38 @@
+// Stress groups of an arc
+#pragma once
+#include <string>
+#include <vector>
+
+#include "model/characterise.hpp"
+#include "spice/subckt.hpp"
+
+namespace husk::model {
+
+// The cell's stress groups (pMOS gate nets, in netlist order) from its extracted netlist, and each
+// arc edge's active and skipped groups. A group is skipped where every pMOS of it has its gate at
+// 1 in the settled state before and after the arc, by the switch-level model of the same
+// transistors; its D_g is 0 and nothing is simulated for it. A gate left at x is active. A pin of
+// the plan that the netlist lacks throws, naming it.
+void assign_groups(CellPlan& plan, const spice::Subckt& extracted);
+
+// The settled value ('0', '1' or 'x') of every stress group before and after an arc edge.
+struct GroupStates {
+  std::vector<std::string> groups;
+  std::string before, after;
+};
+GroupStates group_states(const CellPlan& plan, const spice::Subckt& extracted, const ArcEdge& edge);
+
+// Each arc edge's groups as CSV (kit, cell, arc, out_edge, state, group, role active or skipped),
+// which a session writes beside its points and the model store keeps. Reading it back into a plan
+// throws on a garbled row, another cell's row, an arc edge of the plan with no row, or a row of
+// no arc edge of the plan, naming the file and line.
+std::string groups_csv(const CellPlan& plan);
+void read_groups_csv(CellPlan& plan, const std::string& path);
+
+// The grid that single-group deltas run on: the 4 x 4 sub-grid of the base grid (slews 0, 3, 6, 8
+// and loads 0, 2, 5, 7 of the 9 x 8 grid), or the whole base grid.
+enum class GroupGrid { sub, whole };
+Grid group_grid(const Grid& base, GroupGrid kind);
+GroupGrid group_grid_kind(const std::string& name);  // "sub" or "whole"; anything else throws
+
+}  // namespace husk::model
