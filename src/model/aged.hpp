@@ -19,6 +19,10 @@ using StressVector = std::map<std::string, double>;
 enum class Form { anchored, equivalent };
 const char* form_name(Form form);
 
+// The form that every written library, held-out corner and invariant uses, chosen by the direct
+// runs of reports/model-form.md
+constexpr Form library_form = Form::anchored;
+
 // One active group's own delta, measured with that group alone shifted and every other pMOS fresh
 struct GroupDelta {
   std::string group;
