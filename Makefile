@@ -37,11 +37,13 @@ all: lib
 build: $(HUSK)
 
 # CMake holds absolute paths, so a build folder copied with the project (signoff's fault copies)
-# is configured afresh rather than building the original's sources. ccache keeps its cache in
-# build/ and hashes paths relative to the project, so such a copy recompiles only what differs.
-# The locale is left out of the hash because Python (signoff) sets LC_CTYPE for its children,
-# which otherwise missed the cache on every file.
-export CCACHE_DIR := $(CURDIR)/build/ccache
+# is configured afresh rather than building the original's sources. ccache hashes paths relative
+# to the project and keeps its cache in build/, unless CCACHE_DIR is set already: CI sets it, so
+# that signoff's fault copies, which hold no build/, share CI's cache and recompile only what
+# differs. The locale is left out of the hash because Python (signoff) sets LC_CTYPE for its
+# children, which otherwise missed the cache on every file.
+CCACHE_DIR ?= $(CURDIR)/build/ccache
+export CCACHE_DIR
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_SLOPPINESS := locale
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)

@@ -9,7 +9,8 @@ KITS="sky130hd sky130hdll"
 SIGNOFF_CONFIGS="sky130hd sky130hdll sky130hd-default sky130hdll-default"
 JOBS=${JOBS:-$(nproc)}
 export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long and TERM unset
-export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" CCACHE_SLOPPINESS=locale   # as the Makefile sets them
+# The Makefile's ccache settings, with CCACHE_DIR exported so that signoff's fault copies share the cache
+export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" CCACHE_SLOPPINESS=locale
 passed=0
 failed=0
 failures=()

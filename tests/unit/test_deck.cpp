@@ -11,6 +11,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "spice/deck.hpp"
+#include "support.hpp"
 
 using husk::spice::build_arc_deck;
 using husk::spice::DeckPlan;
@@ -327,4 +328,27 @@ TEST(Deck, RestDeckWithNothingMissingFails) {
     EXPECT_TRUE(has(e.what(), "decks/arc.sp")) << e.what();
     EXPECT_TRUE(has(e.what(), "nothing to run")) << e.what();
   }
+}
+
+// Two stress groups: the arc's own single-group point shifts B alone, at the end of its stress list
+TEST(Deck, SingleGroupPointsAlterEachGroup) {
+  auto p = small_plan();
+  p.nbti_sources = {"VX1_nbti", "VX2_nbti"};
+  p.source_group = {{"VX1_nbti", "A"}, {"VX2_nbti", "B"}};
+  husk::spice::DeckStress alone{1, 315576000, 1, 0.5, {{{1e-11}, {1e-15}}}, "B", {}};
+  p.arcs[0].group_stress = {alone};
+  ASSERT_EQ(p.expected_points(), 11u);
+  auto deck = build_arc_deck(p, arc_template(), "decks/arc.sp");
+  EXPECT_TRUE(has(deck, "dvth 0.5 V on stress group B alone, every other pMOS fresh")) << deck;
+  EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0\nalter @v.xdut.vx2_nbti[dc] = 0.5\n")) << deck;
+  EXPECT_TRUE(has(deck, "alter @v.xdut.vx1_nbti[dc] = 0.0321\nalter @v.xdut.vx2_nbti[dc] = 0.0321\n")) << deck;
+  EXPECT_TRUE(has(deck, "echo \"POINT A->Y rise negative_unate - B 1 3.15576e+08 $slew $load")) << deck;
+  auto planned = husk::spice::planned_points(p);
+  ASSERT_EQ(planned.size(), 11u);
+  EXPECT_EQ(planned.back().key(), "A->Y rise negative_unate - B 1 3.15576e+08 1e-11 1e-15");
+  EXPECT_EQ(keys_of(planned), deck_point_keys(deck));
+
+  // A source with no group fails
+  p.source_group.erase("VX2_nbti");
+  EXPECT_NE(husk_test::error_of([&] { build_arc_deck(p, arc_template(), "decks/arc.sp"); }).find("VX2_nbti"), std::string::npos);
 }
