@@ -115,11 +115,11 @@ with open(path, newline="") as f:
     rows = list(csv.DictReader(f))
 fields = list(rows[0].keys())
 
-# Lower the first rise at the largest alpha and age below its fresh delay
+# Lower the first rise at the largest alpha and age, every pMOS shifted, below its fresh delay
 top = max((float(r["alpha"]), float(r["age_s"])) for r in rows)
 key = lambda r: (r["arc"], r["state"], r["slew_s"], r["load_f"])
 fresh = {key(r): float(r["delay_s"]) for r in rows if r["out_edge"] == "rise" and float(r["alpha"]) == 0}
-row = next(r for r in rows if r["out_edge"] == "rise" and (float(r["alpha"]), float(r["age_s"])) == top)
+row = next(r for r in rows if r["out_edge"] == "rise" and r["group"] == "all" and (float(r["alpha"]), float(r["age_s"])) == top)
 before = row["delay_s"]
 row["delay_s"] = repr(0.9 * fresh[key(row)])
 print(f"{row['arc']} rise, state {row['state']}, alpha {row['alpha']}, age {row['age_s']} s, slew {row['slew_s']} s, "
