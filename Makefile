@@ -7,6 +7,7 @@ JOBS  ?= $(shell nproc)
 B     := build/$(SPEC)
 HUSK  := build/cmake/husk
 CORNER := tt_025C_1v80
+HELDOUT := tests/cases/heldout.toml
 
 LIBS  := $(foreach k,$(KITS),$(B)/lib/$(k)/$(CORNER).lib)
 
@@ -90,11 +91,12 @@ $(B)/runs/%/points.csv: $(B)/runs/%/session.sp
 	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $< --spec config/$(SPEC).toml \
 	  --netlist build/cells/$*.stressed.spice
 
-# Check the sessions, write the libraries of a kit, then check them at alpha 0
+# Check the sessions, write the libraries of a kit (fresh, aged and held out), then check them at
+# alpha 0
 .SECONDEXPANSION:
 $(B)/lib/%/$(CORNER).lib: $$(foreach c,$$(CELLS),$(B)/runs/$$*/$$c/points.csv) FORCE | $(HUSK)
 	$(call invariants,$*)
-	$(HUSK) library --kit $* --spec config/$(SPEC).toml --runs $(B)/runs/$* --netlists build/cells/$* --out $(B) --cells-only $(CELLS)
+	$(HUSK) library --kit $* --spec config/$(SPEC).toml --runs $(B)/runs/$* --netlists build/cells/$* --out $(B) --heldout $(HELDOUT) --cells-only $(CELLS)
 	$(call alpha_zero,$*)
 
 # Run one check of a kit alone

@@ -221,7 +221,8 @@ stage yosys-map map_all
 stage signoff signoff_all
 for kit in $KITS; do
   stage "stress-case-$kit" build/cmake/husk stress-check --kit "$kit" --spec config/$SPEC.toml \
-    --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md"
+    --report "build/signoff/$kit/report.json" --model "$B" --listed "$B/reports/$kit-stress-case.md" \
+    --heldout tests/cases/heldout.toml
 done
 # The one unmet-figure list, printed; a row naming an accuracy check fails CI.
 stage pending build/cmake/husk pending-check --pending signoff/pending

@@ -1,10 +1,13 @@
 // Held-out corners
 #include "model/heldout.hpp"
 
+#include <algorithm>
+
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "spice/stress.hpp"
 
 namespace husk::model {
 
@@ -86,6 +89,45 @@ StressVector held_out_x(const HeldOutList& list, const std::string& corner, cons
 std::string held_out_corner_name(const std::string& nominal, const std::string& corner) {
   held_out_age_h(corner);
   return nominal + "_" + corner;
+}
+
+std::string held_out_key(const std::string& kit, const std::string& cell, const std::string& corner) {
+  held_out_age_h(corner);
+  return "husk:held_out:" + kit + "/" + cell + "/" + corner;
+}
+
+void check_held_out_groups(const HeldOutList& list, const std::string& cell, const std::vector<std::string>& groups,
+                           const std::string& where) {
+  auto it = list.alpha.find(cell);
+  if (it == list.alpha.end()) fail(list.source, "no cell " + cell + ", which is built (" + where + ")");
+  for (auto& [group, alpha] : it->second)
+    if (std::find(groups.begin(), groups.end(), group) == groups.end())
+      fail(list.source, "cell " + cell + ": stress group " + group + " is not in " + where);
+  for (auto& group : groups)
+    if (!it->second.count(group)) fail(list.source, "cell " + cell + ": stress group " + group + " of " + where + " has no alpha");
+}
+
+std::map<std::string, double> held_out_dvth(const HeldOutList& list, const std::string& corner, const std::string& cell,
+                                            const stress::Spec& spec) {
+  double age_s = spec.age_s(held_out_age_h(corner));
+  std::map<std::string, double> dvth;
+  for (auto& [group, alpha] : held_out_alpha(list, corner, cell)) dvth[group] = spec.dvth(alpha, age_s);
+  return dvth;
+}
+
+spice::Subckt held_out_netlist(const spice::Subckt& fresh, const HeldOutList& list, const std::string& corner,
+                               const std::string& cell, const stress::Spec& spec) {
+  auto dvth = held_out_dvth(list, corner, cell, spec);
+  auto alpha = held_out_alpha(list, corner, cell);
+  auto netlist = spice::with_nbti_sources(fresh, dvth);
+
+  // Say what each group carries
+  std::string shifts;
+  for (auto& [group, value] : dvth)
+    shifts += (shifts.empty() ? "" : ", ") + group + " " + exact(value) + " V (alpha " + exact(alpha.at(group)) + ")";
+  netlist.comments.push_back("held out " + corner + ": each pMOS gate behind V<dev>_nbti at its group's dvth: " + shifts +
+                             "; " + exact(held_out_age_h(corner)) + " H, spec " + spec.name + ", list " + list.source);
+  return netlist;
 }
 
 }  // namespace husk::model

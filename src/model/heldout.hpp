@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "model/aged.hpp"
+#include "spice/subckt.hpp"
 #include "stress/nbti.hpp"
 
 namespace husk::model {
@@ -40,5 +41,22 @@ double held_out_age_h(const std::string& corner);
 
 // The library corner of a held-out corner: tt_025C_1v80_h1
 std::string held_out_corner_name(const std::string& nominal, const std::string& corner);
+
+// The pending row that leaves a cell out of one held-out library: husk:held_out:KIT/CELL/h1
+std::string held_out_key(const std::string& kit, const std::string& cell, const std::string& corner);
+
+// Check that the list gives a cell exactly the stress groups it has. A cell that the list lacks,
+// a list group that the cell lacks, or a cell group that the list lacks throws, naming it.
+void check_held_out_groups(const HeldOutList& list, const std::string& cell, const std::vector<std::string>& groups,
+                           const std::string& where);
+
+// Each group's dvth at a corner, K alpha_g t^(1/4)
+std::map<std::string, double> held_out_dvth(const HeldOutList& list, const std::string& corner, const std::string& cell,
+                                            const stress::Spec& spec);
+
+// The cell's netlist at a held-out corner: every pMOS behind its own gate source at its group's
+// dvth. A list group that the netlist lacks, or a pMOS gate net that the list lacks, throws.
+spice::Subckt held_out_netlist(const spice::Subckt& fresh, const HeldOutList& list, const std::string& corner,
+                               const std::string& cell, const stress::Spec& spec);
 
 }  // namespace husk::model

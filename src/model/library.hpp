@@ -8,6 +8,7 @@
 #include "common/command.hpp"
 #include "liberty/writer.hpp"
 #include "model/aged.hpp"
+#include "model/heldout.hpp"
 #include "model/kit.hpp"
 #include "stress/nbti.hpp"
 
@@ -31,15 +32,23 @@ liberty::OutLibrary compose_library(const Kit& kit, const KitConfig& kit_config,
                                     const std::vector<BuiltCell>& cells, double alpha, double age_fraction,
                                     const std::string& run_words);
 
+// One held-out library of the kit (corner h1, h2 or h3): each cell's tables from the model at
+// its own stress vector from the list, in the library form. Cells named in left_out (short names)
+// are not written.
+liberty::OutLibrary compose_held_out_library(const liberty::Header& header, const KitConfig& kit_config,
+                                             const stress::Spec& spec, const std::vector<BuiltCell>& cells,
+                                             const HeldOutList& list, const std::string& corner,
+                                             const std::set<std::string>& left_out, const std::string& run_words);
+
 struct LibraryOptions {
   std::string cells = "cells/cells.toml";
   std::string pending = "signoff/pending";
-  std::string kit, spec, runs, netlists, out;
+  std::string kit, spec, runs, netlists, out, heldout;
   std::vector<std::string> cells_only;
 };
 
-// Fresh and aged Liberty, aged netlists, the model store and the ageing report of a kit. A
-// timing group left out for a miss between points that has no pending row fails the run.
+// Fresh, aged and held-out Liberty, their netlists, the model store and the ageing report of a
+// kit. A timing group left out for a miss between points that has no pending row fails the run.
 int library(const LibraryOptions& options);
 Command add_library(CLI::App& husk);
 

@@ -10,8 +10,9 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/cells.hpp"
-#include "model/groups.hpp"
 #include "model/aged.hpp"
+#include "model/groups.hpp"
+#include "model/heldout.hpp"
 #include "model/kit.hpp"
 #include "model/store.hpp"
 #include "report/checks.hpp"
@@ -220,6 +221,9 @@ int stress_check(const StressCheckOptions& options) {
   const auto& corner = kit.header.nominal().name;
   std::map<std::string, double> aged_x;
   for (double age : spec.ages_of_horizon) aged_x[spec.aged_corner(corner, age)] = spec.x(spec.output_alpha, spec.age_s(age));
+  auto held_out = model::read_held_out(options.heldout);
+  std::map<std::string, std::string> held_out_of;  // library corner: h1
+  for (auto& held : model::held_out_corners()) held_out_of[model::held_out_corner_name(corner, held.name)] = held.name;
 
   // Read signoff's report
   nlohmann::json report;
@@ -232,6 +236,7 @@ int stress_check(const StressCheckOptions& options) {
     fail(options.report, "no arcs check with items: signoff's aged-corner points are unknown");
 
   std::map<std::string, model::CellModel> models;
+  std::map<std::string, std::vector<std::string>> groups_of;  // cell: stress groups
   int tested = 0, missed = 0, falls = 0;
   double least_ratio = -1;
   std::string least_where;
@@ -242,7 +247,7 @@ int stress_check(const StressCheckOptions& options) {
   for (auto& item : report["checks"]["arcs"]["items"]) {
     std::string name = item.value("name", "");
     auto delay_item = parse_delay_item(name, item.value("text", ""), options.report);
-    if (!delay_item || !aged_x.count(delay_item->corner)) continue;
+    if (!delay_item || (!aged_x.count(delay_item->corner) && !held_out_of.count(delay_item->corner))) continue;
     const auto& point = *delay_item;
     corners_seen.insert(point.corner);
 
@@ -257,6 +262,7 @@ int stress_check(const StressCheckOptions& options) {
       auto points = model::read_points_csv(folder + "/points.csv", options.kit, cell);
       model::read_groups_csv(plan, folder + "/groups.csv");
       models.emplace(cell, model::build_model(plan, points, model::read_caps_csv(folder + "/caps.csv", options.kit, cell), spec));
+      groups_of[cell] = plan.groups;
     }
     const model::ArcEdgeModel* arc = nullptr;
     for (auto& candidate : models.at(cell).arcs)
@@ -266,9 +272,17 @@ int stress_check(const StressCheckOptions& options) {
       }
     if (!arc) fail(options.report, name + ": no such arc in the model");
 
-    // Age the model at the item's point
+    // Age the model at the item's point, uniformly or at the cell's own stress vector
     double fresh = arc->worst_delay(point.slew_s, point.load_f, 0);
-    double aged = arc->worst_delay(point.slew_s, point.load_f, aged_x.at(point.corner));
+    double aged = 0;
+    if (aged_x.count(point.corner)) {
+      aged = arc->worst_delay(point.slew_s, point.load_f, aged_x.at(point.corner));
+    } else {
+      model::check_held_out_groups(held_out, cell, groups_of.at(cell),
+                                   options.model + "/runs/" + options.kit + "/" + cell + "/groups.csv");
+      auto x = model::held_out_x(held_out, held_out_of.at(point.corner), cell, spec);
+      aged = arc->worst_delay(point.slew_s, point.load_f, x, nullptr, model::library_form);
+    }
     double need = stress_need_s(fresh), got = aged - fresh;
 
     // Show signoff's least and greatest delay over its side states
@@ -301,16 +315,23 @@ int stress_check(const StressCheckOptions& options) {
              ngspice + " | " + verdict + " |\n";
   }
 
-  // Every aged corner must have been tested
+  // Every aged and held-out corner must have been tested
   for (auto& [aged_corner, x] : aged_x)
     if (!corners_seen.count(aged_corner))
       fail(options.report, "signoff's report has no delay item of the aged corner " + aged_corner);
+  for (auto& [held_corner, name] : held_out_of)
+    if (!corners_seen.count(held_corner))
+      fail(options.report, "signoff's report has no delay item of the held-out corner " + held_corner + " (" + name + " of " +
+                               options.heldout + ")");
   if (tested == 0) fail(options.report, "no aged-corner delay item to test");
 
   write_file_atomic(options.listed, listing_title("Stress case, " + options.kit + ", " + spec.name, missed) + "\n\nWritten by `husk stress-check --kit " +
                                         options.kit + " --report " + options.report +
-                                        "`: at each delay point that signoff's aged-corner items "
-                                        "report, aged minus fresh delay of the model against twice max(5%, 2 ps).\n\n" +
+                                        " --heldout " + options.heldout +
+                                        "`: at each delay point that signoff's aged-corner and held-out items "
+                                        "report, aged minus fresh delay of the model against twice max(5%, 2 ps). A held-out "
+                                        "corner ages each cell at its own stress vector from the list, in the " +
+                                        model::form_name(model::library_form) + " form.\n\n" +
                                         table + "\nLeast ageing over what it needs, pMOS-driven points: " + g4(least_ratio) +
                                         " (" + least_where + ").\n");
   std::cout << options.kit << ": stress case at " << tested << " points: " << tested - missed - falls << " ok, " << falls
@@ -321,13 +342,15 @@ int stress_check(const StressCheckOptions& options) {
 
 Command add_stress_check(CLI::App& husk) {
   auto options = std::make_shared<StressCheckOptions>();
-  auto* app = husk.add_subcommand("stress-check", "the stress case at the points signoff's aged-corner items report");
+  auto* app = husk.add_subcommand("stress-check", "the stress case at the points signoff's aged-corner and held-out items report");
   add_cells_option(app, options->cells);
   app->add_option("--kit", options->kit)->required();
   app->add_option("--spec", options->spec)->required();
   app->add_option("--report", options->report, "signoff's report.json")->required();
   app->add_option("--model", options->model, "build/SPEC: the model store and libraries")->required();
   app->add_option("--listed", options->listed, "where to write the table of tested points")->required();
+  app->add_option("--heldout", options->heldout, "the held-out list (tests/cases/heldout.toml): alpha per cell and stress group")
+      ->required();
   app->add_option("--pending", options->pending)->capture_default_str();
   return bind(app, options, stress_check);
 }

@@ -21,7 +21,7 @@ struct SampleOptions {
 struct StressCheckOptions {
   std::string cells = "cells/cells.toml";
   std::string pending = "signoff/pending";
-  std::string kit, spec, report, model, listed;
+  std::string kit, spec, report, model, listed, heldout;
 };
 
 // Second simulation: the threshold of one aged pMOS (constant current) against K alpha t^(1/4),
@@ -34,7 +34,8 @@ Command add_vth_check(CLI::App& husk);
 int stress_sample(const SampleOptions& options);
 Command add_stress_sample(CLI::App& husk);
 
-// The stress case at every delay point that signoff's aged-corner items report.
+// The stress case at every delay point that signoff's aged-corner and held-out items report, the
+// held-out ones at each cell's own stress vector.
 int stress_check(const StressCheckOptions& options);
 Command add_stress_check(CLI::App& husk);
 

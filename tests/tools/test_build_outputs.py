@@ -72,6 +72,8 @@ class MakeRun(unittest.TestCase):
         for line in lines:
             if line.split()[1] in steps:
                 self.assertTrue(line.endswith("--cells-only o21ai_2"), line)
+            if line.split()[1] == "library":
+                self.assertIn("--heldout tests/cases/heldout.toml", line)
 
     def test_unknown_spec_names_its_file(self):
         for goal in ("lib", "status", "invariants-sky130hd"):
