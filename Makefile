@@ -27,7 +27,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha check-switch stress-report fir print-fir-lib FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha check-switch stress-report fir print-fir-lib model-form group-grid FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -183,6 +183,38 @@ build/fir/%/pmos-alpha.csv: build/fir/%/fir.vcd $(foreach c,$(FIR_CELLS),build/c
 stress-report: build/fir/sky130hd/pmos-alpha.csv build/fir/sky130hdll/pmos-alpha.csv | $(HUSK)
 	$(HUSK) stress-report --in build/fir/sky130hd --in build/fir/sky130hdll --out reports/stress.md \
 	  --run "make stress-report at commit $$(git rev-parse --short HEAD), $(FIR_CYCLES) FIR cycles, on $$(nproc) cores of this machine"
+
+# Compare the aged model's two forms with direct ngspice runs at the stress vectors of the case
+# file, one session per kit and cell, and write reports/model-form.md
+FORM_CASES := tests/cases/model-form.toml
+FORM_CELLS := nand2_1 o21ai_2 nor4_1
+FORM_RUNS := $(foreach k,$(KITS),$(foreach c,$(FORM_CELLS),$(B)/model-form/$(k)/$(c)/form.csv))
+
+model-form: $(HUSK)
+	$(MAKE) -j$(JOBS) $(FORM_RUNS)
+	$(HUSK) model-form-report --cases $(FORM_CASES) --spec config/$(SPEC).toml $(addprefix --in ,$(FORM_RUNS)) \
+	  --out reports/model-form.md --run "make model-form at commit $$(git rev-parse --short HEAD), one ngspice session per kit and cell, at most $(JOBS) at a time"
+
+$(B)/model-form/%/form.csv: build/cells/%.stressed.spice $(FORM_CASES) tests/cases/heldout.toml config/$(SPEC).toml FORCE | $(HUSK)
+	$(HUSK) model-form --kit $(*D) --cell $(*F) --cases $(FORM_CASES) --held-out tests/cases/heldout.toml \
+	  --spec config/$(SPEC).toml --netlist $< --out $(@D)
+
+# Run sky130hd o21ai_2 with its single-group deltas on the whole grid beside the default sub-grid
+# session, and write reports/group-grid.md
+GROUP_WHOLE := build/group-whole/runs
+
+$(GROUP_WHOLE)/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE | $(HUSK)
+	$(HUSK) deck --kit $(*D) --cell $(*F) --spec config/$(SPEC).toml --netlist $< --out $@ --group-grid whole
+
+$(GROUP_WHOLE)/%/points.csv: $(GROUP_WHOLE)/%/session.sp
+	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $< --spec config/$(SPEC).toml \
+	  --netlist build/cells/$*.stressed.spice --group-grid whole
+
+group-grid: $(B)/runs/sky130hd/o21ai_2/points.csv $(GROUP_WHOLE)/sky130hd/o21ai_2/points.csv | $(HUSK)
+	$(HUSK) group-grid-compare --kit sky130hd --cell o21ai_2 --spec config/$(SPEC).toml \
+	  --netlist build/cells/sky130hd/o21ai_2.stressed.spice --held-out tests/cases/heldout.toml \
+	  --sub $(B)/runs/sky130hd/o21ai_2 --whole $(GROUP_WHOLE)/sky130hd/o21ai_2 --out reports/group-grid.md \
+	  --run "make group-grid at commit $$(git rev-parse --short HEAD): husk session of sky130hd o21ai_2 with --group-grid sub in $(B)/runs and with --group-grid whole in $(GROUP_WHOLE)"
 
 # Check the switch-level model on its hand-written cases of both kits in seconds. signoff's fault
 # inner_node runs this in a patched copy and must see the failure.

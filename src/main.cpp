@@ -7,6 +7,7 @@
 #include "common/command.hpp"
 #include "common/error.hpp"
 #include "model/commands.hpp"
+#include "model/form_commands.hpp"
 #include "model/library.hpp"
 #include "report/invariant_commands.hpp"
 #include "report/map_command.hpp"
@@ -35,6 +36,8 @@ int main(int argc, char** argv) {
       husk::activity::add_mapped_check(husk),  husk::activity::add_activity(husk),
       husk::activity::add_saif_check(husk),    husk::switch_level::add_pmos_alpha(husk),
       husk::switch_level::add_switch_case(husk), husk::switch_level::add_stress_report(husk),
+      husk::model::add_model_form(husk),       husk::model::add_model_form_report(husk),
+      husk::model::add_group_grid_compare(husk),
   };
 
   try {

@@ -211,6 +211,22 @@ added lines per cell.
 A timing group that still misses the bound is left out of the libraries. It must stand in
 `signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`, or `husk library` fails.
 
+### Form of the non-uniform model
+
+Away from uniform stress the model combines D_all with the per-group deltas D_g, either anchored
+at the mean x of the active groups or as D_all at an equivalent uniform x. `make model-form`
+measures both against direct ngspice runs at the arc edges, points and stress vectors of
+`tests/cases/model-form.toml`, one session per kit and cell, and writes `reports/model-form.md`.
+Each session runs fresh, D_all and D_g at exactly the listed slews and loads, so the comparison
+holds no interpolation in slew or load. A vector names a held-out corner (h1 to h3 of
+`tests/cases/heldout.toml`) or gives the alpha of every stress group at an age t/H. A point
+outside the cell's grid, a vector that misses one of the cell's stress groups, or a failed meas
+fails the run, naming the case or the deck and point.
+
+`make group-grid` runs sky130hd o21ai_2 once more with its D_g on the whole base grid
+(`build/group-whole/runs`) and writes `reports/group-grid.md`, which compares it with the default
+4 x 4 sub-grid at the base grid points and at the held-out corners.
+
 ## Tests
 
 You pass the tests with one command:
