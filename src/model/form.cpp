@@ -450,7 +450,9 @@ std::vector<FormRow> form_rows(const CellPlan& plan, const std::vector<FormArc>&
         row.vector = vector.label;
         row.slew_s = point.slew_s;
         row.load_f = point.load_f;
-        for (auto& group : edge.active_groups) row.x += (row.x.empty() ? "" : " ") + group + "=" + g4(vector.x.at(group));
+        for (auto& [group, x] : vector.x)
+          if (std::count(edge.active_groups.begin(), edge.active_groups.end(), group))
+            row.x += (row.x.empty() ? "" : " ") + group + "=" + g4(x);
         row.direct_s = it->delay_s;
         StressVector x(vector.x.begin(), vector.x.end());
         row.anchored_s = model.delay(point.slew_s, point.load_f, x, Form::anchored);

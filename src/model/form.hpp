@@ -119,7 +119,7 @@ bool within_limit(const FormError& error);
 struct FormRow {
   std::string kit, cell, arc, out_edge, state, vector;
   double slew_s = 0, load_f = 0;
-  std::string x;  // active groups' x, "A1=0.3 A2=0.9"
+  std::string x;  // active groups' x by name, "A1=0.3 A2=0.9"
   double direct_s = 0, anchored_s = 0, equivalent_s = 0;
   double model_s(Form form) const { return form == Form::anchored ? anchored_s : equivalent_s; }
   FormError error(Form form) const { return form_error(model_s(form), direct_s); }
