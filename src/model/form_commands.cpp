@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -243,6 +244,23 @@ Command add_model_form_report(CLI::App& husk) {
 
 namespace {
 
+// Points and CPU of a finished session, from its session.json
+struct SessionCost {
+  size_t points = 0;
+  double cpu_s = 0;
+};
+
+SessionCost session_cost(const std::string& folder) {
+  std::string path = folder + "/session.json";
+  nlohmann::json record;
+  try {
+    record = nlohmann::json::parse(read_file(path));
+    return {record.at("points").get<size_t>(), record.at("cpu_s").get<double>()};
+  } catch (const nlohmann::json::exception& error) {
+    fail(path, std::string("no points or cpu_s: ") + error.what());
+  }
+}
+
 // The model of a finished session, whose deck must be the one husk deck writes for that grid
 CellModel session_model(const GroupGridOptions& options, const std::string& folder, GroupGrid kind, CellPlan* plan_out) {
   auto setup = cell_setup(options.cells, options.kit, options.cell, options.spec, options.netlist, kind);
@@ -264,7 +282,8 @@ CellModel session_model(const GroupGridOptions& options, const std::string& fold
 
 std::string render_group_grid_report(const GroupGridOptions& options, const CellModel& sub, const Grid& base,
                                      const std::vector<GroupDeltaDifference>& deltas, const std::vector<CornerEffect>& effects,
-                                     double uniform_s, const stress::Spec& spec) {
+                                     double uniform_s, const stress::Spec& spec, const SessionCost& sub_cost,
+                                     const SessionCost& whole_cost) {
   std::string text = "# Per-group deltas on the sub-grid and on the whole grid\n\n";
   text += "The per-group deltas D_g feed the non-uniform model only. A session runs them either on the 4 x 4 sub-grid of the "
           "base grid (slews 0, 3, 6 and 8, loads 0, 2, 5 and 7), which the model reads bilinearly in slew and load, or on the "
@@ -275,7 +294,10 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
           ps(uniform_s) + " ps at the base grid points.\n\n";
   text += "The stress spec is " + spec_text(spec) + ". A share of the bound is over max(5%, 2 ps) of the whole-grid delay. "
           "Only arc edges and states with two or more active groups carry D_g.\n\n";
-  text += "The figures come from " + options.run + ".\n";
+  text += "The figures come from " + options.run + ".\n\n";
+  text += "| group grid | session points | session CPU (s) |\n|---|---:|---:|\n";
+  text += "| sub | " + std::to_string(sub_cost.points) + " | " + g4(sub_cost.cpu_s) + " |\n";
+  text += "| whole | " + std::to_string(whole_cost.points) + " | " + g4(whole_cost.cpu_s) + " |\n";
 
   // List the group deltas
   text += "\n## Group deltas at the base grid points\n\n";
@@ -297,16 +319,22 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
             point_text(row.slew_s, row.load_f) + " | " + fraction_text(row.fraction) + " |\n";
     if (!worst || std::fabs(row.fraction) > std::fabs(worst->fraction)) worst = &row;
   }
-  const GroupDeltaDifference* largest = nullptr;
-  for (auto& row : deltas)
+  const GroupDeltaDifference *largest = nullptr, *widest = nullptr;
+  for (auto& row : deltas) {
     if (!largest || std::fabs(row.difference_s) > std::fabs(largest->difference_s)) largest = &row;
+    if (!widest || std::fabs(row.fraction) > std::fabs(widest->fraction)) widest = &row;
+  }
 
   // Sum up
+  auto delta_text = [](const GroupDeltaDifference& row) {
+    return row.arc + " " + row.out_edge + " (" + row.state + "), group " + row.group + " at x = " + g4(row.x) + ", " +
+           point_text(row.slew_s, row.load_f);
+  };
   text += "\n## Result\n\n";
-  if (largest)
+  if (largest && widest)
     text += "The largest group delta difference is " + ps(largest->difference_s) + " ps (" + fraction_text(largest->fraction) +
-            " of the bound) on " + largest->arc + " " + largest->out_edge + " (" + largest->state + "), group " + largest->group +
-            " at x = " + g4(largest->x) + ", " + point_text(largest->slew_s, largest->load_f) + ". ";
+            " of the bound) on " + delta_text(*largest) + ", and the largest share of the bound is " +
+            fraction_text(widest->fraction) + " (" + ps(widest->difference_s) + " ps) on " + delta_text(*widest) + ". ";
   if (worst)
     text += "At the held-out corners the sub-grid moves the anchored model by at most " + fraction_text(worst->fraction) +
             " of the bound (" + ps(worst->difference_s) + " ps on " + worst->arc + " " + worst->out_edge + " (" + worst->state +
@@ -339,7 +367,8 @@ int group_grid_compare(const GroupGridOptions& options) {
   std::cout << plan.full_name << ": " << deltas.size() << " group deltas and " << effects.size()
             << " corner effects compared; fresh and D_all differ by at most " << ps(uniform_s) << " ps" << std::endl;
 
-  write_file_atomic(options.out, render_group_grid_report(options, sub, plan.grid, deltas, effects, uniform_s, spec));
+  write_file_atomic(options.out, render_group_grid_report(options, sub, plan.grid, deltas, effects, uniform_s, spec,
+                                                         session_cost(options.sub), session_cost(options.whole)));
   std::cout << "wrote " << options.out << std::endl;
   return 0;
 }
