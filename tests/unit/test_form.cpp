@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "model/form.hpp"
@@ -290,50 +291,58 @@ TEST(FormVectors, GroupsOtherThanTheCellsFail) {
   EXPECT_NE(message.find("nokit-form.toml:3: vector alpha A=0.2 at t/H 1 gives 1 groups"), std::string::npos) << message;
 }
 
-TEST(GroupGrid, LargestDifferenceAndItsPoint) {
-  // Whole grid 3 x 3 with a bump of 4 ps in the middle of D_A; the sub-grid holds the corners only
-  auto cell = [](bool sub) {
-    husk::model::CellModel model;
-    model.full_name = "nokit__nand2_1";
-    model.output = "Y";
-    std::vector<double> slews = sub ? std::vector<double>{10 * ps, 90 * ps} : std::vector<double>{10 * ps, 50 * ps, 90 * ps};
-    std::vector<double> loads = sub ? std::vector<double>{1 * ff, 9 * ff} : std::vector<double>{1 * ff, 5 * ff, 9 * ff};
-    StateModel state;
-    state.state = "B=1";
-    state.active = {"A", "B"};
-    state.xs = {0.24, 0.4, 0.6, 0.8, 1.0};
-    state.fresh_delay = Table({10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff});
-    state.fresh_delay.values.setConstant(100 * ps);
-    state.fresh_slew = state.fresh_delay;
-    husk::model::GroupDelta a{"A", {}, {}}, b{"B", {}, {}};
-    for (double x : state.xs) {
-      Table uniform({10 * ps, 90 * ps}, {1 * ff, 9 * ff});
-      uniform.values.setConstant(30 * ps * x);
-      state.aged_delay.push_back(uniform);
-      state.aged_slew.push_back(uniform);
-      Table alone(slews, loads);
-      alone.values.setConstant(10 * ps * x);
-      if (!sub) alone.values(1, 1) += 4 * ps;
-      a.delay.push_back(alone);
-      a.slew.push_back(alone);
-      Table other(slews, loads);
-      other.values.setConstant(20 * ps * x);
-      b.delay.push_back(other);
-      b.slew.push_back(other);
-    }
-    state.groups = {a, b};
-    husk::model::ArcEdgeModel arc;
-    arc.related_pin = "A";
-    arc.out_edge = "rise";
-    arc.sense = "negative_unate";
-    arc.states = {state};
-    model.arcs = {arc};
-    return model;
-  };
-  husk::model::Grid base{{10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff}};
-  auto sub = cell(true), whole = cell(false);
+namespace {
 
-  // D_A misses the bump by 4 ps at the middle point at every knot; D_B agrees
+// A cell model with one state of two active groups. The whole grid is 3 x 3 and the sub-grid its
+// four corners. D_A on the whole grid carries the given bumps (grid index pairs, ps) on top of the
+// plane that the sub-grid holds, at every knot.
+husk::model::CellModel bumped_cell(bool sub, const std::vector<std::tuple<int, int, double>>& bumps) {
+  husk::model::CellModel model;
+  model.full_name = "nokit__nand2_1";
+  model.output = "Y";
+  std::vector<double> slews = sub ? std::vector<double>{10 * ps, 90 * ps} : std::vector<double>{10 * ps, 50 * ps, 90 * ps};
+  std::vector<double> loads = sub ? std::vector<double>{1 * ff, 9 * ff} : std::vector<double>{1 * ff, 5 * ff, 9 * ff};
+  StateModel state;
+  state.state = "B=1";
+  state.active = {"A", "B"};
+  state.xs = {0.24, 0.4, 0.6, 0.8, 1.0};
+  state.fresh_delay = Table({10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff});
+  state.fresh_delay.values.setConstant(100 * ps);
+  state.fresh_slew = state.fresh_delay;
+  husk::model::GroupDelta a{"A", {}, {}}, b{"B", {}, {}};
+  for (double x : state.xs) {
+    Table uniform({10 * ps, 90 * ps}, {1 * ff, 9 * ff});
+    uniform.values.setConstant(30 * ps * x);
+    state.aged_delay.push_back(uniform);
+    state.aged_slew.push_back(uniform);
+    Table alone(slews, loads);
+    alone.values.setConstant(10 * ps * x);
+    if (!sub)
+      for (auto& [i, j, bump] : bumps) alone.values(i, j) += bump * ps;
+    a.delay.push_back(alone);
+    a.slew.push_back(alone);
+    Table other(slews, loads);
+    other.values.setConstant(20 * ps * x);
+    b.delay.push_back(other);
+    b.slew.push_back(other);
+  }
+  state.groups = {a, b};
+  husk::model::ArcEdgeModel arc;
+  arc.related_pin = "A";
+  arc.out_edge = "rise";
+  arc.sense = "negative_unate";
+  arc.states = {state};
+  model.arcs = {arc};
+  return model;
+}
+
+const husk::model::Grid base{{10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff}};
+
+}  // namespace
+
+TEST(GroupGrid, LargestDifferenceAndItsPoint) {
+  // D_A misses a 4 ps bump at the middle point at every knot; D_B agrees
+  auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{1, 1, 4}});
   auto rows = husk::model::group_delta_differences(sub, whole, base);
   ASSERT_EQ(rows.size(), 10u);
   EXPECT_EQ(rows[0].group, "A");
@@ -347,4 +356,94 @@ TEST(GroupGrid, LargestDifferenceAndItsPoint) {
   whole.arcs[0].states[0].groups.pop_back();
   auto message = error_of([&] { husk::model::group_delta_differences(sub, whole, base); });
   EXPECT_NE(message.find("different states, groups or knots"), std::string::npos) << message;
+}
+
+TEST(GroupGrid, WorstPointInBothOrders) {
+  // A 3 ps bump and a -4 ps bump on the middle slew row, first the smaller then the larger, then
+  // the other way round
+  husk::model::StressVector x{{"A", 0.2}, {"B", 1.0}};
+  std::vector<std::pair<std::string, husk::model::StressVector>> corners{{"h1", x}};
+  for (bool larger_last : {true, false}) {
+    double first = larger_last ? 3 : -4, last = larger_last ? -4 : 3;
+    auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{1, 0, first}, {1, 2, last}});
+    double load = larger_last ? 9 * ff : 1 * ff;
+
+    auto rows = husk::model::group_delta_differences(sub, whole, base);
+    EXPECT_NEAR(rows[0].difference_s, 4 * ps, 1e-9 * ps) << larger_last;
+    EXPECT_EQ(rows[0].load_f, load) << larger_last;
+
+    auto effects = husk::model::corner_effects(sub, whole, base, corners);
+    ASSERT_EQ(effects.size(), 1u);
+    EXPECT_EQ(effects[0].slew_s, 50 * ps) << larger_last;
+    EXPECT_EQ(effects[0].load_f, load) << larger_last;
+    EXPECT_GT(std::fabs(effects[0].difference_s), 0) << larger_last;
+  }
+}
+
+TEST(FormCsv, GoodGarbledShortAndMissingFiles) {
+  auto path = [](const std::string& name) { return std::string(HUSK_SOURCE_DIR) + "/tests/cases/unit/" + name; };
+  auto rows = husk::model::read_form_csv(path("form_good.csv"));
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[1].vector, "h2");
+  EXPECT_EQ(rows[1].direct_s, 6.85359e-10);
+  EXPECT_EQ(husk::model::read_form_csv(path("form_good.csv"))[0].key(), rows[0].key());
+
+  auto message = error_of([&] { husk::model::read_form_csv(path("form_garbled_number.csv")); });
+  EXPECT_NE(message.find("form_garbled_number.csv:3"), std::string::npos) << message;
+  EXPECT_NE(message.find("direct_s"), std::string::npos) << message;
+  message = error_of([&] { husk::model::read_form_csv(path("form_short_row.csv")); });
+  EXPECT_NE(message.find("form_short_row.csv:2"), std::string::npos) << message;
+  message = error_of([&] { husk::model::read_form_csv(path("form_missing.csv")); });
+  EXPECT_NE(message.find("form_missing.csv"), std::string::npos) << message;
+}
+
+TEST(FormPoints, PointJustPastTheGridFails) {
+  husk::model::CellPlan plan;
+  plan.kit = "nokit";
+  plan.cell = "nor4_1";
+  plan.full_name = "nokit__nor4_1";
+  plan.output = "Y";
+  plan.groups = {"A"};
+  plan.max_capacitance_f = 36.63 * ff;
+  plan.grid = husk::model::fresh_grid(plan.max_capacitance_f);
+  husk::model::ArcEdge edge;
+  edge.arc.related_pin = "A";
+  edge.arc.pin = "Y";
+  edge.arc.sense = husk::model::Sense::negative_unate;
+  edge.out_edge = "rise";
+  edge.in_edge = "fall";
+  edge.active_groups = {"A"};
+  plan.arcs = {edge};
+
+  husk::model::FormEdge listed;
+  listed.cell = "nor4_1";
+  listed.related = "A";
+  listed.out_edge = "rise";
+  listed.state = "-";
+  listed.where = "nokit-form.toml:3";
+  husk::model::FormVector vector;
+  vector.alpha = {{"A", 1.0}};
+  vector.age_h = 1.0;
+  listed.vectors = {vector};
+  husk::model::HeldOutList none;
+  auto spec = ci_spec();
+
+  // The grid's own ends pass
+  listed.points = {{5 * ps, 36.63 * ff, {}}, {1500 * ps, 0.5 * ff, {}}};
+  EXPECT_EQ(husk::model::form_arcs(plan, {listed}, none, spec).size(), 1u);
+
+  // A point just past each end fails, naming the case
+  for (auto point : {husk::model::FormPoint{4.99 * ps, 10 * ff, {}}, husk::model::FormPoint{1501 * ps, 10 * ff, {}},
+                     husk::model::FormPoint{100 * ps, 0.49 * ff, {}}, husk::model::FormPoint{100 * ps, 36.64 * ff, {}}}) {
+    listed.points = {point};
+    auto message = error_of([&] { husk::model::form_arcs(plan, {listed}, none, spec); });
+    EXPECT_NE(message.find("nokit-form.toml:3: nokit nokit__nor4_1: the point"), std::string::npos) << message;
+    EXPECT_NE(message.find("lies outside the grid"), std::string::npos) << message;
+  }
+
+  // An edge the plan lacks fails
+  listed.points = {{100 * ps, 10 * ff, {}}};
+  listed.out_edge = "fall";
+  auto message = error_of([&] { husk::model::form_arcs(plan, {listed}, none, spec); });
+  EXPECT_NE(message.find("nokit-form.toml:3: nokit__nor4_1 has no arc edge A->Y fall"), std::string::npos) << message;
 }
