@@ -23,7 +23,7 @@ STATUS_SPECS := $(if $(filter file,$(origin SPEC)),default ci-stress,$(SPEC))
 
 # Checks of a kit, shared by the library rule and CI
 invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
-  --listed $(B)/reports/$(1)-nmos-falls.md --cells-only $(CELLS)
+  --listed $(B)/reports/$(1)-nmos-falls.md --group-listed $(B)/reports/$(1)-group-falls.md --cells-only $(CELLS)
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 

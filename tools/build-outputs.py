@@ -63,7 +63,8 @@ class Build:
         return f"{self.folder}/lib/{kit}/{corner}.lib"
 
     def reports(self, kit):
-        return [f"{self.folder}/reports/{kit}-ageing.md", f"{self.folder}/reports/{kit}-nmos-falls.md"]
+        return [f"{self.folder}/reports/{kit}-ageing.md", f"{self.folder}/reports/{kit}-nmos-falls.md",
+                f"{self.folder}/reports/{kit}-group-falls.md"]
 
     def session_done(self, kit, cell):
         return os.path.isfile(f"{self.folder}/runs/{kit}/{cell}/points.csv")

@@ -10,12 +10,12 @@
 #include "common/text.hpp"
 #include "liberty/tables.hpp"
 #include "liberty/writer.hpp"
-#include "model/groups.hpp"
 #include "model/aged.hpp"
 #include "model/kit.hpp"
 #include "model/library.hpp"
 #include "model/store.hpp"
 #include "report/checks.hpp"
+#include "report/group_walk.hpp"
 #include "stress/spec.hpp"
 
 namespace fs = std::filesystem;
@@ -49,8 +49,9 @@ int fresh_mismatches(const std::string& where, const model::ArcEdgeModel& arc) {
 }  // namespace
 
 int invariants(const InvariantsOptions& options) {
-  // Remove an old listing first, so a run that stops early leaves none behind
+  // Remove the old listings first, so a run that stops early leaves none behind
   fs::remove(options.listed);
+  fs::remove(options.group_listed);
 
   auto kit = model::open_kit(options.cells, options.kit);
   auto spec = stress::read_spec(options.spec);
@@ -59,15 +60,27 @@ int invariants(const InvariantsOptions& options) {
   std::string listed =
       "| kit | cell | arc | edge | least D (ps) | of fresh delay | at slew (ps) | load (fF) | x |\n|---|---|---|---|---|---|---|---|---|\n";
   std::set<std::string> listed_keys;
+  std::vector<GroupFall> group_listed;
   std::vector<double> xs;
   for (int i = 0; i <= 128; ++i) xs.push_back(i / 128.0);
 
   for (auto& cell : kit.config.chosen(options.cells_only)) {
     auto plan = model::plan_cell(kit.config, options.kit, cell, kit.library, kit.header);
-    std::string folder = options.runs + "/" + cell;
-    auto points = model::read_points_csv(folder + "/points.csv", options.kit, cell);
-    model::read_groups_csv(plan, folder + "/groups.csv");
-    auto model = model::build_model(plan, points, model::read_caps_csv(folder + "/caps.csv", options.kit, cell), spec);
+    auto model = read_session_model(plan, options.runs + "/" + cell, spec);
+
+    // Walk each active group's x with the others held. A fall needs its pending row.
+    auto falls = group_falls(options.kit, model, rows);
+    std::cout << options.kit << " " << cell << ": " << falls.size() << " falls along one group's x\n";
+    for (auto& fall : falls) {
+      group_listed.push_back(fall);
+      if (fall.listed) continue;
+      std::cout << "FAIL " << fall.key << ": " << options.kit << " " << cell << " " << fall.arc << " " << fall.out_edge
+                << " state " << fall.state << ", delay falls " << g4(fall.fall_s * 1e12) << " ps along group " << fall.group
+                << " with the others held at x = " << exact(fall.held) << ", at slew " << ps(fall.slew_s) << " ps, load "
+                << g4(fall.load_f * 1e15) << " fF, x = " << exact(fall.x) << " (" << fall.walks << " walks fall); no row in "
+                << options.pending << "\n";
+      ++broken;
+    }
     for (auto& arc : model.arcs) {
       std::string arc_name = arc.related_pin + "-" + arc.pin;
       std::string where = options.kit + " " + cell + " " + arc_name + " " + arc.out_edge;
@@ -119,20 +132,32 @@ int invariants(const InvariantsOptions& options) {
   write_file_atomic(options.listed, listing_title("Output falls through nMOS alone that age faster, " + options.kit + ", " + spec.name, broken) +
                                         "\n\nWritten by `husk invariants --kit " + options.kit + " --spec " + options.spec +
                                         "`; D is aged minus fresh delay, least over the grid and x in [0, 1]; of fresh delay is \"-\" where the fresh delay is not positive.\n\n" + listed);
+  write_file_atomic(options.group_listed,
+                    listing_title("Delay falls along one stress group's x, " + options.kit + ", " + spec.name, broken) +
+                        "\n\nWritten by `husk invariants --kit " + options.kit + " --spec " + options.spec + "` from the sessions in " +
+                        options.runs + ". Each active group's x steps from 0 to 1 in 1/" + std::to_string(walk_steps) +
+                        " with every other active group held at 0, 0.5 and 1. The walks run at every grid point of every "
+                        "pMOS-driven side state with two or more active groups, and of the timing group's worst delay over "
+                        "its states (state worst). A fall is measured below the highest delay earlier in the same walk. Each "
+                        "row gives the largest fall of its state and group, and \"of delay\" is that fall over the delay it "
+                        "fell from.\n\n" +
+                        (group_listed.empty() ? std::string("No walk falls.\n") : group_falls_table(group_listed)));
   std::cout << options.kit << ": invariants " << (broken ? "broken in " + std::to_string(broken) + " places" : "hold")
-            << "; " << listed_keys.size() << " output falls listed in " << options.listed << "\n";
+            << "; " << listed_keys.size() << " output falls listed in " << options.listed << ", " << group_listed.size()
+            << " group falls in " << options.group_listed << "\n";
   return broken ? 1 : 0;
 }
 
 Command add_invariants(CLI::App& husk) {
   auto options = std::make_shared<InvariantsOptions>();
-  auto* app = husk.add_subcommand("invariants", "alpha = 0 is the fresh table; delay never falls on pMOS-driven entries");
+  auto* app = husk.add_subcommand("invariants", "alpha = 0 is the fresh table; delay never falls on pMOS-driven entries, along uniform x or one group's x");
   add_cells_option(app, options->cells);
   app->add_option("--kit", options->kit)->required();
   app->add_option("--spec", options->spec)->required();
   app->add_option("--runs", options->runs, "folder of the cells' session folders")->required();
   app->add_option("--pending", options->pending)->capture_default_str();
   app->add_option("--listed", options->listed, "where to write the output falls that age faster")->required();
+  app->add_option("--group-listed", options->group_listed, "where to write the falls along one stress group's x")->required();
   app->add_option("--cells-only", options->cells_only, "the cells to check (short names); default: every cell of --cells");
   return bind(app, options, invariants);
 }

@@ -10,7 +10,7 @@ namespace husk::report {
 struct InvariantsOptions {
   std::string cells = "cells/cells.toml";
   std::string pending = "signoff/pending";
-  std::string kit, spec, runs, listed;
+  std::string kit, spec, runs, listed, group_listed;
   std::vector<std::string> cells_only;
 };
 
@@ -20,8 +20,9 @@ struct AlphaZeroOptions {
   std::vector<std::string> cells_only;
 };
 
-// x = 0 is the fresh table, and delay never falls as x rises on pMOS-driven entries. Output
-// falls through nMOS alone that age faster are listed, and each must have its pending row.
+// x = 0 is the fresh table, and delay never falls as x rises on pMOS-driven entries, whether every
+// group's x rises together or one group's alone. Output falls through nMOS alone that age faster,
+// and falls along one group's x, are listed, and each must have its pending row.
 int invariants(const InvariantsOptions& options);
 Command add_invariants(CLI::App& husk);
 

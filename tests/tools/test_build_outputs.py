@@ -161,6 +161,7 @@ class Outputs(unittest.TestCase):
                 write(f"{self.build}/lib/{kit}/{corner}.lib", library_text(kit, cells))
             write(f"{self.build}/reports/{kit}-ageing.md")
             write(f"{self.build}/reports/{kit}-nmos-falls.md")
+            write(f"{self.build}/reports/{kit}-group-falls.md")
 
     def listing(self, cells=CELLS):
         return script("list", "--spec", "default", "--kits", " ".join(KITS), "--cells", " ".join(cells),
@@ -174,6 +175,7 @@ class Outputs(unittest.TestCase):
             for corner in DEFAULT_CORNERS:
                 self.assertIn(f"MISSING {self.build}/lib/{kit}/{corner}.lib", result.stdout)
             self.assertIn(f"MISSING {self.build}/reports/{kit}-nmos-falls.md", result.stdout)
+            self.assertIn(f"MISSING {self.build}/reports/{kit}-group-falls.md", result.stdout)
 
     def test_one_missing_library_fails(self):
         self.fill(CELLS)
@@ -194,7 +196,7 @@ class Outputs(unittest.TestCase):
         result = self.listing()
         self.assertEqual(result.returncode, 0, result.stdout)
         lines = result.stdout.splitlines()
-        self.assertEqual(len(lines), len(KITS) * (len(DEFAULT_CORNERS) + 2))
+        self.assertEqual(len(lines), len(KITS) * (len(DEFAULT_CORNERS) + 3))
         self.assertIn(f"library {self.build}/lib/sky130hd/tt_025C_1v80_a050_y10.lib (inv_1 nand2_1 o21ai_2)", lines)
         self.assertIn(f"report  {self.build}/reports/sky130hdll-ageing.md", lines)
 
