@@ -7,6 +7,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "model/groups.hpp"
 #include "model/pchip.hpp"
 
 namespace husk::model {
@@ -30,7 +31,14 @@ double aged_value(const Table& fresh, const std::vector<double>& xs, const std::
 
 }  // namespace
 
-const char* form_name(Form form) { return form == Form::anchored ? "anchored" : "equivalent"; }
+const char* form_name(Form form) {
+  switch (form) {
+    case Form::anchored: return "anchored";
+    case Form::equivalent: return "equivalent";
+    case Form::pairwise: return "pairwise";
+  }
+  return "unknown";
+}
 
 double StateModel::delay(double input_slew, double load, double x) const {
   return aged_value(fresh_delay, xs, aged_delay, input_slew, load, x, "delay of state " + state);
@@ -53,6 +61,29 @@ double StateModel::x_active(const StressVector& x) const {
 
 namespace {
 
+// A line's delta at its knots at (slew, load): D_all there, measured on the whole grid, plus the
+// line's difference from D_all, bilinear on the group grid
+std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
+  std::vector<double> values;
+  for (size_t k = 0; k < line.size(); ++k) {
+    const Table& measured = line[k];
+    Table excess(measured.index_1, measured.index_2);
+    for (size_t i = 0; i < measured.index_1.size(); ++i)
+      for (size_t j = 0; j < measured.index_2.size(); ++j)
+        excess.values(i, j) = measured.values(i, j) - all[k](measured.index_1[i], measured.index_2[j]);
+    values.push_back(all[k](slew, load) + excess(slew, load));
+  }
+  return values;
+}
+
+// A cubic in x through D(0) = 0 and the knots
+double along(const std::vector<double>& xs, const std::vector<double>& values, double x, const std::string& where) {
+  std::vector<double> knots{0.0}, ys{0.0};
+  knots.insert(knots.end(), xs.begin(), xs.end());
+  ys.insert(ys.end(), values.begin(), values.end());
+  return Pchip(knots, ys, where)(x);
+}
+
 // The model at a stress vector, for the delay or the slew tables
 double at_vector(const StateModel& model, const Table& fresh, const std::vector<Table>& all,
                  const std::vector<Table> GroupDelta::*tables, double slew, double load, const StressVector& x, Form form,
@@ -67,26 +98,41 @@ double at_vector(const StateModel& model, const Table& fresh, const std::vector<
   if (uniform) return aged_value(fresh, model.xs, all, slew, load, first, where);
   if (model.groups.size() != model.active.size())
     fail(where, "no single-group deltas for " + std::to_string(model.active.size()) + " active groups");
-
-  // Run each group's cubic through D_g(0) = 0
-  auto cubic = [&](const GroupDelta& group, double at) {
-    std::vector<double> knots{0.0}, values{0.0};
-    for (size_t k = 0; k < model.xs.size(); ++k) {
-      knots.push_back(model.xs[k]);
-      values.push_back((group.*tables)[k](slew, load));
-    }
-    return Pchip(knots, values, where + " group " + group.group)(at);
+  auto cubic = [&](const GroupDelta& line, double at) {
+    return along(model.xs, line_knots(all, line.*tables, slew, load), at, where + " line " + line.group + ":" + line.low);
   };
 
   if (form == Form::equivalent) {
     double weighted = 0, weights = 0;
     for (auto& group : model.groups) {
-      double weight = std::fabs((group.*tables).back()(slew, load));
+      double weight = std::fabs(line_knots(all, group.*tables, slew, load).back());
       weighted += weight * x.at(group.group);
       weights += weight;
     }
     double equivalent = weights > 0 ? weighted / weights : mean;
     return aged_value(fresh, model.xs, all, slew, load, equivalent, where);
+  }
+
+  if (form == Form::pairwise && model.active.size() == 2) {
+    // Take the higher group's x along each line, then the ratio between the lines
+    const std::string& a = model.active[0];
+    const std::string& b = model.active[1];
+    const std::string& high = x.at(a) > x.at(b) ? a : b;
+    const std::string& low = high == a ? b : a;
+    double top = x.at(high), ratio = x.at(low) / top;
+    std::vector<double> ratios{0.0}, values;
+    for (auto& group : model.groups)
+      if (group.group == high) values.push_back(cubic(group, top));
+    for (auto& ray : model.rays)
+      if (ray.group == high && ray.low == low) {
+        ratios.push_back(ray.ratio);
+        values.push_back(cubic(ray, top));
+      }
+    if (values.size() != ratios.size() || ratios.size() < 2)
+      fail(where, "no measured rays from " + high + " to " + low);
+    ratios.push_back(1.0);
+    values.push_back(aged_value(fresh, model.xs, all, slew, load, top, where) - fresh(slew, load));
+    return fresh(slew, load) + Pchip(ratios, values, where + " ratio " + low + "/" + high)(ratio);
   }
 
   // Anchor at the mean and add each group's own departure from it
@@ -290,21 +336,30 @@ CellModel build_model(const CellPlan& plan, const std::vector<spice::Point>& poi
     state_model.skipped = arc_edge.skipped_groups;
     if (state_model.active.size() >= 2) {
       auto group_grid = group_grid_of(arc_edge, state_model.active.front());
-      for (auto& group : state_model.active) {
-        GroupDelta delta{group, {}, {}};
+      std::vector<GroupDelta> lines;
+      for (auto& group : state_model.active) lines.push_back({group, {}, {}, "", 0.0});
+      if (state_model.active.size() == 2)
+        for (size_t high = 0; high < 2; ++high)
+          for (size_t ratio = 0; ratio < ray_ratios().size(); ++ratio)
+            lines.push_back({state_model.active[high], {}, {}, state_model.active[1 - high], ray_ratios()[ratio]});
+      for (auto& line : lines) {
+        GroupDelta delta = line;
+        std::string label = line.group;
+        if (!line.low.empty())
+          label = ray_label(line.group, line.low, line.ratio == ray_ratios()[0] ? 0 : 1);
         for (size_t k = 1; k < stress.size(); ++k) {
           Table delay_delta(group_grid.slews_s, group_grid.loads_f), slew_delta(group_grid.slews_s, group_grid.loads_f);
           for (size_t i = 0; i < group_grid.slews_s.size(); ++i)
             for (size_t j = 0; j < group_grid.loads_f.size(); ++j) {
               double slew = group_grid.slews_s[i], load = group_grid.loads_f[j];
-              auto& point = find(arc_edge, stress[k], slew, load, group);
+              auto& point = find(arc_edge, stress[k], slew, load, label);
               delay_delta.values(i, j) = point.delay_s - state_model.fresh_delay(slew, load);
               slew_delta.values(i, j) = point.slew_out_s - state_model.fresh_slew(slew, load);
             }
           delta.delay.push_back(delay_delta);
           delta.slew.push_back(slew_delta);
         }
-        state_model.groups.push_back(delta);
+        (line.low.empty() ? state_model.groups : state_model.rays).push_back(delta);
       }
     }
     edge->states.push_back(state_model);

@@ -15,18 +15,26 @@ using StressVector = std::map<std::string, double>;
 
 // How the per-group deltas combine away from uniform stress. Anchored adds to D_all at the mean x
 // of the active groups each group's own D_g(x_g) - D_g(x_mean). Equivalent takes D_all at the
-// mean x of the active groups weighted by |D_g| at the top knot at that slew and load.
-enum class Form { anchored, equivalent };
+// mean x of the active groups weighted by |D_g| at the top knot at that slew and load. Pairwise
+// interpolates, for two active groups, between the measured lines through the origin of their
+// plane: the higher group alone, the two rays at 1/3 and 2/3 and D_all, in x along each line and
+// then in the ratio of the lower x to the higher; three or more active groups take the anchored form.
+enum class Form { anchored, equivalent, pairwise };
 const char* form_name(Form form);
 
 // The form that every written library, held-out corner and invariant uses, chosen by the direct
 // runs of reports/model-form.md
-constexpr Form library_form = Form::anchored;
+constexpr Form library_form = Form::pairwise;
 
-// One active group's own delta, measured with that group alone shifted and every other pMOS fresh
+// A line of one state's stress space measured on the group grid: group alone (low empty), or a ray
+// with group at x and low at ratio times x; every other pMOS fresh. Between the group grid's
+// points the line's difference from D_all is bilinear, so that D_all, which is measured on the
+// whole grid, keeps its shape in slew and load.
 struct GroupDelta {
   std::string group;
-  std::vector<Table> delay, slew;  // one per x of the state's xs, on the group grid
+  std::vector<Table> delay, slew;  // measured delta, one per x of the state's xs, on the group grid
+  std::string low;
+  double ratio = 0;
 };
 
 // The aged arc model. For a timing group, side state s, slew S, load C and stress coordinate x,
@@ -42,14 +50,15 @@ struct StateModel {
   std::vector<Table> aged_delay, aged_slew; // D_all on the grid, one table per x
   std::vector<std::string> active, skipped; // stress groups by the skip rule
   std::vector<GroupDelta> groups;           // one per active group where two or more are active
+  std::vector<GroupDelta> rays;             // both orders at each ratio where exactly two are active
 
   double delay(double slew, double load, double x) const;
   double slew(double slew, double load, double x) const;
 
   // At a stress vector. A vector that lacks an active group throws; skipped groups are ignored.
   // Where every active group has one x, the value is the uniform one bit for bit.
-  double delay(double slew, double load, const StressVector& x, Form form = Form::anchored) const;
-  double slew(double slew, double load, const StressVector& x, Form form = Form::anchored) const;
+  double delay(double slew, double load, const StressVector& x, Form form = library_form) const;
+  double slew(double slew, double load, const StressVector& x, Form form = library_form) const;
   double x_active(const StressVector& x) const;  // mean over the active groups
 };
 
@@ -65,9 +74,9 @@ struct ArcEdgeModel {
   double worst_delay(double slew, double load, double x, size_t* state = nullptr) const;
 
   // The same at a stress vector
-  void tables(const StressVector& x, Table& delay, Table& slew, Form form = Form::anchored) const;
+  void tables(const StressVector& x, Table& delay, Table& slew, Form form = library_form) const;
   double worst_delay(double slew, double load, const StressVector& x, size_t* state = nullptr,
-                     Form form = Form::anchored) const;
+                     Form form = library_form) const;
 };
 
 struct CellModel {

@@ -10,6 +10,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "model/groups.hpp"
 #include "model/refine.hpp"
 
 namespace husk::model {
@@ -276,7 +277,8 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
   deck.stress = stress_points(spec);
   for (auto& point : deck.stress) point.blocks = {{plan.grid.slews_s, plan.grid.loads_f}};
 
-  // Add each active group alone where the arc has two or more; with one, D_all is its delta
+  // Add each active group alone where the arc has two or more, and with exactly two the rays
+  // between them; with one, D_all is its delta
   for (size_t k = 0; k < plan.arcs.size(); ++k) {
     const auto& active = plan.arcs[k].active_groups;
     if (active.size() < 2) continue;
@@ -287,6 +289,19 @@ spice::DeckPlan deck_plan(const CellPlan& plan, const liberty::Header& header, c
         point.blocks = {{group_grid.slews_s, group_grid.loads_f}};
         deck.arcs[k].group_stress.push_back(point);
       }
+    if (active.size() != 2) continue;
+    for (size_t high = 0; high < 2; ++high)
+      for (size_t ratio = 0; ratio < ray_ratios().size(); ++ratio)
+        for (size_t s = 1; s < deck.stress.size(); ++s) {
+          spice::DeckStress point = deck.stress[s];
+          const auto &top = active[high], &low = active[1 - high];
+          point.group = ray_label(top, low, ratio);
+          for (auto& group : plan.groups) point.dvth_of[group] = 0;
+          point.dvth_of[top] = point.dvth;
+          point.dvth_of[low] = ray_ratios()[ratio] * point.dvth;
+          point.blocks = {{group_grid.slews_s, group_grid.loads_f}};
+          deck.arcs[k].group_stress.push_back(point);
+        }
   }
 
   // Add the grid cells' centres, fresh and at the largest x, as the refinement's first check.

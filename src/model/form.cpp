@@ -398,7 +398,7 @@ StateModel point_model(const CellPlan& plan, const FormArc& arc, double slew_s, 
   // Take each active group's own delta where two or more are active
   if (model.active.size() >= 2)
     for (auto& group : model.active) {
-      GroupDelta delta{group, {}, {}};
+      GroupDelta delta{group, {}, {}, "", 0.0};
       for (size_t k = 1; k < knots.size(); ++k) {
         const auto& alone = find(knots[k].alpha, knots[k].age_s, group);
         delta.delay.push_back(table(alone.delay_s - fresh.delay_s));

@@ -100,6 +100,17 @@ void read_groups_csv(CellPlan& plan, const std::string& path) {
       fail(path, "no active group for " + edge.arc.name() + " " + edge.out_edge + " " + edge.arc.state.name());
 }
 
+const std::vector<double>& ray_ratios() {
+  static const std::vector<double> ratios{1.0 / 3, 2.0 / 3};
+  return ratios;
+}
+
+std::string ray_label(const std::string& high, const std::string& low, size_t ratio) {
+  static const char* const names[] = {"1/3", "2/3"};
+  if (ratio >= ray_ratios().size()) fail("rays", "no ratio " + std::to_string(ratio));
+  return high + ":" + low + ":" + names[ratio];
+}
+
 Grid group_grid(const Grid& base, GroupGrid kind) {
   if (kind == GroupGrid::whole) return base;
 

@@ -29,6 +29,12 @@ GroupStates group_states(const CellPlan& plan, const spice::Subckt& extracted, c
 std::string groups_csv(const CellPlan& plan);
 void read_groups_csv(CellPlan& plan, const std::string& path);
 
+// Rays of a pair of active groups: the high group at x and the low one at ratio times x, every
+// other pMOS fresh. A state with exactly two active groups runs both orders at every ratio, named
+// as ray_label gives ("A1:A2:1/3"). Stress group names hold no colon.
+const std::vector<double>& ray_ratios();  // 1/3, 2/3
+std::string ray_label(const std::string& high, const std::string& low, size_t ratio);
+
 // The grid that single-group deltas run on: the 4 x 4 sub-grid of the base grid (slews 0, 3, 6, 8
 // and loads 0, 2, 5, 7 of the 9 x 8 grid), or the whole base grid.
 enum class GroupGrid { sub, whole };

@@ -94,7 +94,7 @@ std::string group_fall_key(const std::string& kit, const std::string& cell, cons
 }
 
 std::vector<GroupFall> group_falls(const std::string& kit, const model::CellModel& model,
-                                   const std::map<std::string, std::string>& pending) {
+                                   const std::map<std::string, std::string>& pending, model::Form form) {
   std::vector<GroupFall> out;
   for (auto& arc : model.arcs) {
     if (!arc.pmos_driven) continue;
@@ -107,7 +107,7 @@ std::vector<GroupFall> group_falls(const std::string& kit, const model::CellMode
       if (state.active.size() < 2) continue;
       walk_groups(kit, model, arc, state.state, state.active,
                   [&](double slew, double load, const model::StressVector& x) {
-                    return state.delay(slew, load, x, model::library_form);
+                    return state.delay(slew, load, x, form);
                   },
                   pending, out);
     }
@@ -117,7 +117,7 @@ std::vector<GroupFall> group_falls(const std::string& kit, const model::CellMode
     if (arc.states.size() < 2 || every.size() < 2) continue;
     walk_groups(kit, model, arc, "worst", every,
                 [&](double slew, double load, const model::StressVector& x) {
-                  return arc.worst_delay(slew, load, x, nullptr, model::library_form);
+                  return arc.worst_delay(slew, load, x, nullptr, form);
                 },
                 pending, out);
   }

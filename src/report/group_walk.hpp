@@ -10,7 +10,8 @@
 namespace husk::report {
 
 // Each walk steps one active group's x from 0 to 1 in 1/128 with every other active group held at
-// one of these values, on the model of the written libraries (model::library_form).
+// one of these values, on the model of the written libraries (model::library_form) unless another
+// form is given.
 constexpr int walk_steps = 128;
 const std::vector<double>& held_values();
 
@@ -35,7 +36,8 @@ std::string group_fall_key(const std::string& kit, const std::string& cell, cons
 // over them wherever they hold two or more active groups between them. Output falls through nMOS
 // alone are not walked.
 std::vector<GroupFall> group_falls(const std::string& kit, const model::CellModel& model,
-                                   const std::map<std::string, std::string>& pending);
+                                   const std::map<std::string, std::string>& pending,
+                                   model::Form form = model::library_form);
 
 // The Markdown table of the falls, with units
 std::string group_falls_table(const std::vector<GroupFall>& falls);

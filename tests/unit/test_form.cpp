@@ -57,7 +57,7 @@ StateModel linear_model() {
   model.xs = {0.24, 0.4, 0.6, 0.8, 1.0};
   model.active = {"A", "B"};
   model.skipped = {"C"};
-  husk::model::GroupDelta a{"A", {}, {}}, b{"B", {}, {}};
+  husk::model::GroupDelta a{"A", {}, {}, "", 0.0}, b{"B", {}, {}, "", 0.0};
   for (double x : model.xs) {
     model.aged_delay.push_back(one(50 * ps * x));
     model.aged_slew.push_back(one(60 * ps * x));
@@ -309,7 +309,7 @@ husk::model::CellModel bumped_cell(bool sub, const std::vector<std::tuple<int, i
   state.fresh_delay = Table({10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff});
   state.fresh_delay.values.setConstant(100 * ps);
   state.fresh_slew = state.fresh_delay;
-  husk::model::GroupDelta a{"A", {}, {}}, b{"B", {}, {}};
+  husk::model::GroupDelta a{"A", {}, {}, "", 0.0}, b{"B", {}, {}, "", 0.0};
   for (double x : state.xs) {
     Table uniform({10 * ps, 90 * ps}, {1 * ff, 9 * ff});
     uniform.values.setConstant(30 * ps * x);

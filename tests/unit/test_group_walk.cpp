@@ -20,6 +20,7 @@
 namespace fs = std::filesystem;
 using husk::model::ArcEdgeModel;
 using husk::model::CellModel;
+using husk::model::Form;
 using husk::model::GroupDelta;
 using husk::model::StateModel;
 using husk::model::Table;
@@ -72,7 +73,7 @@ StateModel state(const std::string& name, double fresh_s, const std::vector<Curv
   model.aged_slew = model.aged_delay;
   for (auto& group : groups) {
     model.active.push_back(group.name);
-    model.groups.push_back(GroupDelta{group.name, tables(group.delay), tables(group.delay)});
+    model.groups.push_back(GroupDelta{group.name, tables(group.delay), tables(group.delay), "", 0.0});
   }
   return model;
 }
@@ -109,12 +110,12 @@ std::map<std::string, std::string> no_rows;
 }  // namespace
 
 TEST(GroupWalk, RisingInEveryGroupPasses) {
-  auto falls = group_falls("nokit", cell({rising("A2=0&B1=1", 64 * q)}), no_rows);
+  auto falls = group_falls("nokit", cell({rising("A2=0&B1=1", 64 * q)}), no_rows, Form::anchored);
   EXPECT_TRUE(falls.empty()) << falls.size() << " falls, the first along " << falls.front().group;
 }
 
 TEST(GroupWalk, FallJustPastZeroFailsNamingGroupAndSize) {
-  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(tiny)))}), no_rows);
+  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(tiny)))}), no_rows, Form::anchored);
   ASSERT_EQ(falls.size(), 1u);
   const auto& fall = falls[0];
   EXPECT_EQ(fall.group, "A1");
@@ -130,13 +131,13 @@ TEST(GroupWalk, FallJustPastZeroFailsNamingGroupAndSize) {
 }
 
 TEST(GroupWalk, ExactlyFlatPasses) {
-  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(0)))}), no_rows);
+  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(0)))}), no_rows, Form::anchored);
   EXPECT_TRUE(falls.empty()) << falls.size() << " falls, the first " << falls.front().fall_s << " s along " << falls.front().group;
 }
 
 TEST(GroupWalk, FallingGroupFirstOrLast) {
   for (bool a1_first : {true, false}) {
-    auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(3 * q)), a1_first)}), no_rows);
+    auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(3 * q)), a1_first)}), no_rows, Form::anchored);
     ASSERT_EQ(falls.size(), 1u) << "A1 first: " << a1_first;
     EXPECT_EQ(falls[0].group, "A1");
     EXPECT_EQ(falls[0].fall_s, 3 * q);
@@ -147,7 +148,7 @@ TEST(GroupWalk, LargestFallOfOneWalkInEitherOrder) {
   // Falls between 0.25 and 0.5 (first) and between 0.75 and 1 (second)
   for (auto [first, second] : {std::pair{2 * tiny, tiny}, std::pair{tiny, 2 * tiny}}) {
     Curve two_dips{4 * q, 4 * q - first, 8 * q, 8 * q - second};
-    auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(two_dips))}), no_rows);
+    auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(two_dips))}), no_rows, Form::anchored);
     ASSERT_EQ(falls.size(), 1u);
     EXPECT_EQ(falls[0].fall_s, 2 * tiny);
     EXPECT_EQ(falls[0].x, first > second ? 0.5 : 1.0);
@@ -157,7 +158,7 @@ TEST(GroupWalk, LargestFallOfOneWalkInEitherOrder) {
 TEST(GroupWalk, LargestFallOverWalksInEitherOrder) {
   for (auto [at_fast, at_slow] : {std::pair{2 * q, q}, std::pair{q, 2 * q}}) {
     auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, {falling_curve(at_fast), falling_curve(at_slow)})}),
-                             no_rows);
+                             no_rows, Form::anchored);
     ASSERT_EQ(falls.size(), 1u);
     EXPECT_EQ(falls[0].fall_s, 2 * q);
     EXPECT_EQ(falls[0].slew_s, at_fast > at_slow ? slews[0] : slews[1]);
@@ -169,7 +170,7 @@ TEST(GroupWalk, WorstDelayFallsWithItsSlowestStateInEitherOrder) {
   auto slow = falling("A1=0&A2=1", 128 * q, both(falling_curve(q)));
   auto fast = rising("A1=1&A2=0", 64 * q);
   for (auto states : {std::vector<StateModel>{slow, fast}, std::vector<StateModel>{fast, slow}}) {
-    auto falls = group_falls("nokit", cell(states), no_rows);
+    auto falls = group_falls("nokit", cell(states), no_rows, Form::anchored);
     ASSERT_EQ(falls.size(), 2u);
     std::map<std::string, GroupFall> by_state;
     for (auto& fall : falls) by_state[fall.state] = fall;
@@ -184,20 +185,20 @@ TEST(GroupWalk, WorstDelayFallsWithItsSlowestStateInEitherOrder) {
 TEST(GroupWalk, FasterFallingStateLeavesTheWorstDelayRising) {
   auto falls = group_falls("nokit",
                            cell({falling("A1=0&A2=1", 64 * q, both(falling_curve(q))), rising("A1=1&A2=0", 128 * q)}),
-                           no_rows);
+                           no_rows, Form::anchored);
   ASSERT_EQ(falls.size(), 1u);
   EXPECT_EQ(falls[0].state, "A1=0&A2=1");
 }
 
 TEST(GroupWalk, OutputFallThroughNmosAloneIsNotWalked) {
-  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}, false), no_rows);
+  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}, false), no_rows, Form::anchored);
   EXPECT_TRUE(falls.empty());
 }
 
 TEST(GroupWalk, ListedFallPasses) {
   std::map<std::string, std::string> rows{
       {"husk:group_fall:nokit/o21ai_2/A1-Y-rise-A2=0&B1=1-A1", "measured per-group data fall between two knots"}};
-  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}), rows);
+  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}), rows, Form::anchored);
   ASSERT_EQ(falls.size(), 1u);
   EXPECT_TRUE(falls[0].listed);
   auto table = husk::report::group_falls_table(falls);
@@ -208,7 +209,7 @@ TEST(GroupWalk, ListedFallPasses) {
 TEST(GroupWalk, ListedRowOfAnotherGroupDoesNotPass) {
   std::map<std::string, std::string> rows{
       {"husk:group_fall:nokit/o21ai_2/A1-Y-rise-A2=0&B1=1-A2", "measured per-group data fall between two knots"}};
-  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}), rows);
+  auto falls = group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(falling_curve(q)))}), rows, Form::anchored);
   ASSERT_EQ(falls.size(), 1u);
   EXPECT_FALSE(falls[0].listed);
 }
@@ -216,7 +217,7 @@ TEST(GroupWalk, ListedRowOfAnotherGroupDoesNotPass) {
 TEST(GroupWalk, GarbledModelValueFails) {
   auto curve = falling_curve(q);
   curve[2] = std::nan("");
-  auto message = husk_test::error_of([&] { group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(curve))}), no_rows); });
+  auto message = husk_test::error_of([&] { group_falls("nokit", cell({falling("A2=0&B1=1", 64 * q, both(curve))}), no_rows, Form::anchored); });
   EXPECT_NE(message.find("not finite"), std::string::npos) << message;
 }
 

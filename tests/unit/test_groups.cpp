@@ -276,7 +276,7 @@ StateModel two_group_state() {
   const double b[] = {0.5, 0.8, 1.5, 2.2, 3};
   m.active = {"A", "B"};
   m.skipped = {"C"};
-  GroupDelta group_a{"A", {}, {}}, group_b{"B", {}, {}};
+  GroupDelta group_a{"A", {}, {}, "", 0.0}, group_b{"B", {}, {}, "", 0.0};
   for (size_t k = 0; k < m.xs.size(); ++k) {
     auto table = [&](double value) {
       Table t(slews, loads);
@@ -329,11 +329,11 @@ TEST(Groups, AnchoredFormAtASpread) {
   double want = 30 * ps + cubic({2 * ps, 3.5 * ps, 6 * ps, 9 * ps, 13 * ps}, mean) +
                 cubic({1.5 * ps, 2.5 * ps, 4 * ps, 6 * ps, 8.5 * ps}, 0.1) - cubic({1.5 * ps, 2.5 * ps, 4 * ps, 6 * ps, 8.5 * ps}, mean) +
                 cubic({0.5 * ps, 0.8 * ps, 1.5 * ps, 2.2 * ps, 3 * ps}, 1.0) - cubic({0.5 * ps, 0.8 * ps, 1.5 * ps, 2.2 * ps, 3 * ps}, mean);
-  EXPECT_NEAR(m.delay(10 * ps, 1e-15, v), want, 1e-18);
+  EXPECT_NEAR(m.delay(10 * ps, 1e-15, v, Form::anchored), want, 1e-18);
 
   // Swapping the two groups' x gives another value
   StressVector swapped{{"A", 1.0}, {"B", 0.1}, {"C", 0.7}};
-  EXPECT_GT(std::fabs(m.delay(10 * ps, 1e-15, swapped) - want), 1 * ps);
+  EXPECT_GT(std::fabs(m.delay(10 * ps, 1e-15, swapped, Form::anchored) - want), 1 * ps);
 }
 
 TEST(Groups, EquivalentFormWeighsByTopKnot) {
@@ -352,7 +352,7 @@ TEST(Groups, MissingActiveGroupFails) {
 
   // Two active groups without their single-group deltas cannot leave uniform stress
   m.groups.clear();
-  EXPECT_NE(husk_test::error_of([&] { m.delay(10 * ps, 1e-15, StressVector{{"A", 0.5}, {"B", 0.6}}); }).find("single-group"),
+  EXPECT_NE(husk_test::error_of([&] { m.delay(10 * ps, 1e-15, StressVector{{"A", 0.5}, {"B", 0.6}}, Form::anchored); }).find("single-group"),
             std::string::npos);
 }
 

@@ -66,7 +66,7 @@ StateModel fixture_model(const husk::stress::Spec& spec) {
   model.fresh_delay.values(0, 0) = find("all", 0);
   model.active = {"A1", "A2"};
   model.skipped = {"B1"};
-  model.groups = {{"A1", {}, {}}, {"A2", {}, {}}};
+  model.groups = {{"A1", {}, {}, "", 0.0}, {"A2", {}, {}, "", 0.0}};
   for (size_t k = 1; k < stress.size(); ++k) {
     model.xs.push_back(stress[k].x);
     Table all = point, a1 = point, a2 = point;
