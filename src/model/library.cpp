@@ -86,6 +86,13 @@ liberty::OutCell out_cell(const CellModel& model, const CellPlan& plan, const li
 
 }  // namespace
 
+CellModel read_session_model(CellPlan& plan, const std::string& folder, const stress::Spec& spec) {
+  read_groups_csv(plan, folder + "/groups.csv");
+  auto points = read_points_csv(folder + "/points.csv", plan.kit, plan.cell);
+  auto caps = read_caps_csv(folder + "/caps.csv", plan.kit, plan.cell);
+  return build_model(plan, points, caps, spec);
+}
+
 BuiltCell build_cell(const Kit& kit, const std::string& kit_name, const std::string& runs, const stress::Spec& spec,
                      const std::string& cell, const std::string& lef_text) {
   BuiltCell built;
@@ -93,10 +100,7 @@ BuiltCell build_cell(const Kit& kit, const std::string& kit_name, const std::str
 
   // Build the model from the session
   std::string folder = runs + "/" + cell;
-  auto points = read_points_csv(folder + "/points.csv", kit_name, cell);
-  auto caps = read_caps_csv(folder + "/caps.csv", kit_name, cell);
-  read_groups_csv(built.plan, folder + "/groups.csv");
-  built.model = build_model(built.plan, points, caps, spec);
+  built.model = read_session_model(built.plan, folder, spec);
 
   // Take the area from the kit LEF
   built.area = liberty::lef_size(lef_text, built.plan.full_name, kit.config.kit(kit_name).lef).area_um2();

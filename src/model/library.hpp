@@ -23,6 +23,10 @@ struct BuiltCell {
   std::set<std::pair<std::string, std::string>> left_out;
 };
 
+// A cell's model from its session folder. groups.csv is read first, then points.csv and caps.csv.
+// A missing or garbled file throws, naming it.
+CellModel read_session_model(CellPlan& plan, const std::string& folder, const stress::Spec& spec);
+
 // Build a cell from RUNS/CELL (points.csv, caps.csv, session.json) and its LEF area.
 BuiltCell build_cell(const Kit& kit, const std::string& kit_name, const std::string& runs, const stress::Spec& spec,
                      const std::string& cell, const std::string& lef_text);

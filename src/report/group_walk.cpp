@@ -136,11 +136,4 @@ std::string group_falls_table(const std::vector<GroupFall>& falls) {
   return text;
 }
 
-model::CellModel read_session_model(model::CellPlan& plan, const std::string& folder, const stress::Spec& spec) {
-  model::read_groups_csv(plan, folder + "/groups.csv");
-  auto points = model::read_points_csv(folder + "/points.csv", plan.kit, plan.cell);
-  auto caps = model::read_caps_csv(folder + "/caps.csv", plan.kit, plan.cell);
-  return model::build_model(plan, points, caps, spec);
-}
-
 }  // namespace husk::report

@@ -42,8 +42,4 @@ std::vector<GroupFall> group_falls(const std::string& kit, const model::CellMode
 // The Markdown table of the falls, with units
 std::string group_falls_table(const std::vector<GroupFall>& falls);
 
-// A cell's model from its session folder. groups.csv is read first, then points.csv and caps.csv.
-// A missing or garbled file throws, naming it.
-model::CellModel read_session_model(model::CellPlan& plan, const std::string& folder, const stress::Spec& spec);
-
 }  // namespace husk::report

@@ -66,7 +66,7 @@ int invariants(const InvariantsOptions& options) {
 
   for (auto& cell : kit.config.chosen(options.cells_only)) {
     auto plan = model::plan_cell(kit.config, options.kit, cell, kit.library, kit.header);
-    auto model = read_session_model(plan, options.runs + "/" + cell, spec);
+    auto model = model::read_session_model(plan, options.runs + "/" + cell, spec);
 
     // Walk each active group's x with the others held. A fall needs its pending row.
     auto falls = group_falls(options.kit, model, rows);

@@ -12,6 +12,7 @@
 #include "liberty/cells.hpp"
 #include "model/aged.hpp"
 #include "model/groups.hpp"
+#include "model/library.hpp"
 #include "model/heldout.hpp"
 #include "model/kit.hpp"
 #include "model/store.hpp"
@@ -259,9 +260,7 @@ int stress_check(const StressCheckOptions& options) {
     if (!models.count(cell)) {
       auto plan = model::plan_cell(kit.config, options.kit, cell, kit.library, kit.header);
       std::string folder = options.model + "/runs/" + options.kit + "/" + cell;
-      auto points = model::read_points_csv(folder + "/points.csv", options.kit, cell);
-      model::read_groups_csv(plan, folder + "/groups.csv");
-      models.emplace(cell, model::build_model(plan, points, model::read_caps_csv(folder + "/caps.csv", options.kit, cell), spec));
+      models.emplace(cell, model::read_session_model(plan, folder, spec));
       groups_of[cell] = plan.groups;
     }
     const model::ArcEdgeModel* arc = nullptr;

@@ -11,6 +11,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "model/aged.hpp"
+#include "model/library.hpp"
 #include "model/groups.hpp"
 #include "model/store.hpp"
 #include "report/group_walk.hpp"
@@ -289,7 +290,7 @@ std::string session_folder(const std::string& name) {
 TEST(GroupWalk, SessionFolderReads) {
   auto folder = session_folder("good");
   auto plan = inv_plan();
-  auto model = husk::report::read_session_model(plan, folder, ci_spec());
+  auto model = husk::model::read_session_model(plan, folder, ci_spec());
   EXPECT_EQ(model.arcs.size(), 2u);
   EXPECT_EQ(model.arcs[0].states[0].active, std::vector<std::string>{"A"});
   fs::remove_all(folder);
@@ -299,7 +300,7 @@ TEST(GroupWalk, MissingGroupsFileFails) {
   auto folder = session_folder("missing");
   fs::remove(folder + "/groups.csv");
   auto plan = inv_plan();
-  auto message = husk_test::error_of([&] { husk::report::read_session_model(plan, folder, ci_spec()); });
+  auto message = husk_test::error_of([&] { husk::model::read_session_model(plan, folder, ci_spec()); });
   EXPECT_NE(message.find(folder + "/groups.csv"), std::string::npos) << message;
   fs::remove_all(folder);
 }
@@ -309,7 +310,7 @@ TEST(GroupWalk, GarbledGroupsFileFailsNamingLine) {
   fs::copy_file(std::string(HUSK_SOURCE_DIR) + "/tests/cases/model/groups-cut.csv", folder + "/groups.csv",
                 fs::copy_options::overwrite_existing);
   auto plan = inv_plan();
-  auto message = husk_test::error_of([&] { husk::report::read_session_model(plan, folder, ci_spec()); });
+  auto message = husk_test::error_of([&] { husk::model::read_session_model(plan, folder, ci_spec()); });
   EXPECT_NE(message.find(folder + "/groups.csv:3"), std::string::npos) << message;
   fs::remove_all(folder);
 }
