@@ -61,17 +61,24 @@ double StateModel::x_active(const StressVector& x) const {
 
 namespace {
 
-// A line's delta at its knots at (slew, load): D_all there, measured on the whole grid, plus the
-// line's difference from D_all, bilinear on the group grid
+// A line's delta at its knots at (slew, load), from D_all there (measured on the whole grid) and
+// the line's relation to D_all at the group grid's points, bilinear between them. Where D_all is
+// positive on the whole table the relation is the line's share of D_all, otherwise its
+// difference: a share keeps a line that follows D_all, or one that hardly ages, right between the
+// group grid's points, but a share of a delta that crosses zero has no meaning.
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
   std::vector<double> values;
   for (size_t k = 0; k < line.size(); ++k) {
     const Table& measured = line[k];
-    Table excess(measured.index_1, measured.index_2);
+    bool share = (all[k].values > 0).all();
+    Table relation(measured.index_1, measured.index_2);
     for (size_t i = 0; i < measured.index_1.size(); ++i)
-      for (size_t j = 0; j < measured.index_2.size(); ++j)
-        excess.values(i, j) = measured.values(i, j) - all[k](measured.index_1[i], measured.index_2[j]);
-    values.push_back(all[k](slew, load) + excess(slew, load));
+      for (size_t j = 0; j < measured.index_2.size(); ++j) {
+        double uniform = all[k](measured.index_1[i], measured.index_2[j]);
+        relation.values(i, j) = share ? measured.values(i, j) / uniform : measured.values(i, j) - uniform;
+      }
+    double uniform = all[k](slew, load);
+    values.push_back(share ? uniform * relation(slew, load) : uniform + relation(slew, load));
   }
   return values;
 }
@@ -82,6 +89,26 @@ double along(const std::vector<double>& xs, const std::vector<double>& values, d
   knots.insert(knots.end(), xs.begin(), xs.end());
   ys.insert(ys.end(), values.begin(), values.end());
   return Pchip(knots, ys, where)(x);
+}
+
+// The interaction that a ray measures at each knot, the ray less the high group's line at that x
+// and the low group's line at its own x, taken at the group grid's points and bilinear between
+// them, so that a pair that hardly interacts stays near zero anywhere in slew and load
+std::vector<double> ray_interaction(const std::vector<double>& xs, const std::vector<Table>& ray, const std::vector<Table>& high,
+                                    const std::vector<Table>& low, double ratio, double slew, double load) {
+  std::vector<double> values;
+  const Table& grid = ray.front();
+  for (size_t k = 0; k < ray.size(); ++k) {
+    Table interaction(grid.index_1, grid.index_2);
+    for (size_t i = 0; i < grid.index_1.size(); ++i)
+      for (size_t j = 0; j < grid.index_2.size(); ++j) {
+        std::vector<double> knots;
+        for (auto& table : low) knots.push_back(table.values(i, j));
+        interaction.values(i, j) = ray[k].values(i, j) - high[k].values(i, j) - along(xs, knots, ratio * xs[k], "ray");
+      }
+    values.push_back(interaction(slew, load));
+  }
+  return values;
 }
 
 // The model at a stress vector, for the delay or the slew tables
@@ -114,25 +141,34 @@ double at_vector(const StateModel& model, const Table& fresh, const std::vector<
   }
 
   if (form == Form::pairwise && model.active.size() == 2) {
-    // Take the higher group's x along each line, then the ratio between the lines
+    // Add both groups' own lines, and the interaction that the rays measure, in the ratio of the
+    // lower x to the higher at the higher x
     const std::string& a = model.active[0];
     const std::string& b = model.active[1];
     const std::string& high = x.at(a) > x.at(b) ? a : b;
     const std::string& low = high == a ? b : a;
     double top = x.at(high), ratio = x.at(low) / top;
-    std::vector<double> ratios{0.0}, values;
-    for (auto& group : model.groups)
-      if (group.group == high) values.push_back(cubic(group, top));
+    const GroupDelta *high_line = nullptr, *low_line = nullptr;
+    for (auto& group : model.groups) {
+      if (group.group == high) high_line = &group;
+      if (group.group == low) low_line = &group;
+    }
+    if (!high_line || !low_line) fail(where, "no single-group line of " + high + " or " + low);
+    double own = cubic(*high_line, top);
+    std::vector<double> ratios{0.0}, interaction{0.0};
     for (auto& ray : model.rays)
       if (ray.group == high && ray.low == low) {
         ratios.push_back(ray.ratio);
-        values.push_back(cubic(ray, top));
+        interaction.push_back(
+            along(model.xs, ray_interaction(model.xs, ray.*tables, high_line->*tables, low_line->*tables, ray.ratio, slew, load),
+                  top, where + " ray " + ray.group + ":" + ray.low));
       }
-    if (values.size() != ratios.size() || ratios.size() < 2)
-      fail(where, "no measured rays from " + high + " to " + low);
+    if (ratios.size() < 2) fail(where, "no measured rays from " + high + " to " + low);
     ratios.push_back(1.0);
-    values.push_back(aged_value(fresh, model.xs, all, slew, load, top, where) - fresh(slew, load));
-    return fresh(slew, load) + Pchip(ratios, values, where + " ratio " + low + "/" + high)(ratio);
+    double uniform = aged_value(fresh, model.xs, all, slew, load, top, where) - fresh(slew, load);
+    interaction.push_back(uniform - own - cubic(*low_line, top));
+    return fresh(slew, load) + own + cubic(*low_line, x.at(low)) +
+           Pchip(ratios, interaction, where + " ratio " + low + "/" + high)(ratio);
   }
 
   // Anchor at the mean and add each group's own departure from it

@@ -15,10 +15,11 @@ using StressVector = std::map<std::string, double>;
 
 // How the per-group deltas combine away from uniform stress. Anchored adds to D_all at the mean x
 // of the active groups each group's own D_g(x_g) - D_g(x_mean). Equivalent takes D_all at the
-// mean x of the active groups weighted by |D_g| at the top knot at that slew and load. Pairwise
-// interpolates, for two active groups, between the measured lines through the origin of their
-// plane: the higher group alone, the two rays at 1/3 and 2/3 and D_all, in x along each line and
-// then in the ratio of the lower x to the higher; three or more active groups take the anchored form.
+// mean x of the active groups weighted by |D_g| at the top knot at that slew and load. Pairwise,
+// for two active groups, adds each group's own line D_g(x_g) and their interaction, which is
+// measured on the lines through the origin of their plane (the rays at 1/3 and 2/3 and D_all, less
+// both groups' own lines there) at the higher group's x, and interpolated in the ratio of the
+// lower x to the higher from 0 at ratio 0; three or more active groups take the anchored form.
 enum class Form { anchored, equivalent, pairwise };
 const char* form_name(Form form);
 
