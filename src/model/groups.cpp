@@ -124,13 +124,16 @@ Grid group_grid(const Grid& base, GroupGrid kind) {
     return out;
   };
   if (base.slews_s.size() < 2 || base.loads_f.size() < 2) fail("grid", "a sub-grid needs two slews and two loads at least");
-  return {pick(base.slews_s, 3.0 / 8, 6.0 / 8), pick(base.loads_f, 2.0 / 7, 5.0 / 7)};
+  auto loads = pick(base.loads_f, 2.0 / 7, 5.0 / 7);
+  if (kind == GroupGrid::slews) return {base.slews_s, loads};
+  return {pick(base.slews_s, 3.0 / 8, 6.0 / 8), loads};
 }
 
 GroupGrid group_grid_kind(const std::string& name) {
   if (name == "sub") return GroupGrid::sub;
+  if (name == "slews") return GroupGrid::slews;
   if (name == "whole") return GroupGrid::whole;
-  fail("group grid", "'" + name + "' is neither sub nor whole");
+  fail("group grid", "'" + name + "' is none of sub, slews and whole");
 }
 
 }  // namespace husk::model

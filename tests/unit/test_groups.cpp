@@ -149,6 +149,9 @@ TEST(Groups, SubGridPicksFourLinesEachWay) {
   auto sub = husk::model::group_grid(base, husk::model::GroupGrid::sub);
   EXPECT_EQ(sub.slews_s, (std::vector<double>{1, 4, 7, 9}));
   EXPECT_EQ(sub.loads_f, (std::vector<double>{10, 30, 60, 80}));
+  auto slews = husk::model::group_grid(base, husk::model::GroupGrid::slews);
+  EXPECT_EQ(slews.slews_s, base.slews_s);
+  EXPECT_EQ(slews.loads_f, (std::vector<double>{10, 30, 60, 80}));
   auto whole = husk::model::group_grid(base, husk::model::GroupGrid::whole);
   EXPECT_EQ(whole.slews_s, base.slews_s);
   EXPECT_EQ(whole.loads_f, base.loads_f);
@@ -160,6 +163,7 @@ TEST(Groups, SubGridPicksFourLinesEachWay) {
   EXPECT_EQ(few.loads_f, (std::vector<double>{5, 6}));
 
   EXPECT_EQ(husk::model::group_grid_kind("whole"), husk::model::GroupGrid::whole);
+  EXPECT_EQ(husk::model::group_grid_kind("slews"), husk::model::GroupGrid::slews);
   EXPECT_NE(husk_test::error_of([] { husk::model::group_grid_kind("half"); }).find("half"), std::string::npos);
 }
 

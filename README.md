@@ -72,9 +72,11 @@ sky130hdll. `make test` writes the same under `build/ci-stress`.
 |---|---|
 | `lib/KIT/tt_025C_1v80.lib` | the fresh library |
 | `lib/KIT/tt_025C_1v80_aAAA_yYY.lib` | one aged library per output age |
+| `lib/KIT/tt_025C_1v80_hN.lib` | the held-out corners h1 to h3, at an alpha per stress group |
 | `reports/KIT-ageing.md` | the ageing report |
 | `netlists/KIT/CORNER/CELL.spice` | the netlist of each corner, which signoff simulates |
-| `model/KIT/CELL.csv` | the model store |
+| `model/KIT/CELL.csv`, `CELL.groups.csv` | the model store, and each arc's active and skipped stress groups |
+| `reports/KIT-group-falls.md` | the measured falls along one stress group's x |
 | `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
 
 The netlists are named with the full kit cell name (`sky130_fd_sc_hd__o21ai_2.spice`), because
@@ -211,21 +213,64 @@ added lines per cell.
 A timing group that still misses the bound is left out of the libraries. It must stand in
 `signoff/pending` as `husk:between_points:KIT/CELL/PIN-OUT/SENSE`, or `husk library` fails.
 
-### Form of the non-uniform model
+### Ageing per stress group
 
-Away from uniform stress the model combines D_all with the per-group deltas D_g, either anchored
-at the mean x of the active groups or as D_all at an equivalent uniform x. `make model-form`
-measures both against direct ngspice runs at the arc edges, points and stress vectors of
-`tests/cases/model-form.toml`, one session per kit and cell, and writes `reports/model-form.md`.
-Each session runs fresh, D_all and D_g at exactly the listed slews and loads, so the comparison
-holds no interpolation in slew or load. A vector names a held-out corner (h1 to h3 of
-`tests/cases/heldout.toml`) or gives the alpha of every stress group at an age t/H. A point
-outside the cell's grid, a vector that misses one of the cell's stress groups, or a failed meas
-fails the run, naming the case or the deck and point.
+Every pMOS of a cell ages by its own alpha, and the FIR's instances hold alphas from near 0 to
+near 1 on one cell (`reports/stress.md`). The pMOS devices that share a gate net form a stress
+group, named as the switch-level run names it, so the groups of the model and of
+`pmos-alpha.csv` are the same. Each session measures D_all, with every pMOS shifted together, on
+the whole grid at the stress grid's x of 0.24, 0.4, 0.6, 0.8 and 1.0. The uniform libraries take
+D_all alone.
 
-`make group-grid` runs sky130hd o21ai_2 once more with its D_g on the whole base grid
-(`build/group-whole/runs`) and writes `reports/group-grid.md`, which compares it with the default
-4 x 4 sub-grid at the base grid points and at the held-out corners.
+A group whose pMOS gates are at 1 in the settled state before and after an arc, by the
+switch-level model of the cell's own transistors, is skipped for that arc and side state: it has
+no delta and nothing is simulated for it. The rest are the arc's active groups. The session writes
+them to `runs/KIT/CELL/groups.csv`, `husk library` copies that file to `model/KIT/CELL.groups.csv`,
+and the ageing report lists every skipped triple. For o21ai_2 A1->Y (A2 = 0, B1 = 1), for example,
+B1 is skipped.
+
+Where a side state has two or more active groups, the session also runs each of them alone, every
+other pMOS fresh, at every knot. Where it has exactly two, it runs the rays between them as well:
+one group at x and the other at x/3 and at 2x/3, in both orders. These lines run on every slew of
+the base grid by four of its loads (0.5 fF, the third and sixth load and max_capacitance). Between
+those loads a line enters the model through its share of D_all where D_all is positive on the
+whole table, and through its difference from D_all otherwise, so D_all keeps its own shape.
+
+The model at a vector x of one x per group works as follows:
+
+| active groups | model |
+|---|---|
+| one | D_all at that group's x |
+| two | each group's own line at its x, plus their interaction: the rays and D_all less both own lines, at the higher x, interpolated in the ratio of the lower x to the higher |
+| three or more | anchored: D_all at the mean x of the active groups, plus each group's own D_g(x_g) - D_g(x_mean) |
+
+Where every active group has the same x, the model is the uniform one bit for bit, and a skipped
+group's x moves nothing. `reports/model-form.md` (`make model-form`) compares the forms with direct
+ngspice runs at the points and vectors of `tests/cases/model-form.toml`, and
+`reports/group-grid.md` (`make group-grid`) compares the lines' grid with the whole base grid.
+Each report names its run.
+
+`husk invariants` walks each active group's x from 0 to 1 with the others held at 0, 0.5 and 1 on
+every pMOS-driven entry. A fall fails unless `signoff/pending` lists it; the measured ones are in
+`reports/KIT-group-falls.md` with their size.
+
+### Held-out corners
+
+Three corners at points that the fit never saw are written as Liberty from the model, with aged
+netlists in which each group has its own series source, and signoff judges them like the uniform
+aged corners:
+
+| corner | t/H | alpha per group |
+|---|---|---|
+| `tt_025C_1v80_h1` | 0.3 | as `tests/cases/heldout.toml` lists it, between 0.5 and 1.0 |
+| `tt_025C_1v80_h2` | 0.8 | 1.5 minus the listed alpha |
+| `tt_025C_1v80_h3` | 1.0 | the cell's low group at 0.1 and every other group at 1.0 |
+
+No x of h1 and h2 lies within 0.01 of a knot, no ratio of two groups' alphas within 0.01 of a
+ray, and each low group leaves every arc and side state an active group at 1.0, so the stress
+case holds on the held-out corners too (`husk stress-check --heldout`). A cell that misses a
+held-out corner is left out of that corner's library and must stand in `signoff/pending` as
+`husk:held_out:KIT/CELL/hN` with its measured error.
 
 ## Tests
 
