@@ -8,8 +8,9 @@ or with a small OpenSTA or ngspice run before the plan was changed. The table be
 case with its fix and what covers it now.
 
 Rows O, L and B come from the design review, sections "Ordinary operation", "Limits, errors and
-mode changes" and "Budgets". D1 comes from its section "Found while prototyping the plan" and rows
-P from its "Review of the part 1 and repair plans". Rows S1 to S4 are the cases of a second review
+mode changes" and "Budgets". D1 comes from its section "Found while prototyping the plan", rows
+P from its "Review of the part 1 and repair plans" and rows Q from its "Review of the stage 3
+plan". Rows S1 to S4 are the cases of a second review
 of the plan that hold for it, and R1 comes from the review of the first slice's libraries between
 grid points. Stage numbers are those of the architecture, section 12 ("Stages"). CI stages are
 the ones that ``make test`` (tests/ci.sh) prints, with KIT standing for sky130hd and sky130hdll.
@@ -171,6 +172,46 @@ budget
        mux2i_1, dfrtp_1) on both kits against hand values. signoff's fault inner_node plants
        tests/faults/inner_node.patch in a copy, and the clkbuf_8, mux2i_1 and dfrtp_1 cases fail
        with it (xnor2_1's inner node is at 0 half the time, so it cannot see that fault).
+   * - Q1. Per-group deltas at x in {0.4, 1.0} alone use most of the bound (o21ai_2 A1->Y rise at
+       alphas (0.5, 1.0, 0.75) and t/H 0.8 misses by -68.5 ps), and D_all misses 2.7% at x = 0.85
+       between its knots 0.6 and 1.0.
+     - accuracy
+     - The stress grid gains a knot at 0.8, and every line of single groups and rays is taken at
+       every knot, the same knots as D_all.
+     - Unit tests Nbti.AgeingGrid and Deck.SingleGroupPointsAlterEachGroup. The Q1 vector is a case
+       of reports/model-form.md (``make model-form``). signoff's arcs check on the held-out corners
+       h1 to h3 of both kits (CI stage signoff).
+   * - Q2. The mean stress taken over skipped groups makes a pMOS-driven delay fall (o21ai_2 A1->Y
+       rise falls from 1357.8 to 1290.2 ps as the skipped B1 goes from 0 to 1).
+     - accuracy
+     - The skip rule comes from the switch-level model, and a skipped group's x enters no form.
+     - Unit tests Groups.SkipRuleOnO21ai and Groups.SkippedGroupMovesNothing. reports/model-form.md
+       holds the case with x_B1 at 0 and at 1.
+   * - Q3. Held-out alphas in [0.5, 1.0] cannot show where the additive model fails (nor4_1 A->Y
+       rise at x = (0, 1, 1, 1) is 1.40 of the bound off).
+     - accuracy
+     - The held-out corner h3 puts one group at 0.1 and the rest at 1.0. The form is chosen by direct
+       runs at wide spreads: two active groups take the pairwise form, whose rays measure their
+       interaction. Three or more take the anchored form, which still misses nor4_1 by more than
+       the bound.
+     - reports/model-form.md; unit tests HeldOut.* on the committed list (no x near a knot, no
+       ratio near a ray, every arc keeps an active group at 1.0 in h3); signoff's arcs check on
+       h1 to h3; CI stages stress-case-KIT. nor4_1's form: plan:cells:nor4_1
+   * - Q4. The CI budget fails at the plan's own per-point costs once dfrtp_1 and the constraint
+       searches join.
+     - budget
+     - CI's sample runs on the committed grid only, fresh and x = 1.0, with no refinement pass.
+     - Not built: plan:part:committed_model
+   * - Q5. The stale-model guard misses the per-group data.
+     - wrong result
+     - Per-group deltas as per-cell Liberty tables that [[rebuilt]] compares; the hashes cover the
+       generated base session decks and the skip list.
+     - Not built: plan:part:committed_model
+   * - Q6. Two per-cell Liberty files with one library name make OpenSTA warn "library ... already
+       exists".
+     - gate-breaking
+     - One merged library per corner for every reader, from the per-cell files by a tested step.
+     - Not built: plan:part:committed_model
    * - S1. STA ranks by slack and SPICE by delay. P (2000 + 200 s ps, setup 110 ps) leads STA at
        age 0 while Q (2040 + 326 s ps, setup 50 ps) has the larger arrival, with
        s = (t/H)^(1/4). STA's lifetime comes out at 4.0 years and SPICE's at 7.8 years.
