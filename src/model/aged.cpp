@@ -61,24 +61,49 @@ double StateModel::x_active(const StressVector& x) const {
 
 namespace {
 
-// A line's delta at its knots at (slew, load), from D_all there (measured on the whole grid) and
-// the line's relation to D_all at the group grid's points, bilinear between them. Where D_all is
-// positive on the whole table the relation is the line's share of D_all, otherwise its
-// difference: a share keeps a line that follows D_all, or one that hardly ages, right between the
-// group grid's points, but a share of a delta that crosses zero has no meaning.
+// The interval of a rising index that holds value, as Table looks it up: the first below the
+// index and the last above it
+size_t interval_of(const std::vector<double>& index, double value) {
+  if (value <= index.front()) return 0;
+  if (value >= index[index.size() - 2]) return index.size() - 2;
+  return static_cast<size_t>(std::upper_bound(index.begin(), index.end(), value) - index.begin()) - 1;
+}
+
+// A line's delta at its knots at (slew, load), bilinear between the corners of the group grid's
+// cell that holds the point. Where D_all is positive at all four corners and the line holds
+// between -0.5 and 2 times it there, the line is taken as its share of D_all, applied to D_all at
+// the point (measured on the whole grid), so that a line that follows D_all, or one that hardly
+// ages, keeps D_all's shape between the group grid's loads. Elsewhere the line itself is
+// bilinear, because a share of a delta near zero has no meaning. The written tables hold the full
+// grid's points alone, so a step between cells of the two kinds never reaches a reader.
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
   std::vector<double> values;
   for (size_t k = 0; k < line.size(); ++k) {
     const Table& measured = line[k];
-    bool share = (all[k].values > 0).all();
-    Table relation(measured.index_1, measured.index_2);
-    for (size_t i = 0; i < measured.index_1.size(); ++i)
-      for (size_t j = 0; j < measured.index_2.size(); ++j) {
-        double uniform = all[k](measured.index_1[i], measured.index_2[j]);
-        relation.values(i, j) = share ? measured.values(i, j) / uniform : measured.values(i, j) - uniform;
+    const auto &slews = measured.index_1, &loads = measured.index_2;
+    // Hold a one-point axis constant, as Table does
+    size_t i = slews.size() > 1 ? interval_of(slews, slew) : 0, j = loads.size() > 1 ? interval_of(loads, load) : 0;
+    size_t i1 = slews.size() > 1 ? i + 1 : i, j1 = loads.size() > 1 ? j + 1 : j;
+    double t = slews.size() > 1 ? (slew - slews[i]) / (slews[i1] - slews[i]) : 0.0;
+    double u = loads.size() > 1 ? (load - loads[j]) / (loads[j1] - loads[j]) : 0.0;
+
+    // Take the four corners
+    double corner_all[2][2], corner_line[2][2];
+    bool share = true;
+    for (size_t a = 0; a < 2; ++a)
+      for (size_t b = 0; b < 2; ++b) {
+        size_t row = a ? i1 : i, column = b ? j1 : j;
+        corner_all[a][b] = all[k](slews[row], loads[column]);
+        corner_line[a][b] = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(column));
+        share &= corner_all[a][b] > 0 && corner_line[a][b] >= -0.5 * corner_all[a][b] && corner_line[a][b] <= 2 * corner_all[a][b];
       }
-    double uniform = all[k](slew, load);
-    values.push_back(share ? uniform * relation(slew, load) : uniform + relation(slew, load));
+
+    // Blend the share or the line itself
+    double blended = 0;
+    const double weight[2][2] = {{(1 - t) * (1 - u), (1 - t) * u}, {t * (1 - u), t * u}};
+    for (size_t a = 0; a < 2; ++a)
+      for (size_t b = 0; b < 2; ++b) blended += weight[a][b] * (share ? corner_line[a][b] / corner_all[a][b] : corner_line[a][b]);
+    values.push_back(share ? all[k](slew, load) * blended : blended);
   }
   return values;
 }
@@ -163,7 +188,9 @@ double at_vector(const StateModel& model, const Table& fresh, const std::vector<
             along(model.xs, ray_interaction(model.xs, ray.*tables, high_line->*tables, low_line->*tables, ray.ratio, slew, load),
                   top, where + " ray " + ray.group + ":" + ray.low));
       }
-    if (ratios.size() < 2) fail(where, "no measured rays from " + high + " to " + low);
+    if (ratios.size() != ray_ratios().size() + 1)
+      fail(where, std::to_string(ratios.size() - 1) + " measured rays from " + high + " to " + low + ", not " +
+                      std::to_string(ray_ratios().size()));
     ratios.push_back(1.0);
     double uniform = aged_value(fresh, model.xs, all, slew, load, top, where) - fresh(slew, load);
     interaction.push_back(uniform - own - cubic(*low_line, top));
