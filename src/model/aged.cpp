@@ -59,10 +59,6 @@ double StateModel::x_active(const StressVector& x) const {
   return sum / static_cast<double>(active.size());
 }
 
-namespace {
-
-// A line's delta at its knots at (slew, load): D_all there, measured on the whole grid, plus the
-// line's difference from D_all, bilinear on the group grid
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
   std::vector<double> values;
   for (size_t k = 0; k < line.size(); ++k) {
@@ -75,6 +71,8 @@ std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<
   }
   return values;
 }
+
+namespace {
 
 // A cubic in x through D(0) = 0 and the knots
 double along(const std::vector<double>& xs, const std::vector<double>& values, double x, const std::string& where) {

@@ -37,6 +37,10 @@ struct GroupDelta {
   double ratio = 0;
 };
 
+// A line's delta at each knot at (slew, load): D_all there, which is measured on the whole grid,
+// plus the line's difference from D_all, bilinear on the group grid
+std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load);
+
 // The aged arc model. For a timing group, side state s, slew S, load C and stress coordinate x,
 //   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ].
 // D is measured on the whole grid at the stress grid's x and kept signed. It is bilinear in

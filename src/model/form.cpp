@@ -8,6 +8,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "model/groups.hpp"
 
 namespace husk::model {
 
@@ -339,14 +340,29 @@ spice::DeckPlan form_deck(const spice::DeckPlan& base, const CellPlan& plan, con
       point.blocks = blocks;
       deck_arc.group_stress.push_back(point);
     }
-    if (edge.active_groups.size() >= 2)
-      for (auto& group : edge.active_groups)
+    const auto& active = edge.active_groups;
+    if (active.size() >= 2)
+      for (auto& group : active)
         for (size_t k = 1; k < knots.size(); ++k) {
           auto point = knots[k];
           point.group = group;
           point.blocks = blocks;
           deck_arc.group_stress.push_back(point);
         }
+
+    // Add the rays in both orders where exactly two groups are active, as the base deck runs them
+    if (active.size() == 2)
+      for (size_t high = 0; high < 2; ++high)
+        for (size_t ratio = 0; ratio < ray_ratios().size(); ++ratio)
+          for (size_t k = 1; k < knots.size(); ++k) {
+            auto point = knots[k];
+            point.group = ray_label(active[high], active[1 - high], ratio);
+            for (auto& group : plan.groups) point.dvth_of[group] = 0;
+            point.dvth_of[active[high]] = point.dvth;
+            point.dvth_of[active[1 - high]] = ray_ratios()[ratio] * point.dvth;
+            point.blocks = blocks;
+            deck_arc.group_stress.push_back(point);
+          }
 
     // Add one direct point per vector
     for (auto& vector : arc.vectors) {
@@ -395,17 +411,24 @@ StateModel point_model(const CellPlan& plan, const FormArc& arc, double slew_s, 
     model.aged_slew.push_back(table(aged.slew_out_s - fresh.slew_out_s));
   }
 
-  // Take each active group's own delta where two or more are active
-  if (model.active.size() >= 2)
-    for (auto& group : model.active) {
-      GroupDelta delta{group, {}, {}, "", 0.0};
-      for (size_t k = 1; k < knots.size(); ++k) {
-        const auto& alone = find(knots[k].alpha, knots[k].age_s, group);
-        delta.delay.push_back(table(alone.delay_s - fresh.delay_s));
-        delta.slew.push_back(table(alone.slew_out_s - fresh.slew_out_s));
-      }
-      model.groups.push_back(delta);
+  // Take each line's delta at every knot: each active group alone where two or more are active,
+  // and the rays where exactly two are
+  auto line = [&](GroupDelta delta, const std::string& label) {
+    for (size_t k = 1; k < knots.size(); ++k) {
+      const auto& measured = find(knots[k].alpha, knots[k].age_s, label);
+      delta.delay.push_back(table(measured.delay_s - fresh.delay_s));
+      delta.slew.push_back(table(measured.slew_out_s - fresh.slew_out_s));
     }
+    return delta;
+  };
+  const auto& active = model.active;
+  if (active.size() >= 2)
+    for (auto& group : active) model.groups.push_back(line({group, {}, {}, "", 0.0}, group));
+  if (active.size() == 2)
+    for (size_t high = 0; high < 2; ++high)
+      for (size_t ratio = 0; ratio < ray_ratios().size(); ++ratio)
+        model.rays.push_back(line({active[high], {}, {}, active[1 - high], ray_ratios()[ratio]},
+                                  ray_label(active[high], active[1 - high], ratio)));
   return model;
 }
 
@@ -421,6 +444,24 @@ FormError form_error(double model_s, double direct_s) {
 }
 
 bool within_limit(const FormError& error) { return std::fabs(error.fraction) <= form_limit; }
+
+const std::vector<Form>& forms() {
+  static const std::vector<Form> all{Form::anchored, Form::equivalent, Form::pairwise};
+  return all;
+}
+
+const char* quantity_name(Quantity quantity) { return quantity == Quantity::delay ? "delay" : "slew"; }
+
+double FormValues::model_s(Form form) const {
+  switch (form) {
+    case Form::anchored: return anchored_s;
+    case Form::equivalent: return equivalent_s;
+    case Form::pairwise: return pairwise_s;
+  }
+  fail("model form", "no such form");
+}
+
+size_t FormRow::active_groups() const { return split_ws(x).size(); }
 
 std::string FormRow::key() const {
   return kit + " " + cell + " " + arc + " " + out_edge + " " + state + " " + exact(slew_s) + " " + exact(load_f) + " " + vector;
@@ -440,7 +481,7 @@ std::vector<FormRow> form_rows(const CellPlan& plan, const std::vector<FormArc>&
         auto it = std::find_if(points.begin(), points.end(), [&](const spice::Point& p) { return p.key() == key; });
         if (it == points.end()) fail(plan.full_name, "the session has no point '" + key + "'");
 
-        // Evaluate both forms
+        // Evaluate the three forms
         FormRow row;
         row.kit = plan.kit;
         row.cell = plan.cell;
@@ -453,10 +494,17 @@ std::vector<FormRow> form_rows(const CellPlan& plan, const std::vector<FormArc>&
         for (auto& [group, x] : vector.x)
           if (std::count(edge.active_groups.begin(), edge.active_groups.end(), group))
             row.x += (row.x.empty() ? "" : " ") + group + "=" + g4(x);
-        row.direct_s = it->delay_s;
         StressVector x(vector.x.begin(), vector.x.end());
-        row.anchored_s = model.delay(point.slew_s, point.load_f, x, Form::anchored);
-        row.equivalent_s = model.delay(point.slew_s, point.load_f, x, Form::equivalent);
+        row.delay.direct_s = it->delay_s;
+        row.slew.direct_s = it->slew_out_s;
+        auto delay = [&](Form form) { return model.delay(point.slew_s, point.load_f, x, form); };
+        auto slew = [&](Form form) { return model.slew(point.slew_s, point.load_f, x, form); };
+        row.delay.anchored_s = delay(Form::anchored);
+        row.delay.equivalent_s = delay(Form::equivalent);
+        row.delay.pairwise_s = delay(Form::pairwise);
+        row.slew.anchored_s = slew(Form::anchored);
+        row.slew.equivalent_s = slew(Form::equivalent);
+        row.slew.pairwise_s = slew(Form::pairwise);
         rows.push_back(row);
       }
     }
@@ -465,21 +513,39 @@ std::vector<FormRow> form_rows(const CellPlan& plan, const std::vector<FormArc>&
 }
 
 namespace {
-const char* form_head = "kit,cell,arc,out_edge,state,slew_s,load_f,vector,x,direct_s,anchored_s,equivalent_s";
+const char* form_head =
+    "kit,cell,arc,out_edge,state,slew_s,load_f,vector,x,"
+    "direct_delay_s,anchored_delay_s,equivalent_delay_s,pairwise_delay_s,"
+    "direct_slew_s,anchored_slew_s,equivalent_slew_s,pairwise_slew_s";
+
+std::string values_csv(const FormValues& values) {
+  return exact(values.direct_s) + "," + exact(values.anchored_s) + "," + exact(values.equivalent_s) + "," +
+         exact(values.pairwise_s);
 }
+
+FormValues read_values(const std::vector<std::string>& field, size_t first, const std::string& quantity,
+                       const std::string& where) {
+  FormValues values;
+  values.direct_s = parse_number(field[first], where + ", direct_" + quantity + "_s");
+  values.anchored_s = parse_number(field[first + 1], where + ", anchored_" + quantity + "_s");
+  values.equivalent_s = parse_number(field[first + 2], where + ", equivalent_" + quantity + "_s");
+  values.pairwise_s = parse_number(field[first + 3], where + ", pairwise_" + quantity + "_s");
+  return values;
+}
+
+}  // namespace
 
 std::string form_csv(const std::vector<FormRow>& rows) {
   std::string text = std::string(form_head) + "\n";
   for (auto& row : rows)
     text += row.kit + "," + row.cell + "," + row.arc + "," + row.out_edge + "," + row.state + "," + exact(row.slew_s) + "," +
-            exact(row.load_f) + "," + row.vector + "," + row.x + "," + exact(row.direct_s) + "," + exact(row.anchored_s) + "," +
-            exact(row.equivalent_s) + "\n";
+            exact(row.load_f) + "," + row.vector + "," + row.x + "," + values_csv(row.delay) + "," + values_csv(row.slew) + "\n";
   return text;
 }
 
 std::vector<FormRow> read_form_csv(const std::string& path) {
   std::vector<FormRow> rows;
-  for_each_csv_row(read_file(path), path, form_head, 12, [&](const std::vector<std::string>& field, const std::string& where) {
+  for_each_csv_row(read_file(path), path, form_head, 17, [&](const std::vector<std::string>& field, const std::string& where) {
     FormRow row;
     row.kit = field[0];
     row.cell = field[1];
@@ -490,10 +556,9 @@ std::vector<FormRow> read_form_csv(const std::string& path) {
     row.load_f = parse_number(field[6], where + ", load_f");
     row.vector = field[7];
     row.x = field[8];
-    row.direct_s = parse_number(field[9], where + ", direct_s");
-    row.anchored_s = parse_number(field[10], where + ", anchored_s");
-    row.equivalent_s = parse_number(field[11], where + ", equivalent_s");
-    for (size_t k : {0, 1, 2, 3, 4, 7})
+    row.delay = read_values(field, 9, "delay", where);
+    row.slew = read_values(field, 13, "slew", where);
+    for (size_t k : {0, 1, 2, 3, 4, 7, 8})
       if (field[k].empty()) fail(where, "an empty field " + std::to_string(k + 1));
     rows.push_back(row);
   });
@@ -531,18 +596,22 @@ std::vector<FormRow> rows_in_case_order(const FormCases& cases, const std::vecto
   return ordered;
 }
 
-const FormRow& worst_row(const std::vector<FormRow>& rows, Form form) {
+const FormRow& worst_row(const std::vector<FormRow>& rows, Form form, Quantity quantity) {
   if (rows.empty()) fail("model form", "no rows to pick the worst of");
   const FormRow* worst = &rows.front();
   for (auto& row : rows)
-    if (std::fabs(row.error(form).fraction) > std::fabs(worst->error(form).fraction)) worst = &row;
+    if (std::fabs(row.error(form, quantity).fraction) > std::fabs(worst->error(form, quantity).fraction)) worst = &row;
   return *worst;
 }
 
 std::optional<Form> chosen_form(const std::vector<FormRow>& rows) {
   if (rows.empty()) fail("model form", "no rows to choose a form from");
-  for (Form form : {Form::anchored, Form::equivalent})
-    if (within_limit(worst_row(rows, form).error(form))) return form;
+  for (Form form : forms()) {
+    bool within = true;
+    for (Quantity quantity : {Quantity::delay, Quantity::slew})
+      within &= within_limit(worst_row(rows, form, quantity).error(form, quantity));
+    if (within) return form;
+  }
   return std::nullopt;
 }
 

@@ -95,8 +95,9 @@ std::vector<FormArc> form_arcs(const CellPlan& plan, const std::vector<FormEdge>
 
 // The session of a cell's cases, from its base deck plan with the stress lists replaced. Each
 // listed arc edge runs, at exactly its listed points: fresh, D_all at every knot, each active
-// group alone at every knot where two or more are active, and one direct point per vector.
-// Every other arc edge and the pin capacitances are dropped.
+// group alone at every knot where two or more are active, both orders of the rays at every knot
+// where exactly two are active, and one direct point per vector. Every other arc edge and the pin
+// capacitances are dropped.
 spice::DeckPlan form_deck(const spice::DeckPlan& base, const CellPlan& plan, const std::vector<FormArc>& arcs,
                           const stress::Spec& spec);
 
@@ -115,15 +116,30 @@ FormError form_error(double model_s, double direct_s);
 constexpr double form_limit = 0.5;
 bool within_limit(const FormError& error);
 
-// One direct run beside both forms
+// The forms in order of cost, the simplest first
+const std::vector<Form>& forms();
+
+// The two values a row compares
+enum class Quantity { delay, slew };
+const char* quantity_name(Quantity quantity);  // "delay", "slew"
+
+// A direct run and the three forms of one quantity
+struct FormValues {
+  double direct_s = 0, anchored_s = 0, equivalent_s = 0, pairwise_s = 0;
+  double model_s(Form form) const;
+  FormError error(Form form) const { return form_error(model_s(form), direct_s); }
+};
+
+// One direct run beside the three forms, for the delay and the output slew
 struct FormRow {
   std::string kit, cell, arc, out_edge, state, vector;
   double slew_s = 0, load_f = 0;
   std::string x;  // active groups' x by name, "A1=0.3 A2=0.9"
-  double direct_s = 0, anchored_s = 0, equivalent_s = 0;
-  double model_s(Form form) const { return form == Form::anchored ? anchored_s : equivalent_s; }
-  FormError error(Form form) const { return form_error(model_s(form), direct_s); }
-  std::string key() const;  // everything but the delays
+  FormValues delay, slew;
+  const FormValues& values(Quantity quantity) const { return quantity == Quantity::delay ? delay : slew; }
+  FormError error(Form form, Quantity quantity) const { return values(quantity).error(form); }
+  size_t active_groups() const;  // the names in x
+  std::string key() const;       // everything but the values
 };
 
 // Every row of a cell's cases from its session's points
@@ -138,11 +154,11 @@ std::vector<FormRow> read_form_csv(const std::string& path);
 // or a case with no row throws, naming the case file.
 std::vector<FormRow> rows_in_case_order(const FormCases& cases, const std::vector<FormRow>& rows);
 
-// The row of largest |fraction| of a form, the first of equal ones. No rows throws.
-const FormRow& worst_row(const std::vector<FormRow>& rows, Form form);
+// The row of largest |fraction| of a form and quantity, the first of equal ones. No rows throws.
+const FormRow& worst_row(const std::vector<FormRow>& rows, Form form, Quantity quantity);
 
-// The simplest form that keeps every row within half the bound: anchored, then equivalent.
-// Neither gives nothing. No rows throws.
+// The simplest form that keeps every row within half the bound in delay and in slew: anchored,
+// equivalent, then pairwise. None gives nothing. No rows throws.
 std::optional<Form> chosen_form(const std::vector<FormRow>& rows);
 
 }  // namespace husk::model

@@ -1,6 +1,7 @@
 // Model form commands
 #include "model/form_commands.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
@@ -104,13 +105,14 @@ int model_form(const ModelFormOptions& options) {
   std::cout << name << ": " << step.points.size() << " points" << (step.reused ? " (kept from an earlier run)" : "")
             << ", CPU " << g4(step.cpu_s) << " s" << std::endl;
 
-  // Compare both forms with the direct runs
+  // Compare the three forms with the direct runs
   auto rows = form_rows(plan, arcs, step.points, setup.spec);
-  for (Form form : {Form::anchored, Form::equivalent}) {
-    const auto& worst = worst_row(rows, form);
-    std::cout << name << ": " << form_name(form) << " form, worst " << fraction_text(worst.error(form).fraction)
-              << " of the bound at " << case_text(worst) << std::endl;
-  }
+  for (Quantity quantity : {Quantity::delay, Quantity::slew})
+    for (Form form : forms()) {
+      const auto& worst = worst_row(rows, form, quantity);
+      std::cout << name << ": " << form_name(form) << " form, " << quantity_name(quantity) << ", worst "
+                << fraction_text(worst.error(form, quantity).fraction) << " of the bound at " << case_text(worst) << std::endl;
+    }
   write_file_atomic(options.out + "/form.csv", form_csv(rows));
   std::cout << "wrote " << options.out << "/form.csv, " << rows.size() << " cases" << std::endl;
   return 0;
@@ -118,7 +120,7 @@ int model_form(const ModelFormOptions& options) {
 
 Command add_model_form(CLI::App& husk) {
   auto options = std::make_shared<ModelFormOptions>();
-  auto* app = husk.add_subcommand("model-form", "run a cell's model-form cases in ngspice and compare both forms with the direct runs");
+  auto* app = husk.add_subcommand("model-form", "run a cell's model-form cases in ngspice and compare the three forms with the direct runs");
   add_cells_option(app, options->cells);
   app->add_option("--kit", options->kit)->required();
   app->add_option("--cell", options->cell)->required();
@@ -133,80 +135,129 @@ Command add_model_form(CLI::App& husk) {
 
 namespace {
 
-std::string form_cells(const FormRow& row, Form form) {
-  auto error = row.error(form);
-  return ps(row.model_s(form)) + " | " + pct_text(error.error_pct) + " | " + fraction_text(error.fraction);
+std::string form_cells(const FormValues& values, Form form) {
+  return ps(values.model_s(form)) + " | " + fraction_text(values.error(form).fraction);
+}
+
+std::string join(const std::vector<std::string>& names) {
+  std::string text;
+  for (size_t k = 0; k < names.size(); ++k)
+    text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+  return text;
+}
+
+// The cells of some rows in the case file's order
+std::vector<std::string> cells_of(const FormCases& cases, const std::vector<FormRow>& rows) {
+  std::vector<std::string> cells;
+  for (auto& cell : cases.cells())
+    if (std::any_of(rows.begin(), rows.end(), [&](const FormRow& row) { return row.cell == cell; })) cells.push_back(cell);
+  return cells;
+}
+
+std::string worst_text(const FormRow& row, Form form, Quantity quantity) {
+  auto error = row.error(form, quantity);
+  return fraction_text(error.fraction) + " of the bound (" + pct_text(error.error_pct) + "%, " + ps(error.error_s) + " ps) on " +
+         case_text(row);
 }
 
 std::string render_form_report(const FormCases& cases, const std::vector<FormRow>& rows, const stress::Spec& spec,
                                const std::string& run) {
   std::string text = "# Model form against direct ngspice runs\n\n";
   text +=
-      "Away from uniform stress the aged arc model combines the uniform delta D_all with the per-group deltas D_g in one "
-      "of two forms. The anchored form takes D_all at the mean x of the arc's active groups and adds each group's own "
-      "D_g(x_g) - D_g(x_mean). The equivalent form takes D_all at the mean of the active x weighted by |D_g| at the top "
-      "knot. Each row compares both with a direct ngspice run of the cell in which every stress group is shifted as the "
-      "vector gives. The fresh, D_all and D_g values of the model come from runs at exactly the row's slew and load, so "
-      "no interpolation in slew or load enters and the error is that of the form in x alone.\n\n";
+      "Away from uniform stress the aged arc model combines the uniform delta D_all with the deltas measured on lines of "
+      "the stress space in one of three forms. The anchored form takes D_all at the mean x of the arc's active groups and "
+      "adds each group's own D_g(x_g) - D_g(x_mean). The equivalent form takes D_all at the mean of the active x weighted "
+      "by |D_g| at the top knot. The pairwise form applies to a side state with exactly two active groups. It evaluates "
+      "each measured line through the origin of their plane (the higher group alone, the rays with the lower group at 1/3 "
+      "and 2/3 of the higher x, and D_all) at the higher group's x, and interpolates between the lines in the ratio of the "
+      "lower x to the higher (PCHIP over 0, 1/3, 2/3 and 1). A state with three or more active groups has no rays and "
+      "takes the anchored form under the pairwise form too.\n\n";
+  text += "Each row compares the forms with a direct ngspice run of the cell in which every stress group is shifted as the "
+          "vector gives, for the delay and for the output slew. The fresh, D_all and line values of the model come from runs "
+          "at exactly the row's slew and load, so no interpolation in slew or load enters and the error is that of the form "
+          "in x alone.\n\n";
   text += "The stress spec is " + spec_text(spec) + ". The held-out corners take their alphas from the held-out list, and x is "
           "given for the arc's active groups only. An error is the model minus the direct run, and its share of the bound "
-          "is over max(5%, 2 ps) of the direct delay. A form is accepted when every case lies within half the bound.\n\n";
+          "is over max(5%, 2 ps) of the direct value. A form is accepted when every case lies within half the bound, in "
+          "delay and in slew.\n\n";
   text += "The figures come from " + run + ".\n";
 
-  // List every case, kit by kit
-  for (auto& kit : cases.kits) {
-    text += "\n## " + kit + "\n\n";
-    text += "| cell | arc | state | point | vector | x | direct (ps) | anchored (ps) | error (%) | of bound | equivalent (ps) | "
-            "error (%) | of bound |\n";
-    text += "|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|\n";
-    for (auto& row : rows)
-      if (row.kit == kit)
-        text += "| " + row.cell + " | " + row.arc + " " + row.out_edge + " | " + row.state + " | " +
-                point_text(row.slew_s, row.load_f) + " | " + row.vector + " | " + row.x + " | " + ps(row.direct_s) + " | " +
-                form_cells(row, Form::anchored) + " | " + form_cells(row, Form::equivalent) + " |\n";
-  }
+  // List every case, kit by kit, the delay and then the slew
+  for (auto& kit : cases.kits)
+    for (Quantity quantity : {Quantity::delay, Quantity::slew}) {
+      text += "\n## " + kit + (quantity == Quantity::delay ? ", delay" : ", output slew") + "\n\n";
+      text += "| cell | arc | state | point | vector | x | direct (ps) | anchored (ps) | of bound | equivalent (ps) | of bound | "
+              "pairwise (ps) | of bound |\n";
+      text += "|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|\n";
+      for (auto& row : rows)
+        if (row.kit == kit) {
+          const auto& values = row.values(quantity);
+          text += "| " + row.cell + " | " + row.arc + " " + row.out_edge + " | " + row.state + " | " +
+                  point_text(row.slew_s, row.load_f) + " | " + row.vector + " | " + row.x + " | " + ps(values.direct_s);
+          for (Form form : forms()) text += " | " + form_cells(values, form);
+          text += " |\n";
+        }
+    }
 
-  // Pick the worst case per kit and cell
+  // Pick the worst case per kit, cell and quantity
   text += "\n## Worst case per cell\n\n";
-  text += "| kit | cell | anchored, of bound | at | equivalent, of bound | at |\n|---|---|---:|---|---:|---|\n";
+  text += "| kit | cell | quantity | anchored, of bound | at | equivalent, of bound | at | pairwise, of bound | at |\n";
+  text += "|---|---|---|---:|---|---:|---|---:|---|\n";
   for (auto& kit : cases.kits)
     for (auto& cell : cases.cells()) {
       std::vector<FormRow> own;
       for (auto& row : rows)
         if (row.kit == kit && row.cell == cell) own.push_back(row);
       if (own.empty()) continue;
-      text += "| " + kit + " | " + cell;
-      for (Form form : {Form::anchored, Form::equivalent}) {
-        const auto& worst = worst_row(own, form);
-        text += " | " + fraction_text(worst.error(form).fraction) + " | " + worst.arc + " " + worst.out_edge + ", " +
-                point_text(worst.slew_s, worst.load_f) + ", " + worst.vector;
+      for (Quantity quantity : {Quantity::delay, Quantity::slew}) {
+        text += "| " + kit + " | " + cell + " | " + quantity_name(quantity);
+        for (Form form : forms()) {
+          const auto& worst = worst_row(own, form, quantity);
+          text += " | " + fraction_text(worst.error(form, quantity).fraction) + " | " + worst.arc + " " + worst.out_edge + ", " +
+                  point_text(worst.slew_s, worst.load_f) + ", " + worst.vector;
+        }
+        text += " |\n";
       }
-      text += " |\n";
     }
 
-  // Draw the conclusion
-  text += "\n## Conclusion\n\n";
-  const auto& anchored = worst_row(rows, Form::anchored);
-  const auto& equivalent = worst_row(rows, Form::equivalent);
-  auto worst_text = [](const FormRow& row, Form form) {
-    auto error = row.error(form);
-    return fraction_text(error.fraction) + " of the bound (" + pct_text(error.error_pct) + "%, " + ps(error.error_s) +
-           " ps) on " + case_text(row);
+  // Judge the forms on the states of one or two active groups, and give the wider ones apart
+  std::vector<FormRow> narrow, wide;
+  for (auto& row : rows) (row.active_groups() <= 2 ? narrow : wide).push_back(row);
+  auto worst_both = [](const std::vector<FormRow>& some, Form form) {
+    return "worst delay " + worst_text(worst_row(some, form, Quantity::delay), form, Quantity::delay) + ", and worst slew " +
+           worst_text(worst_row(some, form, Quantity::slew), form, Quantity::slew);
   };
-  auto chosen = chosen_form(rows);
-  std::string cells;
-  for (auto& cell : cases.cells()) cells += (cells.empty() ? "" : ", ") + cell;
-  if (chosen && *chosen == Form::anchored) {
-    text += "The anchored form keeps every case within half the bound on " + cells + " and both kits. Its worst case is " +
-            worst_text(anchored, Form::anchored) + ". It is the simpler of the two forms and the one the model should use.\n";
-  } else if (chosen) {
-    text += "The anchored form misses half the bound, worst " + worst_text(anchored, Form::anchored) +
-            ". The equivalent form keeps every case within half the bound on " + cells + " and both kits, worst " +
-            worst_text(equivalent, Form::equivalent) + ", and is the form the model should use.\n";
-  } else {
-    text += "Neither form keeps every case within half the bound. The anchored form's worst case is " +
-            worst_text(anchored, Form::anchored) + ", and the equivalent form's is " + worst_text(equivalent, Form::equivalent) +
-            ". Pairwise interaction terms fitted to spread anchor runs are the next step.\n";
+  text += "\n## Conclusion\n\n";
+  if (!narrow.empty()) {
+    auto cells = cells_of(cases, narrow);
+    text += "The listed states of " + join(cells) + " have one or two active groups. ";
+    auto chosen = chosen_form(narrow);
+    if (chosen) {
+      text += "On these the " + std::string(form_name(*chosen)) + " form is the simplest that keeps every case within half the "
+              "bound, on " + join(cases.kits) + ", in delay and in slew, with its " + worst_both(narrow, *chosen) + ".";
+      for (Form form : forms()) {
+        if (form == *chosen) break;
+        text += " The " + std::string(form_name(form)) + " form misses, with its " + worst_both(narrow, form) + ".";
+      }
+    } else {
+      text += "No form keeps every case of these within half the bound.";
+      for (Form form : forms()) text += " The " + std::string(form_name(form)) + " form has its " + worst_both(narrow, form) + ".";
+    }
+    text += "\n";
+  }
+  if (!wide.empty()) {
+    auto cells = cells_of(cases, wide);
+    bool one = cells.size() == 1;
+    text += "\nThe listed states of " + join(cells) + " have three or more active groups. They have no rays, so the pairwise "
+            "form takes the anchored form there, and its figures for " + (one ? "this cell" : "these cells") +
+            " are the anchored ones. They do not enter the choice above.";
+    for (Form form : {Form::anchored, Form::equivalent})
+      text += " The " + std::string(form_name(form)) + " form has its " + worst_both(wide, form) + ".";
+    bool within = true;
+    for (Quantity quantity : {Quantity::delay, Quantity::slew})
+      within &= within_limit(worst_row(wide, Form::anchored, quantity).error(Form::anchored, quantity));
+    text += within ? " The anchored form keeps these cases within half the bound.\n"
+                   : " The anchored form misses half the bound on these cases.\n";
   }
   return text;
 }
@@ -280,68 +331,96 @@ CellModel session_model(const GroupGridOptions& options, const std::string& fold
   return build_model(setup.plan, points, caps, setup.spec);
 }
 
+std::string difference_cells(const GridDifference& difference, bool knot) {
+  return ps(difference.difference_s) + " | " + point_text(difference.slew_s, difference.load_f) +
+         (knot ? ", x = " + g4(difference.x) : std::string()) + " | " + fraction_text(difference.fraction);
+}
+
 std::string render_group_grid_report(const GroupGridOptions& options, const CellModel& sub, const Grid& base,
-                                     const std::vector<GroupDeltaDifference>& deltas, const std::vector<CornerEffect>& effects,
+                                     const std::vector<LineDifference>& lines, const std::vector<CornerEffect>& effects,
                                      double uniform_s, const stress::Spec& spec, const SessionCost& sub_cost,
                                      const SessionCost& whole_cost) {
+  std::string grid_text = std::to_string(base.slews_s.size()) + " x " + std::to_string(base.loads_f.size());
   std::string text = "# Per-group deltas on the sub-grid and on the whole grid\n\n";
-  text += "The per-group deltas D_g feed the non-uniform model only. A session runs them either on the 4 x 4 sub-grid of the "
-          "base grid (slews 0, 3, 6 and 8, loads 0, 2, 5 and 7), which the model reads bilinearly in slew and load, or on the "
-          "whole " +
-          std::to_string(base.slews_s.size()) + " x " + std::to_string(base.loads_f.size()) +
-          " base grid. This report compares the two on " + options.kit + " " + sub.cell +
-          " from two full sessions that differ in the group grid alone. Their fresh and D_all delays differ by at most " +
-          ps(uniform_s) + " ps at the base grid points.\n\n";
-  text += "The stress spec is " + spec_text(spec) + ". A share of the bound is over max(5%, 2 ps) of the whole-grid delay. "
-          "Only arc edges and states with two or more active groups carry D_g.\n\n";
+  text += "The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two "
+          "or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session "
+          "runs them either on the 4 x 4 sub-grid of the base grid (slews 0, 3, 6 and 8, loads 0, 2, 5 and 7) or on the "
+          "whole " + grid_text + " base grid. The model reads a line as D_all, which is measured on the whole grid, plus the "
+          "line's difference from D_all, bilinear on the line's own grid. This report compares the two grids on " +
+          options.kit + " " + sub.cell + " from two full sessions that differ in the group grid alone. Their fresh and D_all "
+          "values differ by at most " + ps(uniform_s) + " ps at the base grid points.\n\n";
+  text += "The stress spec is " + spec_text(spec) + ". A share of the bound is the sub-grid value minus the whole-grid one over "
+          "max(5%, 2 ps) of the whole-grid value, for the delay and for the output slew alike.\n\n";
   text += "The figures come from " + options.run + ".\n\n";
   text += "| group grid | session points | session CPU (s) |\n|---|---:|---:|\n";
   text += "| sub | " + std::to_string(sub_cost.points) + " | " + g4(sub_cost.cpu_s) + " |\n";
   text += "| whole | " + std::to_string(whole_cost.points) + " | " + g4(whole_cost.cpu_s) + " |\n";
 
-  // List the group deltas
-  text += "\n## Group deltas at the base grid points\n\n";
-  text += "Each row gives the largest difference of the sub-grid D_g from the whole-grid D_g over the base grid points, "
-          "and its share of the bound of the delay with that group alone shifted.\n\n";
-  text += "| arc | state | group | x | sub minus whole (ps) | at | of bound |\n|---|---|---|---:|---:|---|---:|\n";
-  for (auto& row : deltas)
-    text += "| " + row.arc + " " + row.out_edge + " | " + row.state + " | " + row.group + " | " + g4(row.x) + " | " +
-            ps(row.difference_s) + " | " + point_text(row.slew_s, row.load_f) + " | " + fraction_text(row.fraction) + " |\n";
+  // List the lines
+  text += "\n## Lines at the base grid points\n\n";
+  text += "Each row gives, for one line, the largest share of the bound by which the sub-grid moves fresh plus the line's "
+          "delta, over every knot and base grid point, and where it lies.\n\n";
+  text += "| arc | state | line | delay, sub minus whole (ps) | at | of bound | slew, sub minus whole (ps) | at | of bound |\n";
+  text += "|---|---|---|---:|---|---:|---:|---|---:|\n";
+  for (auto& row : lines)
+    text += "| " + row.arc + " " + row.out_edge + " | " + row.state + " | " + row.line + " | " + difference_cells(row.delay, true) +
+            " | " + difference_cells(row.slew, true) + " |\n";
 
-  // List the effect on the anchored model
-  text += "\n## Effect on the anchored model at the held-out corners\n\n";
-  text += "Each row gives the largest share of the bound by which the sub-grid moves the anchored model away from the "
-          "whole-grid one, over the base grid points.\n\n";
-  text += "| arc | state | corner | sub minus whole (ps) | at | of bound |\n|---|---|---|---:|---|---:|\n";
-  const CornerEffect* worst = nullptr;
-  for (auto& row : effects) {
-    text += "| " + row.arc + " " + row.out_edge + " | " + row.state + " | " + row.corner + " | " + ps(row.difference_s) + " | " +
-            point_text(row.slew_s, row.load_f) + " | " + fraction_text(row.fraction) + " |\n";
-    if (!worst || std::fabs(row.fraction) > std::fabs(worst->fraction)) worst = &row;
-  }
-  const GroupDeltaDifference *largest = nullptr, *widest = nullptr;
-  for (auto& row : deltas) {
-    if (!largest || std::fabs(row.difference_s) > std::fabs(largest->difference_s)) largest = &row;
-    if (!widest || std::fabs(row.fraction) > std::fabs(widest->fraction)) widest = &row;
-  }
+  // List the effect on the pairwise model
+  text += "\n## Effect on the pairwise model at the held-out corners\n\n";
+  text += "Each row gives the largest share of the bound by which the sub-grid moves the pairwise model away from the "
+          "whole-grid one over the " + std::to_string(base.slews_s.size() * base.loads_f.size()) + " base grid points, "
+          "where it lies, and how many of the points lie beyond half the bound.\n\n";
+  text += "| arc | state | corner | delay, sub minus whole (ps) | at | of bound | beyond half | slew, sub minus whole (ps) | at | "
+          "of bound | beyond half |\n";
+  text += "|---|---|---|---:|---|---:|---:|---:|---|---:|---:|\n";
+  for (auto& row : effects)
+    text += "| " + row.arc + " " + row.out_edge + " | " + row.state + " | " + row.corner + " | " + difference_cells(row.delay, false) +
+            " | " + std::to_string(row.delay.past_half) + " | " + difference_cells(row.slew, false) + " | " +
+            std::to_string(row.slew.past_half) + " |\n";
 
   // Sum up
-  auto delta_text = [](const GroupDeltaDifference& row) {
-    return row.arc + " " + row.out_edge + " (" + row.state + "), group " + row.group + " at x = " + g4(row.x) + ", " +
-           point_text(row.slew_s, row.load_f);
+  auto widest_line = [&](bool delay) {
+    const LineDifference* widest = nullptr;
+    for (auto& row : lines) {
+      const auto& here = delay ? row.delay : row.slew;
+      if (!widest || std::fabs(here.fraction) > std::fabs((delay ? widest->delay : widest->slew).fraction)) widest = &row;
+    }
+    return widest;
+  };
+  auto widest_effect = [&](bool delay) {
+    const CornerEffect* widest = nullptr;
+    for (auto& row : effects) {
+      const auto& here = delay ? row.delay : row.slew;
+      if (!widest || std::fabs(here.fraction) > std::fabs((delay ? widest->delay : widest->slew).fraction)) widest = &row;
+    }
+    return widest;
   };
   text += "\n## Result\n\n";
-  if (largest && widest)
-    text += "The largest group delta difference is " + ps(largest->difference_s) + " ps (" + fraction_text(largest->fraction) +
-            " of the bound) on " + delta_text(*largest) + ", and the largest share of the bound is " +
-            fraction_text(widest->fraction) + " (" + ps(widest->difference_s) + " ps) on " + delta_text(*widest) + ". ";
-  if (worst)
-    text += "At the held-out corners the sub-grid moves the anchored model by at most " + fraction_text(worst->fraction) +
-            " of the bound (" + ps(worst->difference_s) + " ps on " + worst->arc + " " + worst->out_edge + " (" + worst->state +
-            ") at " + worst->corner + ", " + point_text(worst->slew_s, worst->load_f) + "), which is " +
-            (std::fabs(worst->fraction) <= form_limit ? "within" : "beyond") +
-            " half the bound. This measures the sub-grid against the whole grid only. Both models still carry the error of "
-            "the form itself, which the model-form report measures against direct runs.\n";
+  for (bool delay : {true, false}) {
+    std::string quantity = delay ? "delay" : "output slew";
+    if (auto* row = widest_line(delay)) {
+      const auto& worst = delay ? row->delay : row->slew;
+      text += "On the lines the sub-grid moves the " + quantity + " by at most " + fraction_text(worst.fraction) + " of the bound (" +
+              ps(worst.difference_s) + " ps on " + row->arc + " " + row->out_edge + " (" + row->state + "), line " + row->line +
+              " at x = " + g4(worst.x) + ", " + point_text(worst.slew_s, worst.load_f) + "). ";
+    }
+    if (auto* row = widest_effect(delay)) {
+      const auto& worst = delay ? row->delay : row->slew;
+      size_t beyond = 0, compared = 0;
+      for (auto& effect : effects) {
+        beyond += (delay ? effect.delay : effect.slew).past_half;
+        compared += (delay ? effect.delay : effect.slew).compared;
+      }
+      text += "At the held-out corners it moves the pairwise model's " + quantity + " by at most " + fraction_text(worst.fraction) +
+              " of the bound (" + ps(worst.difference_s) + " ps on " + row->arc + " " + row->out_edge + " (" + row->state +
+              ") at " + row->corner + ", " + point_text(worst.slew_s, worst.load_f) + "), which is " +
+              (std::fabs(worst.fraction) <= form_limit ? "within" : "beyond") + " half the bound, and " +
+              std::to_string(beyond) + " of " + std::to_string(compared) + " state, corner and point triples lie beyond half the bound.\n\n";
+    }
+  }
+  text += "This measures the sub-grid against the whole grid only. Both models still carry the error of the form itself, which "
+          "the model-form report measures against direct runs.\n";
   return text;
 }
 
@@ -360,14 +439,14 @@ int group_grid_compare(const GroupGridOptions& options) {
   for (auto& corner : held_out_corners()) corners.push_back({corner.name, held_out_x(held_out, corner.name, options.cell, spec)});
 
   // Compare at the base grid points
-  auto deltas = group_delta_differences(sub, whole, plan.grid);
+  auto lines = line_differences(sub, whole, plan.grid);
   auto effects = corner_effects(sub, whole, plan.grid, corners);
   double uniform_s = uniform_difference_s(sub, whole, plan.grid);
-  if (deltas.empty()) fail(options.whole, "no arc edge of " + plan.full_name + " has two or more active groups to compare");
-  std::cout << plan.full_name << ": " << deltas.size() << " group deltas and " << effects.size()
+  if (lines.empty()) fail(options.whole, "no arc edge of " + plan.full_name + " has two or more active groups to compare");
+  std::cout << plan.full_name << ": " << lines.size() << " lines and " << effects.size()
             << " corner effects compared; fresh and D_all differ by at most " << ps(uniform_s) << " ps" << std::endl;
 
-  write_file_atomic(options.out, render_group_grid_report(options, sub, plan.grid, deltas, effects, uniform_s, spec,
+  write_file_atomic(options.out, render_group_grid_report(options, sub, plan.grid, lines, effects, uniform_s, spec,
                                                          session_cost(options.sub), session_cost(options.whole)));
   std::cout << "wrote " << options.out << std::endl;
   return 0;
@@ -375,7 +454,7 @@ int group_grid_compare(const GroupGridOptions& options) {
 
 Command add_group_grid_compare(CLI::App& husk) {
   auto options = std::make_shared<GroupGridOptions>();
-  auto* app = husk.add_subcommand("group-grid-compare", "compare per-group deltas on the 4 x 4 sub-grid with the whole grid");
+  auto* app = husk.add_subcommand("group-grid-compare", "compare the lines of the per-group model on the 4 x 4 sub-grid with the whole grid");
   add_cells_option(app, options->cells);
   app->add_option("--kit", options->kit)->required();
   app->add_option("--cell", options->cell)->required();

@@ -6,10 +6,27 @@
 
 #include "common/error.hpp"
 #include "model/form.hpp"
+#include "model/groups.hpp"
 
 namespace husk::model {
 
 namespace {
+
+// A line's name: the group, or the ray's label
+std::string line_name(const GroupDelta& line) {
+  if (line.low.empty()) return line.group;
+  for (size_t ratio = 0; ratio < ray_ratios().size(); ++ratio)
+    if (ray_ratios()[ratio] == line.ratio) return ray_label(line.group, line.low, ratio);
+  fail("line " + line.group + ":" + line.low, "a ray at a ratio that is not measured");
+}
+
+// Every line of a state, the groups alone first
+std::vector<const GroupDelta*> lines_of(const StateModel& state) {
+  std::vector<const GroupDelta*> lines;
+  for (auto& group : state.groups) lines.push_back(&group);
+  for (auto& ray : state.rays) lines.push_back(&ray);
+  return lines;
+}
 
 // Walk the state pairs of the two models, checking they match
 template <typename Visit>
@@ -24,10 +41,12 @@ void each_state(const CellModel& sub, const CellModel& whole, Visit visit) {
     for (size_t s = 0; s < left.states.size(); ++s) {
       const auto& one = left.states[s];
       const auto& other = right.states[s];
-      if (one.state != other.state || one.active != other.active || one.groups.size() != other.groups.size() ||
-          one.xs != other.xs)
+      auto ones = lines_of(one), others = lines_of(other);
+      bool same = one.state == other.state && one.active == other.active && one.xs == other.xs && ones.size() == others.size();
+      for (size_t k = 0; same && k < ones.size(); ++k) same = line_name(*ones[k]) == line_name(*others[k]);
+      if (!same)
         fail(whole.full_name, right.related_pin + " " + right.out_edge + " state " + other.state +
-                                  ": the two models hold different states, groups or knots");
+                                  ": the two models hold different states, lines or knots");
       visit(right, one, other);
     }
   }
@@ -35,33 +54,42 @@ void each_state(const CellModel& sub, const CellModel& whole, Visit visit) {
 
 std::string arc_name(const ArcEdgeModel& arc, const std::string& output) { return arc.related_pin + "->" + output; }
 
+// Keep the larger share of the bound, and count the points past half of it
+void keep(GridDifference& worst, double coarse, double fine, double slew, double load, double x) {
+  auto error = form_error(coarse, fine);
+  if (!within_limit(error)) ++worst.past_half;
+  if (worst.compared++ == 0 || std::fabs(error.fraction) > std::fabs(worst.fraction)) {
+    worst.difference_s = error.error_s;
+    worst.fraction = error.fraction;
+    worst.slew_s = slew;
+    worst.load_f = load;
+    worst.x = x;
+  }
+}
+
 }  // namespace
 
-std::vector<GroupDeltaDifference> group_delta_differences(const CellModel& sub, const CellModel& whole, const Grid& base) {
-  std::vector<GroupDeltaDifference> rows;
+std::vector<LineDifference> line_differences(const CellModel& sub, const CellModel& whole, const Grid& base) {
+  std::vector<LineDifference> rows;
   each_state(sub, whole, [&](const ArcEdgeModel& arc, const StateModel& one, const StateModel& other) {
-    for (size_t g = 0; g < other.groups.size(); ++g) {
-      if (one.groups[g].group != other.groups[g].group) fail(whole.full_name, "the two models order their groups differently");
-      for (size_t k = 0; k < other.xs.size(); ++k) {
-        // Take the largest difference over the base grid
-        GroupDeltaDifference row{arc_name(arc, whole.output), arc.out_edge, other.state, other.groups[g].group, other.xs[k], 0, 0, 0, 0};
-        bool first = true;
-        for (double slew : base.slews_s)
-          for (double load : base.loads_f) {
-            double fresh = other.fresh_delay(slew, load);
-            double coarse = fresh + one.groups[g].delay[k](slew, load);
-            double fine = fresh + other.groups[g].delay[k](slew, load);
-            double difference = coarse - fine;
-            if (first || std::fabs(difference) > std::fabs(row.difference_s)) {
-              row.difference_s = difference;
-              row.fraction = form_error(coarse, fine).fraction;
-              row.slew_s = slew;
-              row.load_f = load;
-              first = false;
-            }
+    auto ones = lines_of(one), others = lines_of(other);
+    for (size_t l = 0; l < others.size(); ++l) {
+      LineDifference row{arc_name(arc, whole.output), arc.out_edge, other.state, line_name(*others[l]), {}, {}};
+
+      // Compare fresh plus the line at every knot and base grid point
+      for (double slew : base.slews_s)
+        for (double load : base.loads_f) {
+          auto coarse_delay = line_knots(one.aged_delay, ones[l]->delay, slew, load);
+          auto fine_delay = line_knots(other.aged_delay, others[l]->delay, slew, load);
+          auto coarse_slew = line_knots(one.aged_slew, ones[l]->slew, slew, load);
+          auto fine_slew = line_knots(other.aged_slew, others[l]->slew, slew, load);
+          double fresh_delay = other.fresh_delay(slew, load), fresh_slew = other.fresh_slew(slew, load);
+          for (size_t k = 0; k < other.xs.size(); ++k) {
+            keep(row.delay, fresh_delay + coarse_delay[k], fresh_delay + fine_delay[k], slew, load, other.xs[k]);
+            keep(row.slew, fresh_slew + coarse_slew[k], fresh_slew + fine_slew[k], slew, load, other.xs[k]);
           }
-        rows.push_back(row);
-      }
+        }
+      rows.push_back(row);
     }
   });
   return rows;
@@ -73,21 +101,13 @@ std::vector<CornerEffect> corner_effects(const CellModel& sub, const CellModel& 
   each_state(sub, whole, [&](const ArcEdgeModel& arc, const StateModel& one, const StateModel& other) {
     if (other.groups.empty()) return;
     for (auto& [corner, x] : corners) {
-      // Take the largest share of the bound over the base grid
-      CornerEffect row{arc_name(arc, whole.output), arc.out_edge, other.state, corner, 0, 0, 0, 0};
-      bool first = true;
+      CornerEffect row{arc_name(arc, whole.output), arc.out_edge, other.state, corner, {}, {}};
+
+      // Compare the pairwise models at every base grid point
       for (double slew : base.slews_s)
         for (double load : base.loads_f) {
-          double coarse = one.delay(slew, load, x, Form::anchored);
-          double fine = other.delay(slew, load, x, Form::anchored);
-          auto error = form_error(coarse, fine);
-          if (first || std::fabs(error.fraction) > std::fabs(row.fraction)) {
-            row.difference_s = error.error_s;
-            row.fraction = error.fraction;
-            row.slew_s = slew;
-            row.load_f = load;
-            first = false;
-          }
+          keep(row.delay, one.delay(slew, load, x, Form::pairwise), other.delay(slew, load, x, Form::pairwise), slew, load, 0);
+          keep(row.slew, one.slew(slew, load, x, Form::pairwise), other.slew(slew, load, x, Form::pairwise), slew, load, 0);
         }
       rows.push_back(row);
     }
@@ -97,12 +117,18 @@ std::vector<CornerEffect> corner_effects(const CellModel& sub, const CellModel& 
 
 double uniform_difference_s(const CellModel& sub, const CellModel& whole, const Grid& base) {
   double largest = 0;
+  auto compare = [&](const Table& left, const Table& right, double slew, double load) {
+    largest = std::max(largest, std::fabs(left(slew, load) - right(slew, load)));
+  };
   each_state(sub, whole, [&](const ArcEdgeModel&, const StateModel& one, const StateModel& other) {
     for (double slew : base.slews_s)
       for (double load : base.loads_f) {
-        largest = std::max(largest, std::fabs(one.fresh_delay(slew, load) - other.fresh_delay(slew, load)));
-        for (size_t k = 0; k < other.xs.size(); ++k)
-          largest = std::max(largest, std::fabs(one.aged_delay[k](slew, load) - other.aged_delay[k](slew, load)));
+        compare(one.fresh_delay, other.fresh_delay, slew, load);
+        compare(one.fresh_slew, other.fresh_slew, slew, load);
+        for (size_t k = 0; k < other.xs.size(); ++k) {
+          compare(one.aged_delay[k], other.aged_delay[k], slew, load);
+          compare(one.aged_slew[k], other.aged_slew[k], slew, load);
+        }
       }
   });
   return largest;

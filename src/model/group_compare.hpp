@@ -9,36 +9,42 @@
 
 namespace husk::model {
 
-// The largest difference of one group's delta at one knot between a model whose D_g lies on the
-// 4 x 4 sub-grid (read bilinearly) and one whose D_g lies on the whole grid, over the base grid
-// points. fraction is the difference over the bound max(5%, 2 ps) of the whole-grid delay with
-// that group alone shifted (fresh + D_g).
-struct GroupDeltaDifference {
-  std::string arc, out_edge, state, group;
-  double x = 0;
-  double difference_s = 0, fraction = 0;  // sub minus whole, signed
-  double slew_s = 0, load_f = 0;
+// The largest share of the bound by which a value of the model with its lines on the 4 x 4
+// sub-grid differs from the one with its lines on the whole grid, over the base grid points (and
+// over the knots, for a line). fraction is sub minus whole over max(5%, 2 ps) of the whole-grid
+// value, and the first of equal shares is kept. past_half counts the points (and knots) beyond
+// half the bound.
+struct GridDifference {
+  double difference_s = 0, fraction = 0;
+  double slew_s = 0, load_f = 0, x = 0;
+  size_t compared = 0, past_half = 0;
 };
 
-// The largest effect of the sub-grid on the anchored model at one held-out corner, over the base
-// grid points, as the difference of the two models and its share of the bound of the whole-grid
-// model's delay.
+// One line of a state (a group alone, or a ray as ray_label names it), read as the model reads it:
+// D_all plus the line's difference from D_all, bilinear on its group grid. The value compared is
+// fresh plus the line's delta, for the delay and for the output slew.
+struct LineDifference {
+  std::string arc, out_edge, state, line;
+  GridDifference delay, slew;
+};
+
+// The effect of the sub-grid on the pairwise model at one held-out corner, for the delay and the
+// output slew of one state
 struct CornerEffect {
   std::string arc, out_edge, state, corner;
-  double difference_s = 0, fraction = 0;
-  double slew_s = 0, load_f = 0;
+  GridDifference delay, slew;
 };
 
-// One row per (arc edge, state with two or more active groups, group, knot), the worst by
-// |difference_s|. The two models must hold the same arcs, states and groups, or this throws.
-std::vector<GroupDeltaDifference> group_delta_differences(const CellModel& sub, const CellModel& whole, const Grid& base);
+// One row per (arc edge, state with two or more active groups, line): the groups alone, then the
+// rays. The two models must hold the same arcs, states, lines and knots, or this throws.
+std::vector<LineDifference> line_differences(const CellModel& sub, const CellModel& whole, const Grid& base);
 
-// One row per (arc edge, state with two or more active groups, corner), the worst by |fraction|.
+// One row per (arc edge, state with two or more active groups, corner)
 std::vector<CornerEffect> corner_effects(const CellModel& sub, const CellModel& whole, const Grid& base,
                                          const std::vector<std::pair<std::string, StressVector>>& corners);
 
-// The largest difference of the fresh and D_all delay tables of the two models at the base grid
-// points, which come from the same uniform runs.
+// The largest difference of the fresh and D_all tables, delay and slew, of the two models at the
+// base grid points, which come from the same uniform runs.
 double uniform_difference_s(const CellModel& sub, const CellModel& whole, const Grid& base);
 
 }  // namespace husk::model

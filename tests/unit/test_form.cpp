@@ -6,8 +6,10 @@
 #include <tuple>
 #include <vector>
 
+#include "common/text.hpp"
 #include "model/form.hpp"
 #include "model/group_compare.hpp"
+#include "model/groups.hpp"
 #include "stress/spec.hpp"
 #include "support.hpp"
 
@@ -16,6 +18,7 @@ using husk::model::Form;
 using husk::model::form_error;
 using husk::model::FormRow;
 using husk::model::parse_form_cases;
+using husk::model::Quantity;
 using husk::model::StateModel;
 using husk::model::Table;
 using husk::model::worst_row;
@@ -48,7 +51,9 @@ Table one(double value) {
 }
 
 // Two active groups, every delta linear in x, so the piecewise cubic through the knots is the
-// line itself: fresh 100 ps, D_all 50 ps x, D_A 20 ps x, D_B 40 ps x, C skipped.
+// line itself: fresh 100 ps, D_all 50 ps x, D_A 20 ps x, D_B 40 ps x, C skipped. The rays of A
+// over B give 30 and 40 ps x, those of B over A 45 and 48 ps x. Slews: fresh 80 ps, D_all 60 ps x,
+// D_A 25 ps x, D_B 45 ps x, rays of A 35 and 45 ps x, of B 50 and 55 ps x.
 StateModel linear_model() {
   StateModel model;
   model.state = "C=1";
@@ -67,10 +72,20 @@ StateModel linear_model() {
     b.slew.push_back(one(45 * ps * x));
   }
   model.groups = {a, b};
+  for (auto [high, low, ratio, delay, slew] : {std::tuple{"A", "B", 1.0 / 3, 30.0, 35.0}, std::tuple{"A", "B", 2.0 / 3, 40.0, 45.0},
+                                               std::tuple{"B", "A", 1.0 / 3, 45.0, 50.0}, std::tuple{"B", "A", 2.0 / 3, 48.0, 55.0}}) {
+    husk::model::GroupDelta ray{high, {}, {}, low, ratio};
+    for (double x : model.xs) {
+      ray.delay.push_back(one(delay * ps * x));
+      ray.slew.push_back(one(slew * ps * x));
+    }
+    model.rays.push_back(ray);
+  }
   return model;
 }
 
-FormRow row_of(const std::string& vector, double direct_ps, double anchored_ps, double equivalent_ps) {
+// A row whose slew every form meets exactly unless set apart
+FormRow row_of(const std::string& vector, double direct_ps, double anchored_ps, double equivalent_ps, double pairwise_ps) {
   FormRow row;
   row.kit = "nokit";
   row.cell = "o21ai_2";
@@ -80,9 +95,14 @@ FormRow row_of(const std::string& vector, double direct_ps, double anchored_ps, 
   row.slew_s = 10 * ps;
   row.load_f = 100 * ff;
   row.vector = vector;
-  row.direct_s = direct_ps * ps;
-  row.anchored_s = anchored_ps * ps;
-  row.equivalent_s = equivalent_ps * ps;
+  row.x = "A1=0.37 A2=0.7401";
+  row.delay = {direct_ps * ps, anchored_ps * ps, equivalent_ps * ps, pairwise_ps * ps};
+  row.slew = {80 * ps, 80 * ps, 80 * ps, 80 * ps};
+  return row;
+}
+
+FormRow with_slew(FormRow row, double direct_ps, double anchored_ps, double equivalent_ps, double pairwise_ps) {
+  row.slew = {direct_ps * ps, anchored_ps * ps, equivalent_ps * ps, pairwise_ps * ps};
   return row;
 }
 
@@ -146,6 +166,51 @@ TEST(FormModel, HandWorkedFormsAtAVector) {
   EXPECT_NEAR(model.delay(20 * ps, 10 * ff, x, Form::equivalent), (100 + 50.0 * 11 / 15) * ps, 1e-9 * ps);
 }
 
+TEST(FormModel, HandWorkedPairwiseInBothOrders) {
+  auto model = linear_model();
+
+  // B is higher at 1.0 and A at ratio 0.2. The lines give 40, 45, 48 and 50 ps at r = 0, 1/3, 2/3
+  // and 1, with secants 15, 9 and 6 per unit r. The slopes are 18 at r = 0 (one-sided three-point)
+  // and 2 / (1/15 + 1/9) = 11.25 at r = 1/3. At t = 0.6 of the first interval the Hermite basis is
+  // 0.352, 0.096, 0.648 and -0.144: 14.08 + 0.576 + 29.16 - 0.54 = 43.276 ps.
+  husk::model::StressVector b_high{{"A", 0.2}, {"B", 1.0}, {"C", 0.0}};
+  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, b_high, Form::pairwise), 143.276 * ps, 1e-9 * ps);
+  // Slews of 45, 50, 55 and 60 ps lie on a line in r: 45 + 15 (0.2) = 48 ps
+  EXPECT_NEAR(model.slew(20 * ps, 10 * ff, b_high, Form::pairwise), 128 * ps, 1e-9 * ps);
+
+  // A is higher: 20, 30, 40 and 50 ps lie on a line in r, so 20 + 30 (0.2) = 26 ps
+  husk::model::StressVector a_high{{"A", 1.0}, {"B", 0.2}, {"C", 0.0}};
+  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, a_high, Form::pairwise), 126 * ps, 1e-9 * ps);
+
+  // On a ray the model is the ray: B at 0.75 and A at 0.25 give 45 (0.75) ps
+  husk::model::StressVector on_ray{{"A", 0.25}, {"B", 0.75}, {"C", 0.0}};
+  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, on_ray, Form::pairwise), (100 + 45 * 0.75) * ps, 1e-9 * ps);
+
+  // Missing rays of the higher group fail
+  model.rays.erase(model.rays.begin() + 2, model.rays.end());
+  auto message = error_of([&] { model.delay(20 * ps, 10 * ff, b_high, Form::pairwise); });
+  EXPECT_NE(message.find("no measured rays from B to A"), std::string::npos) << message;
+}
+
+TEST(FormModel, ThreeActiveGroupsTakeTheAnchoredForm) {
+  auto model = linear_model();
+  model.active = {"A", "B", "C"};
+  model.skipped.clear();
+  model.rays.clear();
+  husk::model::GroupDelta c{"C", {}, {}, "", 0.0};
+  for (double x : model.xs) {
+    c.delay.push_back(one(10 * ps * x));
+    c.slew.push_back(one(15 * ps * x));
+  }
+  model.groups.push_back(c);
+
+  // Anchored at the mean 0.4: 100 + 20 + 20 (-0.2) + 40 (0.5) + 10 (-0.3) = 133 ps
+  husk::model::StressVector x{{"A", 0.2}, {"B", 0.9}, {"C", 0.1}};
+  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, x, Form::pairwise), 133 * ps, 1e-9 * ps);
+  EXPECT_EQ(model.delay(20 * ps, 10 * ff, x, Form::pairwise), model.delay(20 * ps, 10 * ff, x, Form::anchored));
+  EXPECT_EQ(model.slew(20 * ps, 10 * ff, x, Form::pairwise), model.slew(20 * ps, 10 * ff, x, Form::anchored));
+}
+
 TEST(FormModel, ErrorJustPastAndJustUnderHalfTheBound) {
   auto model = linear_model();
   husk::model::StressVector x{{"A", 0.2}, {"B", 1.0}, {"C", 0.0}};
@@ -187,26 +252,49 @@ TEST(FormModel, ZeroDirectDelayCannotBeCompared) {
 }
 
 TEST(FormPick, WorstRowInBothOrders) {
-  // Anchored: -0.60 on h1 against +0.40 on h2 (100 ps direct, 5 ps bound); equivalent the other way
-  auto low = row_of("h1", 100, 97, 101);
-  auto high = row_of("h2", 100, 102, 96.5);
+  // Delay (100 ps direct, 5 ps bound), anchored: -0.60 on h1 against +0.40 on h2; equivalent the
+  // other way; pairwise -0.10 on h1 against +0.12 on h2. Slew (80 ps direct, 4 ps bound), pairwise:
+  // +0.55 on h1 against -0.50 on h2.
+  auto low = with_slew(row_of("h1", 100, 97, 101, 99.5), 80, 80, 80, 82.2);
+  auto high = with_slew(row_of("h2", 100, 102, 96.5, 100.6), 80, 80, 80, 78);
   for (auto rows : {std::vector<FormRow>{low, high}, std::vector<FormRow>{high, low}}) {
-    EXPECT_EQ(worst_row(rows, Form::anchored).vector, "h1");
-    EXPECT_EQ(worst_row(rows, Form::equivalent).vector, "h2");
+    EXPECT_EQ(worst_row(rows, Form::anchored, Quantity::delay).vector, "h1");
+    EXPECT_EQ(worst_row(rows, Form::equivalent, Quantity::delay).vector, "h2");
+    EXPECT_EQ(worst_row(rows, Form::pairwise, Quantity::delay).vector, "h2");
+    EXPECT_EQ(worst_row(rows, Form::pairwise, Quantity::slew).vector, "h1");
   }
-  auto message = error_of([] { worst_row({}, Form::anchored); });
+  auto message = error_of([] { worst_row({}, Form::pairwise, Quantity::slew); });
   EXPECT_NE(message.find("no rows"), std::string::npos) << message;
 }
 
 TEST(FormPick, SimplestFormWithinHalfTheBound) {
-  // Both within: anchored. Anchored past, equivalent within: equivalent. Both past: neither.
-  auto both = std::vector<FormRow>{row_of("h1", 100, 102, 101), row_of("h2", 100, 98, 99)};
-  EXPECT_EQ(chosen_form(both), Form::anchored);
-  for (auto rows : {std::vector<FormRow>{row_of("h1", 100, 102.6, 101), row_of("h2", 100, 98, 99)},
-                    std::vector<FormRow>{row_of("h2", 100, 98, 99), row_of("h1", 100, 102.6, 101)}})
+  // Every form within: anchored
+  auto all = std::vector<FormRow>{row_of("h1", 100, 102, 101, 101), row_of("h2", 100, 98, 99, 99)};
+  EXPECT_EQ(chosen_form(all), Form::anchored);
+
+  // Anchored just past in one row: equivalent, in both orders
+  for (auto rows : {std::vector<FormRow>{row_of("h1", 100, 102.6, 101, 101), row_of("h2", 100, 98, 99, 99)},
+                    std::vector<FormRow>{row_of("h2", 100, 98, 99, 99), row_of("h1", 100, 102.6, 101, 101)}})
     EXPECT_EQ(chosen_form(rows), Form::equivalent);
-  auto neither = std::vector<FormRow>{row_of("h1", 100, 102.6, 101), row_of("h2", 100, 98, 97.4)};
-  EXPECT_FALSE(chosen_form(neither).has_value());
+
+  // Anchored and equivalent past, pairwise within: pairwise, in both orders
+  for (auto rows : {std::vector<FormRow>{row_of("h1", 100, 102.6, 101, 102.4), row_of("h2", 100, 98, 97.4, 99)},
+                    std::vector<FormRow>{row_of("h2", 100, 98, 97.4, 99), row_of("h1", 100, 102.6, 101, 102.4)}})
+    EXPECT_EQ(chosen_form(rows), Form::pairwise);
+
+  // A slew just past half its bound (80 ps, 4 ps bound, 2.04 ps) rules a form out though its delay
+  // is within
+  auto slew_past = std::vector<FormRow>{with_slew(row_of("h1", 100, 101, 101, 101), 80, 82.04, 80, 80)};
+  EXPECT_EQ(chosen_form(slew_past), Form::equivalent);
+  auto slew_under = std::vector<FormRow>{with_slew(row_of("h1", 100, 101, 101, 101), 80, 81.96, 80, 80)};
+  EXPECT_EQ(chosen_form(slew_under), Form::anchored);
+
+  // Every form past: none
+  auto none = std::vector<FormRow>{with_slew(row_of("h1", 100, 102.6, 101, 101), 80, 80, 80, 77.9),
+                                   row_of("h2", 100, 98, 97.4, 99)};
+  EXPECT_FALSE(chosen_form(none).has_value());
+  auto message = error_of([] { chosen_form({}); });
+  EXPECT_NE(message.find("no rows"), std::string::npos) << message;
 }
 
 TEST(FormPick, RowsMissingOrUnaskedFail) {
@@ -214,7 +302,7 @@ TEST(FormPick, RowsMissingOrUnaskedFail) {
   std::vector<FormRow> rows;
   for (double slew : {10.0, 100.0})
     for (std::string vector : {"h3", "alpha A1=0.5 A2=1 B1=0.75 at t/H 0.8"}) {
-      auto row = row_of(vector, 100, 101, 101);
+      auto row = row_of(vector, 100, 101, 101, 101);
       row.slew_s = slew / 1e12;
       row.load_f = (slew == 10 ? 100 : 5) / 1e15;
       rows.push_back(row);
@@ -227,7 +315,7 @@ TEST(FormPick, RowsMissingOrUnaskedFail) {
   auto message = error_of([&] { husk::model::rows_in_case_order(cases, fewer); });
   EXPECT_NE(message.find("nokit-form.toml:3: no run gives case"), std::string::npos) << message;
   auto more = rows;
-  more.push_back(row_of("h2", 100, 101, 101));
+  more.push_back(row_of("h2", 100, 101, 101, 101));
   message = error_of([&] { husk::model::rows_in_case_order(cases, more); });
   EXPECT_NE(message.find("nokit-form.toml: no case asks for"), std::string::npos) << message;
 }
@@ -263,21 +351,75 @@ TEST(FormPoints, MissingDirectPointFailsNamingIt) {
   // Give every model point, each delay 10 ps above fresh per knot
   std::vector<husk::spice::Point> points;
   auto knots = husk::model::stress_points(spec);
-  for (std::string group : {"all", "A", "B"})
-    for (size_t k = group == "all" ? 0 : 1; k < knots.size(); ++k) {
-      auto point = husk::model::point_of(plan.arcs[0], knots[k].alpha, knots[k].age_s, 20 * ps, 10 * ff, group);
+  for (std::string line : {"all", "A", "B", "A:B:1/3", "A:B:2/3", "B:A:1/3", "B:A:2/3"})
+    for (size_t k = line == "all" ? 0 : 1; k < knots.size(); ++k) {
+      auto point = husk::model::point_of(plan.arcs[0], knots[k].alpha, knots[k].age_s, 20 * ps, 10 * ff, line);
       point.delay_s = (100 + 10.0 * k) * ps;
       point.slew_out_s = 80 * ps;
       points.push_back(point);
     }
+  auto model = husk::model::point_model(plan, arc, 20 * ps, 10 * ff, points, spec);
+  EXPECT_EQ(model.groups.size(), 2u);
+  EXPECT_EQ(model.rays.size(), 4u);
   auto message = error_of([&] { husk::model::form_rows(plan, {arc}, points, spec); });
   EXPECT_NE(message.find("nokit__nand2_1: the session has no point 'A->Y rise negative_unate B=1 direct-1"), std::string::npos)
       << message;
 
-  // Drop a knot of group B as well
-  points.erase(points.end() - 1);
+  // Drop the last knot of a ray, then one of group B
+  points.pop_back();
+  message = error_of([&] { husk::model::point_model(plan, arc, 20 * ps, 10 * ff, points, spec); });
+  EXPECT_NE(message.find(" B:A:2/3 1 "), std::string::npos) << message;
+  points.erase(points.begin() + 15);
   message = error_of([&] { husk::model::point_model(plan, arc, 20 * ps, 10 * ff, points, spec); });
   EXPECT_NE(message.find(" B 1 "), std::string::npos) << message;
+}
+
+TEST(FormPoints, DeckRunsTheRaysOfTwoActiveGroups) {
+  // A base deck with one arc, and the plan's edge with two active groups of three
+  husk::model::CellPlan plan;
+  plan.kit = "nokit";
+  plan.cell = "o21ai_2";
+  plan.full_name = "nokit__o21ai_2";
+  plan.output = "Y";
+  plan.groups = {"A1", "A2", "B1"};
+  husk::model::ArcEdge edge;
+  edge.arc.related_pin = "A1";
+  edge.arc.pin = "Y";
+  edge.arc.sense = husk::model::Sense::negative_unate;
+  edge.arc.state.values = {{"A2", false}, {"B1", true}};
+  edge.out_edge = "rise";
+  edge.in_edge = "fall";
+  edge.active_groups = {"A1", "A2"};
+  edge.skipped_groups = {"B1"};
+  plan.arcs = {edge};
+  husk::spice::DeckPlan base;
+  husk::spice::DeckArc deck_arc;
+  deck_arc.arc = edge.arc.name();
+  deck_arc.out_edge = "rise";
+  deck_arc.state = edge.arc.state.name();
+  base.arcs = {deck_arc};
+  auto spec = ci_spec();
+
+  husk::model::FormArc arc;
+  arc.edge = &plan.arcs[0];
+  arc.listed.points = {{20 * ps, 10 * ff, {}}};
+  husk::model::FormVector vector;
+  vector.alpha = {{"A1", 0.2}, {"A2", 1.0}, {"B1", 0.5}};
+  vector.age_h = 1.0;
+  husk::model::HeldOutList none;
+  arc.vectors = {husk::model::resolve_vector(vector, 0, plan.groups, none, "o21ai_2", spec, "nokit-form.toml:3")};
+
+  // Fresh and 5 knots of D_all, 2 groups and 4 rays at 5 knots each, one direct point
+  auto deck = husk::model::form_deck(base, plan, {arc}, spec);
+  ASSERT_EQ(deck.arcs.size(), 1u);
+  const auto& stress = deck.arcs[0].group_stress;
+  ASSERT_EQ(stress.size(), 6u + 10 + 20 + 1);
+  const auto& ray = stress[16 + 5 * 3 + 4];
+  EXPECT_EQ(ray.group, "A2:A1:2/3");
+  EXPECT_EQ(ray.dvth_of.at("A2"), ray.dvth);
+  EXPECT_NEAR(ray.dvth_of.at("A1"), ray.dvth * 2 / 3, 1e-15);
+  EXPECT_EQ(ray.dvth_of.at("B1"), 0);
+  EXPECT_EQ(stress.back().group, "direct-1");
 }
 
 TEST(FormVectors, GroupsOtherThanTheCellsFail) {
@@ -294,9 +436,10 @@ TEST(FormVectors, GroupsOtherThanTheCellsFail) {
 namespace {
 
 // A cell model with one state of two active groups. The whole grid is 3 x 3 and the sub-grid its
-// four corners. D_A on the whole grid carries the given bumps (grid index pairs, ps) on top of the
-// plane that the sub-grid holds, at every knot.
-husk::model::CellModel bumped_cell(bool sub, const std::vector<std::tuple<int, int, double>>& bumps) {
+// four corners. D_all is 30 ps x, each group alone 10 and 20 ps x and each ray 25 ps x; on the
+// whole grid a line carries the given bumps (line, grid index pair, ps) at every knot, on top of
+// the plane that the sub-grid holds.
+husk::model::CellModel bumped_cell(bool sub, const std::vector<std::tuple<std::string, int, int, double>>& bumps) {
   husk::model::CellModel model;
   model.full_name = "nokit__nand2_1";
   model.output = "Y";
@@ -309,24 +452,33 @@ husk::model::CellModel bumped_cell(bool sub, const std::vector<std::tuple<int, i
   state.fresh_delay = Table({10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * ff});
   state.fresh_delay.values.setConstant(100 * ps);
   state.fresh_slew = state.fresh_delay;
-  husk::model::GroupDelta a{"A", {}, {}, "", 0.0}, b{"B", {}, {}, "", 0.0};
+
+  // Fill each line, the groups alone and then the rays
+  auto fill = [&](husk::model::GroupDelta line, const std::string& name, double per_x) {
+    for (double x : state.xs) {
+      Table measured(slews, loads);
+      measured.values.setConstant(per_x * ps * x);
+      if (!sub)
+        for (auto& [bumped, i, j, bump] : bumps)
+          if (bumped == name) measured.values(i, j) += bump * ps;
+      line.delay.push_back(measured);
+      line.slew.push_back(measured);
+    }
+    return line;
+  };
   for (double x : state.xs) {
     Table uniform({10 * ps, 90 * ps}, {1 * ff, 9 * ff});
     uniform.values.setConstant(30 * ps * x);
     state.aged_delay.push_back(uniform);
     state.aged_slew.push_back(uniform);
-    Table alone(slews, loads);
-    alone.values.setConstant(10 * ps * x);
-    if (!sub)
-      for (auto& [i, j, bump] : bumps) alone.values(i, j) += bump * ps;
-    a.delay.push_back(alone);
-    a.slew.push_back(alone);
-    Table other(slews, loads);
-    other.values.setConstant(20 * ps * x);
-    b.delay.push_back(other);
-    b.slew.push_back(other);
   }
-  state.groups = {a, b};
+  state.groups = {fill({"A", {}, {}, "", 0.0}, "A", 10), fill({"B", {}, {}, "", 0.0}, "B", 20)};
+  for (size_t high = 0; high < 2; ++high)
+    for (size_t ratio = 0; ratio < 2; ++ratio) {
+      std::string top = high == 0 ? "A" : "B", low = high == 0 ? "B" : "A";
+      state.rays.push_back(fill({top, {}, {}, low, husk::model::ray_ratios()[ratio]}, husk::model::ray_label(top, low, ratio), 25));
+    }
+
   husk::model::ArcEdgeModel arc;
   arc.related_pin = "A";
   arc.out_edge = "rise";
@@ -340,59 +492,94 @@ const husk::model::Grid base{{10 * ps, 50 * ps, 90 * ps}, {1 * ff, 5 * ff, 9 * f
 
 }  // namespace
 
-TEST(GroupGrid, LargestDifferenceAndItsPoint) {
-  // D_A misses a 4 ps bump at the middle point at every knot; D_B agrees
-  auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{1, 1, 4}});
-  auto rows = husk::model::group_delta_differences(sub, whole, base);
-  ASSERT_EQ(rows.size(), 10u);
-  EXPECT_EQ(rows[0].group, "A");
-  EXPECT_NEAR(rows[0].difference_s, -4 * ps, 1e-9 * ps);
-  EXPECT_EQ(rows[0].slew_s, 50 * ps);
-  EXPECT_EQ(rows[0].load_f, 5 * ff);
-  EXPECT_NEAR(rows[5].difference_s, 0, 1e-9 * ps);
+TEST(GroupGrid, LargestDifferenceOfEachLine) {
+  // The ray B:A:1/3 misses a 4 ps bump at the middle point at every knot; every other line agrees.
+  // The bound is least at the first knot, 5% of 100 + 25 (0.24) + 4 = 110 ps, so -4 ps is -0.7273
+  // of it there, and all five knots lie beyond half the bound.
+  auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{"B:A:1/3", 1, 1, 4}});
+  auto rows = husk::model::line_differences(sub, whole, base);
+  ASSERT_EQ(rows.size(), 6u);
+  std::vector<std::string> names;
+  for (auto& row : rows) names.push_back(row.line);
+  EXPECT_EQ(names, (std::vector<std::string>{"A", "B", "A:B:1/3", "A:B:2/3", "B:A:1/3", "B:A:2/3"}));
+  const auto& bumped = rows[4];
+  EXPECT_NEAR(bumped.delay.difference_s, -4 * ps, 1e-9 * ps);
+  EXPECT_NEAR(bumped.delay.fraction, -4 / 5.5, 1e-9);
+  EXPECT_EQ(bumped.delay.x, 0.24);
+  EXPECT_EQ(bumped.delay.slew_s, 50 * ps);
+  EXPECT_EQ(bumped.delay.load_f, 5 * ff);
+  EXPECT_EQ(bumped.delay.compared, 45u);
+  EXPECT_EQ(bumped.delay.past_half, 5u);
+  EXPECT_NEAR(bumped.slew.fraction, -4 / 5.5, 1e-9);
+  for (size_t k : {0, 1, 2, 3, 5}) EXPECT_NEAR(rows[k].delay.difference_s, 0, 1e-9 * ps) << names[k];
   EXPECT_EQ(husk::model::uniform_difference_s(sub, whole, base), 0);
 
-  // Models of different groups cannot be compared
-  whole.arcs[0].states[0].groups.pop_back();
-  auto message = error_of([&] { husk::model::group_delta_differences(sub, whole, base); });
-  EXPECT_NE(message.find("different states, groups or knots"), std::string::npos) << message;
+  // Models of different lines cannot be compared
+  whole.arcs[0].states[0].rays.pop_back();
+  auto message = error_of([&] { husk::model::line_differences(sub, whole, base); });
+  EXPECT_NE(message.find("different states, lines or knots"), std::string::npos) << message;
 }
 
 TEST(GroupGrid, WorstPointInBothOrders) {
-  // A 3 ps bump and a -4 ps bump on the middle slew row, first the smaller then the larger, then
-  // the other way round
+  // B is the higher group at every corner here, so B alone carries into the pairwise model. A 3 ps
+  // bump and a -4 ps bump on the middle slew row, first the smaller then the larger, then the
+  // other way round.
   husk::model::StressVector x{{"A", 0.2}, {"B", 1.0}};
   std::vector<std::pair<std::string, husk::model::StressVector>> corners{{"h1", x}};
   for (bool larger_last : {true, false}) {
     double first = larger_last ? 3 : -4, last = larger_last ? -4 : 3;
-    auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{1, 0, first}, {1, 2, last}});
+    auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{"B", 1, 0, first}, {"B", 1, 2, last}});
     double load = larger_last ? 9 * ff : 1 * ff;
 
-    auto rows = husk::model::group_delta_differences(sub, whole, base);
-    EXPECT_NEAR(rows[0].difference_s, 4 * ps, 1e-9 * ps) << larger_last;
-    EXPECT_EQ(rows[0].load_f, load) << larger_last;
+    auto rows = husk::model::line_differences(sub, whole, base);
+    EXPECT_NEAR(rows[1].delay.difference_s, 4 * ps, 1e-9 * ps) << larger_last;
+    EXPECT_EQ(rows[1].delay.load_f, load) << larger_last;
 
     auto effects = husk::model::corner_effects(sub, whole, base, corners);
     ASSERT_EQ(effects.size(), 1u);
-    EXPECT_EQ(effects[0].slew_s, 50 * ps) << larger_last;
-    EXPECT_EQ(effects[0].load_f, load) << larger_last;
-    EXPECT_GT(std::fabs(effects[0].difference_s), 0) << larger_last;
+    EXPECT_EQ(effects[0].delay.slew_s, 50 * ps) << larger_last;
+    EXPECT_EQ(effects[0].delay.load_f, load) << larger_last;
+    EXPECT_GT(effects[0].delay.difference_s, 0) << larger_last;
+    EXPECT_EQ(effects[0].slew.load_f, load) << larger_last;
+    EXPECT_EQ(effects[0].delay.compared, 9u) << larger_last;
   }
+
+  // A bump on A alone leaves the pairwise model at this corner as it is
+  auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{"A", 1, 1, 4}});
+  auto effects = husk::model::corner_effects(sub, whole, base, corners);
+  EXPECT_NEAR(effects[0].delay.difference_s, 0, 1e-9 * ps);
+  EXPECT_EQ(effects[0].delay.past_half, 0u);
 }
 
 TEST(FormCsv, GoodGarbledShortAndMissingFiles) {
   auto path = [](const std::string& name) { return std::string(HUSK_SOURCE_DIR) + "/tests/cases/unit/" + name; };
   auto rows = husk::model::read_form_csv(path("form_good.csv"));
   ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].state, "A1=1&A2=0");
+  EXPECT_EQ(rows[0].active_groups(), 2u);
+  EXPECT_EQ(rows[0].slew.anchored_s, 3.2211e-10);
+  EXPECT_EQ(rows[0].slew.pairwise_s, 3.1060e-10);
   EXPECT_EQ(rows[1].vector, "h2");
-  EXPECT_EQ(rows[1].direct_s, 6.85359e-10);
-  EXPECT_EQ(husk::model::read_form_csv(path("form_good.csv"))[0].key(), rows[0].key());
+  EXPECT_EQ(rows[1].active_groups(), 1u);
+  EXPECT_EQ(rows[1].delay.direct_s, 6.85359e-10);
+  EXPECT_EQ(rows[1].slew.direct_s, 9.1e-10);
+
+  // Write them and read them back
+  auto copy = testing::TempDir() + "form_copy.csv";
+  husk::write_file_atomic(copy, husk::model::form_csv(rows));
+  auto again = husk::model::read_form_csv(copy);
+  ASSERT_EQ(again.size(), 2u);
+  EXPECT_EQ(again[0].key(), rows[0].key());
+  EXPECT_EQ(again[0].delay.equivalent_s, rows[0].delay.equivalent_s);
+  EXPECT_EQ(again[0].slew.pairwise_s, rows[0].slew.pairwise_s);
 
   auto message = error_of([&] { husk::model::read_form_csv(path("form_garbled_number.csv")); });
   EXPECT_NE(message.find("form_garbled_number.csv:3"), std::string::npos) << message;
-  EXPECT_NE(message.find("direct_s"), std::string::npos) << message;
+  EXPECT_NE(message.find("pairwise_slew_s"), std::string::npos) << message;
   message = error_of([&] { husk::model::read_form_csv(path("form_short_row.csv")); });
   EXPECT_NE(message.find("form_short_row.csv:2"), std::string::npos) << message;
+  message = error_of([&] { husk::model::read_form_csv(path("form_old_header.csv")); });
+  EXPECT_NE(message.find("form_old_header.csv:1"), std::string::npos) << message;
   message = error_of([&] { husk::model::read_form_csv(path("form_missing.csv")); });
   EXPECT_NE(message.find("form_missing.csv"), std::string::npos) << message;
 }
