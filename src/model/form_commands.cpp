@@ -213,7 +213,7 @@ std::string render_form_report(const FormCases& cases, const std::vector<FormRow
         text += "| " + kit + " | " + cell + " | " + quantity_name(quantity);
         for (Form form : forms()) {
           const auto& worst = worst_row(own, form, quantity);
-          text += " | " + fraction_text(worst.error(form, quantity).fraction) + " | " + worst.arc + " " + worst.out_edge + ", " +
+          text += " | " + fraction_text(worst.error(form, quantity).fraction) + " | " + worst.arc + " " + worst.out_edge + " (" + worst.state + "), " +
                   point_text(worst.slew_s, worst.load_f) + ", " + worst.vector;
         }
         text += " |\n";
