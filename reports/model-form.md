@@ -6,7 +6,7 @@ Each row compares the forms with a direct ngspice run of the cell in which every
 
 The stress spec is ci-stress (dVth_H = 0.5 V at the horizon of 10 years). The held-out corners take their alphas from the held-out list, and x is given for the arc's active groups only. An error is the model minus the direct run, and its share of the bound is over max(5%, 2 ps) of the direct value. A form is accepted when every case lies within half the bound, in delay and in slew.
 
-The figures come from make model-form at commit 7111713, one ngspice session per kit and cell, at most 2 at a time.
+The figures come from make model-form at commit 0a47a28, one ngspice session per kit and cell, at most 2 at a time.
 
 ## sky130hd, delay
 
@@ -444,18 +444,18 @@ The figures come from make model-form at commit 7111713, one ngspice session per
 
 | kit | cell | quantity | anchored, of bound | at | equivalent, of bound | at | pairwise, of bound | at |
 |---|---|---|---:|---|---:|---|---:|---|
-| sky130hd | o21ai_2 | delay | +0.61 | A1->Y rise, 10 ps, 100 fF, h2 | -4.63 | A1->Y rise, 10 ps, 100 fF, alpha A1=0.97 A2=0.05 B1=0.5 at t/H 1 | +0.19 | B1->Y rise, 10 ps, 100 fF, h2 |
-| sky130hd | o21ai_2 | slew | -3.60 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=1 B1=0.2 at t/H 0.9 | -8.64 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 | +0.28 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=0.5 B1=1 at t/H 0.7 |
-| sky130hd | nand2_1 | delay | +0.08 | A->Y rise, 30 ps, 30 fF, h2 | +0.08 | A->Y rise, 30 ps, 30 fF, h2 | +0.08 | A->Y rise, 30 ps, 30 fF, h2 |
-| sky130hd | nand2_1 | slew | +0.09 | A->Y rise, 30 ps, 30 fF, h2 | +0.09 | A->Y rise, 30 ps, 30 fF, h2 | +0.09 | A->Y rise, 30 ps, 30 fF, h2 |
-| sky130hd | nor4_1 | delay | +1.37 | A->Y rise, 10 ps, 30 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -5.84 | A->Y rise, 10 ps, 30 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.37 | A->Y rise, 10 ps, 30 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
-| sky130hd | nor4_1 | slew | +1.55 | A->Y rise, 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -5.98 | A->Y rise, 10 ps, 30 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.55 | A->Y rise, 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
-| sky130hdll | o21ai_2 | delay | +1.06 | A1->Y rise, 10 ps, 66 fF, h2 | -5.01 | A1->Y rise, 10 ps, 66 fF, alpha A1=0.97 A2=0.05 B1=0.5 at t/H 1 | +0.26 | B1->Y rise, 10 ps, 66 fF, h2 |
-| sky130hdll | o21ai_2 | slew | -5.03 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=1 B1=0.2 at t/H 0.9 | -8.01 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 | -0.30 | B1->Y rise, 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 |
-| sky130hdll | nand2_1 | delay | +0.11 | A->Y rise, 30 ps, 30 fF, h2 | +0.11 | A->Y rise, 30 ps, 30 fF, h2 | +0.11 | A->Y rise, 30 ps, 30 fF, h2 |
-| sky130hdll | nand2_1 | slew | +0.12 | A->Y rise, 30 ps, 30 fF, h2 | +0.12 | A->Y rise, 30 ps, 30 fF, h2 | +0.12 | A->Y rise, 30 ps, 30 fF, h2 |
-| sky130hdll | nor4_1 | delay | +1.55 | A->Y rise, 10 ps, 19 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -6.28 | A->Y rise, 10 ps, 19 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.55 | A->Y rise, 10 ps, 19 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
-| sky130hdll | nor4_1 | slew | +1.74 | A->Y rise, 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -6.55 | A->Y rise, 10 ps, 19 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.74 | A->Y rise, 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
+| sky130hd | o21ai_2 | delay | +0.61 | A1->Y rise (A2=0&B1=1), 10 ps, 100 fF, h2 | -4.63 | A1->Y rise (A2=0&B1=1), 10 ps, 100 fF, alpha A1=0.97 A2=0.05 B1=0.5 at t/H 1 | +0.19 | B1->Y rise (A1=0&A2=1), 10 ps, 100 fF, h2 |
+| sky130hd | o21ai_2 | slew | -3.60 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=1 B1=0.2 at t/H 0.9 | -8.64 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 | +0.28 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=0.5 B1=1 at t/H 0.7 |
+| sky130hd | nand2_1 | delay | +0.08 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.08 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.08 | A->Y rise (B=1), 30 ps, 30 fF, h2 |
+| sky130hd | nand2_1 | slew | +0.09 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.09 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.09 | A->Y rise (B=1), 30 ps, 30 fF, h2 |
+| sky130hd | nor4_1 | delay | +1.37 | A->Y rise (B=0&C=0&D=0), 10 ps, 30 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -5.84 | A->Y rise (B=0&C=0&D=0), 10 ps, 30 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.37 | A->Y rise (B=0&C=0&D=0), 10 ps, 30 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
+| sky130hd | nor4_1 | slew | +1.55 | A->Y rise (B=0&C=0&D=0), 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -5.98 | A->Y rise (B=0&C=0&D=0), 10 ps, 30 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.55 | A->Y rise (B=0&C=0&D=0), 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
+| sky130hdll | o21ai_2 | delay | +1.06 | A1->Y rise (A2=0&B1=1), 10 ps, 66 fF, h2 | -5.01 | A1->Y rise (A2=0&B1=1), 10 ps, 66 fF, alpha A1=0.97 A2=0.05 B1=0.5 at t/H 1 | +0.26 | B1->Y rise (A1=0&A2=1), 10 ps, 66 fF, h2 |
+| sky130hdll | o21ai_2 | slew | -5.03 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=1 B1=0.2 at t/H 0.9 | -8.01 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 | -0.30 | B1->Y rise (A1=1&A2=0), 94 ps, 1.8 fF, alpha A1=0.5 A2=0.05 B1=0.97 at t/H 1 |
+| sky130hdll | nand2_1 | delay | +0.11 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.11 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.11 | A->Y rise (B=1), 30 ps, 30 fF, h2 |
+| sky130hdll | nand2_1 | slew | +0.12 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.12 | A->Y rise (B=1), 30 ps, 30 fF, h2 | +0.12 | A->Y rise (B=1), 30 ps, 30 fF, h2 |
+| sky130hdll | nor4_1 | delay | +1.55 | A->Y rise (B=0&C=0&D=0), 10 ps, 19 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -6.28 | A->Y rise (B=0&C=0&D=0), 10 ps, 19 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.55 | A->Y rise (B=0&C=0&D=0), 10 ps, 19 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
+| sky130hdll | nor4_1 | slew | +1.74 | A->Y rise (B=0&C=0&D=0), 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 | -6.55 | A->Y rise (B=0&C=0&D=0), 10 ps, 19 fF, alpha A=1 B=1 C=1 D=0.1 at t/H 1 | +1.74 | A->Y rise (B=0&C=0&D=0), 100 ps, 5 fF, alpha A=0 B=1 C=1 D=1 at t/H 1 |
 
 ## Conclusion
 
