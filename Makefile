@@ -203,7 +203,7 @@ $(B)/model-form/%/form.csv: build/cells/%.stressed.spice $(FORM_CASES) tests/cas
 	$(HUSK) model-form --kit $(*D) --cell $(*F) --cases $(FORM_CASES) --held-out tests/cases/heldout.toml \
 	  --spec config/$(SPEC).toml --netlist $< --out $(@D)
 
-# Run sky130hd o21ai_2 with its single-group deltas on the whole grid beside the default sub-grid
+# Run sky130hd o21ai_2 with its single-group and ray lines on the whole grid beside the default group grid
 # session, and write reports/group-grid.md
 GROUP_WHOLE := build/group-whole/runs
 

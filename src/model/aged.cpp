@@ -69,6 +69,8 @@ size_t interval_of(const std::vector<double>& index, double value) {
   return static_cast<size_t>(std::upper_bound(index.begin(), index.end(), value) - index.begin()) - 1;
 }
 
+}  // namespace
+
 // A line's delta at its knots at (slew, load), bilinear between the corners of the group grid's
 // cell that holds the point. Where D_all is positive at all four corners and the line holds
 // between -0.5 and 2 times it there, the line is taken as its share of D_all, applied to D_all at
@@ -107,6 +109,8 @@ std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<
   }
   return values;
 }
+
+namespace {
 
 // A cubic in x through D(0) = 0 and the knots
 double along(const std::vector<double>& xs, const std::vector<double>& values, double x, const std::string& where) {

@@ -38,6 +38,11 @@ struct GroupDelta {
   double ratio = 0;
 };
 
+// A line's delta at each knot at (slew, load), bilinear on the group grid: as its share of D_all,
+// which is measured on the whole grid, where D_all is positive and the share lies between -0.5 and
+// 2 at the four corners of the group grid's cell, and as the line itself elsewhere
+std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load);
+
 // The aged arc model. For a timing group, side state s, slew S, load C and stress coordinate x,
 //   d(S, C, x) = max over s of [ fresh_s(S, C) + D_s(S, C, x) ].
 // D is measured on the whole grid at the stress grid's x and kept signed. It is bilinear in
