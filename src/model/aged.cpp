@@ -71,41 +71,39 @@ size_t interval_of(const std::vector<double>& index, double value) {
 
 }  // namespace
 
-// A line's delta at its knots at (slew, load), bilinear between the corners of the group grid's
-// cell that holds the point. Where D_all is positive at all four corners and the line holds
-// between -0.5 and 2 times it there, the line is taken as its share of D_all, applied to D_all at
-// the point (measured on the whole grid), so that a line that follows D_all, or one that hardly
-// ages, keeps D_all's shape between the group grid's loads. Elsewhere the line itself is
-// bilinear, because a share of a delta near zero has no meaning. The written tables hold the full
-// grid's points alone, so a step between cells of the two kinds never reaches a reader.
+// A line's delta at its knots at (slew, load), between the corners of the group grid's cell that
+// holds the point. Along load, at each of the cell's two slews, the line follows D_all (measured on
+// the whole grid) as an affine function of it through both corners, so that a line keeps D_all's
+// shape between the group grid's loads, where the refinement found D_all bending. Where D_all
+// changes by less than a tenth of its size across the cell the line is linear in load instead.
+// Along slew the line is linear. The written tables hold the full grid's points alone, so a step
+// between cells never reaches a reader.
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
   std::vector<double> values;
   for (size_t k = 0; k < line.size(); ++k) {
     const Table& measured = line[k];
     const auto &slews = measured.index_1, &loads = measured.index_2;
+
     // Hold a one-point axis constant, as Table does
     size_t i = slews.size() > 1 ? interval_of(slews, slew) : 0, j = loads.size() > 1 ? interval_of(loads, load) : 0;
     size_t i1 = slews.size() > 1 ? i + 1 : i, j1 = loads.size() > 1 ? j + 1 : j;
     double t = slews.size() > 1 ? (slew - slews[i]) / (slews[i1] - slews[i]) : 0.0;
     double u = loads.size() > 1 ? (load - loads[j]) / (loads[j1] - loads[j]) : 0.0;
 
-    // Take the four corners
-    double corner_all[2][2], corner_line[2][2];
-    bool share = true;
-    for (size_t a = 0; a < 2; ++a)
-      for (size_t b = 0; b < 2; ++b) {
-        size_t row = a ? i1 : i, column = b ? j1 : j;
-        corner_all[a][b] = all[k](slews[row], loads[column]);
-        corner_line[a][b] = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(column));
-        share &= corner_all[a][b] > 0 && corner_line[a][b] >= -0.5 * corner_all[a][b] && corner_line[a][b] <= 2 * corner_all[a][b];
-      }
-
-    // Blend the share or the line itself
-    double blended = 0;
-    const double weight[2][2] = {{(1 - t) * (1 - u), (1 - t) * u}, {t * (1 - u), t * u}};
-    for (size_t a = 0; a < 2; ++a)
-      for (size_t b = 0; b < 2; ++b) blended += weight[a][b] * (share ? corner_line[a][b] / corner_all[a][b] : corner_line[a][b]);
-    values.push_back(share ? all[k](slew, load) * blended : blended);
+    // Follow D_all along load at each slew of the cell
+    double row_value[2];
+    for (size_t a = 0; a < 2; ++a) {
+      size_t row = a ? i1 : i;
+      double low = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(j));
+      double high = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(j1));
+      double all_low = all[k](slews[row], loads[j]), all_high = all[k](slews[row], loads[j1]);
+      double span = all_high - all_low;
+      if (std::fabs(span) >= 0.1 * std::max(std::fabs(all_low), std::fabs(all_high)) && span != 0)
+        row_value[a] = low + (high - low) * (all[k](slews[row], load) - all_low) / span;
+      else
+        row_value[a] = low + (high - low) * u;
+    }
+    values.push_back(row_value[0] + (row_value[1] - row_value[0]) * t);
   }
   return values;
 }
