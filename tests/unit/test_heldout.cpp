@@ -136,6 +136,69 @@ TEST(HeldOutCommitted, EveryXKeepsClearOfTheKnots) {
   EXPECT_GT(checked, 0);
 }
 
+namespace {
+
+// Pairs of a cell's groups at h1 or h2 whose ratio of x, lower over higher, lies within 0.01 of a
+// measured ray, so that the held-out vector would sit on a line the fit saw
+struct RayCheck {
+  int pairs = 0;
+  std::vector<std::string> near;
+};
+RayCheck pairs_near_a_ray(const HeldOutList& list, const husk::stress::Spec& spec) {
+  RayCheck check;
+  for (auto& [cell, alphas] : list.alpha)
+    for (std::string corner : {"h1", "h2"}) {
+      auto x = husk::model::held_out_x(list, corner, cell, spec);
+      for (auto first = x.begin(); first != x.end(); ++first)
+        for (auto second = std::next(first); second != x.end(); ++second) {
+          double ratio = std::min(first->second, second->second) / std::max(first->second, second->second);
+          double nearest = 1;
+          for (double ray : husk::model::ray_ratios()) nearest = std::min(nearest, std::fabs(ratio - ray));
+          std::printf("%s %s %s:%s: ratio %.5f, %.5f from the nearest ray\n", cell.c_str(), corner.c_str(), first->first.c_str(),
+                      second->first.c_str(), ratio, nearest);
+          ++check.pairs;
+          if (!(nearest >= 0.01))
+            check.near.push_back(cell + " " + corner + " " + first->first + ":" + second->first + " ratio " + husk::g4(ratio));
+        }
+    }
+  return check;
+}
+
+std::string joined(const std::vector<std::string>& lines) {
+  std::string text;
+  for (auto& line : lines) text += line + "\n";
+  return text;
+}
+
+}  // namespace
+
+TEST(HeldOutCommitted, EveryPairKeepsClearOfTheRays) {
+  auto check = pairs_near_a_ray(committed_list(), ci_spec());
+  EXPECT_GT(check.pairs, 0);
+  EXPECT_TRUE(check.near.empty()) << joined(check.near);
+}
+
+TEST(HeldOutCommitted, PairJustPastTheRayLimitIsCaught) {
+  auto spec = ci_spec();
+
+  // Put h1's ratio 0.6567 (0.00997 from 2/3) and then 0.6566 (0.01007)
+  auto h1 = husk::model::parse_held_out("[cell.nand2_1]\nalpha = { A = 0.6567, B = 1.0 }\n", "nokit.toml");
+  auto near = pairs_near_a_ray(h1, spec).near;
+  ASSERT_EQ(near.size(), 1u) << joined(near);
+  EXPECT_EQ(near[0], "nand2_1 h1 A:B ratio 0.6567");
+  h1.alpha["nand2_1"]["A"] = 0.6566;
+  EXPECT_TRUE(pairs_near_a_ray(h1, spec).near.empty());
+
+  // Put h2's ratio 0.5 / (1.5 - 0.7387) = 0.65677 (0.00990 from 2/3) and then 0.5 / (1.5 - 0.7385)
+  // = 0.65660 (0.01007), with h1 far from both rays
+  auto h2 = husk::model::parse_held_out("[cell.nand2_1]\nalpha = { A = 0.7387, B = 1.0 }\n", "nokit.toml");
+  near = pairs_near_a_ray(h2, spec).near;
+  ASSERT_EQ(near.size(), 1u) << joined(near);
+  EXPECT_EQ(near[0], "nand2_1 h2 A:B ratio 0.6568");
+  h2.alpha["nand2_1"]["A"] = 0.7385;
+  EXPECT_TRUE(pairs_near_a_ray(h2, spec).near.empty());
+}
+
 TEST(HeldOutCommitted, CellsOfTwoOrMoreGroupsHoldBothEnds) {
   for (auto& [cell, alphas] : committed_list().alpha) {
     if (alphas.size() < 2) continue;
@@ -323,29 +386,51 @@ CellPlan group_plan() {
 double fresh_delay(size_t n, size_t i, size_t j) { return (30 + 12 * i + 4 * j + 1.5 * i * j + (n % 2 ? 3 : 0) + n) * ps; }
 double fresh_slew(size_t n, size_t i, size_t j) { return (20 + 9 * i + 6 * j + (n % 2 ? 2 : 0)) * ps; }
 double weight(const std::string& group) { return group == "A1" ? 0.7 : group == "A2" ? 0.4 : group == "B1" ? 0.9 : 1.0; }
+double shape(size_t n, size_t i, size_t j) { return (1 + 0.4 * i + 0.3 * j) * (n % 2 ? -0.2 : 1.0); }
+double curve(double x) { return 40 * x * x + 10 * x; }
 double delta(size_t n, double x, size_t i, size_t j, const std::string& group) {
-  double shape = (1 + 0.4 * i + 0.3 * j) * (n % 2 ? -0.2 : 1.0);
-  double curve = 40 * x * x + 10 * x;
-  return (group == "all" ? curve : weight(group) * curve * (1 + 0.1 * x)) * shape * ps;
+  return (group == "all" ? curve(x) : weight(group) * curve(x) * (1 + 0.1 * x)) * shape(n, i, j) * ps;
 }
 
+// A ray: the high group at x and the low one at ratio times x, with a small interaction so that
+// the ray is not the sum of its two groups
+double ray_delta(size_t n, double x, size_t i, size_t j, const std::string& high, const std::string& low, double ratio) {
+  double low_x = ratio * x;
+  double sum = weight(high) * curve(x) * (1 + 0.1 * x) + weight(low) * curve(low_x) * (1 + 0.1 * low_x);
+  return sum * (1 + 0.15 * ratio) * shape(n, i, j) * ps;
+}
+
+// The session of group_plan: fresh and D_all on the grid, and for each arc edge's two active
+// groups each group alone and the rays in both orders at 1/3 and 2/3, as deck_plan lists them
 std::vector<Point> group_points(const CellPlan& plan, const husk::stress::Spec& spec) {
+  struct Line {
+    std::string label, high, low;
+    double ratio;
+  };
   std::vector<Point> points;
   auto stress = husk::model::stress_points(spec);
   for (size_t n = 0; n < plan.arcs.size(); ++n) {
     const auto& edge = plan.arcs[n];
-    std::vector<std::string> groups{"all"};
-    for (auto& group : edge.active_groups) groups.push_back(group);
+    std::vector<Line> lines{{"all", "", "", 0.0}};
+    for (auto& group : edge.active_groups) lines.push_back({group, group, "", 0.0});
+    if (edge.active_groups.size() == 2)
+      for (size_t high = 0; high < 2; ++high)
+        for (size_t ratio = 0; ratio < husk::model::ray_ratios().size(); ++ratio) {
+          const auto &top = edge.active_groups[high], &low = edge.active_groups[1 - high];
+          lines.push_back({husk::model::ray_label(top, low, ratio), top, low, husk::model::ray_ratios()[ratio]});
+        }
     for (size_t k = 0; k < stress.size(); ++k)
-      for (auto& group : groups) {
-        if (k == 0 && group != "all") continue;
+      for (auto& line : lines) {
+        if (k == 0 && line.label != "all") continue;
         for (size_t i = 0; i < plan.grid.slews_s.size(); ++i)
           for (size_t j = 0; j < plan.grid.loads_f.size(); ++j) {
             auto point = husk::model::point_of(edge, stress[k].alpha, stress[k].age_s, plan.grid.slews_s[i], plan.grid.loads_f[j],
-                                               group);
+                                               line.label);
+            double x = stress[k].x;
+            double aged = line.low.empty() ? delta(n, x, i, j, line.label) : ray_delta(n, x, i, j, line.high, line.low, line.ratio);
             point.tries = 0;
-            point.delay_s = fresh_delay(n, i, j) + delta(n, stress[k].x, i, j, group);
-            point.slew_out_s = fresh_slew(n, i, j) + 0.5 * delta(n, stress[k].x, i, j, group);
+            point.delay_s = fresh_delay(n, i, j) + aged;
+            point.slew_out_s = fresh_slew(n, i, j) + 0.5 * aged;
             points.push_back(point);
           }
       }
@@ -376,7 +461,7 @@ const husk::liberty::OutTiming& timing_of(const husk::liberty::OutLibrary& libra
 TEST(HeldOutLibrary, TableEntryIsTheModelAtTheCellsVector) {
   auto spec = ci_spec();
   auto header = test_header();
-  auto list = husk::model::parse_held_out("[cell.o21ai_2]\nalpha = { A1 = 0.5, A2 = 1.0, B1 = 0.75 }\nlow = \"A1\"\n",
+  auto list = husk::model::parse_held_out("[cell.o21ai_2]\nalpha = { A1 = 0.5, A2 = 1.0, B1 = 0.7 }\nlow = \"A1\"\n",
                                           "nokit.toml");
   husk::model::BuiltCell built;
   built.plan = group_plan();
@@ -386,9 +471,10 @@ TEST(HeldOutLibrary, TableEntryIsTheModelAtTheCellsVector) {
   kit_config.name = "nokit";
   kit_config.prefix = "nokit__";
 
-  // x = alpha (t/H)^(1/4) of each group, worked out here
+  // x = alpha (t/H)^(1/4) of each group, worked out here. B1 at 0.7 puts x_A1 / x_B1 at 5/7, between
+  // the rays, as in the committed list.
   std::map<std::string, std::map<std::string, double>> vectors = {
-      {"h1", {{"A1", 0.5 * std::pow(0.3, 0.25)}, {"A2", std::pow(0.3, 0.25)}, {"B1", 0.75 * std::pow(0.3, 0.25)}}},
+      {"h1", {{"A1", 0.5 * std::pow(0.3, 0.25)}, {"A2", std::pow(0.3, 0.25)}, {"B1", 0.7 * std::pow(0.3, 0.25)}}},
       {"h3", {{"A1", 0.1}, {"A2", 1.0}, {"B1", 1.0}}}};
   for (auto& [corner, x] : vectors) {
     SCOPED_TRACE(corner);

@@ -3,21 +3,29 @@
 `points.csv` holds the stored points that the hand computation in
 `tests/unit/test_heldout_by_hand.cpp` needs: sky130hd o21ai_2 A1->Y output rise in the side state
 A2=0&B1=1, at slew 57.62 ps and load 2.497 fF (slew 3 and load 2 of the 9 x 8 base grid, a point
-of the group sub-grid as well). It has the fresh point, and D_all, D_A1 and D_A2 at the five knots
-of the stress grid. B1 is skipped on this arc, so it has no points of its own.
+of the group sub-grid as well). It has the fresh point and, at the five knots of the stress grid,
+D_all, each active group alone (A1, A2) and the four rays (A1:A2 and A2:A1 at 1/3 and 2/3). B1 is
+skipped on this arc, so it has no points of its own. `groups.csv` holds the arc edge's rows of the
+session's groups, and `caps.csv` is the session's pin capacitance file, which `build_model` needs
+for every input.
 
-The rows were cut from the session of CI's stress spec (`config/ci-stress.toml`) that ran in
-`/work/main/build/ci-stress/runs/sky130hd/o21ai_2/`, deck hash 1581b02e644154ef in its
-`session.json`. That session was run by
+The rows were cut from the session of CI's stress spec (`config/ci-stress.toml`) in
+`/work/main/build/ci-stress/runs/sky130hd/o21ai_2/`, run in the main checkout while its HEAD was
+commit 68b821a, deck hash 09f72191f5115a85 in its `session.json`. The Makefile's rule for that
+folder's `points.csv` runs
 
     build/cmake/husk session --kit sky130hd --cell o21ai_2 --deck build/ci-stress/runs/sky130hd/o21ai_2/session.sp \
       --spec config/ci-stress.toml --netlist build/cells/sky130hd/o21ai_2.stressed.spice
 
-in the main checkout at commit 5d8b81f, whose sources under src/ are those of 25971b0. The run
-folder was copied to build/ci-stress/runs of this worktree, and the rows were cut with
+The deck that `husk deck` writes at 68b821a from the same netlist is byte-identical to that
+session's `session.sp`. The rows were cut from the worktree root with
 
-    (head -n 1 build/ci-stress/runs/sky130hd/o21ai_2/points.csv
-     grep '^sky130hd,o21ai_2,A1->Y,rise,negative_unate,A2=0&B1=1,[^,]*,[^,]*,[^,]*,5.762e-11,2.497e-15,' \
-       build/ci-stress/runs/sky130hd/o21ai_2/points.csv) > tests/cases/model/heldout-o21ai_2/points.csv
+    R=/work/main/build/ci-stress/runs/sky130hd/o21ai_2 F=tests/cases/model/heldout-o21ai_2
+    (head -n 1 $R/points.csv
+     grep '^sky130hd,o21ai_2,A1->Y,rise,negative_unate,A2=0&B1=1,[^,]*,[^,]*,[^,]*,5.762e-11,2.497e-15,' $R/points.csv) > $F/points.csv
+    (head -n 1 $R/groups.csv
+     grep '^sky130hd,o21ai_2,A1->Y,rise,A2=0&B1=1,' $R/groups.csv) > $F/groups.csv
+    cp $R/caps.csv $F/caps.csv
 
-The file is the model store's own CSV form, so `read_points_csv` reads it unchanged.
+The files are the model store's own CSV forms, so `read_points_csv`, `read_groups_csv` and
+`read_caps_csv` read them unchanged.
