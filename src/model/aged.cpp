@@ -72,12 +72,13 @@ size_t interval_of(const std::vector<double>& index, double value) {
 }  // namespace
 
 // A line's delta at its knots at (slew, load), between the corners of the group grid's cell that
-// holds the point. Along load, at each of the cell's two slews, the line follows D_all (measured on
-// the whole grid) as an affine function of it through both corners, so that a line keeps D_all's
-// shape between the group grid's loads, where the refinement found D_all bending. Where D_all
-// changes by less than a tenth of its size across the cell the line is linear in load instead.
-// Along slew the line is linear. The written tables hold the full grid's points alone, so a step
-// between cells never reaches a reader.
+// holds the point. Along load, at each of the cell's two slews, the line is linear between the
+// corners plus a factor c times D_all's own bend there (D_all, measured on the whole grid, less
+// its straight line between the same corners), so that a line keeps D_all's shape between the
+// group grid's loads, where the refinement found D_all bending. c is the line's change over
+// D_all's across the cell, or, where D_all changes by less than a tenth of its size, the line's
+// share of D_all at the corner where D_all is larger; c is held to [-3, 3]. Along slew the line
+// is linear.
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load) {
   std::vector<double> values;
   for (size_t k = 0; k < line.size(); ++k) {
@@ -90,18 +91,20 @@ std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<
     double t = slews.size() > 1 ? (slew - slews[i]) / (slews[i1] - slews[i]) : 0.0;
     double u = loads.size() > 1 ? (load - loads[j]) / (loads[j1] - loads[j]) : 0.0;
 
-    // Follow D_all along load at each slew of the cell
+    // Follow D_all's bend along load at each slew of the cell
     double row_value[2];
     for (size_t a = 0; a < 2; ++a) {
       size_t row = a ? i1 : i;
       double low = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(j));
       double high = measured.values(static_cast<Eigen::Index>(row), static_cast<Eigen::Index>(j1));
       double all_low = all[k](slews[row], loads[j]), all_high = all[k](slews[row], loads[j1]);
-      double span = all_high - all_low;
-      if (std::fabs(span) >= 0.1 * std::max(std::fabs(all_low), std::fabs(all_high)) && span != 0)
-        row_value[a] = low + (high - low) * (all[k](slews[row], load) - all_low) / span;
-      else
-        row_value[a] = low + (high - low) * u;
+      double span = all_high - all_low, size = std::max(std::fabs(all_low), std::fabs(all_high));
+      double follow = 0;
+      if (span != 0 && std::fabs(span) >= 0.1 * size) follow = (high - low) / span;
+      else if (size > 1e-15) follow = std::fabs(all_high) > std::fabs(all_low) ? high / all_high : low / all_low;
+      follow = std::clamp(follow, -3.0, 3.0);
+      double bend = all[k](slews[row], load) - (all_low + span * u);
+      row_value[a] = low + (high - low) * u + follow * bend;
     }
     values.push_back(row_value[0] + (row_value[1] - row_value[0]) * t);
   }
