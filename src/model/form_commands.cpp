@@ -167,11 +167,11 @@ std::string render_form_report(const FormCases& cases, const std::vector<FormRow
       "Away from uniform stress the aged arc model combines the uniform delta D_all with the deltas measured on lines of "
       "the stress space in one of three forms. The anchored form takes D_all at the mean x of the arc's active groups and "
       "adds each group's own D_g(x_g) - D_g(x_mean). The equivalent form takes D_all at the mean of the active x weighted "
-      "by |D_g| at the top knot. The pairwise form applies to a side state with exactly two active groups. It evaluates "
-      "each measured line through the origin of their plane (the higher group alone, the rays with the lower group at 1/3 "
-      "and 2/3 of the higher x, and D_all) at the higher group's x, and interpolates between the lines in the ratio of the "
-      "lower x to the higher (PCHIP over 0, 1/3, 2/3 and 1). A state with three or more active groups has no rays and "
-      "takes the anchored form under the pairwise form too.\n\n";
+      "by |D_g| at the top knot. The pairwise form applies to a side state with exactly two active groups. It adds each "
+      "group's own line at its x and the two groups' interaction, which the rays (the lower group at 1/3 and 2/3 of the "
+      "higher x) and D_all measure less both own lines, taken at the higher group's x and interpolated in the ratio of the "
+      "lower x to the higher (PCHIP over 0, 1/3, 2/3 and 1, from 0 at ratio 0). A state with three or more active groups "
+      "has no rays and takes the anchored form under the pairwise form too.\n\n";
   text += "Each row compares the forms with a direct ngspice run of the cell in which every stress group is shifted as the "
           "vector gives, for the delay and for the output slew. The fresh, D_all and line values of the model come from runs "
           "at exactly the row's slew and load, so no interpolation in slew or load enters and the error is that of the form "
