@@ -6,7 +6,7 @@ Each row compares the forms with a direct ngspice run of the cell in which every
 
 The stress spec is ci-stress (dVth_H = 0.5 V at the horizon of 10 years). The held-out corners take their alphas from the held-out list, and x is given for the arc's active groups only. An error is the model minus the direct run, and its share of the bound is over max(5%, 2 ps) of the direct value. A form is accepted when every case lies within half the bound, in delay and in slew.
 
-The figures come from make model-form at commit 132d3e1, one ngspice session per kit and cell, at most 3 at a time.
+The figures come from make model-form at commit 50cb4e7, one ngspice session per kit and cell, at most 3 at a time.
 
 ## sky130hd, delay
 
