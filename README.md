@@ -233,8 +233,11 @@ Where a side state has two or more active groups, the session also runs each of 
 other pMOS fresh, at every knot. Where it has exactly two, it runs the rays between them as well:
 one group at x and the other at x/3 and at 2x/3, in both orders. These lines run on every slew of
 the base grid by four of its loads (0.5 fF, the third and sixth load and max_capacitance). Between
-those loads a line enters the model through its share of D_all where D_all is positive on the
-whole table, and through its difference from D_all otherwise, so D_all keeps its own shape.
+those loads a line is straight plus a factor times D_all's bend, D_all being measured on the whole
+grid. The factor is the line's change over D_all's change across the interval, or its share of
+D_all where D_all hardly changes. A line that follows D_all thus keeps D_all's shape, and one that
+hardly ages stays flat. On the 4 x 4 sub-grid (slews 5, 57.6, 664 and 1500 ps) the lines missed
+signoff's held-out check on sky130hd o21ai_2 B1->Y rise transition by 28% at 130 ps and 0.5 fF.
 
 The model at a vector x of one x per group works as follows:
 
