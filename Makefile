@@ -203,22 +203,23 @@ $(B)/model-form/%/form.csv: build/cells/%.stressed.spice $(FORM_CASES) tests/cas
 	$(HUSK) model-form --kit $(*D) --cell $(*F) --cases $(FORM_CASES) --held-out tests/cases/heldout.toml \
 	  --spec config/$(SPEC).toml --netlist $< --out $(@D)
 
-# Run sky130hd o21ai_2 with its single-group and ray lines on the whole grid beside the default group grid
-# session, and write reports/group-grid.md
-GROUP_WHOLE := build/group-whole/runs
+# Run sky130hd o21ai_2 with its single-group and ray lines on the coarser group grid (every base
+# slew by four loads) beside the default session, whose lines run on the whole base grid, and write
+# reports/group-grid.md
+GROUP_SLEWS := build/group-slews/runs
 
-$(GROUP_WHOLE)/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE | $(HUSK)
-	$(HUSK) deck --kit $(*D) --cell $(*F) --spec config/$(SPEC).toml --netlist $< --out $@ --group-grid whole
+$(GROUP_SLEWS)/%/session.sp: build/cells/%.stressed.spice config/$(SPEC).toml FORCE | $(HUSK)
+	$(HUSK) deck --kit $(*D) --cell $(*F) --spec config/$(SPEC).toml --netlist $< --out $@ --group-grid slews
 
-$(GROUP_WHOLE)/%/points.csv: $(GROUP_WHOLE)/%/session.sp
+$(GROUP_SLEWS)/%/points.csv: $(GROUP_SLEWS)/%/session.sp
 	$(HUSK) session --kit $(patsubst %/,%,$(dir $*)) --cell $(notdir $*) --deck $< --spec config/$(SPEC).toml \
-	  --netlist build/cells/$*.stressed.spice --group-grid whole
+	  --netlist build/cells/$*.stressed.spice --group-grid slews
 
-group-grid: $(B)/runs/sky130hd/o21ai_2/points.csv $(GROUP_WHOLE)/sky130hd/o21ai_2/points.csv | $(HUSK)
+group-grid: $(B)/runs/sky130hd/o21ai_2/points.csv $(GROUP_SLEWS)/sky130hd/o21ai_2/points.csv | $(HUSK)
 	$(HUSK) group-grid-compare --kit sky130hd --cell o21ai_2 --spec config/$(SPEC).toml \
 	  --netlist build/cells/sky130hd/o21ai_2.stressed.spice --held-out tests/cases/heldout.toml \
-	  --sub $(B)/runs/sky130hd/o21ai_2 --whole $(GROUP_WHOLE)/sky130hd/o21ai_2 --out reports/group-grid.md \
-	  --run "make group-grid at commit $$(git rev-parse --short HEAD): husk session of sky130hd o21ai_2 with --group-grid sub in $(B)/runs and with --group-grid whole in $(GROUP_WHOLE)"
+	  --sub $(GROUP_SLEWS)/sky130hd/o21ai_2 --whole $(B)/runs/sky130hd/o21ai_2 --out reports/group-grid.md \
+	  --run "make group-grid at commit $$(git rev-parse --short HEAD): husk session of sky130hd o21ai_2 with --group-grid slews in $(GROUP_SLEWS) and with --group-grid whole (the default) in $(B)/runs"
 
 # Check the switch-level model on its hand-written cases of both kits in seconds. signoff's fault
 # inner_node runs this in a patched copy and must see the failure.

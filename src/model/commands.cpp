@@ -73,7 +73,7 @@ Command add_deck(CLI::App& husk) {
   app->add_option("--out", options->out)->required();
   app->add_option("--grid-slews", options->grid_slews, "geometric slews of the base grid, before the extra top row")->capture_default_str();
   app->add_option("--grid-loads", options->grid_loads, "geometric loads of the base grid")->capture_default_str();
-  app->add_option("--group-grid", options->group_grid, "grid of the single-group and ray lines: slews (every base slew by 4 loads), sub (4 x 4) or whole")->capture_default_str();
+  app->add_option("--group-grid", options->group_grid, "grid of the single-group and ray lines: whole (the base grid), slews (every base slew by 4 loads) or sub (4 x 4)")->capture_default_str();
   return bind(app, options, deck);
 }
 

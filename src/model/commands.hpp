@@ -12,7 +12,7 @@ struct DeckOptions {
   std::string deck_template = "decks/arc.sp";
   std::string kit, cell, spec, netlist, out;
   int grid_slews = 8, grid_loads = 8;
-  std::string group_grid = "slews";
+  std::string group_grid = "whole";
 };
 
 struct SessionOptions {
@@ -20,7 +20,7 @@ struct SessionOptions {
   std::string deck_template = "decks/arc.sp";
   std::string kit, cell, deck, spec, netlist;
   int grid_slews = 8, grid_loads = 8;
-  std::string group_grid = "slews";
+  std::string group_grid = "whole";
   double split_fraction = 0.5;
   int passes = 4, lines = 8;
 };

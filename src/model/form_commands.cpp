@@ -345,9 +345,9 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
   text += "The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two "
           "or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session "
           "runs them either on the group grid (every slew of the base grid by its loads 0, 2, 5 and 7) or on the "
-          "whole " + grid_text + " base grid. Between the group grid's points the model reads a line as its share of D_all, "
-          "which is measured on the whole grid, where D_all is positive and the share lies between -0.5 and 2 at the four "
-          "corners of the cell, and as the line itself elsewhere. This report compares the two grids on " +
+          "whole " + grid_text + " base grid. Between its loads the model reads a line as straight plus a factor times the "
+          "bend of D_all, which is measured on the whole grid, the factor being the line's change over D_all's across the "
+          "interval, or its share of D_all where D_all hardly changes. This report compares the two grids on " +
           options.kit + " " + sub.cell + " from two full sessions that differ in the group grid alone. Their fresh and D_all "
           "values differ by at most " + ps(uniform_s) + " ps at the base grid points.\n\n";
   text += "The stress spec is " + spec_text(spec) + ". A share of the bound is the group-grid value minus the whole-grid one over "

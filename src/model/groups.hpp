@@ -35,10 +35,12 @@ void read_groups_csv(CellPlan& plan, const std::string& path);
 const std::vector<double>& ray_ratios();  // 1/3, 2/3
 std::string ray_label(const std::string& high, const std::string& low, size_t ratio);
 
-// The grid that the lines of single groups and rays run on: every slew of the base grid by four
-// of its loads (0, 2, 5 and 7 of 9 x 8), the 4 x 4 sub-grid (slews 0, 3, 6, 8 as well), or the whole
-// base grid. The sub-grid missed signoff's held-out check on sky130hd o21ai_2 B1->Y rise
-// transition by 28% at 130 ps and 0.5 fF, between its slews 57.6 and 664 ps.
+// The grid that the lines of single groups and rays run on: the whole base grid, every slew of it
+// by four of its loads (0, 2, 5 and 7 of 9 x 8), or the 4 x 4 sub-grid (slews 0, 3, 6, 8 as well).
+// The sessions take the whole grid. On sky130hd o21ai_2 the sub-grid missed signoff's held-out
+// check by 28% (B1->Y rise transition at 130 ps and 0.5 fF), and the slew-by-four-loads grid moved
+// the held-out output slews by up to 1.20 of the bound at loads off its own (reports/group-grid.md),
+// where the whole grid costs 20% more CPU a session.
 enum class GroupGrid { sub, slews, whole };
 Grid group_grid(const Grid& base, GroupGrid kind);
 GroupGrid group_grid_kind(const std::string& name);  // "sub", "slews" or "whole"; anything else throws

@@ -231,13 +231,14 @@ B1 is skipped.
 
 Where a side state has two or more active groups, the session also runs each of them alone, every
 other pMOS fresh, at every knot. Where it has exactly two, it runs the rays between them as well:
-one group at x and the other at x/3 and at 2x/3, in both orders. These lines run on every slew of
-the base grid by four of its loads (0.5 fF, the third and sixth load and max_capacitance). Between
-those loads a line is straight plus a factor times D_all's bend, D_all being measured on the whole
-grid. The factor is the line's change over D_all's change across the interval, or its share of
-D_all where D_all hardly changes. A line that follows D_all thus keeps D_all's shape, and one that
-hardly ages stays flat. On the 4 x 4 sub-grid (slews 5, 57.6, 664 and 1500 ps) the lines missed
-signoff's held-out check on sky130hd o21ai_2 B1->Y rise transition by 28% at 130 ps and 0.5 fF.
+one group at x and the other at x/3 and at 2x/3, in both orders. These lines run on the whole base
+grid. Between its lines, on the lines that the refinement adds, a line is straight plus a factor
+times D_all's bend, D_all being measured on the refined grid. The factor is the line's change over
+D_all's change across the interval, or its share of D_all where D_all hardly changes. A line that
+follows D_all thus keeps D_all's shape, and one that hardly ages stays flat. A coarser grid for the
+lines costs less but misses: on the 4 x 4 sub-grid they missed signoff's held-out check on sky130hd
+o21ai_2 B1->Y rise transition by 28% at 130 ps and 0.5 fF, and `reports/group-grid.md` measures
+every base slew by four loads against the whole grid.
 
 The model at a vector x of one x per group works as follows:
 
@@ -250,7 +251,8 @@ The model at a vector x of one x per group works as follows:
 Where every active group has the same x, the model is the uniform one bit for bit, and a skipped
 group's x moves nothing. `reports/model-form.md` (`make model-form`) compares the forms with direct
 ngspice runs at the points and vectors of `tests/cases/model-form.toml`, and
-`reports/group-grid.md` (`make group-grid`) compares the lines' grid with the whole base grid.
+`reports/group-grid.md` (`make group-grid`) compares a coarser grid for the lines with the whole base
+grid.
 Each report names its run.
 
 `husk invariants` walks each active group's x from 0 to 1 with the others held at 0, 0.5 and 1 on
