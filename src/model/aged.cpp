@@ -126,18 +126,26 @@ double along(const std::vector<double>& xs, const std::vector<double>& values, d
 // them, so that a pair that hardly interacts stays near zero anywhere in slew and load
 std::vector<double> ray_interaction(const std::vector<double>& xs, const std::vector<Table>& ray, const std::vector<Table>& high,
                                     const std::vector<Table>& low, double ratio, double slew, double load) {
-  std::vector<double> values;
-  const Table& grid = ray.front();
-  for (size_t k = 0; k < ray.size(); ++k) {
-    Table interaction(grid.index_1, grid.index_2);
-    for (size_t i = 0; i < grid.index_1.size(); ++i)
-      for (size_t j = 0; j < grid.index_2.size(); ++j) {
-        std::vector<double> knots;
-        for (auto& table : low) knots.push_back(table.values(i, j));
-        interaction.values(i, j) = ray[k].values(i, j) - high[k].values(i, j) - along(xs, knots, ratio * xs[k], "ray");
-      }
-    values.push_back(interaction(slew, load));
-  }
+  // Take the corners of the group grid's cell that holds the point, one-point axes held constant
+  const auto &slews = ray.front().index_1, &loads = ray.front().index_2;
+  size_t i = slews.size() > 1 ? interval_of(slews, slew) : 0, j = loads.size() > 1 ? interval_of(loads, load) : 0;
+  size_t i1 = slews.size() > 1 ? i + 1 : i, j1 = loads.size() > 1 ? j + 1 : j;
+  double t = slews.size() > 1 ? (slew - slews[i]) / (slews[i1] - slews[i]) : 0.0;
+  double u = loads.size() > 1 ? (load - loads[j]) / (loads[j1] - loads[j]) : 0.0;
+  const double weight[2][2] = {{(1 - t) * (1 - u), (1 - t) * u}, {t * (1 - u), t * u}};
+
+  // Blend each knot's interaction over the corners
+  std::vector<double> values(ray.size(), 0.0);
+  for (size_t a = 0; a < 2; ++a)
+    for (size_t b = 0; b < 2; ++b) {
+      auto row = static_cast<Eigen::Index>(a ? i1 : i), column = static_cast<Eigen::Index>(b ? j1 : j);
+      std::vector<double> at{0.0}, knots{0.0};
+      at.insert(at.end(), xs.begin(), xs.end());
+      for (auto& table : low) knots.push_back(table.values(row, column));
+      Pchip low_line(at, knots, "ray");
+      for (size_t k = 0; k < ray.size(); ++k)
+        values[k] += weight[a][b] * (ray[k].values(row, column) - high[k].values(row, column) - low_line(ratio * xs[k]));
+    }
   return values;
 }
 
