@@ -341,27 +341,27 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
                                      double uniform_s, const stress::Spec& spec, const SessionCost& sub_cost,
                                      const SessionCost& whole_cost) {
   std::string grid_text = std::to_string(base.slews_s.size()) + " x " + std::to_string(base.loads_f.size());
-  std::string text = "# Per-group deltas on the group grid and on the whole grid\n\n";
+  std::string text = "# Lines of the per-group model on a coarser grid and on the whole grid\n\n";
   text += "The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two "
           "or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session "
-          "runs them either on the group grid (every slew of the base grid by its loads 0, 2, 5 and 7) or on the "
-          "whole " + grid_text + " base grid. Between its loads the model reads a line as straight plus a factor times the "
+          "runs them on the whole " + grid_text + " base grid, or on a coarser grid (every slew of the base grid by its loads "
+          "0, 2, 5 and 7). Between a grid's loads the model reads a line as straight plus a factor times the "
           "bend of D_all, which is measured on the whole grid, the factor being the line's change over D_all's across the "
           "interval, or its share of D_all where D_all hardly changes. This report compares the two grids on " +
-          options.kit + " " + sub.cell + " from two full sessions that differ in the group grid alone. Their fresh and D_all "
+          options.kit + " " + sub.cell + " from two full sessions that differ in the lines' grid alone. Their fresh and D_all "
           "values differ by at most " + ps(uniform_s) + " ps at the base grid points.\n\n";
-  text += "The stress spec is " + spec_text(spec) + ". A share of the bound is the group-grid value minus the whole-grid one over "
+  text += "The stress spec is " + spec_text(spec) + ". A share of the bound is the coarser grid's value minus the whole-grid one over "
           "max(5%, 2 ps) of the whole-grid value, for the delay and for the output slew alike.\n\n";
   text += "The figures come from " + options.run + ".\n\n";
   text += "| group grid | session points | session CPU (s) |\n|---|---:|---:|\n";
-  text += "| group | " + std::to_string(sub_cost.points) + " | " + g4(sub_cost.cpu_s) + " |\n";
+  text += "| slews by four loads | " + std::to_string(sub_cost.points) + " | " + g4(sub_cost.cpu_s) + " |\n";
   text += "| whole | " + std::to_string(whole_cost.points) + " | " + g4(whole_cost.cpu_s) + " |\n";
 
   // List the lines
   text += "\n## Lines at the base grid points\n\n";
-  text += "Each row gives, for one line, the largest share of the bound by which the group grid moves fresh plus the line's "
+  text += "Each row gives, for one line, the largest share of the bound by which the coarser grid moves fresh plus the line's "
           "delta, over every knot and base grid point, and where it lies.\n\n";
-  text += "| arc | state | line | delay, sub minus whole (ps) | at | of bound | slew, sub minus whole (ps) | at | of bound |\n";
+  text += "| arc | state | line | delay, coarse minus whole (ps) | at | of bound | slew, coarse minus whole (ps) | at | of bound |\n";
   text += "|---|---|---|---:|---|---:|---:|---|---:|\n";
   for (auto& row : lines)
     text += "| " + row.arc + " " + row.out_edge + " | " + row.state + " | " + row.line + " | " + difference_cells(row.delay, true) +
@@ -369,10 +369,10 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
 
   // List the effect on the pairwise model
   text += "\n## Effect on the pairwise model at the held-out corners\n\n";
-  text += "Each row gives the largest share of the bound by which the group grid moves the pairwise model away from the "
+  text += "Each row gives the largest share of the bound by which the coarser grid moves the pairwise model away from the "
           "whole-grid one over the " + std::to_string(base.slews_s.size() * base.loads_f.size()) + " base grid points, "
           "where it lies, and how many of the points lie beyond half the bound.\n\n";
-  text += "| arc | state | corner | delay, sub minus whole (ps) | at | of bound | beyond half | slew, sub minus whole (ps) | at | "
+  text += "| arc | state | corner | delay, coarse minus whole (ps) | at | of bound | beyond half | slew, coarse minus whole (ps) | at | "
           "of bound | beyond half |\n";
   text += "|---|---|---|---:|---|---:|---:|---:|---|---:|---:|\n";
   for (auto& row : effects)
@@ -402,7 +402,7 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
     std::string quantity = delay ? "delay" : "output slew";
     if (auto* row = widest_line(delay)) {
       const auto& worst = delay ? row->delay : row->slew;
-      text += "On the lines the group grid moves the " + quantity + " by at most " + fraction_text(worst.fraction) + " of the bound (" +
+      text += "On the lines the coarser grid moves the " + quantity + " by at most " + fraction_text(worst.fraction) + " of the bound (" +
               ps(worst.difference_s) + " ps on " + row->arc + " " + row->out_edge + " (" + row->state + "), line " + row->line +
               " at x = " + g4(worst.x) + ", " + point_text(worst.slew_s, worst.load_f) + "). ";
     }
@@ -420,7 +420,7 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
               std::to_string(beyond) + " of " + std::to_string(compared) + " state, corner and point triples lie beyond half the bound.\n\n";
     }
   }
-  text += "This measures the group grid against the whole grid only. Both models still carry the error of the form itself, which "
+  text += "This measures the coarser grid against the whole grid only. Both models still carry the error of the form itself, which "
           "the model-form report measures against direct runs.\n";
   return text;
 }
@@ -455,7 +455,7 @@ int group_grid_compare(const GroupGridOptions& options) {
 
 Command add_group_grid_compare(CLI::App& husk) {
   auto options = std::make_shared<GroupGridOptions>();
-  auto* app = husk.add_subcommand("group-grid-compare", "compare the lines of the per-group model on the group grid with the whole grid");
+  auto* app = husk.add_subcommand("group-grid-compare", "compare the lines of the per-group model on a coarser grid with the whole grid");
   add_cells_option(app, options->cells);
   app->add_option("--kit", options->kit)->required();
   app->add_option("--cell", options->cell)->required();

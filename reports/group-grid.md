@@ -1,19 +1,19 @@
-# Per-group deltas on the group grid and on the whole grid
+# Lines of the per-group model on a coarser grid and on the whole grid
 
-The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session runs them either on the group grid (every slew of the base grid by its loads 0, 2, 5 and 7) or on the whole 9 x 8 base grid. Between the group grid's points the model reads a line as its share of D_all, which is measured on the whole grid, where D_all is positive and the share lies between -0.5 and 2 at the four corners of the cell, and as the line itself elsewhere. This report compares the two grids on sky130hd o21ai_2 from two full sessions that differ in the group grid alone. Their fresh and D_all values differ by at most 0.00 ps at the base grid points.
+The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session runs them on the whole 9 x 8 base grid, or on a coarser grid (every slew of the base grid by its loads 0, 2, 5 and 7). Between a grid's loads the model reads a line as straight plus a factor times the bend of D_all, which is measured on the whole grid, the factor being the line's change over D_all's across the interval, or its share of D_all where D_all hardly changes. This report compares the two grids on sky130hd o21ai_2 from two full sessions that differ in the coarser grid alone. Their fresh and D_all values differ by at most 0.00 ps at the base grid points.
 
-The stress spec is ci-stress (dVth_H = 0.5 V at the horizon of 10 years). A share of the bound is the group-grid value minus the whole-grid one over max(5%, 2 ps) of the whole-grid value, for the delay and for the output slew alike.
+The stress spec is ci-stress (dVth_H = 0.5 V at the horizon of 10 years). A share of the bound is the coarser grid's value minus the whole-grid one over max(5%, 2 ps) of the whole-grid value, for the delay and for the output slew alike.
 
-The figures come from make group-grid at commit 9d58a1b: husk session of sky130hd o21ai_2 with --group-grid sub in build/ci-stress/runs and with --group-grid whole in build/group-whole/runs.
+The figures come from make group-grid at commit 08b22f6: husk session of sky130hd o21ai_2 with --group-grid slews in build/group-slews/runs and with --group-grid whole (the default) in build/ci-stress/runs.
 
 | group grid | session points | session CPU (s) |
 |---|---:|---:|
-| group | 18000 | 589.5 |
+| slews by four loads | 18000 | 589.5 |
 | whole | 26640 | 708.5 |
 
 ## Lines at the base grid points
 
-Each row gives, for one line, the largest share of the bound by which the group grid moves fresh plus the line's delta, over every knot and base grid point, and where it lies.
+Each row gives, for one line, the largest share of the bound by which the coarser grid moves fresh plus the line's delta, over every knot and base grid point, and where it lies.
 
 | arc | state | line | delay, sub minus whole (ps) | at | of bound | slew, sub minus whole (ps) | at | of bound |
 |---|---|---|---:|---|---:|---:|---|---:|
@@ -68,7 +68,7 @@ Each row gives, for one line, the largest share of the bound by which the group 
 
 ## Effect on the pairwise model at the held-out corners
 
-Each row gives the largest share of the bound by which the group grid moves the pairwise model away from the whole-grid one over the 72 base grid points, where it lies, and how many of the points lie beyond half the bound.
+Each row gives the largest share of the bound by which the coarser grid moves the pairwise model away from the whole-grid one over the 72 base grid points, where it lies, and how many of the points lie beyond half the bound.
 
 | arc | state | corner | delay, sub minus whole (ps) | at | of bound | beyond half | slew, sub minus whole (ps) | at | of bound | beyond half |
 |---|---|---|---:|---|---:|---:|---:|---|---:|---:|
@@ -99,8 +99,8 @@ Each row gives the largest share of the bound by which the group grid moves the 
 
 ## Result
 
-On the lines the group grid moves the delay by at most +0.52 of the bound (7.52 ps on B1->Y rise (A1=0&A2=1), line A1:B1:2/3 at x = 1, 294 ps, 12.47 fF). At the held-out corners it moves the pairwise model's delay by at most -0.29 of the bound (-12.97 ps on A1->Y rise (A2=0&B1=1) at h3, 1500 ps, 12.47 fF), which is within half the bound, and 0 of 1728 state, corner and point triples lie beyond half the bound.
+On the lines the coarser grid moves the delay by at most +0.52 of the bound (7.52 ps on B1->Y rise (A1=0&A2=1), line A1:B1:2/3 at x = 1, 294 ps, 12.47 fF). At the held-out corners it moves the pairwise model's delay by at most -0.29 of the bound (-12.97 ps on A1->Y rise (A2=0&B1=1) at h3, 1500 ps, 12.47 fF), which is within half the bound, and 0 of 1728 state, corner and point triples lie beyond half the bound.
 
-On the lines the group grid moves the output slew by at most +2.16 of the bound (20.45 ps on B1->Y rise (A1=0&A2=1), line A1:B1:2/3 at x = 0.4, 664.1 ps, 12.47 fF). At the held-out corners it moves the pairwise model's output slew by at most +1.20 of the bound (29.02 ps on A2->Y rise (A1=0&B1=1) at h3, 1500 ps, 12.47 fF), which is beyond half the bound, and 18 of 1728 state, corner and point triples lie beyond half the bound.
+On the lines the coarser grid moves the output slew by at most +2.16 of the bound (20.45 ps on B1->Y rise (A1=0&A2=1), line A1:B1:2/3 at x = 0.4, 664.1 ps, 12.47 fF). At the held-out corners it moves the pairwise model's output slew by at most +1.20 of the bound (29.02 ps on A2->Y rise (A1=0&B1=1) at h3, 1500 ps, 12.47 fF), which is beyond half the bound, and 18 of 1728 state, corner and point triples lie beyond half the bound.
 
-This measures the group grid against the whole grid only. Both models still carry the error of the form itself, which the model-form report measures against direct runs.
+This measures the coarser grid against the whole grid only. Both models still carry the error of the form itself, which the model-form report measures against direct runs.
