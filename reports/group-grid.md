@@ -1,10 +1,10 @@
 # Lines of the per-group model on a coarser grid and on the whole grid
 
-The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session runs them on the whole 9 x 8 base grid, or on a coarser grid (every slew of the base grid by its loads 0, 2, 5 and 7). Between a grid's loads the model reads a line as straight plus a factor times the bend of D_all, which is measured on the whole grid, the factor being the line's change over D_all's across the interval, or its share of D_all where D_all hardly changes. This report compares the two grids on sky130hd o21ai_2 from two full sessions that differ in the coarser grid alone. Their fresh and D_all values differ by at most 0.00 ps at the base grid points.
+The lines of a state's stress space feed the non-uniform model only. They are each active group alone, where two or more groups are active, and the rays in both orders at ratios 1/3 and 2/3, where exactly two are. A session runs them on the whole 9 x 8 base grid, or on a coarser grid (every slew of the base grid by its loads 0, 2, 5 and 7). Between a grid's loads the model reads a line as straight plus a factor times the bend of D_all, which is measured on the whole grid, the factor being the line's change over D_all's across the interval, or its share of D_all where D_all hardly changes. This report compares the two grids on sky130hd o21ai_2 from two full sessions that differ in the lines' grid alone. Their fresh and D_all values differ by at most 0.00 ps at the base grid points.
 
 The stress spec is ci-stress (dVth_H = 0.5 V at the horizon of 10 years). A share of the bound is the coarser grid's value minus the whole-grid one over max(5%, 2 ps) of the whole-grid value, for the delay and for the output slew alike.
 
-The figures come from make group-grid at commit 08b22f6: husk session of sky130hd o21ai_2 with --group-grid slews in build/group-slews/runs and with --group-grid whole (the default) in build/ci-stress/runs.
+The figures come from make group-grid at commit 3689cce: husk session of sky130hd o21ai_2 with --group-grid slews in build/group-slews/runs and with --group-grid whole (the default) in build/ci-stress/runs.
 
 | group grid | session points | session CPU (s) |
 |---|---:|---:|
@@ -15,7 +15,7 @@ The figures come from make group-grid at commit 08b22f6: husk session of sky130h
 
 Each row gives, for one line, the largest share of the bound by which the coarser grid moves fresh plus the line's delta, over every knot and base grid point, and where it lies.
 
-| arc | state | line | delay, sub minus whole (ps) | at | of bound | slew, sub minus whole (ps) | at | of bound |
+| arc | state | line | delay, coarse minus whole (ps) | at | of bound | slew, coarse minus whole (ps) | at | of bound |
 |---|---|---|---:|---|---:|---:|---|---:|
 | A1->Y rise | A2=0&B1=1 | A1 | 20.05 | 1500 ps, 62.28 fF, x = 0.6 | +0.25 | 21.43 | 1500 ps, 12.47 fF, x = 1 | +1.11 |
 | A1->Y rise | A2=0&B1=1 | A2 | -9.79 | 998.1 ps, 12.47 fF, x = 0.8 | -0.31 | -17.63 | 1500 ps, 12.47 fF, x = 0.8 | -0.78 |
@@ -70,7 +70,7 @@ Each row gives, for one line, the largest share of the bound by which the coarse
 
 Each row gives the largest share of the bound by which the coarser grid moves the pairwise model away from the whole-grid one over the 72 base grid points, where it lies, and how many of the points lie beyond half the bound.
 
-| arc | state | corner | delay, sub minus whole (ps) | at | of bound | beyond half | slew, sub minus whole (ps) | at | of bound | beyond half |
+| arc | state | corner | delay, coarse minus whole (ps) | at | of bound | beyond half | slew, coarse minus whole (ps) | at | of bound | beyond half |
 |---|---|---|---:|---|---:|---:|---:|---|---:|---:|
 | A1->Y rise | A2=0&B1=1 | h1 | -6.74 | 998.1 ps, 12.47 fF | -0.17 | 0 | -11.12 | 1500 ps, 12.47 fF | -0.51 | 1 |
 | A1->Y rise | A2=0&B1=1 | h2 | 12.49 | 1500 ps, 12.47 fF | +0.18 | 0 | 16.24 | 1500 ps, 12.47 fF | +0.79 | 2 |
