@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -169,27 +170,49 @@ TEST(FormModel, HandWorkedFormsAtAVector) {
 TEST(FormModel, HandWorkedPairwiseInBothOrders) {
   auto model = linear_model();
 
-  // B is higher at 1.0 and A at ratio 0.2. The lines give 40, 45, 48 and 50 ps at r = 0, 1/3, 2/3
-  // and 1, with secants 15, 9 and 6 per unit r. The slopes are 18 at r = 0 (one-sided three-point)
-  // and 2 / (1/15 + 1/9) = 11.25 at r = 1/3. At t = 0.6 of the first interval the Hermite basis is
-  // 0.352, 0.096, 0.648 and -0.144: 14.08 + 0.576 + 29.16 - 0.54 = 43.276 ps.
+  // B is higher at 1.0 and A at ratio 0.2. The own lines give 40 ps for B at 1.0 and 20 (0.2) = 4
+  // ps for A. The rays of B less both own lines give the interaction 45 - 40 - 20/3 = -5/3 and
+  // 48 - 40 - 40/3 = -16/3 ps at r = 1/3 and 2/3, and D_all gives 50 - 40 - 20 = -10 ps at r = 1,
+  // with secants -5, -11 and -14 per unit r. The slopes are -2 at r = 0 (one-sided three-point,
+  // (-5 + 11/3) / (2/3)) and 2 / (-1/5 - 1/11) = -6.875 at r = 1/3. At t = 0.6 of the first
+  // interval the Hermite basis is 0.352, 0.096, 0.648 and -0.144, so the interaction is
+  // 0.096 (1/3) (-2) + 0.648 (-5/3) - 0.144 (1/3) (-6.875) = -0.064 - 1.08 + 0.33 = -0.814 ps, and
+  // the delay 100 + 40 + 4 - 0.814 = 143.186 ps.
   husk::model::StressVector b_high{{"A", 0.2}, {"B", 1.0}, {"C", 0.0}};
-  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, b_high, Form::pairwise), 143.276 * ps, 1e-9 * ps);
-  // Slews of 45, 50, 55 and 60 ps lie on a line in r: 45 + 15 (0.2) = 48 ps
+  double b_delay = model.delay(20 * ps, 10 * ff, b_high, Form::pairwise);
+  EXPECT_NEAR(b_delay, 143.186 * ps, 1e-9 * ps);
+
+  // Check that the sum without the interaction (144 ps), twice it (142.372 ps) and the interaction
+  // of A's rays, -10 r = -2 ps (142 ps), all lie away from it
+  for (double wrong : {144.0, 142.372, 142.0}) EXPECT_GT(std::fabs(b_delay - wrong * ps), 0.1 * ps) << wrong;
+
+  // Put A at 0.8 instead, r = 0.8 in the last interval, where D_all enters. The slopes are
+  // 2 / (-1/11 - 1/14) = -12.32 at r = 2/3 and (-14 + 11/3) / (2/3) = -15.5 at r = 1. At t = 0.4
+  // the basis is 0.648, 0.144, 0.352 and -0.096, so the interaction is 0.648 (-16/3) +
+  // 0.144 (1/3) (-12.32) + 0.352 (-10) - 0.096 (1/3) (-15.5) = -3.456 - 0.59136 - 3.52 + 0.496 =
+  // -7.07136 ps, and the delay 100 + 40 + 16 - 7.07136 = 148.92864 ps.
+  husk::model::StressVector last_interval{{"A", 0.8}, {"B", 1.0}, {"C", 0.0}};
+  EXPECT_NEAR(model.delay(20 * ps, 10 * ff, last_interval, Form::pairwise), 148.92864 * ps, 1e-9 * ps);
+
+  // Take the slews: own lines 45 and 25 (0.2) = 5 ps; interaction 50 - 45 - 25/3 = -10/3,
+  // 55 - 45 - 50/3 = -20/3 and 60 - 45 - 25 = -10 ps, a line in r, so -10 (0.2) = -2 ps and
+  // 80 + 45 + 5 - 2 = 128 ps
   EXPECT_NEAR(model.slew(20 * ps, 10 * ff, b_high, Form::pairwise), 128 * ps, 1e-9 * ps);
 
-  // A is higher: 20, 30, 40 and 50 ps lie on a line in r, so 20 + 30 (0.2) = 26 ps
+  // A is higher: own lines 20 and 40 (0.2) = 8 ps; interaction 30 - 20 - 40/3 = -10/3,
+  // 40 - 20 - 80/3 = -20/3 and 50 - 20 - 40 = -10 ps, a line in r, so 100 + 20 + 8 - 2 = 126 ps
   husk::model::StressVector a_high{{"A", 1.0}, {"B", 0.2}, {"C", 0.0}};
   EXPECT_NEAR(model.delay(20 * ps, 10 * ff, a_high, Form::pairwise), 126 * ps, 1e-9 * ps);
 
-  // On a ray the model is the ray: B at 0.75 and A at 0.25 give 45 (0.75) ps
+  // On a ray the model is the ray, because every line here is straight in x: B at 0.75 and A at
+  // 0.25 give 45 (0.75) ps
   husk::model::StressVector on_ray{{"A", 0.25}, {"B", 0.75}, {"C", 0.0}};
   EXPECT_NEAR(model.delay(20 * ps, 10 * ff, on_ray, Form::pairwise), (100 + 45 * 0.75) * ps, 1e-9 * ps);
 
   // Missing rays of the higher group fail
   model.rays.erase(model.rays.begin() + 2, model.rays.end());
   auto message = error_of([&] { model.delay(20 * ps, 10 * ff, b_high, Form::pairwise); });
-  EXPECT_NE(message.find("no measured rays from B to A"), std::string::npos) << message;
+  EXPECT_NE(message.find("0 measured rays from B to A, not 2"), std::string::npos) << message;
 }
 
 TEST(FormModel, ThreeActiveGroupsTakeTheAnchoredForm) {
@@ -521,34 +544,59 @@ TEST(GroupGrid, LargestDifferenceOfEachLine) {
 }
 
 TEST(GroupGrid, WorstPointInBothOrders) {
-  // B is the higher group at every corner here, so B alone carries into the pairwise model. A 3 ps
-  // bump and a -4 ps bump on the middle slew row, first the smaller then the larger, then the
-  // other way round.
+  // B is the higher group at every point here (A 0.2, B 1.0, r = 0.2). A bump b on B's own line
+  // moves B's line at 1.0 by b and the interaction by -b at r = 1/3, 2/3 and 1, since each ray and
+  // D_all enter less B's line. At the bumped point the whole-grid model is 100 + (20 + b) + 2 +
+  // I(0.2), with I through 0, 5/3 - b, -5/3 - b and -b ps at r = 0, 1/3, 2/3 and 1. At t = 0.6 of
+  // the first interval the Hermite basis is 0.352, 0.096, 0.648 and -0.144.
+  //   b = 0 (the sub-grid): secants 5, -10, 5; slopes (5 + 10/3) / (2/3) = 12.5 at r = 0 and 0 at
+  //     1/3; I = 0.096 (1/3) 12.5 + 0.648 (5/3) = 0.4 + 1.08 = 1.48, model 123.48 ps
+  //   b = 3: secants -4, -10, 5; slopes (-4 + 10/3) / (2/3) = -1 and 2 / (-1/4 - 1/10) = -5.714286;
+  //     I = -0.032 - 0.864 + 0.274286 = -0.621714, model 124.378286 ps, sub minus whole -0.898286 ps
+  //   b = -4: secants 17, -10, 5; slopes (17 + 10/3) / (2/3) = 30.5 and 0; I = 0.976 + 3.672 =
+  //     4.648, model 122.648 ps, sub minus whole +0.832 ps
+  // The 3 ps bump is the smaller on B's line but the larger in the model, and both orders of the
+  // two bumps along the middle slew row are tried.
   husk::model::StressVector x{{"A", 0.2}, {"B", 1.0}};
   std::vector<std::pair<std::string, husk::model::StressVector>> corners{{"h1", x}};
   for (bool larger_last : {true, false}) {
     double first = larger_last ? 3 : -4, last = larger_last ? -4 : 3;
     auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{"B", 1, 0, first}, {"B", 1, 2, last}});
-    double load = larger_last ? 9 * ff : 1 * ff;
+    double load_of_four = larger_last ? 9 * ff : 1 * ff, load_of_three = larger_last ? 1 * ff : 9 * ff;
 
     auto rows = husk::model::line_differences(sub, whole, base);
     EXPECT_NEAR(rows[1].delay.difference_s, 4 * ps, 1e-9 * ps) << larger_last;
-    EXPECT_EQ(rows[1].delay.load_f, load) << larger_last;
+    EXPECT_EQ(rows[1].delay.load_f, load_of_four) << larger_last;
 
     auto effects = husk::model::corner_effects(sub, whole, base, corners);
     ASSERT_EQ(effects.size(), 1u);
+    std::printf("bump of %+.0f ps first: worst at %.0f ps, %.0f fF, %+.6f ps\n", first, effects[0].delay.slew_s / ps,
+                effects[0].delay.load_f / ff, effects[0].delay.difference_s / ps);
     EXPECT_EQ(effects[0].delay.slew_s, 50 * ps) << larger_last;
-    EXPECT_EQ(effects[0].delay.load_f, load) << larger_last;
-    EXPECT_GT(effects[0].delay.difference_s, 0) << larger_last;
-    EXPECT_EQ(effects[0].slew.load_f, load) << larger_last;
+    EXPECT_EQ(effects[0].delay.load_f, load_of_three) << larger_last;
+    EXPECT_NEAR(effects[0].delay.difference_s, -0.898286 * ps, 1e-6 * ps) << larger_last;
+    EXPECT_NEAR(effects[0].delay.fraction, -0.898286 / (0.05 * 124.378286), 1e-6) << larger_last;
+    EXPECT_EQ(effects[0].slew.load_f, load_of_three) << larger_last;
     EXPECT_EQ(effects[0].delay.compared, 9u) << larger_last;
   }
 
-  // A bump on A alone leaves the pairwise model at this corner as it is
-  auto sub = bumped_cell(true, {}), whole = bumped_cell(false, {{"A", 1, 1, 4}});
-  auto effects = husk::model::corner_effects(sub, whole, base, corners);
+  // Bump the ray A:B:1/3, of the other direction, by 4 ps: the model at this corner stays as it is
+  auto sub = bumped_cell(true, {});
+  auto effects = husk::model::corner_effects(sub, bumped_cell(false, {{"A:B:1/3", 1, 1, 4}}), base, corners);
   EXPECT_NEAR(effects[0].delay.difference_s, 0, 1e-9 * ps);
   EXPECT_EQ(effects[0].delay.past_half, 0u);
+
+  // Bump B:A:1/3 by 4 ps instead: I at r = 1/3 becomes 17/3 ps, secants 17, -22, 5, slopes
+  // (17 + 22/3) / (2/3) = 36.5 and 0, I = 1.168 + 3.672 = 4.84, model 126.84 ps, sub minus whole
+  // -3.36 ps at 50 ps and 5 fF
+  effects = husk::model::corner_effects(sub, bumped_cell(false, {{"B:A:1/3", 1, 1, 4}}), base, corners);
+  EXPECT_NEAR(effects[0].delay.difference_s, -3.36 * ps, 1e-6 * ps);
+  EXPECT_EQ(effects[0].delay.slew_s, 50 * ps);
+  EXPECT_EQ(effects[0].delay.load_f, 5 * ff);
+
+  // Check that the lower group's own line enters as well: a 4 ps bump on A moves the model
+  effects = husk::model::corner_effects(sub, bumped_cell(false, {{"A", 1, 1, 4}}), base, corners);
+  EXPECT_GT(std::fabs(effects[0].delay.difference_s), 0.1 * ps);
 }
 
 TEST(FormCsv, GoodGarbledShortAndMissingFiles) {
