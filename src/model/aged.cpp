@@ -100,7 +100,8 @@ std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<
       double all_low = all[k](slews[row], loads[j]), all_high = all[k](slews[row], loads[j1]);
       double span = all_high - all_low, size = std::max(std::fabs(all_low), std::fabs(all_high));
       double follow = 0;
-      if (span != 0 && std::fabs(span) >= 0.1 * size) follow = (high - low) / span;
+      if (j1 == j) follow = 0;
+      else if (span != 0 && std::fabs(span) >= 0.1 * size) follow = (high - low) / span;
       else if (size > 1e-15) follow = std::fabs(all_high) > std::fabs(all_low) ? high / all_high : low / all_low;
       follow = std::clamp(follow, -3.0, 3.0);
       double bend = all[k](slews[row], load) - (all_low + span * u);

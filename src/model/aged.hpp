@@ -29,8 +29,7 @@ constexpr Form library_form = Form::pairwise;
 
 // A line of one state's stress space measured on the group grid: group alone (low empty), or a ray
 // with group at x and low at ratio times x; every other pMOS fresh. Between the group grid's
-// points the line's difference from D_all is bilinear, so that D_all, which is measured on the
-// whole grid, keeps its shape in slew and load.
+// points it follows D_all's bend, as line_knots says.
 struct GroupDelta {
   std::string group;
   std::vector<Table> delay, slew;  // measured delta, one per x of the state's xs, on the group grid
@@ -38,9 +37,9 @@ struct GroupDelta {
   double ratio = 0;
 };
 
-// A line's delta at each knot at (slew, load), bilinear on the group grid: as its share of D_all,
-// which is measured on the whole grid, where D_all is positive and the share lies between -0.5 and
-// 2 at the four corners of the group grid's cell, and as the line itself elsewhere
+// A line's delta at each knot at (slew, load): at the two slews of the group grid's cell that
+// holds the point, straight in load plus a factor times D_all's bend there (D_all being measured on
+// the whole grid), then straight in slew. One-point axes are held constant.
 std::vector<double> line_knots(const std::vector<Table>& all, const std::vector<Table>& line, double slew, double load);
 
 // The aged arc model. For a timing group, side state s, slew S, load C and stress coordinate x,

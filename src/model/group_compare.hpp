@@ -20,9 +20,9 @@ struct GridDifference {
   size_t compared = 0, past_half = 0;
 };
 
-// One line of a state (a group alone, or a ray as ray_label names it), read as the model reads it:
-// D_all plus the line's difference from D_all, bilinear on its group grid. The value compared is
-// fresh plus the line's delta, for the delay and for the output slew.
+// One line of a state (a group alone, or a ray as ray_label names it), read as the model reads it
+// (line_knots). The value compared is fresh plus the line's delta, for the delay and for the
+// output slew.
 struct LineDifference {
   std::string arc, out_edge, state, line;
   GridDifference delay, slew;

@@ -98,26 +98,33 @@ TEST(LineKnots, FirstCellOffTheGroupGridWorkedByHand) {
     }
 }
 
-TEST(LineKnots, NearlyFlatDAllGoesLinearInLoad) {
-  // At 20 ps and 9 fF a line that follows D_all gives 2 + 4 (0.8) = 5.2 ps, and linear in load
-  // 2 + 4 (0.5) = 4 ps. The line follows D_all where D_all changes across the cell by at least a
-  // tenth of its larger corner.
+TEST(LineKnots, NearlyFlatDAllTakesTheLinesShareOfTheBend) {
+  // At 20 ps and 9 fF the line runs straight from 2 to 6 ps (4 ps at u = 0.5), plus a factor times
+  // D_all's bend, D(9 fF) - (low + high) / 2. The factor is the line's change over D_all's, 4 / span,
+  // where D_all changes across the cell by at least a tenth of its larger corner, and the line's
+  // share of D_all at the larger corner otherwise.
+  //   100, 108.896, 111.12: span 11.12 >= 11.112, 4 + (4 / 11.12) (108.896 - 105.56) = 5.2
+  //   100, 108.88, 111.10: span 11.10 < 11.11, 4 + (6 / 111.10) (108.88 - 105.55) = 4.179838
+  //   100, 104, 100: flat, equal corners take the first, 4 + (2 / 100) (104 - 100) = 4.08
   struct Case {
     double low, middle, high, want;
   };
   const Case cases[] = {
-      {100, 108.896, 111.12, 5.2},    // a change of 0.10007 of 111.12 ps follows D_all
-      {100, 108.88, 111.10, 4.0},     // 0.09991 of 111.10 ps is linear
+      {100, 108.896, 111.12, 5.2},
+      {100, 108.88, 111.10, 4.0 + 6.0 / 111.10 * 3.33},
       {-100, -108.896, -111.12, 5.2},  // falling D_all is judged by size
-      {-100, -108.88, -111.10, 4.0},
-      {100, 104, 100, 4.0},           // flat at the corners, with a bend between them
-      {0, 0, 0, 4.0},                 // zero everywhere
+      {-100, -108.88, -111.10, 4.0 + 6.0 / 111.10 * 3.33},
+      {100, 104, 100, 4.08},
+      {0, 0, 0, 4.0},                  // zero everywhere: straight
   };
   for (auto& c : cases) {
     double got = flat_cell_value(c.low, c.middle, c.high);
     std::printf("D_all %g, %g, %g ps: line %.6f ps\n", c.low, c.middle, c.high, got);
     EXPECT_NEAR(got, c.want, tolerance_ps) << c.low << " to " << c.high;
   }
+
+  // Straight in load would give 4 ps, which the share of the bend moves by 0.18 ps
+  EXPECT_GT(std::fabs(flat_cell_value(100, 108.88, 111.10) - 4.0), 0.1);
 }
 
 TEST(LineKnots, OnePointAxesAreHeldConstant) {
