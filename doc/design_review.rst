@@ -177,10 +177,11 @@ budget
        between its knots 0.6 and 1.0.
      - accuracy
      - The stress grid gains a knot at 0.8, and every line of single groups and rays is taken at
-       every knot, the same knots as D_all.
-     - Unit tests Nbti.AgeingGrid and Deck.SingleGroupPointsAlterEachGroup. The Q1 vector is a case
-       of reports/model-form.md (``make model-form``). signoff's arcs check on the held-out corners
-       h1 to h3 of both kits (CI stage signoff).
+       every knot, the same knots as D_all, on the whole base grid (reports/group-grid.md measures
+       a coarser grid for them).
+     - Unit tests Nbti.AgeingGrid, Deck.SingleGroupPointsAlterEachGroup and LineKnots.*. The Q1
+       vector is a case of reports/model-form.md (``make model-form``). signoff's arcs check on the
+       held-out corners h1 to h3 of both kits (CI stage signoff).
    * - Q2. The mean stress taken over skipped groups makes a pMOS-driven delay fall (o21ai_2 A1->Y
        rise falls from 1357.8 to 1290.2 ps as the skipped B1 goes from 0 to 1).
      - accuracy
@@ -194,9 +195,10 @@ budget
        runs at wide spreads: two active groups take the pairwise form, whose rays measure their
        interaction. Three or more take the anchored form, which still misses nor4_1 by more than
        the bound.
-     - reports/model-form.md; unit tests HeldOut.* on the committed list (no x near a knot, no
-       ratio near a ray, every arc keeps an active group at 1.0 in h3); signoff's arcs check on
-       h1 to h3; CI stages stress-case-KIT. nor4_1's form: plan:cells:nor4_1
+     - reports/model-form.md; unit tests PairwiseForm.*, FormModel.*, HeldOutByHand.* (one held-out
+       entry worked by hand) and HeldOutCommitted.* (no x near a knot, no ratio near a ray, every
+       arc keeps an active group at 1.0 in h3); signoff's arcs check on h1 to h3; CI stages
+       stress-case-KIT. nor4_1's form: plan:cells:nor4_1
    * - Q4. The CI budget fails at the plan's own per-point costs once dfrtp_1 and the constraint
        searches join.
      - budget
