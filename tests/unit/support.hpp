@@ -21,6 +21,9 @@ std::string error_of(F f) {
   return "(no error)";
 }
 
+// The project's root, where the tests find their cases and fixtures
+std::string source_dir();
+
 // A kit file under $PDK_ROOT. An unset $PDK_ROOT throws, so a test fails rather than skips.
 std::string kit_path(const std::string& relative);
 

@@ -24,7 +24,7 @@ using husk_test::error_of;
 
 namespace {
 
-const std::string kCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/vcd/";
+const std::string kCases = husk_test::source_dir() + "/tests/cases/vcd/";
 const std::string kHdLib = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 
 VcdResult hand() { return read_vcd(kCases + "hand.vcd", {"top.dut", "rst_n"}); }
@@ -423,7 +423,7 @@ TEST(MappedCheck, OtherCellsAndAClockPortOnAFlopFail) {
 
 namespace {
 
-const std::string kSaifCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/saif/";
+const std::string kSaifCases = husk_test::source_dir() + "/tests/cases/saif/";
 const auto npos = std::string::npos;
 
 Time window_time(const std::string& text) { return parse_time(text, "--window"); }
@@ -781,7 +781,7 @@ namespace {
 SaifCheckOptions hand_saif_check(const std::string& folder) {
   auto options = hand_options(folder);
   if (activity(options) != 0) throw std::runtime_error("activity failed on the hand case");
-  return {options.netlist, options.lib, options.saif, options.scope, options.pins, std::string(HUSK_SOURCE_DIR) + "/tcl/saif_readback.tcl",
+  return {options.netlist, options.lib, options.saif, options.scope, options.pins, husk_test::source_dir() + "/tcl/saif_readback.tcl",
           folder + "/readback"};
 }
 

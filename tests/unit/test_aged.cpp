@@ -357,7 +357,7 @@ TEST(Aged, PointOffTheGridFails) {
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(HUSK_SOURCE_DIR) + "/tests/cases/unit/" + name; }
+std::string case_path(const std::string& name) { return husk_test::source_dir() + "/tests/cases/unit/" + name; }
 
 std::string error_of_read(const std::string& name) {
   try {

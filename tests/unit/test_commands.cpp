@@ -124,15 +124,15 @@ husk::model::StepDeck step_deck() {
   plan.source_group = {{"VX1_nbti", "A"}};
   plan.window_base_s = 80e-12;
   plan.window_per_farad = 1e3;
-  husk::spice::DeckArc rise{"A->Y", "A", "Y", "rise", "fall", "negative_unate", "-", {}};
-  husk::spice::DeckArc fall{"A->Y", "A", "Y", "fall", "rise", "negative_unate", "-", {}};
+  husk::spice::DeckArc rise{"A->Y", "A", "Y", "rise", "fall", "negative_unate", "-", {}, {}};
+  husk::spice::DeckArc fall{"A->Y", "A", "Y", "fall", "rise", "negative_unate", "-", {}, {}};
   plan.arcs = {rise, fall};
   std::vector<husk::spice::DeckBlock> blocks = {{{1e-11, 3e-11, 5e-11}, {1e-15, 3e-15}}, {{2e-11, 4e-11}, {2e-15}}};
-  plan.stress = {{0, 0, 0, 0, blocks}, {1, 315576000, 1, 0.5, blocks}};
+  plan.stress = {{0, 0, 0, 0, blocks, "all", {}}, {1, 315576000, 1, 0.5, blocks, "all", {}}};
   plan.caps = {{"A", "rise", "-", {}}, {"A", "fall", "-", {}}};
   plan.cap_slew_s = 1e-10;
   plan.cap_load_f = 1e-15;
-  return {plan, husk::read_file(std::string(HUSK_SOURCE_DIR) + "/decks/arc.sp"), "decks/arc.sp"};
+  return {plan, husk::read_file(husk_test::source_dir() + "/decks/arc.sp"), "decks/arc.sp"};
 }
 
 husk::model::Step run_session_step(const std::string& folder, const husk::model::StepDeck& deck) {
@@ -264,7 +264,7 @@ TEST(Step, KilledNgspiceSaysPointsDoneAndResume) {
   for (int index = 1; index <= 15; ++index) slews.push_back(index * 1e-11);
   for (int index = 1; index <= 20; ++index) loads.push_back(index * 1e-15);
   deck.plan.arcs.resize(1);
-  deck.plan.stress = {{0, 0, 0, 0, {{slews, loads}}}};
+  deck.plan.stress = {{0, 0, 0, 0, {{slews, loads}}, "all", {}}};
   deck.plan.caps.clear();
   FakeNgspice fake(expanding_ngspice(250, "echo 'vxdut.vx1_nbti#branch = 1e-9'\nkill -TERM $$\n"));
   std::string folder = scratch("step_killed");

@@ -20,7 +20,7 @@ using husk::spice::sections;
 
 namespace {
 
-std::string arc_template() { return husk::read_file(std::string(HUSK_SOURCE_DIR) + "/decks/arc.sp"); }
+std::string arc_template() { return husk::read_file(husk_test::source_dir() + "/decks/arc.sp"); }
 
 size_t count(const std::string& text, const std::string& what) {
   size_t n = 0;
@@ -66,8 +66,8 @@ DeckPlan small_plan() {
   a.sense = "negative_unate";
   a.state = "-";
   p.arcs = {a};
-  p.stress = {{0, 0, 0, 0, {{{1e-11, 1e-10, 1e-9}, {1e-15, 5e-15}}}},
-              {1, 315576000, 1, 0.0321, {{{1e-11, 1e-9}, {1e-15, 5e-15}}}}};
+  p.stress = {{0, 0, 0, 0, {{{1e-11, 1e-10, 1e-9}, {1e-15, 5e-15}}}, "all", {}},
+              {1, 315576000, 1, 0.0321, {{{1e-11, 1e-9}, {1e-15, 5e-15}}}, "all", {}}};
   p.caps = {{"A", "rise", "-", {}}};
   p.cap_slew_s = 1e-10;
   p.cap_load_f = 1e-15;

@@ -600,7 +600,7 @@ TEST(GroupGrid, WorstPointInBothOrders) {
 }
 
 TEST(FormCsv, GoodGarbledShortAndMissingFiles) {
-  auto path = [](const std::string& name) { return std::string(HUSK_SOURCE_DIR) + "/tests/cases/unit/" + name; };
+  auto path = [](const std::string& name) { return husk_test::source_dir() + "/tests/cases/unit/" + name; };
   auto rows = husk::model::read_form_csv(path("form_good.csv"));
   ASSERT_EQ(rows.size(), 2u);
   EXPECT_EQ(rows[0].state, "A1=1&A2=0");

@@ -307,7 +307,7 @@ TEST(GroupWalk, MissingGroupsFileFails) {
 
 TEST(GroupWalk, GarbledGroupsFileFailsNamingLine) {
   auto folder = session_folder("garbled");
-  fs::copy_file(std::string(HUSK_SOURCE_DIR) + "/tests/cases/model/groups-cut.csv", folder + "/groups.csv",
+  fs::copy_file(husk_test::source_dir() + "/tests/cases/model/groups-cut.csv", folder + "/groups.csv",
                 fs::copy_options::overwrite_existing);
   auto plan = inv_plan();
   auto message = husk_test::error_of([&] { husk::model::read_session_model(plan, folder, ci_spec()); });

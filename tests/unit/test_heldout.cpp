@@ -36,7 +36,7 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-std::string source_path(const std::string& relative) { return std::string(HUSK_SOURCE_DIR) + "/" + relative; }
+std::string source_path(const std::string& relative) { return husk_test::source_dir() + "/" + relative; }
 
 std::string case_path(const std::string& name) { return source_path("tests/cases/heldout/" + name); }
 

@@ -1,6 +1,8 @@
 // Held-out entry worked by hand
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <iomanip>
 #include <iostream>
@@ -22,7 +24,7 @@ namespace {
 // sky130hd o21ai_2 A1->Y rise, side state A2=0&B1=1 (A1 and A2 active, B1 skipped), at the base
 // grid's slew 3 and load 2, a point of the group grid as well. tests/cases/model/heldout-o21ai_2
 // says which run the points come from.
-const std::string folder = std::string(HUSK_SOURCE_DIR) + "/tests/cases/model/heldout-o21ai_2";
+const std::string folder = husk_test::source_dir() + "/tests/cases/model/heldout-o21ai_2";
 constexpr double slew_s = 5.762e-11, load_f = 2.497e-15;
 constexpr double tolerance_ps = 0.01;
 
@@ -152,13 +154,13 @@ husk::model::StateModel fixture_model(const husk::stress::Spec& spec) {
 }  // namespace
 
 TEST(HeldOutByHand, O21aiA1RiseAtH1) {
-  auto spec = husk::stress::read_spec(std::string(HUSK_SOURCE_DIR) + "/config/ci-stress.toml");
+  auto spec = husk::stress::read_spec(husk_test::source_dir() + "/config/ci-stress.toml");
 
   // Place h1: t/H 0.3, alpha A1 0.5, A2 1.0 (B1 0.7, skipped here). A2 is higher, r = 1/2.
   const double root = std::pow(0.3, 0.25);  // 0.7400828045
   const double x_a1 = 0.5 * root;            // 0.3700414022, between the knots 0.24 and 0.4
   const double x_a2 = 1.0 * root;            // 0.7400828045, between the knots 0.6 and 0.8
-  auto listed = husk::model::held_out_x(husk::model::read_held_out(std::string(HUSK_SOURCE_DIR) + "/tests/cases/heldout.toml"),
+  auto listed = husk::model::held_out_x(husk::model::read_held_out(husk_test::source_dir() + "/tests/cases/heldout.toml"),
                                         "h1", "o21ai_2", spec);
   EXPECT_NEAR(listed.at("A1"), x_a1, 1e-12);
   EXPECT_NEAR(listed.at("A2"), x_a2, 1e-12);

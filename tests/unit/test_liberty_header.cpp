@@ -17,7 +17,7 @@ namespace {
 
 using husk_test::error_of;
 
-const std::string kCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/liberty/";
+const std::string kCases = husk_test::source_dir() + "/tests/cases/liberty/";
 const char* kHd = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const char* kHdll = "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz";
 

@@ -11,21 +11,6 @@
 
 using namespace husk::liberty;
 
-namespace husk_test {
-
-// A kit file under $PDK_ROOT; an unset $PDK_ROOT throws, so the test fails rather than skips.
-std::string kit_path(const std::string& relative) { return husk::expand_env("$PDK_ROOT/" + relative); }
-
-// Each kit Liberty is parsed once per test run; the header and cell tests share it.
-const Group& kit_library(const std::string& relative) {
-  static std::map<std::string, Group> cache;
-  auto it = cache.find(relative);
-  if (it == cache.end()) it = cache.emplace(relative, read(kit_path(relative))).first;
-  return it->second;
-}
-
-}  // namespace husk_test
-
 namespace {
 
 using husk_test::error_of;

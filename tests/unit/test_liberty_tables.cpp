@@ -16,7 +16,7 @@ using husk_test::error_of;
 namespace {
 
 std::string header() {
-  return husk::read_file(std::string(HUSK_SOURCE_DIR) + "/tests/cases/liberty/header_derate100.lib");
+  return husk::read_file(husk_test::source_dir() + "/tests/cases/liberty/header_derate100.lib");
 }
 
 // The header's library with one inverter of two timing groups spliced in before its last brace.

@@ -321,7 +321,7 @@ husk::spice::PinCapDeck small_deck() {
   return d;
 }
 
-std::string pin_cap_template() { return husk::read_file(std::string(HUSK_SOURCE_DIR) + "/decks/pin_cap.sp"); }
+std::string pin_cap_template() { return husk::read_file(husk_test::source_dir() + "/decks/pin_cap.sp"); }
 
 TEST(PinCap, BuildDeck) {
   auto deck = husk::spice::build_pin_cap_deck(small_deck(), pin_cap_template(), "decks/pin_cap.sp");

@@ -20,7 +20,7 @@ using husk_test::error_of;
 
 namespace {
 
-const std::string kCases = std::string(HUSK_SOURCE_DIR) + "/tests/cases/stress-report/";
+const std::string kCases = husk_test::source_dir() + "/tests/cases/stress-report/";
 const std::string kHead = "instance,cell,group,devices,alpha,t0,t1,tx\n";
 
 bool has(const std::string& text, const std::string& what) { return text.find(what) != std::string::npos; }

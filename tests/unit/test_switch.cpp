@@ -113,7 +113,7 @@ Subckt only(const std::string& text, const std::string& source) {
 }
 
 Subckt dfrtp(const std::string& kit) {
-  auto path = std::string(HUSK_SOURCE_DIR) + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
+  auto path = husk_test::source_dir() + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
   return find_subckt(read_subckts(husk::read_file(path), path), "sky130_fd_sc_" + kit.substr(6) + "__dfrtp_1", path);
 }
 

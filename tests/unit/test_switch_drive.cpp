@@ -170,7 +170,7 @@ TEST(SwitchDrive, CellWithoutModelFails) {
 TEST(SwitchDrive, RegisterQAfterTheUnitDelay) {
   for (std::string kit : {"sky130hd", "sky130hdll"}) {
     std::string name = "sky130_fd_sc_" + kit.substr(6) + "__dfrtp_1";
-    std::string source = std::string(HUSK_SOURCE_DIR) + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
+    std::string source = husk_test::source_dir() + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
     auto subckts = husk::spice::read_subckts(husk::read_file(source), source);
     Cell cell(husk::spice::find_subckt(subckts, name, source), {"CLK", "D", "RESET_B"});
     std::map<std::string, CellKind> kinds{{name, {&cell, true}}};
@@ -218,7 +218,7 @@ TEST(SwitchDrive, MissingCellNetlistFails) {
   fs::remove_all(empty);
   fs::create_directories(empty);
   PmosAlphaOptions options;
-  options.cells = std::string(HUSK_SOURCE_DIR) + "/cells/cells.toml";
+  options.cells = husk_test::source_dir() + "/cells/cells.toml";
   options.kit = "sky130hd";
   options.netlist = write("one_inv.v", "module top(a, y);\n input a;\n output y;\n sky130_fd_sc_hd__inv_1 u0 (.A(a), .Y(y));\nendmodule\n");
   options.lib = write("one_inv.lib",

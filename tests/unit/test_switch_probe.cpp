@@ -296,7 +296,7 @@ TEST(SwitchProbe, DfrtpRandomEvents) {
   for (std::string kit : {"sky130hd", "sky130hdll"}) {
     SCOPED_TRACE(kit);
     std::string name = "sky130_fd_sc_" + kit.substr(6) + "__dfrtp_1";
-    std::string path = std::string(HUSK_SOURCE_DIR) + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
+    std::string path = husk_test::source_dir() + "/tests/fixtures/cells/" + kit + "/dfrtp_1.extracted.spice";
     auto subckts = husk::spice::read_subckts(husk::read_file(path), path);
     Cell cell(husk::spice::find_subckt(subckts, name, path), {"CLK", "D", "RESET_B"});
     int clock = cell.node("CLK"), data = cell.node("D"), reset_b = cell.node("RESET_B"), q = cell.node("Q");
