@@ -236,9 +236,10 @@ grid. Between its lines, on the lines that the refinement adds, a line is straig
 times D_all's bend, D_all being measured on the refined grid. The factor is the line's change over
 D_all's change across the interval, or its share of D_all where D_all hardly changes. A line that
 follows D_all thus keeps D_all's shape, and one that hardly ages stays flat. A coarser grid for the
-lines costs less but misses: on the 4 x 4 sub-grid they missed signoff's held-out check on sky130hd
-o21ai_2 B1->Y rise transition by 28% at 130 ps and 0.5 fF, and `reports/group-grid.md` measures
-every base slew by four loads against the whole grid.
+lines costs less but misses. On the 4 x 4 sub-grid they missed signoff's held-out check on
+sky130hd o21ai_2 B1->Y rise transition by 28% at 130 ps and 0.5 fF (signoff's arcs check on the
+libraries of `make lib SPEC=ci-stress` at 05511d7), and `reports/group-grid.md` measures every base
+slew by four loads against the whole grid.
 
 The model at a vector x of one x per group works as follows:
 
