@@ -13,6 +13,8 @@ for v in $shifts; do
   sed -e "s/^name = .*/name = \"$name\"/" -e "s/^dvth_horizon_v = .*/dvth_horizon_v = $v/" config/ci-stress.toml > "config/$name.toml"
   make -j"$(nproc)" lib SPEC="$name" > "build/$name.log" 2>&1 || { echo "make lib SPEC=$name failed; see build/$name.log" >&2; rm -f "config/$name.toml"; exit 1; }
   for kit in sky130hd sky130hdll; do
+    # stress-check exits 1 where a small dVth_H misses the stress case, which is a row of the sweep,
+    # so its status is left aside; a line without a ratio still stops the sweep below.
     line=$(build/cmake/husk stress-check --kit "$kit" --spec "config/$name.toml" --report "build/signoff/$kit/report.json" \
            --model "build/$name" --listed "build/$name/reports/$kit-stress-case.md" --heldout tests/cases/heldout.toml \
            | tail -n 1) || true

@@ -51,15 +51,10 @@ CellSetup cell_setup(const std::string& cells, const std::string& kit, const std
   return setup;
 }
 
-std::string fraction_text(double fraction) {
+// A share of the bound or a percentage, signed, two decimals
+std::string signed_text(double value) {
   char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%+.2f", fraction);
-  return buffer;
-}
-
-std::string pct_text(double pct) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%+.2f", pct);
+  std::snprintf(buffer, sizeof buffer, "%+.2f", value);
   return buffer;
 }
 
@@ -111,7 +106,7 @@ int model_form(const ModelFormOptions& options) {
     for (Form form : forms()) {
       const auto& worst = worst_row(rows, form, quantity);
       std::cout << name << ": " << form_name(form) << " form, " << quantity_name(quantity) << ", worst "
-                << fraction_text(worst.error(form, quantity).fraction) << " of the bound at " << case_text(worst) << std::endl;
+                << signed_text(worst.error(form, quantity).fraction) << " of the bound at " << case_text(worst) << std::endl;
     }
   write_file_atomic(options.out + "/form.csv", form_csv(rows));
   std::cout << "wrote " << options.out << "/form.csv, " << rows.size() << " cases" << std::endl;
@@ -136,7 +131,7 @@ Command add_model_form(CLI::App& husk) {
 namespace {
 
 std::string form_cells(const FormValues& values, Form form) {
-  return ps(values.model_s(form)) + " | " + fraction_text(values.error(form).fraction);
+  return ps(values.model_s(form)) + " | " + signed_text(values.error(form).fraction);
 }
 
 std::string join(const std::vector<std::string>& names) {
@@ -156,7 +151,7 @@ std::vector<std::string> cells_of(const FormCases& cases, const std::vector<Form
 
 std::string worst_text(const FormRow& row, Form form, Quantity quantity) {
   auto error = row.error(form, quantity);
-  return fraction_text(error.fraction) + " of the bound (" + pct_text(error.error_pct) + "%, " + ps(error.error_s) + " ps) on " +
+  return signed_text(error.fraction) + " of the bound (" + signed_text(error.error_pct) + "%, " + ps(error.error_s) + " ps) on " +
          case_text(row);
 }
 
@@ -213,7 +208,7 @@ std::string render_form_report(const FormCases& cases, const std::vector<FormRow
         text += "| " + kit + " | " + cell + " | " + quantity_name(quantity);
         for (Form form : forms()) {
           const auto& worst = worst_row(own, form, quantity);
-          text += " | " + fraction_text(worst.error(form, quantity).fraction) + " | " + worst.arc + " " + worst.out_edge + " (" + worst.state + "), " +
+          text += " | " + signed_text(worst.error(form, quantity).fraction) + " | " + worst.arc + " " + worst.out_edge + " (" + worst.state + "), " +
                   point_text(worst.slew_s, worst.load_f) + ", " + worst.vector;
         }
         text += " |\n";
@@ -333,7 +328,7 @@ CellModel session_model(const GroupGridOptions& options, const std::string& fold
 
 std::string difference_cells(const GridDifference& difference, bool knot) {
   return ps(difference.difference_s) + " | " + point_text(difference.slew_s, difference.load_f) +
-         (knot ? ", x = " + g4(difference.x) : std::string()) + " | " + fraction_text(difference.fraction);
+         (knot ? ", x = " + g4(difference.x) : std::string()) + " | " + signed_text(difference.fraction);
 }
 
 std::string render_group_grid_report(const GroupGridOptions& options, const CellModel& sub, const Grid& base,
@@ -402,7 +397,7 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
     std::string quantity = delay ? "delay" : "output slew";
     if (auto* row = widest_line(delay)) {
       const auto& worst = delay ? row->delay : row->slew;
-      text += "On the lines the coarser grid moves the " + quantity + " by at most " + fraction_text(worst.fraction) + " of the bound (" +
+      text += "On the lines the coarser grid moves the " + quantity + " by at most " + signed_text(worst.fraction) + " of the bound (" +
               ps(worst.difference_s) + " ps on " + row->arc + " " + row->out_edge + " (" + row->state + "), line " + row->line +
               " at x = " + g4(worst.x) + ", " + point_text(worst.slew_s, worst.load_f) + "). ";
     }
@@ -413,7 +408,7 @@ std::string render_group_grid_report(const GroupGridOptions& options, const Cell
         beyond += (delay ? effect.delay : effect.slew).past_half;
         compared += (delay ? effect.delay : effect.slew).compared;
       }
-      text += "At the held-out corners it moves the pairwise model's " + quantity + " by at most " + fraction_text(worst.fraction) +
+      text += "At the held-out corners it moves the pairwise model's " + quantity + " by at most " + signed_text(worst.fraction) +
               " of the bound (" + ps(worst.difference_s) + " ps on " + row->arc + " " + row->out_edge + " (" + row->state +
               ") at " + row->corner + ", " + point_text(worst.slew_s, worst.load_f) + "), which is " +
               (std::fabs(worst.fraction) <= form_limit ? "within" : "beyond") + " half the bound, and " +

@@ -3,8 +3,10 @@
 #include <gtest/gtest.h>
 
 #include <string>
+#include <vector>
 
 #include "common/error.hpp"
+#include "liberty/cells.hpp"
 #include "liberty/parser.hpp"
 
 namespace husk_test {
@@ -20,6 +22,9 @@ std::string error_of(F f) {
   ADD_FAILURE() << "no husk::Error thrown";
   return "(no error)";
 }
+
+// Input pins and one output pin of a hand-made cell, in that order
+void add_pins(husk::liberty::Cell& cell, const std::vector<std::string>& inputs, const std::string& output);
 
 // The project's root, where the tests find their cases and fixtures
 std::string source_dir();

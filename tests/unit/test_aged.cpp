@@ -49,12 +49,7 @@ CellPlan synthetic_plan() {
   p.full_name = "nokit__o21ai_2";
   p.output = "Y";
   p.kit_cell.name = p.full_name;
-  for (std::string pin : {"A1", "A2", "B1", "Y"}) {
-    husk::liberty::Pin lp;
-    lp.name = pin;
-    lp.direction = pin == "Y" ? "output" : "input";
-    p.kit_cell.pins.push_back(lp);
-  }
+  husk_test::add_pins(p.kit_cell, {"A1", "A2", "B1"}, "Y");
   p.grid.slews_s = {20 * ps, 200 * ps, 1500 * ps};
   p.grid.loads_f = {1e-15, 8e-15};
   p.max_capacitance_f = 8e-15;

@@ -67,12 +67,7 @@ CellPlan o21ai_plan() {
   p.full_name = "nokit__o21ai_2";
   p.output = "Y";
   p.kit_cell.name = p.full_name;
-  for (std::string pin : {"A1", "A2", "B1", "Y"}) {
-    husk::liberty::Pin lp;
-    lp.name = pin;
-    lp.direction = pin == "Y" ? "output" : "input";
-    p.kit_cell.pins.push_back(lp);
-  }
+  husk_test::add_pins(p.kit_cell, {"A1", "A2", "B1"}, "Y");
   p.arcs = {edge_of("A1", {{"A2", false}, {"B1", true}}, "rise"), edge_of("A1", {{"A2", false}, {"B1", true}}, "fall"),
             edge_of("B1", {{"A1", false}, {"A2", true}}, "rise"), edge_of("B1", {{"A1", true}, {"A2", true}}, "rise")};
   return p;
@@ -115,12 +110,7 @@ TEST(Groups, InnerNodeOfABufferIsActive) {
   plan.cell = "buf";
   plan.full_name = "nokit__buf";
   plan.output = "X";
-  for (std::string pin : {"A", "X"}) {
-    husk::liberty::Pin lp;
-    lp.name = pin;
-    lp.direction = pin == "X" ? "output" : "input";
-    plan.kit_cell.pins.push_back(lp);
-  }
+  husk_test::add_pins(plan.kit_cell, {"A"}, "X");
   ArcEdge rise = edge_of("A", {}, "rise");
   rise.arc.pin = "X";
   rise.in_edge = "rise";

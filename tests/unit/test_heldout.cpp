@@ -342,16 +342,9 @@ CellPlan group_plan() {
   plan.full_name = "nokit__o21ai_2";
   plan.output = "Y";
   plan.kit_cell.name = plan.full_name;
-  for (std::string name : {"A1", "A2", "B1", "Y"}) {
-    husk::liberty::Pin pin;
-    pin.name = name;
-    pin.direction = name == "Y" ? "output" : "input";
-    if (name == "Y") {
-      pin.function = "(!A1 & !B1) | (!A2 & !B1)";
-      pin.max_capacitance = 0.008;
-    }
-    plan.kit_cell.pins.push_back(pin);
-  }
+  husk_test::add_pins(plan.kit_cell, {"A1", "A2", "B1"}, "Y");
+  plan.kit_cell.pins.back().function = "(!A1 & !B1) | (!A2 & !B1)";
+  plan.kit_cell.pins.back().max_capacitance = 0.008;
   plan.grid.slews_s = {20 * ps, 200 * ps, 1500 * ps};
   plan.grid.loads_f = {1e-15, 8e-15};
   plan.max_capacitance_f = 8e-15;

@@ -126,12 +126,7 @@ husk::model::StateModel fixture_model(const husk::stress::Spec& spec) {
   plan.full_name = "sky130_fd_sc_hd__o21ai_2";
   plan.output = "Y";
   plan.kit_cell.name = plan.full_name;
-  for (std::string name : {"A1", "A2", "B1", "Y"}) {
-    husk::liberty::Pin pin;
-    pin.name = name;
-    pin.direction = name == "Y" ? "output" : "input";
-    plan.kit_cell.pins.push_back(pin);
-  }
+  husk_test::add_pins(plan.kit_cell, {"A1", "A2", "B1"}, "Y");
   plan.grid.slews_s = {slew_s};
   plan.grid.loads_f = {load_f};
 
