@@ -28,7 +28,7 @@ invariants = $(HUSK) invariants --kit $(1) --spec config/$(SPEC).toml --runs $(B
 alpha_zero = $(HUSK) alpha-zero-check --kit $(1) --spec config/$(SPEC).toml --runs $(B)/runs/$(1) \
   --lib $(B)/lib/$(1)/$(CORNER).lib --work $(B)/checks/alpha-zero-$(1) --cells-only $(CELLS)
 
-.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha check-switch stress-report fir print-fir-lib model-form group-grid FORCE
+.PHONY: all build run lib netlists test unit status clean check-nbti-shift check-vcd-alpha check-switch stress-report fir print-fir-lib model-form group-grid transition-values FORCE
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -202,6 +202,24 @@ model-form: $(HUSK)
 $(B)/model-form/%/form.csv: build/cells/%.stressed.spice $(FORM_CASES) tests/cases/heldout.toml config/$(SPEC).toml FORCE | $(HUSK)
 	$(HUSK) model-form --kit $(*D) --cell $(*F) --cases $(FORM_CASES) --held-out tests/cases/heldout.toml \
 	  --spec config/$(SPEC).toml --netlist $< --out $(@D)
+
+# Check o21ai_2 B1->Y rise_transition of the default spec's held-out corner h3 against hand-deck runs
+# of every side state, per kit. The runs must agree with their committed record, which
+# transition-values writes afresh. CI builds the default spec's o21ai_2 sample first.
+transition = $(HUSK) transition-check --deck tests/cases/transition/$(1)_o21ai_2_B1_h3.sp \
+  --values tests/cases/transition/$(1)_o21ai_2_B1_h3.toml \
+  --lib build/default/lib/$(1)/$(CORNER)_h3.lib --netlist build/cells/$(1)/o21ai_2.stressed.spice \
+  --work build/default/checks/transition-$(1)
+
+transition-check-%: FORCE | $(HUSK)
+	$(call transition,$*)
+
+transition-values: FORCE | $(HUSK)
+	@ok=0; \
+	for kit in $(KITS); do \
+	  $(call transition,$${kit}) --write-values "make transition-values at commit $$(git rev-parse --short HEAD)" || ok=1; \
+	done; \
+	exit $$ok
 
 # Run sky130hd o21ai_2 with its single-group and ray lines on the coarser group grid (every base
 # slew by four loads) beside the default session, whose lines run on the whole base grid, and write

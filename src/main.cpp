@@ -15,6 +15,7 @@
 #include "report/pin_cap_command.hpp"
 #include "report/ramp_command.hpp"
 #include "report/stress_commands.hpp"
+#include "report/transition_command.hpp"
 #include "spice/commands.hpp"
 #include "spice/session.hpp"
 #include "switch/commands.hpp"
@@ -26,18 +27,18 @@ int main(int argc, char** argv) {
 
   // Add the stages in the order of the flow, then the checks
   std::vector<husk::Command> commands = {
-      husk::spice::add_extract(husk),          husk::spice::add_netlist(husk),
-      husk::model::add_deck(husk),             husk::model::add_session(husk),
-      husk::model::add_library(husk),          husk::report::add_vth_check(husk),
-      husk::report::add_stress_sample(husk),   husk::report::add_stress_check(husk),
-      husk::report::add_map_check(husk),       husk::report::add_invariants(husk),
-      husk::report::add_ramp_check(husk),      husk::report::add_pin_cap_check(husk),
-      husk::report::add_alpha_zero_check(husk), husk::report::add_pending_check(husk),
-      husk::activity::add_mapped_check(husk),  husk::activity::add_activity(husk),
-      husk::activity::add_saif_check(husk),    husk::switch_level::add_pmos_alpha(husk),
-      husk::switch_level::add_switch_case(husk), husk::switch_level::add_stress_report(husk),
-      husk::model::add_model_form(husk),       husk::model::add_model_form_report(husk),
-      husk::model::add_group_grid_compare(husk),
+      husk::spice::add_extract(husk),           husk::spice::add_netlist(husk),
+      husk::model::add_deck(husk),              husk::model::add_session(husk),
+      husk::model::add_library(husk),           husk::report::add_vth_check(husk),
+      husk::report::add_stress_sample(husk),    husk::report::add_stress_check(husk),
+      husk::report::add_map_check(husk),        husk::report::add_invariants(husk),
+      husk::report::add_ramp_check(husk),       husk::report::add_transition_check(husk),
+      husk::report::add_pin_cap_check(husk),    husk::report::add_alpha_zero_check(husk),
+      husk::report::add_pending_check(husk),    husk::activity::add_mapped_check(husk),
+      husk::activity::add_activity(husk),       husk::activity::add_saif_check(husk),
+      husk::switch_level::add_pmos_alpha(husk), husk::switch_level::add_switch_case(husk),
+      husk::switch_level::add_stress_report(husk), husk::model::add_model_form(husk),
+      husk::model::add_model_form_report(husk), husk::model::add_group_grid_compare(husk),
   };
 
   try {

@@ -218,6 +218,10 @@ for kit in $KITS; do
 done
 stage ramp-hdll build/cmake/husk ramp-check --lib "$B/lib/sky130hdll/tt_025C_1v80.lib" --deck tests/cases/hdll_inv_1_ramp.sp \
   --netlist build/cells/sky130hdll/inv_1.extracted.spice --work "$B/checks/ramp-hdll"
+# The held-out h3 transition of o21ai_2 B1->Y at the default spec against hand-deck runs of every side state
+for kit in $KITS; do
+  stage "transition-h3-$kit" make "transition-check-$kit"
+done
 stage yosys-map map_all
 stage signoff signoff_all
 for kit in $KITS; do

@@ -2,7 +2,6 @@
 #include "report/ramp_command.hpp"
 
 #include <cmath>
-#include <filesystem>
 #include <iostream>
 #include <regex>
 
@@ -13,11 +12,8 @@
 #include "liberty/tables.hpp"
 #include "model/characterise.hpp"
 #include "report/checks.hpp"
-#include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "spice/session.hpp"
-
-namespace fs = std::filesystem;
 
 namespace husk::report {
 
@@ -44,15 +40,10 @@ int ramp_check(const RampOptions& options) {
   double listed = table(slew, load);
 
   // Run the hand deck
-  fs::create_directories(options.work);
-  std::string deck = spice::fill(text, {{"models", config.models}, {"netlist", fs::absolute(options.netlist).string()}}, options.deck);
-  std::string deck_path = fs::absolute(options.work + "/ramp.sp").string();
-  write_file_atomic(deck_path, deck);
-  auto run = spice::run_ngspice(deck_path, options.work, options.work + "/ramp.log");
-  double right = spice::named_value(run.log, "derate_075", deck_path);
-  double none = spice::named_value(run.log, "derate_100", deck_path);
-  double twice = spice::named_value(run.log, "derate_05625", deck_path);
-  spice::check_log(run.log, deck_path);
+  auto [deck_path, log] = spice::run_hand_deck(text, options.deck, config.models, options.netlist, options.work, "ramp");
+  double right = spice::named_value(log, "derate_075", deck_path);
+  double none = spice::named_value(log, "derate_100", deck_path);
+  double twice = spice::named_value(log, "derate_05625", deck_path);
 
   // Judge the entry
   auto verdict = ramp_verdict(listed, right, none, twice, tolerance);

@@ -11,6 +11,7 @@
 #include <csignal>
 #include <cstdio>
 #include <cstring>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -18,6 +19,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "spice/deck.hpp"
 
 namespace husk::spice {
 
@@ -241,6 +243,18 @@ void check_log(const std::string& log, const std::string& deck_path) {
   while (std::getline(in, line))
     if (starts_with(trim(line), "Error") || line.find("Error:") != std::string::npos)
       fail(deck_path, "ngspice reported an error: " + trim(line));
+}
+
+std::pair<std::string, std::string> run_hand_deck(const std::string& text, const std::string& where, const std::string& models,
+                                                  const std::string& netlist, const std::string& work, const std::string& name) {
+  namespace fs = std::filesystem;
+  fs::create_directories(work);
+  std::string deck = fill(text, {{"models", models}, {"netlist", fs::absolute(netlist).string()}}, where);
+  std::string deck_path = fs::absolute(work + "/" + name + ".sp").string();
+  write_file_atomic(deck_path, deck);
+  auto run = run_ngspice(deck_path, work, work + "/" + name + ".log");
+  check_log(run.log, deck_path);
+  return {deck_path, run.log};
 }
 
 }  // namespace husk::spice

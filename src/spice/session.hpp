@@ -75,4 +75,9 @@ SessionRun run_ngspice(const std::string& deck_path, const std::string& folder, 
 // Fail on any error line in the log, because ngspice goes on after most of them.
 void check_log(const std::string& log, const std::string& deck_path);
 
+// Fill in a hand deck's {models} and {netlist}, write it to WORK/NAME.sp and run it there, failing
+// on any error line. Returns the deck's path and ngspice's log.
+std::pair<std::string, std::string> run_hand_deck(const std::string& text, const std::string& where, const std::string& models,
+                                                  const std::string& netlist, const std::string& work, const std::string& name);
+
 }  // namespace husk::spice
