@@ -11,8 +11,8 @@ Rows O, L and B come from the design review, sections "Ordinary operation", "Lim
 mode changes" and "Budgets". D1 comes from its section "Found while prototyping the plan", rows
 P from its "Review of the part 1 and repair plans" and rows Q from its "Review of the stage 3
 plan". Rows S1 to S4 are the cases of a second review
-of the plan that hold for it, and R1 comes from the review of the first slice's libraries between
-grid points. Stage numbers are those of the architecture, section 12 ("Stages"). CI stages are
+of the plan that hold for it. R1 comes from the review of the first slice's libraries between
+grid points, and R2 from a check of the held-out libraries against direct runs. Stage numbers are those of the architecture, section 12 ("Stages"). CI stages are
 the ones that ``make test`` (tests/ci.sh) prints, with KIT standing for sky130hd and sky130hdll.
 A case whose part is not built yet is covered by that part's row in signoff/pending, named by its
 key, until the part and its test are built.
@@ -265,3 +265,8 @@ budget
        reports/characterisation.md gives every cell's worst centre before and after (at most
        0.63 of the bound after, make test at 3f09676), and reports/grid-choice.md the comparison
        with fixed grids on hd o21ai_2.
+   * - R2. h3's o21ai_2 B1->Y rise_transition came from a side state modelled slowest by under a
+       picosecond, whose edge is shorter than the slowest run's.
+     - accuracy
+     - Each entry takes the largest transition over its side states.
+     - CI stages transition-h3-KIT. Unit test Aged.TimingGroupTakesLargestDelayAndLargestTransition.

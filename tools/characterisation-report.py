@@ -6,15 +6,12 @@ import glob
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 import tomllib
 
 SPEC = "ci-stress"
 KITS = ["sky130hd", "sky130hdll"]
-
-POINT = re.compile(r"at slew (\S+) ps .*, load (\S+) fF")
 
 
 class ReportError(Exception):
@@ -72,87 +69,42 @@ def figures(item):
     return table, ngspice
 
 
-def point(item):
-    found = POINT.search(item.get("text", ""))
-    if not found:
-        fail(f"{item['name']}: its text gives no slew and load")
-    return found.groups()
-
-
-def delay_reference(item):
+# Each entry of a timing group carries the largest delay and the largest slew over its side states,
+# each on its own, so either is judged against the highest of signoff's range.
+def reference(item):
     return figures(item)[1][1]
-
-
-# The library's slew table carries the slew of the side state whose delay is the largest at that
-# point. Signoff records the slews of its states only as a range, so that state's slew is known
-# where every state gives the same slew; elsewhere it lies somewhere in the range. Returns
-# (lowest, highest) of the range, equal where the states agree.
-def slew_reference(item, delay_items):
-    name = item["name"]
-    partner = delay_items.get(name.replace("/slew/", "/delay/", 1))
-    if partner is None or point(partner) != point(item):
-        fail(f"{name}: no delay item at the same point to pair with")
-    delay_reference(partner)
-    return tuple(figures(item)[1])
-
-
-# How far a table value lies outside a range, as a share of the nearer end (0 inside it): where the
-# states differ, no smaller error against the state the library carries is possible.
-def outside_pct(table, lowest, highest):
-    if lowest <= table <= highest:
-        return 0.0
-    end = lowest if table < lowest else highest
-    return abs(table - end) / abs(end) * 100
 
 
 def error_pct(table, reference):
     return abs(table - reference) / abs(reference) * 100
 
 
-# Worst delay error, worst slew error where the states agree, and the slew items whose states
-# differ (how many lie inside signoff's range, and the furthest outside), with where each occurs.
+# Worst delay error and worst slew error of a corner, with where each occurs.
 def corner_errors(items, corner):
     of_corner = [i for i in items if len(i["name"].split("/")) > 2 and i["name"].split("/")[1] == corner]
-    delays = {i["name"]: i for i in of_corner if i["name"].split("/")[2] == "delay"}
+    delays = [i for i in of_corner if i["name"].split("/")[2] == "delay"]
     slews = [i for i in of_corner if i["name"].split("/")[2] == "slew"]
     if not delays or not slews:
         fail(f"corner {corner} has no delay or no slew item")
-    worst = {"delay": (0.0, "-"), "slew": (0.0, "-"), "outside": (0.0, "-")}
-    ranged = inside = 0
+    worst = {"delay": (0.0, "-"), "slew": (0.0, "-")}
     problems = []
 
     def short(i):
         parts = i["name"].split("/")
         return "/".join([parts[0].split("__")[-1]] + parts[3:])
 
-    for i in delays.values():
-        try:
-            err = error_pct(figures(i)[0], delay_reference(i))
-        except ReportError as e:
-            problems.append(str(e))
-            continue
-        if err >= worst["delay"][0]:
-            worst["delay"] = (err, short(i))
-    for i in slews:
-        try:
-            lowest, highest = slew_reference(i, delays)
-        except ReportError as e:
-            problems.append(str(e))
-            continue
-        table = figures(i)[0]
-        if lowest == highest:
-            err = error_pct(table, lowest)
-            if err >= worst["slew"][0]:
-                worst["slew"] = (err, short(i))
-            continue
-        ranged += 1
-        outside = outside_pct(table, lowest, highest)
-        inside += outside == 0
-        if outside > worst["outside"][0]:
-            worst["outside"] = (outside, short(i))
+    for kind, group in (("delay", delays), ("slew", slews)):
+        for i in group:
+            try:
+                err = error_pct(figures(i)[0], reference(i))
+            except ReportError as e:
+                problems.append(str(e))
+                continue
+            if err >= worst[kind][0]:
+                worst[kind] = (err, short(i))
     if problems:
         fail("\n".join(problems))
-    return len(delays) + len(slews), worst, ranged, inside
+    return len(delays) + len(slews), worst
 
 
 def median_text(report, corner, where):
@@ -171,15 +123,12 @@ def arcs_section(kits):
     out = [
         "## Against the kit's tables and against signoff's own ngspice runs",
         "",
-        "Delay error is against the slowest side state that signoff simulated. Slew error is against that"
-        " same state's slew, which is the one the library carries, on the items where signoff's side states"
-        " give one slew. Where they differ, signoff records only the range of its states' slews, so the slew"
-        " of the state the library carries is not in its report: those items are counted apart, with how"
-        " many tables lie inside the range and how far the furthest lies outside it (a least error).",
+        "Each entry of a timing group carries the largest delay and the largest slew over its side states,"
+        " each taken on its own. Delay error is therefore against the slowest side state that signoff"
+        " simulated, and slew error against the longest slew among the same states.",
         "",
-        "| kit | verdict | corner | kit median error (%) | items | worst delay error (%) | at | worst slew error (%) | at"
-        " | slew items with differing states | inside signoff's range | furthest outside (%) | at |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| kit | verdict | corner | kit median error (%) | items | worst delay error (%) | at | worst slew error (%) | at |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     problems = []
     for kit in kits:
@@ -191,14 +140,13 @@ def arcs_section(kits):
             fail(f"{where}: no verdict")
         for corner in configured_corners(f"signoff/{kit}.toml"):
             try:
-                count, worst, ranged, inside = corner_errors(items, corner)
+                count, worst = corner_errors(items, corner)
                 median = median_text(report, corner, where)
             except ReportError as e:
                 problems.append(str(e))
                 continue
             out.append(f"| {kit} | {verdict} | {corner} | {median} | {count}"
-                       f" | {worst['delay'][0]:.2f} | {worst['delay'][1]} | {worst['slew'][0]:.2f} | {worst['slew'][1]}"
-                       f" | {ranged} | {inside} | {worst['outside'][0]:.2f} | {worst['outside'][1]} |")
+                       f" | {worst['delay'][0]:.2f} | {worst['delay'][1]} | {worst['slew'][0]:.2f} | {worst['slew'][1]} |")
 
     # Name every item that failed, not only the first
     if problems:

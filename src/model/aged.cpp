@@ -256,15 +256,26 @@ double ArcEdgeModel::worst_delay(double input_slew, double load, const StressVec
   return worst;
 }
 
+double ArcEdgeModel::worst_slew(double input_slew, double load, double x) const {
+  double worst = states.at(0).slew(input_slew, load, x);
+  for (size_t i = 1; i < states.size(); ++i) worst = std::max(worst, states[i].slew(input_slew, load, x));
+  return worst;
+}
+
+double ArcEdgeModel::worst_slew(double input_slew, double load, const StressVector& x, Form form) const {
+  double worst = states.at(0).slew(input_slew, load, x, form);
+  for (size_t i = 1; i < states.size(); ++i) worst = std::max(worst, states[i].slew(input_slew, load, x, form));
+  return worst;
+}
+
 void ArcEdgeModel::tables(double x, Table& delay, Table& slew) const {
   const auto& fresh = states.at(0).fresh_delay;
   delay = Table(fresh.index_1, fresh.index_2);
   slew = Table(fresh.index_1, fresh.index_2);
   for (size_t i = 0; i < fresh.index_1.size(); ++i)
     for (size_t j = 0; j < fresh.index_2.size(); ++j) {
-      size_t slowest = 0;
-      delay.values(i, j) = worst_delay(fresh.index_1[i], fresh.index_2[j], x, &slowest);
-      slew.values(i, j) = states[slowest].slew(fresh.index_1[i], fresh.index_2[j], x);
+      delay.values(i, j) = worst_delay(fresh.index_1[i], fresh.index_2[j], x);
+      slew.values(i, j) = worst_slew(fresh.index_1[i], fresh.index_2[j], x);
     }
 }
 
@@ -274,9 +285,8 @@ void ArcEdgeModel::tables(const StressVector& x, Table& delay, Table& slew, Form
   slew = Table(fresh.index_1, fresh.index_2);
   for (size_t i = 0; i < fresh.index_1.size(); ++i)
     for (size_t j = 0; j < fresh.index_2.size(); ++j) {
-      size_t slowest = 0;
-      delay.values(i, j) = worst_delay(fresh.index_1[i], fresh.index_2[j], x, &slowest, form);
-      slew.values(i, j) = states[slowest].slew(fresh.index_1[i], fresh.index_2[j], x, form);
+      delay.values(i, j) = worst_delay(fresh.index_1[i], fresh.index_2[j], x, nullptr, form);
+      slew.values(i, j) = worst_slew(fresh.index_1[i], fresh.index_2[j], x, form);
     }
 }
 

@@ -72,16 +72,20 @@ struct ArcEdgeModel {
   bool pmos_driven = false;
   std::vector<StateModel> states;
 
-  // The timing group's tables at x on the full grid. Each point takes the slowest side state's
-  // delay and the transition of that same state.
+  // The timing group's tables at x on the full grid. Each point takes the largest delay and the
+  // largest transition over the side states, each on its own, so that no transition rests on
+  // which state the model ranks slowest.
   void tables(double x, Table& delay, Table& slew) const;
   // Delay of the slowest state at (slew, load, x), and the index of that state.
   double worst_delay(double slew, double load, double x, size_t* state = nullptr) const;
+  // The largest transition over the states at (slew, load, x).
+  double worst_slew(double slew, double load, double x) const;
 
   // The same at a stress vector
   void tables(const StressVector& x, Table& delay, Table& slew, Form form = library_form) const;
   double worst_delay(double slew, double load, const StressVector& x, size_t* state = nullptr,
                      Form form = library_form) const;
+  double worst_slew(double slew, double load, const StressVector& x, Form form = library_form) const;
 };
 
 struct CellModel {

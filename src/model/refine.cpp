@@ -108,18 +108,19 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
         slew[n].values(i, j) = point.slew_out_s;
       }
 
-  // Build the timing group tables, which take the slowest state's delay and that state's slew.
+  // Build the timing group tables, which take the largest delay and the largest slew over the states
   auto groups = groups_of(plan);
   std::vector<Table> group_delay, group_slew;
   for (auto& [name, members] : groups) {
     Table delay_table(grid.slews_s, grid.loads_f), slew_table(grid.slews_s, grid.loads_f);
     for (size_t i = 0; i < grid.slews_s.size(); ++i)
       for (size_t j = 0; j < grid.loads_f.size(); ++j) {
-        size_t slowest = members[0];
-        for (size_t n : members)
-          if (delay[n].values(i, j) > delay[slowest].values(i, j)) slowest = n;
-        delay_table.values(i, j) = delay[slowest].values(i, j);
-        slew_table.values(i, j) = slew[slowest].values(i, j);
+        delay_table.values(i, j) = delay[members[0]].values(i, j);
+        slew_table.values(i, j) = slew[members[0]].values(i, j);
+        for (size_t n : members) {
+          delay_table.values(i, j) = std::max(delay_table.values(i, j), delay[n].values(i, j));
+          slew_table.values(i, j) = std::max(slew_table.values(i, j), slew[n].values(i, j));
+        }
       }
     group_delay.push_back(delay_table);
     group_slew.push_back(slew_table);
@@ -146,14 +147,14 @@ std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vec
     for (size_t g = 0; g < groups.size(); ++g) {
       const auto& members = groups[g].second;
       if (members.size() < 2) continue;
-      size_t slowest = members[0];
-      for (size_t n : members)
-        if (at[n]->delay_s > at[slowest]->delay_s) slowest = n;
+      double slowest = at[members[0]]->delay_s, longest = at[members[0]]->slew_out_s;
+      for (size_t n : members) {
+        slowest = std::max(slowest, at[n]->delay_s);
+        longest = std::max(longest, at[n]->slew_out_s);
+      }
       const auto& edge = plan.arcs[members[0]];
-      out.push_back(judged(edge, "group", "delay", x, probe_slew, probe_load, group_delay[g](probe_slew, probe_load),
-                           at[slowest]->delay_s));
-      out.push_back(judged(edge, "group", "slew", x, probe_slew, probe_load, group_slew[g](probe_slew, probe_load),
-                           at[slowest]->slew_out_s));
+      out.push_back(judged(edge, "group", "delay", x, probe_slew, probe_load, group_delay[g](probe_slew, probe_load), slowest));
+      out.push_back(judged(edge, "group", "slew", x, probe_slew, probe_load, group_slew[g](probe_slew, probe_load), longest));
     }
   }
   return out;

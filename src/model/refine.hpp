@@ -33,7 +33,7 @@ struct Judged {
 
 // Judge every table of the cell at stress x at every probe point of that x. The tables are the
 // delay and slew of each (arc, side state, edge), and of each timing group of two or more side
-// states (the slowest state's delay, and that state's slew). A probe point that lacks an arc, or a
+// states (the largest delay and the largest slew over its states). A probe point that lacks an arc, or a
 // value that is not finite, throws naming the point.
 std::vector<Judged> judge(const CellPlan& plan, const Grid& grid, const std::vector<spice::Point>& grid_points,
                           const std::vector<spice::Point>& probes, double alpha, double age_s, double x);

@@ -1,6 +1,7 @@
 // Invariant checks
 #include "report/invariant_commands.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -24,21 +25,20 @@ namespace husk::report {
 
 namespace {
 
-// Count the grid points where x = 0 is not the slowest state's fresh delay and its slew.
+// Count the grid points where x = 0 is not the largest fresh delay and the largest fresh slew
+// over the states.
 int fresh_mismatches(const std::string& where, const model::ArcEdgeModel& arc) {
   int broken = 0;
   model::Table delay, slew;
   arc.tables(0.0, delay, slew);
   for (long i = 0; i < delay.values.rows(); ++i)
     for (long j = 0; j < delay.values.cols(); ++j) {
-      double want = arc.states[0].fresh_delay.values(i, j);
-      size_t slowest = 0;
-      for (size_t state = 1; state < arc.states.size(); ++state)
-        if (arc.states[state].fresh_delay.values(i, j) > want) {
-          want = arc.states[state].fresh_delay.values(i, j);
-          slowest = state;
-        }
-      if (delay.values(i, j) != want || slew.values(i, j) != arc.states[slowest].fresh_slew.values(i, j)) {
+      double want = arc.states[0].fresh_delay.values(i, j), want_slew = arc.states[0].fresh_slew.values(i, j);
+      for (size_t state = 1; state < arc.states.size(); ++state) {
+        want = std::max(want, arc.states[state].fresh_delay.values(i, j));
+        want_slew = std::max(want_slew, arc.states[state].fresh_slew.values(i, j));
+      }
+      if (delay.values(i, j) != want || slew.values(i, j) != want_slew) {
         std::cout << "FAIL " << where << ": x = 0 is not the fresh table at (" << i << ", " << j << ")\n";
         ++broken;
       }

@@ -78,22 +78,31 @@ class InProject(unittest.TestCase):
 class Arcs(InProject):
     def test_rows_of_both_corners(self):
         rows = self.section(fixture())
-        self.assertIn(f"| nokit | PASS | {FRESH} | 4.50 | 6 | 3.45 | o21ai_2/B1-Y/fall/between | 2.00 | o21ai_2/B1-Y/fall"
-                      " | 0 | 0 | 0.00 | - |", rows)
-        self.assertIn(f"| nokit | PASS | {AGED} | not compared (aged) | 2 | 1.69 | o21ai_2/A1-Y/rise | 2.00 | o21ai_2/A1-Y/rise"
-                      " | 0 | 0 | 0.00 | - |", rows)
+        self.assertIn(f"| nokit | PASS | {FRESH} | 4.50 | 6 | 3.45 | o21ai_2/B1-Y/fall/between | 2.00 | o21ai_2/B1-Y/fall |",
+                      rows)
+        self.assertIn(f"| nokit | PASS | {AGED} | not compared (aged) | 2 | 1.69 | o21ai_2/A1-Y/rise | 2.00 | o21ai_2/A1-Y/rise |",
+                      rows)
 
-    def test_delay_is_the_slowest_state_and_slew_pairs_at_the_same_point(self):
+    def test_delay_and_slew_are_the_largest_of_the_states(self):
         # B1-Y/fall: unequal delays 30 and 40 ps; the table's 41.2 ps is 3% off the slowest state
         report = fixture()
-        items = report["checks"]["arcs"]["items"]
-        count, worst, ranged, inside = report_tool.corner_errors(items, FRESH)
+        self.assertAlmostEqual(report_tool.reference(item(report, f"{FRESH}/delay/B1-Y/fall")), 40.0)
+        count, worst = report_tool.corner_errors(report["checks"]["arcs"]["items"], FRESH)
         self.assertEqual(count, 6)
-        self.assertEqual((ranged, inside), (0, 0))
-        self.assertAlmostEqual(report_tool.delay_reference(item(report, f"{FRESH}/delay/B1-Y/fall")), 40.0)
-        delays = {i["name"]: i for i in items if "/delay/" in i["name"]}
-        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall"), delays), (20.0, 20.0))
-        self.assertEqual(report_tool.slew_reference(item(report, f"{FRESH}/slew/B1-Y/fall/between"), delays), (33.0, 33.0))
+        self.assertAlmostEqual(worst["delay"][0], 2.0 / 58 * 100, places=9)
+
+        # Slews of 20 and 22 ps: the longer one is the reference, so 22 ps is exact and 20 ps is 9.1% short
+        slew = item(report, f"{FRESH}/slew/B1-Y/fall")
+        slew["ngspice_ps"] = [20.0, 22.0]
+        slew["table_ps"] = 22.0
+        self.assertAlmostEqual(report_tool.reference(slew), 22.0)
+        count, worst = report_tool.corner_errors(report["checks"]["arcs"]["items"], FRESH)
+        self.assertAlmostEqual(worst["slew"][0], 1.0)
+        self.assertEqual(worst["slew"][1], "o21ai_2/A1-Y/rise")
+        slew["table_ps"] = 20.0
+        count, worst = report_tool.corner_errors(report["checks"]["arcs"]["items"], FRESH)
+        self.assertAlmostEqual(worst["slew"][0], 2.0 / 22 * 100, places=9)
+        self.assertEqual(worst["slew"][1], "o21ai_2/B1-Y/fall")
 
     def test_delays_out_of_order_fail(self):
         # Signoff writes the lowest value first; a pair in the other order is not read as states
@@ -101,27 +110,10 @@ class Arcs(InProject):
         item(report, f"{FRESH}/delay/B1-Y/fall")["ngspice_ps"] = [40.0, 30.0]
         self.fails(report, "delay/B1-Y/fall:", "[lowest, highest]")
 
-    def test_slews_that_differ_between_states_are_counted_apart(self):
-        # below, inside and above the range: only outside it is there a least error, from the nearer end
-        self.assertAlmostEqual(report_tool.outside_pct(19.0, 20.0, 22.0), 5.0)
-        self.assertEqual(report_tool.outside_pct(20.0, 20.0, 22.0), 0.0)
-        self.assertEqual(report_tool.outside_pct(21.0, 20.0, 22.0), 0.0)
-        self.assertAlmostEqual(report_tool.outside_pct(23.1, 20.0, 22.0), 5.0)
+    def test_slews_out_of_order_fail(self):
         report = fixture()
-        slew = item(report, f"{FRESH}/slew/B1-Y/fall")
-        slew["ngspice_ps"] = [20.0, 22.0]
-        slew["table_ps"] = 21.0
-        count, worst, ranged, inside = report_tool.corner_errors(report["checks"]["arcs"]["items"], FRESH)
-        self.assertEqual((ranged, inside), (1, 1))
-        slew["table_ps"] = 23.1
-        rows = self.section(report)
-        self.assertTrue(any("| 1 | 0 | 5.00 | o21ai_2/B1-Y/fall |" in r for r in rows), rows)
-
-    def test_slew_without_a_delay_item_at_its_point_fails(self):
-        report = fixture()
-        partner = item(report, f"{FRESH}/delay/B1-Y/fall/between")
-        partner["text"] = partner["text"].replace("load 8 fF", "load 9 fF")
-        self.fails(report, "slew/B1-Y/fall/between:", "no delay item")
+        item(report, f"{FRESH}/slew/B1-Y/fall")["ngspice_ps"] = [22.0, 20.0]
+        self.fails(report, "slew/B1-Y/fall:", "[lowest, highest]")
 
     def test_missing_arcs_section_fails(self):
         report = fixture()

@@ -90,7 +90,7 @@ double fresh_delay(size_t n, size_t i, size_t j) {
 double fresh_slew(size_t n, size_t i, size_t j) {
   double s = 20 + 9 * i + 6 * j + 0.8 * i * j + (rise_of(n) ? 0 : 2) + (n < 2 ? 1 : 0);
   // The slower state has the smaller transition, so the slowest state's transition is never
-  // the largest one.
+  // the largest one, and a timing group that took it would show.
   if (state_of(n) == 1) s += i == 0 ? -5 : 5;
   return s * ps;
 }
@@ -231,7 +231,7 @@ TEST(Aged, DeltaIsBilinearBetweenGridPoints) {
   }
 }
 
-TEST(Aged, TimingGroupTakesSlowestStateAndItsTransition) {
+TEST(Aged, TimingGroupTakesLargestDelayAndLargestTransition) {
   Built b;
   const auto& edge = b.model.arc("B1", "rise", "negative_unate");
   const auto& g = b.plan.grid;
@@ -250,7 +250,8 @@ TEST(Aged, TimingGroupTakesSlowestStateAndItsTransition) {
         ASSERT_EQ(d1 > d0, i == 0);
         ASSERT_EQ(s1 < s0, i == 0);
         EXPECT_NEAR(delay.values(i, j), std::max(d0, d1), 1e-9 * ps) << k << " " << i << " " << j;
-        EXPECT_NEAR(slew.values(i, j), d1 > d0 ? s1 : s0, 1e-9 * ps) << k << " " << i << " " << j;
+        EXPECT_NEAR(slew.values(i, j), std::max(s0, s1), 1e-9 * ps) << k << " " << i << " " << j;
+        EXPECT_NEAR(edge.worst_slew(g.slews_s[i], g.loads_f[j], x), std::max(s0, s1), 1e-9 * ps);
         size_t which = 9;
         edge.worst_delay(g.slews_s[i], g.loads_f[j], x, &which);
         EXPECT_EQ(which, i == 0 ? 1u : 0u);

@@ -308,3 +308,67 @@ TEST(Refine, MissRecordMissingOrGarbledFails) {
             std::string::npos);
   EXPECT_NE(error_of([] { read_misses("", "session.json"); }).find("session.json"), std::string::npos);
 }
+
+namespace {
+
+// B1->Y rise of an o21ai-like cell in two side states on one grid cell, 100 to 300 ps and 1 to
+// 3 fF: each state's delay and transition are the same at every grid point, and at the centre
+// the transition of the faster state is 2 ps longer.
+std::vector<husk::model::Judged> two_state_group(double delay_a_s, double delay_b_s) {
+  auto plan = inverter({100 * ps, 300 * ps}, {1 * fF, 3 * fF});
+  plan.arcs.clear();
+  for (bool a1 : {true, false}) {
+    husk::model::ArcEdge e;
+    e.arc.related_pin = "B1";
+    e.arc.pin = "Y";
+    e.arc.sense = husk::model::Sense::negative_unate;
+    e.arc.state.values = {{"A1", a1}, {"A2", !a1}};
+    e.out_edge = "rise";
+    e.in_edge = "fall";
+    e.pmos_driven = true;
+    plan.arcs.push_back(e);
+  }
+  auto point = [&](size_t n, double slew_s, double load_f, double delay_s, double transition_s) {
+    Point p;
+    p.arc = plan.arcs[n].arc.name();
+    p.out_edge = "rise";
+    p.sense = "negative_unate";
+    p.state = plan.arcs[n].arc.state.name();
+    p.group = "all";
+    p.slew_s = slew_s;
+    p.load_f = load_f;
+    p.delay_s = delay_s;
+    p.slew_out_s = transition_s;
+    return p;
+  };
+  const double transition_s[] = {50 * ps, 70 * ps}, delay_s[] = {delay_a_s, delay_b_s};
+  std::vector<Point> grid, probes;
+  for (size_t n = 0; n < 2; ++n) {
+    for (double slew : plan.grid.slews_s)
+      for (double load : plan.grid.loads_f) grid.push_back(point(n, slew, load, delay_s[n], transition_s[n]));
+    probes.push_back(point(n, 200 * ps, 2 * fF, delay_s[n], transition_s[n] + (delay_s[n] < delay_s[1 - n] ? 2 * ps : 0)));
+  }
+  return husk::model::judge(plan, plan.grid, grid, probes, 0, 0, 0);
+}
+
+const husk::model::Judged& group_judged(const std::vector<husk::model::Judged>& all, const std::string& quantity) {
+  for (auto& judged : all)
+    if (judged.state == "group" && judged.quantity == quantity) return judged;
+  throw std::runtime_error("no group " + quantity);
+}
+
+}  // namespace
+
+TEST(Refine, GroupTakesLargestTransitionInEitherOrder) {
+  // State A1=1 slower, then A1=0 slower: the group's slew is 70 ps on the grid either way, and
+  // the centre is judged against the longest transition run there
+  for (auto [a, b] : {std::pair{100 * ps, 90 * ps}, std::pair{90 * ps, 100 * ps}}) {
+    auto all = two_state_group(a, b);
+    const auto& slew = group_judged(all, "slew");
+    EXPECT_NEAR(slew.table_s, 70 * ps, 1e-9 * ps);
+    EXPECT_NEAR(slew.simulated_s, a > b ? 72 * ps : 70 * ps, 1e-9 * ps);
+    const auto& delay = group_judged(all, "delay");
+    EXPECT_NEAR(delay.table_s, 100 * ps, 1e-9 * ps);
+    EXPECT_NEAR(delay.simulated_s, 100 * ps, 1e-9 * ps);
+  }
+}

@@ -199,6 +199,23 @@ built from other cells (macro_sparecell) have no switch model and are listed the
 alpha, how many pMOS lie above the 0.5 of the aged Liberty, the worst instance and the run's
 speed.
 
+### Timing groups
+
+Each library holds one timing group per related pin and sense, as the kit writes them, and every
+sensitising side state of an arc is simulated. Each entry of cell_rise and cell_fall is the
+largest delay over those states, and each entry of rise_transition and fall_transition is the
+largest transition over them, taken on its own. The states' delays can lie closer together than
+the model's own delay error while their transitions differ by 10 to 20%, as in o21ai_2 B1->Y rise
+(the runs recorded in `tests/cases/transition/`), where Y also charges the node between the A1
+and A2 pMOS when A2 is low. A transition taken from the slowest state would then rest on a
+ranking that the model cannot make.
+
+`make transition-check-KIT` runs the hand decks of `tests/cases/transition/`, which drive
+o21ai_2 B1->Y rise in every side state at entries of the default spec's held-out corner h3. The
+written rise_transition must lie within max(5%, 2 ps) of the run of the slowest state, and the
+runs must agree with their committed record, which `make transition-values` writes again. CI runs
+it on both kits.
+
 ### Table grids
 
 Each cell's tables start on a 9 x 8 grid, with input slews from 5 ps to 1.5 ns and loads from
