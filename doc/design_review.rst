@@ -263,7 +263,7 @@ budget
        centre before and after in session.json (build/SPEC/runs/KIT/CELL/), and signoff's arcs
        check simulates one point between grid lines of every table on every corner.
        reports/characterisation.md gives every cell's worst centre before and after (at most
-       0.63 of the bound after, make test at 3f09676), and reports/grid-choice.md the comparison
+       0.63 of the bound after, make test at d6c1b3e), and reports/grid-choice.md the comparison
        with fixed grids on hd o21ai_2.
    * - R2. h3's o21ai_2 B1->Y rise_transition came from a side state modelled slowest by under a
        picosecond, whose edge is shorter than the slowest run's.
