@@ -79,6 +79,9 @@ sky130hdll. `make test` writes the same under `build/ci-stress`.
 | `reports/KIT-group-falls.md` | the measured falls along one stress group's x |
 | `runs/KIT/CELL/session.json`, `refine.csv` | the cell's grid, its refinement passes and the worst point before and after |
 
+Yosys's default `abc -liberty` script fails on these libraries, which hold no buffer, so map with
+ABC's classic mapper (`abc -liberty LIB -script +strash;dch,-f;map`), as `husk map-check` does.
+
 The netlists are named with the full kit cell name (`sky130_fd_sc_hd__o21ai_2.spice`), because
 signoff and OpenSTA link them by that name. The model store and the run folders use the short name
 (`o21ai_2`).
